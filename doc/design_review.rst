@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row below is a failing case that was shown on the plan, with the fix that the plan now carries and the test or run that covers it. A row whose part is not built yet says so, and that part stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``violation_delay_degrade_pct`` is only declared in the tt header. Its value (10) sits in each sequential cell's constraint groups, so reading it from the header stops every constraint job.
+     - high
+     - Read it from the constraint groups of the cell being characterised. Absent or disagreeing values are an error.
+     - Part not built yet (flops).
+   * - R2
+     - A setup bisection probes inside the window, Q never switches, the failed measure raises and the job fails.
+     - high
+     - In the constraint, pulse-width and D-to-Q decks a missing output edge is the answer "violated" for that probe. Arc decks still extend the window twice and then fail.
+     - Arc side built: ``tests/test_measure.py`` (a run that cannot settle raises). Constraint decks not built yet.
+   * - R3
+     - The fanout-copies check played the fit back at h = N·Cin(input edge), while the copies present the pin's capacitance for the output edge. mux2i_2 A0 fall was 6.2% apart and ebufn_4 TE_B enable 10%, so a correct build would fail.
+     - high
+     - Play the fit back at h = N·C(pin, output edge)/C(pin, input edge).
+     - ``effort.fit.fanout_h`` and its tests. The fanout gate in ``tests/flow/test_effort_gates.py`` runs on every arc state of the first cells, and the planted fault ``summed_input_cap`` is caught by it on a2bb2oi_1 B1. The ebufn_4 TE_B case waits for ebufn_4.
+   * - R4
+     - A three-state disable measured 50% to 50% on a capacitor never crosses, because Z only leaks.
+     - high
+     - Separate enable and disable decks. Disable uses a 10 kΩ pull to the opposite rail and a 10% excursion, and is not effort-fitted.
+     - Part not built yet (ebufn_4).
+   * - R5
+     - OpenSTA adds the driver's own Z capacitance to the net, so an external-only load index reads ebufn_4's tables 24 to 28% slow.
+     - high
+     - Index ebufn_4's load as total net capacitance and simulate the index less the off-state Z capacitance.
+     - Part not built yet (ebufn_4).
+   * - R6
+     - Refining every midpoint and centre at 1% or 0.5 ps in two rounds costs about 841 points per arc state.
+     - high
+     - A 10 by 10 grid shared by a cell's arcs, centres only, insertion at 2.5% or 1 ps, one round.
+     - ``effort.table.misses`` and ``insert_points`` with their tests. The build log gives the misses and the final grid of every cell.
+   * - R7
+     - Model loads were undercounted: each deck as its own circuit gives at least 260 loads.
+     - medium
+     - One session per cell and netlist, swept with ``alterparam`` and ``reset``, and jobs routed to workers that already hold the circuit.
+     - The build prints its model loads and transients.
+   * - R8
+     - The kit median has little margin. inv_1 is bimodal against the kit (rise slow, fall fast), so a two-stage arc can sit near 11%, and a missed median cannot be pending.
+     - high
+     - Nothing is adjusted to meet it. The median is measured per cell and table kind from signoff's report, and a cell or corner that misses is left out and listed with its measured median.
+     - signoff's reference check in CI, and the per-cell medians in ``doc/results/tt_025C_1v80.rst``.
+   * - R9
+     - The summed-capacitance fault re-simulated every arc of every cell inside signoff.
+     - medium
+     - The fault's test runs on one arc (a2bb2oi_1 B1).
+     - ``effort check-fanout sky130_fd_sc_hd__a2bb2oi_1 --pin B1`` is the fault's command.
+   * - R10
+     - A second circuit in the same libngspice loads in 20 s and a third in 42 s, against 7 s for the first.
+     - high
+     - One circuit per libngspice. A worker that needs another circuit is replaced by a fresh process.
+     - ``effort.pool`` replaces such workers, and the build counts the loads.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Where the correct result is that Q keeps its value (removal on sdfbbp_1, a falling DE setup or a rising DE hold on edfxtp_1), the push-out criterion has no reference clock-to-Q, so every good probe is called violated and the bisection settles on the wrong boundary.
+     - high
+     - Each constraint carries its expected result. Where Q must keep its value, a probe is violated when Q switches or moves past a stated level. Push-out stays for the others.
+     - Part not built yet (flops); the rule is part of the constraint deck's description and the case stands on ``signoff/pending``.
+   * - S2
+     - ebufn_4's load index starts at 0.5 fF while the simulated capacitor is the index less the off-state Z capacitance of several fF, so the low columns need a negative capacitor.
+     - high
+     - Start ebufn_4's load index at its measured off-state Z capacitance plus 0.5 fF, and raise an error for any negative external load.
+     - Part not built yet (ebufn_4); the case stands on ``signoff/pending``.

@@ -1,0 +1,39 @@
+Method
+======
+
+Every figure in the written library comes from ngspice runs of the cell's netlist as Magic extracts it from the kit's layout, with every wiring and coupling capacitor kept (``ext2spice cthresh 0``). netgen compares each extraction with the kit's netlist before any simulation, and the ports, device counts and total widths per device model must agree as well.
+
+Bench
+-----
+
+Each cell has one general bench (``effort/decks/arc.sp``). Every input is driven by a PWL source whose levels and edge times are ``.param`` values, and every output is loaded by a ``.param`` capacitor. A session loads the bench once with the combined sky130 models and is swept with ``alterparam`` and ``reset``. One libngspice holds one circuit, so the fanout bench (``effort/decks/fanout.sp``), which has another topology, runs in another worker process.
+
+An arc run drives the related pin up and then down, with the side inputs held at one arc state, and measures both edges in one transient. A table transition S is a straight ramp whose 20% to 80% time is S, so the full ramp takes S/0.6. Thresholds and the slew derate come from the header of the kit's tt Liberty.
+
+* Delay runs from the input's 50% crossing to the output's 50% crossing.
+* Slew runs between the 20% and 80% crossings of the output, divided by the slew derate.
+* Each edge has a window sized from the ramp and the expected output slew. An output that has not settled within 2% of its rail by the end of the window is run again with the window doubled, at most twice, and then the build fails.
+* ngspice runs with one OpenMP thread per instance (``set num_threads=1``). With its default of two, eight workers on eight cores ran about sixty times slower.
+
+Pin capacitance
+---------------
+
+The capacitance of an input pin is the charge that its source delivers from the start of the edge until the pin crosses the input threshold, divided by that part of the swing (0.9 V at tt). The cell's output is loaded by four times the pin's own settled capacitance, which is the load that the fanout copies carry. The charge over the whole edge, up to a settled output, runs between two DC states and so holds all of the Miller charge that the cell's own output draws after the driver has passed its 50% point. With that figure the fit overestimated the delay into real copies of inv_1 by 7 to 8% and of mux2i_2 by up to 12.6%. The charge over the ramp alone left misses of up to 5.9% on slow edges. The charge to the threshold is the part that sets a driver's 50% delay, and with it every fanout check of the first cells is within the bound. Both other figures are kept in the effort results for comparison.
+
+The rise and fall capacitance of a pin are taken in its first sensitising state. The figures in every other state are kept in the effort results.
+
+Effort fit
+----------
+
+* The FO4 slew is the fixed point of inv_1 driving four real copies of itself, each loaded like the pin capacitance bench, found to 0.5% in at most 10 iterations.
+* Each arc state and input edge is driven at the FO4 slew into a load of h·Cin, where Cin is the related pin's capacitance for the input edge. lmfit fits d = τ(g·h + p) at h = 1, 2, 3, 4, 6 and 8, with g > 0 and p ≥ 0.
+* τ is the slope of inv_1's delay against h, where g = 1 by definition, taken as the mean over the rising and the falling output.
+* Playback compares the fit with direct runs at h = 1.5, 2.5, 5 and 7. The worst error must be within 5% or 2 ps, whichever is larger.
+* The fanout check drives N = 2 and 4 real copies of the arc's own related pin, held in the pin's first sensitising state, and compares the delay with the fit at h = N·C(pin, output edge)/C(pin, input edge), within the same bound.
+
+Tables
+------
+
+Each cell has one grid for every table: 10 input transitions from 10 ps to 1.5 ns (the header's ``default_max_transition``) and 10 loads from 0.5 fF to the cell's ``max_capacitance``, both geometric. ``max_capacitance`` is the load at which the slowest arc state's output slew reaches 1.5 ns at the 10 ps input transition. The centre of every grid cell is then simulated, and where the bilinear interpolation of the grid misses a centre by more than 2.5% or 1 ps, a row and a column are inserted through it. There is one round only.
+
+Each arc state has its own timing group with ``when`` and ``sdf_cond``, and each timing sense has a group without ``when`` that holds, at every table point, the slowest of its states. Internal power is the energy drawn from VPWR over the edge's window, less the load's CV² for a rising output. Leakage is the supply current at a DC operating point for each input state, and ``cell_leakage_power`` is the mean over the states.

@@ -1,0 +1,189 @@
+import hashlib
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+DECKS = Path(__file__).parent / "decks"
+SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+OPTIONS = "reltol=1e-4"
+
+
+def node(pin):
+    return pin.lower()
+
+
+def pin_params(pin):
+    name = node(pin)
+    return [f"{key}_{name}" for key in ("v0", "v1", "v2", "t1", "t2", "tr")]
+
+
+def load_param(pin):
+    return f"c_{node(pin)}"
+
+
+def source_line(pin, prefix="v"):
+    name = node(pin)
+    v0, v1, v2, t1, t2, tr = pin_params(pin)
+    return (f"{prefix}{name} {name} 0 PWL(0 {{{v0}}} {{{t1}}} {{{v0}}} {{{t1}+{tr}}} {{{v1}}} "
+            f"{{{t2}}} {{{v1}}} {{{t2}+{tr}}} {{{v2}}})")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Session:
+    """One loaded circuit: a cell's bench on one netlist at one corner."""
+
+    template: str
+    cell: str
+    kind: str
+    corner: Corner
+    netlist: str
+    models: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    pin: str = ""                 # fanout bench: DUT output drives this pin of each copy
+    copies: int = 0
+    copy_side: tuple = ()         # fanout bench: (pin, level) held on every copy
+
+    @property
+    def key(self):
+        return f"{self.template}:{self.cell}:{self.kind}:{self.corner.name}:{self.pin}:{self.copies}"
+
+    def param_names(self):
+        names = []
+        for pin in self.inputs:
+            names += pin_params(pin)
+        names += [load_param(pin) for pin in self.outputs]
+        return names
+
+    def defaults(self):
+        values = {}
+        for pin in self.inputs:
+            values.update(dict(zip(pin_params(pin), (0.0, 0.0, 0.0, 1e-10, 2e-10, 1e-11))))
+        for pin in self.outputs:
+            values[load_param(pin)] = 1e-15
+        return values
+
+    def render(self, values=None):
+        values = {**self.defaults(), **(values or {})}
+        unknown = set(values) - set(self.param_names())
+        if unknown:
+            raise ValueError(f"{self.cell}: unknown bench parameters {sorted(unknown)}")
+        params = "\n".join(f".param {name}={values[name]:.9e}" for name in self.param_names())
+        sources = "\n".join(source_line(pin) for pin in self.inputs)
+        connections = " ".join(SUPPLY_PORTS.get(port, node(port)) for port in self.ports)
+        if self.template == "fanout":
+            output = self.outputs[0]
+            loads = ""
+            copy_lines = []
+            for index in range(self.copies):
+                nets = []
+                for port in self.ports:
+                    if port == self.pin:
+                        nets.append(node(output))
+                    elif port in ("VPWR", "VPB"):
+                        nets.append("vpwr_copy")
+                    elif port in ("VGND", "VNB"):
+                        nets.append("vgnd")
+                    elif port in self.outputs_of_copy():
+                        nets.append(f"copy{index}_{node(port)}")
+                    else:
+                        nets.append(f"copy_{node(port)}")
+                copy_lines.append(f"xcopy{index} {' '.join(nets)} {self.cell}")
+            for pin, level in self.copy_side:
+                copy_lines.append(f"vcopy_{node(pin)} copy_{node(pin)} 0 {level * self.corner.vdd:g}")
+            for index in range(self.copies):
+                for port in self.outputs_of_copy():
+                    copy_lines.append(f"ccopy{index}_{node(port)} copy{index}_{node(port)} 0 {{{load_param(output)}}}")
+            loads = "* the copies are the load"
+            extra = {"copies": self.copies, "pin": self.pin, "copies_lines": "\n".join(copy_lines)}
+        else:
+            loads = "\n".join(f"c{node(pin)} {node(pin)} 0 {{{load_param(pin)}}}" for pin in self.outputs)
+            extra = {}
+        template = Template((DECKS / f"{self.template}.sp").read_text())
+        return template.substitute(
+            cell=self.cell, kind=self.kind, corner=self.corner.name, models=self.models,
+            process=self.corner.process, netlist=self.netlist, temp=f"{self.corner.temp:g}",
+            vdd=f"{self.corner.vdd:g}", options=OPTIONS, params=params, sources=sources,
+            loads=loads, connections=connections, **extra)
+
+    def outputs_of_copy(self):
+        return [port for port in self.ports if port in self.all_outputs]
+
+    @property
+    def all_outputs(self):
+        return self.outputs
+
+
+@dataclass
+class Point:
+    session: Session
+    values: dict
+    analysis: str                 # "tran STEP STOP 0 MAXSTEP" or "op"
+    measure: dict = field(default_factory=dict)
+
+    def deck(self):
+        return self.session.render(self.values)
+
+    def key(self, environment):
+        measured = {name: value for name, value in self.measure.items() if name != "label"}
+        text = "\n".join([self.deck(), self.analysis, json.dumps(measured, sort_keys=True), environment])
+        return hashlib.sha256(text.encode()).hexdigest()
+
+
+def environment_stamp(version, models_root):
+    from .measure import VERSION
+    digest = hashlib.sha256(f"{version} measure {VERSION}".encode())
+    for path in sorted(Path(models_root).rglob("*")):
+        if path.is_file():
+            digest.update(str(path.relative_to(models_root)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+# TIMING OF A TWO-EDGE TRANSIENT
+SETTLE_START = 0.1e-9
+
+
+def two_edge_timing(ramp, window):
+    """Edge times, stop time and the measurement windows of a rise-then-fall input."""
+    first = SETTLE_START
+    second = first + ramp + window
+    stop = second + ramp + window
+    edges = [
+        {"start": first, "ramp": ramp, "end": second, "rising": True},
+        {"start": second, "ramp": ramp, "end": stop, "rising": False},
+    ]
+    return first, second, stop, edges
+
+
+def tran_command(ramp, stop):
+    # The step follows the ramp near the edges and the window in long runs, where the output is slow too
+    step = min(max(ramp / 40, stop / 4000, 0.5e-12), 5e-12)
+    return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+
+
+def drive_values(session, related, ramp, window, side, vdd, invert=False):
+    """Bench values for one arc state: related pin rises then falls, side pins held."""
+    first, second, stop, edges = two_edge_timing(ramp, window)
+    values = {}
+    for pin in session.inputs:
+        v0, v1, v2, t1, t2, tr = pin_params(pin)
+        if pin == related:
+            levels = (vdd, 0.0, vdd) if invert else (0.0, vdd, 0.0)
+        else:
+            level = side.get(pin, 0) * vdd
+            levels = (level, level, level)
+        values.update({v0: levels[0], v1: levels[1], v2: levels[2], t1: first, t2: second, tr: ramp})
+    if invert:
+        edges = [dict(edge, rising=not edge["rising"]) for edge in edges]
+    return values, tran_command(ramp, stop), edges

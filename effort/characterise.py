@@ -1,0 +1,512 @@
+import json
+import math
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from . import bench, fit, logic, table
+from .bench import Corner, Point, Session
+from .cache import Cache
+from .header import read_header
+from .measure import Thresholds
+from .pool import Pool
+
+CORNERS = {"tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25.0)}
+FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a2bb2oi_1", "sky130_fd_sc_hd__mux2i_2")
+UNIT_INVERTER = "sky130_fd_sc_hd__inv_1"
+
+# GRID AND SEARCH LIMITS
+GRID_POINTS = 10
+SLEW_MIN = 10e-12
+LOAD_MIN = 0.5e-15
+MAX_TRANSITION_ITERATIONS = 6
+FO4_ITERATIONS = 10
+FO4_TOLERANCE = 0.005
+TRAINING_H = (1, 2, 3, 4, 6, 8)
+PLAYBACK_H = (1.5, 2.5, 5, 7)
+FANOUT_COPIES = (2, 4)
+CENTRE_PCT = 2.5
+CENTRE_PS = 1.0
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+FO4_COPIES = 4
+SLOPE_GUESS = 20e3  # output slew per load (s/F) used to size windows before max_capacitance is known
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+class Characteriser:
+    def __init__(self, kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1, progress=True):
+        self.kit = kit
+        self.build = Path(build_dir)
+        self.corner = CORNERS[corner]
+        self.cell_names = list(cells)
+        self.specs = logic.load_cells()
+        for name in self.cell_names:
+            kit.check_cell(name)
+            if name not in self.specs:
+                raise CharacteriseError(f"{name} has no entry in cells.toml")
+        self.header = read_header(kit.liberty(corner))
+        self.max_transition = self.header.default_max_transition * 1e-9
+        self.thresholds = Thresholds(self.header, self.corner.vdd)
+        version = "ngspice-45"
+        self.environment = bench.environment_stamp(version, kit.tech / "combined")
+        self.cache = Cache(self.build / "cache")
+        self.pool = Pool(jobs, self.build / "run", self.cache, self.environment, self.thresholds, progress)
+        self.out = self.build / "char" / self.corner.name
+        self.out.mkdir(parents=True, exist_ok=True)
+        self.netlists = {}
+
+    def close(self):
+        self.pool.close()
+
+    # SESSIONS
+    def netlist(self, cell, kind):
+        path = self.build / kind / f"{cell}.spice"
+        if not path.exists():
+            raise CharacteriseError(f"{kind} netlist of {cell} missing: {path} (run the extraction first)")
+        return str(path.resolve())
+
+    def session(self, cell, kind="extracted", template="arc", pin="", copies=0, copy_side=()):
+        spec = self.specs[cell]
+        outputs = tuple(spec.outputs)
+        if template == "fanout":
+            outputs = (self.fanout_output(cell, pin),)
+        return Session(template, cell, kind, self.corner, self.netlist(cell, kind), str(self.kit.models),
+                       tuple(self.kit.ports(cell)), tuple(spec.inputs), outputs, pin, copies, tuple(copy_side))
+
+    def fanout_output(self, cell, pin):
+        states = [state for state in logic.arc_states(self.specs[cell]) if state.related_pin == pin]
+        return states[0].pin
+
+    # POINTS
+    def window(self, ramp, load, slope):
+        return 2 * ramp + 300e-12 + 3 * slope * load
+
+    def arc_point(self, session, state, slew, load, slope, label, invert=False):
+        ramp = slew / 0.6
+        window = self.window(ramp, load, slope)
+        values, analysis, edges = bench.drive_values(session, state.related_pin, ramp, window, dict(state.side),
+                                                     self.corner.vdd, invert)
+        outputs = list(session.outputs)
+        for pin in outputs:
+            values[bench.load_param(pin)] = load if pin == state.pin else LOAD_MIN
+        return Point(session, values, analysis, {
+            "related": state.related_pin, "outputs": outputs, "edges": edges, "window": window,
+            "ramp": ramp, "invert": invert, "label": label})
+
+    def edge_result(self, figures, state, input_rising):
+        edge = figures["edges"][0 if input_rising else 1]
+        result = edge[state.pin]
+        if not result["switched"]:
+            raise CharacteriseError(f"{state.cell} {state.key}: output did not switch on the "
+                                    f"{'rising' if input_rising else 'falling'} input edge")
+        return edge, result
+
+    # STAGE: PIN CAPACITANCE
+    def pin_capacitance(self, cells, slew):
+        """Rise and fall capacitance of every input pin, in every arc state.
+
+        The charge over the full settle runs between two DC states and so includes all of the Miller charge that the
+        cell's own output edge draws later. A driver's 50% delay depends only on the charge drawn until the pin reaches
+        the input threshold, so the capacitance kept is that charge over that part of the swing, with the output loaded
+        by four of its own pin, as the fanout copies are."""
+        settled = self.pin_charge(cells, slew, lambda cell, state: FO4_COPIES * 2e-15, "input_charge")
+        loads = {}
+        for cell, pins in settled.items():
+            for pin, item in pins.items():
+                loads[(cell, pin)] = FO4_COPIES * (item["rise"] + item["fall"]) / 2
+        swing = self.pin_charge(cells, slew, lambda cell, state: loads[(cell, state.related_pin)], "input_charge_half")
+        for cell, pins in swing.items():
+            for pin, item in pins.items():
+                item["settled_rise"] = settled[cell][pin]["rise"]
+                item["settled_fall"] = settled[cell][pin]["fall"]
+                item["load"] = loads[(cell, pin)]
+        return swing
+
+    def pin_charge(self, cells, slew, load, figure):
+        points, owners = [], []
+        for cell in cells:
+            session = self.session(cell)
+            for state in logic.arc_states(self.specs[cell]):
+                points.append(self.arc_point(session, state, slew, load(cell, state), SLOPE_GUESS, f"pin cap {state.key}"))
+                owners.append((cell, state))
+        results = self.pool.run(points, "pin capacitance")
+        capacitance = {}
+        for (cell, state), figures in zip(owners, results):
+            rise_swing, fall_swing = self.corner.vdd, self.corner.vdd
+            if figure == "input_charge_half":
+                rise_swing *= self.thresholds.input_rise
+                fall_swing *= 1 - self.thresholds.input_fall
+            rise = figures["edges"][0][figure] / rise_swing
+            fall = -figures["edges"][1][figure] / fall_swing
+            pins = capacitance.setdefault(cell, {})
+            per_state = pins.setdefault(state.related_pin, {"states": {}})
+            per_state["states"][state.key] = {"rise": rise, "fall": fall}
+        for cell, pins in capacitance.items():
+            for pin, item in pins.items():
+                first = next(iter(item["states"].values()))
+                item["rise"] = first["rise"]
+                item["fall"] = first["fall"]
+        return capacitance
+
+    # STAGE: FO4 SLEW AND TAU
+    def fo4(self, capacitance):
+        cell = UNIT_INVERTER
+        state = logic.arc_states(self.specs[cell])[0]
+        session = self.session(cell, template="fanout", pin=state.related_pin, copies=FO4_COPIES)
+        slew = 30e-12
+        history = []
+        for iteration in range(FO4_ITERATIONS):
+            point = self.arc_point(session, state, slew, 0.0, SLOPE_GUESS, f"fo4 {iteration}")
+            point.values[bench.load_param(state.pin)] = capacitance[cell][state.related_pin]["load"]
+            figures = self.pool.run([point], "FO4 slew")[0]
+            slews = [self.edge_result(figures, state, rising)[1]["slew"] for rising in (True, False)]
+            new = sum(slews) / 2
+            history.append(new)
+            if abs(new - slew) <= FO4_TOLERANCE * new:
+                return new, history
+            slew = new
+        raise CharacteriseError(f"FO4 slew did not settle to {FO4_TOLERANCE:.1%} in {FO4_ITERATIONS} iterations: {history}")
+
+    # STAGE: MAX CAPACITANCE
+    def max_capacitance(self, cells):
+        """Load at which the slowest state's output slew reaches the maximum transition at the least input slew."""
+        jobs = []
+        for cell in cells:
+            session = self.session(cell)
+            for state in logic.arc_states(self.specs[cell]):
+                jobs.append({"cell": cell, "state": state, "session": session, "loads": [40e-15, 160e-15], "slews": []})
+        for load_index in range(2):
+            points = [self.arc_point(job["session"], job["state"], SLEW_MIN, job["loads"][load_index], SLOPE_GUESS,
+                                     f"max cap {job['state'].key}") for job in jobs]
+            for job, figures in zip(jobs, self.pool.run(points, "max capacitance")):
+                job["slews"].append(self.worst_slew(figures, job["state"]))
+        for iteration in range(MAX_TRANSITION_ITERATIONS):
+            open_jobs = [job for job in jobs if abs(job["slews"][-1] - self.max_transition) > 0.01 * self.max_transition]
+            if not open_jobs:
+                break
+            points = []
+            for job in open_jobs:
+                (l0, l1), (s0, s1) = job["loads"][-2:], job["slews"][-2:]
+                load = l1 + (self.max_transition - s1) * (l1 - l0) / (s1 - s0)
+                job["loads"].append(max(load, 1e-15))
+                points.append(self.arc_point(job["session"], job["state"], SLEW_MIN, job["loads"][-1], SLOPE_GUESS,
+                                             f"max cap {job['state'].key}"))
+            for job, figures in zip(open_jobs, self.pool.run(points, "max capacitance")):
+                job["slews"].append(self.worst_slew(figures, job["state"]))
+        result = {}
+        for job in jobs:
+            if abs(job["slews"][-1] - self.max_transition) > 0.01 * self.max_transition:
+                raise CharacteriseError(f"{job['cell']} {job['state'].key}: max capacitance search did not converge "
+                                        f"(loads {job['loads']}, slews {job['slews']})")
+            key = (job["cell"], job["state"].pin)
+            result[key] = min(result.get(key, math.inf), job["loads"][-1])
+        return result
+
+    def worst_slew(self, figures, state):
+        return max(self.edge_result(figures, state, rising)[1]["slew"] for rising in (True, False))
+
+    # STAGE: TABLES
+    def grid_points(self, cell, index_1, index_2, slope, label):
+        session = self.session(cell)
+        points, owners = [], []
+        for state in logic.arc_states(self.specs[cell]):
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    points.append(self.arc_point(session, state, slew, load, slope, f"{label} {state.key} {i},{j}"))
+                    owners.append((state.key, i, j))
+        return points, owners
+
+    def tables(self, cells, max_caps, leakage):
+        records = {}
+        for cell in cells:
+            outputs = self.specs[cell].outputs
+            load_max = min(max_caps[(cell, pin)] for pin in outputs)
+            index_1 = table.geometric(SLEW_MIN, self.max_transition, GRID_POINTS)
+            index_2 = table.geometric(LOAD_MIN, load_max, GRID_POINTS)
+            slope = self.max_transition / load_max
+            records[cell] = {"index_1": index_1, "index_2": index_2, "slope": slope}
+
+        # GRID AND CENTRES
+        for phase in ("grid", "centres", "inserted"):
+            points, owners = [], []
+            for cell in cells:
+                record = records[cell]
+                if phase == "grid":
+                    rows, columns = record["index_1"], record["index_2"]
+                elif phase == "centres":
+                    rows, columns = table.centres(record["index_1"]), table.centres(record["index_2"])
+                else:
+                    rows, columns = record["final_1"], record["final_2"]
+                cell_points, cell_owners = self.grid_points(cell, rows, columns, record["slope"], phase)
+                points += cell_points
+                owners += [(cell, *owner) for owner in cell_owners]
+            results = self.pool.run(points, f"tables, {phase}")
+            for (cell, key, i, j), figures in zip(owners, results):
+                records[cell].setdefault(phase, {}).setdefault(key, {})[(i, j)] = figures
+            if phase == "centres":
+                for cell in cells:
+                    self.refine(cell, records[cell])
+        return records
+
+    def table_values(self, cell, state, grid, rows, columns):
+        """cell_rise, rise_transition, cell_fall, fall_transition and energies of one state on a grid."""
+        tables = {name: [[None] * len(columns) for _ in rows] for name in
+                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
+        for (i, j), figures in grid[state.key].items():
+            for input_rising in (True, False):
+                edge, result = self.edge_result(figures, state, input_rising)
+                edge_name = "rise" if result["rising"] else "fall"
+                tables[f"cell_{edge_name}"][i][j] = result["delay"] * 1e9
+                tables[f"{edge_name}_transition"][i][j] = result["slew"] * 1e9
+                tables[f"{edge_name}_energy"][i][j] = edge["supply_charge"] * self.corner.vdd
+        return tables
+
+    def refine(self, cell, record):
+        rows, columns = record["index_1"], record["index_2"]
+        centre_rows, centre_columns = table.centres(rows), table.centres(columns)
+        missed = []
+        worst = 0.0
+        for state in logic.arc_states(self.specs[cell]):
+            grid = self.table_values(cell, state, record["grid"], rows, columns)
+            centre = self.table_values(cell, state, record["centres"], centre_rows, centre_columns)
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                for i, j, error in table.misses(rows, columns, grid[name], centre[name], CENTRE_PCT, CENTRE_PS):
+                    missed.append((i, j, error))
+                    worst = max(worst, abs(error))
+        record["final_1"], record["final_2"] = table.insert_points(rows, columns, missed)
+        record["centre_misses"] = len(missed)
+        log(f"  {cell}: {len(missed)} centre misses, grid {len(record['final_1'])} x {len(record['final_2'])}")
+
+    # STAGE: LEAKAGE
+    def leakage(self, cells):
+        points, owners = [], []
+        for cell in cells:
+            session = self.session(cell)
+            for state in logic.input_states(self.specs[cell]):
+                values = {}
+                for pin in session.inputs:
+                    level = state["assignment"][pin] * self.corner.vdd
+                    v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
+                    values.update({v0: level, v1: level, v2: level, t1: 1e-10, t2: 2e-10, tr: 1e-11})
+                for pin in session.outputs:
+                    values[bench.load_param(pin)] = LOAD_MIN
+                points.append(Point(session, values, "op", {"label": f"leakage {state['when']}"}))
+                owners.append((cell, state["when"]))
+        results = self.pool.run(points, "leakage")
+        leakage = {}
+        for (cell, when), figures in zip(owners, results):
+            power = figures["supply_current"] * self.corner.vdd
+            if power <= 0:
+                raise CharacteriseError(f"{cell} leakage state {when}: supply delivers no current ({power:.3e} W)")
+            leakage.setdefault(cell, []).append({"when": when, "value": power * 1e9})
+        return leakage
+
+    # STAGE: EFFORT
+    def effort_cin(self, cell, state, input_rising, capacitance):
+        """Cin of h = Cout/Cin: the related pin's capacitance for the input edge."""
+        return capacitance[cell][state.related_pin]["rise" if input_rising else "fall"]
+
+    def effort(self, cells, capacitance, fo4_slew, tau=None):
+        """Delay against h for every arc state and input edge, at the FO4 slew."""
+        points, owners = [], []
+        for cell in cells:
+            session = self.session(cell)
+            for state in logic.arc_states(self.specs[cell]):
+                for input_rising in (True, False):
+                    cin = self.effort_cin(cell, state, input_rising, capacitance)
+                    for h in TRAINING_H + PLAYBACK_H:
+                        points.append(self.arc_point(session, state, fo4_slew, h * cin, SLOPE_GUESS, f"effort {state.key} h={h}"))
+                        owners.append((cell, state, input_rising, h))
+        results = self.pool.run(points, "effort")
+        runs = {}
+        for (cell, state, input_rising, h), figures in zip(owners, results):
+            edge, result = self.edge_result(figures, state, input_rising)
+            item = runs.setdefault((cell, state.key, input_rising), {"state": state, "rising_output": result["rising"], "delay": {}})
+            item["delay"][h] = result["delay"]
+        return runs
+
+    def fits(self, runs, tau):
+        fits = {}
+        for key, item in runs.items():
+            h = list(TRAINING_H)
+            delay = [item["delay"][value] for value in TRAINING_H]
+            effort = fit.fit_effort(h, delay, tau)
+            playback = fit.playback(effort, list(PLAYBACK_H), [item["delay"][value] for value in PLAYBACK_H],
+                                    BOUND_PCT, BOUND_PS)
+            fits[key] = {"fit": effort, "playback": playback}
+        return fits
+
+    def tau(self, runs):
+        slopes = {}
+        for (cell, key, input_rising), item in runs.items():
+            if cell != UNIT_INVERTER:
+                continue
+            slope, intercept, error = fit.fit_tau(list(TRAINING_H), [item["delay"][h] for h in TRAINING_H])
+            slopes["rise" if item["rising_output"] else "fall"] = slope
+        if set(slopes) != {"rise", "fall"}:
+            raise CharacteriseError(f"tau needs both output edges of {UNIT_INVERTER}, got {sorted(slopes)}")
+        return (slopes["rise"] + slopes["fall"]) / 2, slopes
+
+    # STAGE: FANOUT COPIES
+    def fanout(self, cells, capacitance, fo4_slew, fits, tau, only_pin=None):
+        points, owners = [], []
+        for cell in cells:
+            states = logic.arc_states(self.specs[cell])
+            for pin in self.specs[cell].inputs:
+                if only_pin and pin != only_pin:
+                    continue
+                pin_states = [state for state in states if state.related_pin == pin]
+                if not pin_states:
+                    continue
+                sensitive = pin_states[0]
+                for copies in FANOUT_COPIES:
+                    session = self.session(cell, template="fanout", pin=pin, copies=copies, copy_side=sensitive.side)
+                    for state in pin_states:
+                        point = self.arc_point(session, state, fo4_slew, copies * 4e-15, SLOPE_GUESS, f"fanout {state.key} N={copies}")
+                        # copies carry the load of the pin capacitance bench, four of their own pin
+                        point.values[bench.load_param(session.outputs[0])] = capacitance[cell][pin]["load"]
+                        points.append(point)
+                        owners.append((cell, state, copies))
+        results = self.pool.run(points, "fanout copies")
+        checks = []
+        for (cell, state, copies), figures in zip(owners, results):
+            for input_rising in (True, False):
+                edge, result = self.edge_result(figures, state, input_rising)
+                c_in = capacitance[cell][state.related_pin]["rise" if input_rising else "fall"]
+                c_out = capacitance[cell][state.related_pin]["rise" if result["rising"] else "fall"]
+                h = fit.fanout_h(copies, c_out, c_in)
+                effort = fits[(cell, state.key, input_rising)]["fit"]
+                point = fit.playback(effort, [h], [result["delay"]], BOUND_PCT, BOUND_PS)[0]
+                checks.append({"cell": cell, "state": state.key, "copies": copies, "input_rising": input_rising,
+                               "h": h, "predicted": point.predicted, "measured": point.measured,
+                               "error_pct": point.error_pct, "error_s": point.error_s, "ok": point.ok})
+        return checks
+
+    # RECORDS
+    def cell_record(self, cell, capacitance, max_caps, grids, leakage):
+        spec = self.specs[cell]
+        record = grids[cell]
+        rows, columns = record["final_1"], record["final_2"]
+        grid = record["inserted"]
+        pins = {}
+        for pin in spec.inputs:
+            item = capacitance[cell][pin]
+            pins[pin] = {"direction": "input", "rise_capacitance": item["rise"] * 1e12,
+                         "fall_capacitance": item["fall"] * 1e12}
+        for pin in spec.outputs:
+            pins[pin] = {"direction": "output", "function": logic.liberty_function(spec.outputs[pin], spec.inputs),
+                         "max_capacitance": max_caps[(cell, pin)] * 1e12, "max_transition": self.max_transition * 1e9}
+        leak = {item["when"]: item["value"] for item in leakage[cell]}
+        mean_leakage = sum(leak.values()) / len(leak)
+        states = logic.arc_states(spec)
+        senses = logic.pin_sense(states)
+        timing, power = [], []
+        by_sense = {}
+        window_energy = {}
+        for state in states:
+            values = self.table_values(cell, state, grid, rows, columns)
+            group = {"pin": state.pin, "related_pin": state.related_pin, "timing_sense": state.sense,
+                     "timing_type": "combinational", "when": state.when, "sdf_cond": state.sdf_cond}
+            timing.append({**group, **{name: values[name] for name in
+                                      ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}})
+            rise_power = [[values["rise_energy"][i][j] * 1e12 - columns[j] * 1e12 * self.corner.vdd ** 2
+                           for j in range(len(columns))] for i in range(len(rows))]
+            fall_power = [[values["fall_energy"][i][j] * 1e12 for j in range(len(columns))] for i in range(len(rows))]
+            power.append({"pin": state.pin, "related_pin": state.related_pin, "when": state.when,
+                          "rise_power": rise_power, "fall_power": fall_power})
+            by_sense.setdefault((state.pin, state.related_pin, state.sense), []).append(timing[-1])
+
+        # GROUPS WITHOUT WHEN, SLOWEST STATE AT EVERY POINT
+        plain = []
+        for (pin, related_pin, sense), groups in by_sense.items():
+            if len(groups) == 1 and groups[0]["when"] is None:
+                continue
+            merged = {"pin": pin, "related_pin": related_pin, "timing_sense": sense, "timing_type": "combinational",
+                      "when": None, "sdf_cond": None}
+            for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+                merged[delay] = [[None] * len(columns) for _ in rows]
+                merged[slew] = [[None] * len(columns) for _ in rows]
+                for i in range(len(rows)):
+                    for j in range(len(columns)):
+                        slowest = max(groups, key=lambda group: (group[delay][i][j], group[slew][i][j]))
+                        merged[delay][i][j] = slowest[delay][i][j]
+                        merged[slew][i][j] = slowest[slew][i][j]
+            plain.append(merged)
+        return {
+            "cell": cell, "area": self.kit.area(cell), "index_1": [value * 1e9 for value in rows],
+            "index_2": [value * 1e12 for value in columns], "pins": pins, "timing": plain + timing,
+            "internal_power": power, "leakage": leakage[cell], "cell_leakage_power": mean_leakage,
+            "senses": {f"{key[0]}>{key[1]}": sense for key, sense in senses.items()},
+            "centre_misses": record["centre_misses"],
+        }
+
+
+def effort_summary(fits, runs, capacitance, fanout_checks, tau, tau_edges, fo4_slew, fo4_history):
+    arcs = []
+    for key, item in fits.items():
+        cell, state_key, input_rising = key
+        effort = item["fit"]
+        worst = fit.worst(item["playback"])
+        arcs.append({
+            "cell": cell, "state": state_key, "input_edge": "rise" if input_rising else "fall",
+            "output_edge": "rise" if runs[key]["rising_output"] else "fall",
+            "g": effort.g, "g_stderr": effort.g_stderr, "p": effort.p, "p_stderr": effort.p_stderr, "r2": effort.r2,
+            "training": {str(h): runs[key]["delay"][h] for h in TRAINING_H},
+            "playback": [{"h": point.h, "predicted": point.predicted, "measured": point.measured,
+                          "error_pct": point.error_pct, "error_s": point.error_s, "ok": point.ok}
+                         for point in item["playback"]],
+            "worst_playback_pct": worst.error_pct, "worst_playback_ps": worst.error_s * 1e12,
+        })
+    return {"tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": fo4_history,
+            "capacitance": capacitance, "arcs": arcs, "fanout": fanout_checks,
+            "bound": {"pct": BOUND_PCT, "ps": BOUND_PS}}
+
+
+def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1, kind="extracted"):
+    started = time.time()
+    runner = Characteriser(kit, build_dir, cells, corner, jobs)
+    try:
+        if UNIT_INVERTER not in runner.cell_names:
+            raise CharacteriseError(f"{UNIT_INVERTER} sets tau and the FO4 slew and must be built")
+        log("pin capacitance")
+        capacitance = runner.pin_capacitance(runner.cell_names, 30e-12)
+        log("FO4 slew")
+        fo4_slew, history = runner.fo4(capacitance)
+        log(f"  FO4 slew {fo4_slew * 1e12:.2f} ps after {len(history)} iterations")
+        capacitance = runner.pin_capacitance(runner.cell_names, fo4_slew)
+        log("effort")
+        runs = runner.effort(runner.cell_names, capacitance, fo4_slew)
+        tau, tau_edges = runner.tau(runs)
+        fits = runner.fits(runs, tau)
+        fanout_checks = runner.fanout(runner.cell_names, capacitance, fo4_slew, fits, tau)
+        log("max capacitance")
+        max_caps = runner.max_capacitance(runner.cell_names)
+        log("leakage")
+        leakage = runner.leakage(runner.cell_names)
+        log("tables")
+        grids = runner.tables(runner.cell_names, max_caps, leakage)
+        records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage) for cell in runner.cell_names]
+        summary = effort_summary(fits, runs, capacitance, fanout_checks, tau, tau_edges, fo4_slew, history)
+        summary["stats"] = {"model_loads": runner.pool.loads, "transients": runner.pool.transients,
+                            "cache_hits": runner.cache.hits, "seconds": time.time() - started, "jobs": jobs}
+        for record in records:
+            (runner.out / f"{record['cell']}.json").write_text(json.dumps(record, indent=1))
+        (runner.out / "effort.json").write_text(json.dumps(summary, indent=1, default=_plain))
+        return records, summary, runner.header, runner.corner
+    finally:
+        runner.close()
+
+
+def _plain(value):
+    if hasattr(value, "__dataclass_fields__"):
+        return asdict(value)
+    raise TypeError(f"cannot write {type(value).__name__}")

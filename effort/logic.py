@@ -1,0 +1,545 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CELLS_FILE = Path(__file__).with_name("cells.toml")
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+SENSES = ("positive_unate", "negative_unate")
+EDGES = ("rise", "fall")
+CELL_KEYS = ("inputs", "outputs", "three_state")
+
+
+class LogicError(ValueError):
+    pass
+
+
+def _place(source=None, cell=None, pin=None):
+    parts = [str(source)] if source else []
+    if cell:
+        parts.append(f"cell {cell}" + (f" pin {pin}" if pin else ""))
+    return ": ".join(parts)
+
+
+def _fail(place, problem):
+    raise LogicError(f"{place}: {problem}" if place else problem)
+
+
+# EXPRESSIONS
+@dataclass(frozen=True)
+class Const:
+    value: int
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+
+
+@dataclass(frozen=True)
+class Not:
+    operand: "Expr"
+
+
+@dataclass(frozen=True)
+class Binary:
+    operator: str  # "&", "|" or "^"
+    left: "Expr"
+    right: "Expr"
+
+
+Expr = Const | Pin | Not | Binary
+
+TOKEN = re.compile(r"\s*(?:(?P<word>[A-Za-z0-9_]+)|(?P<symbol>[!'&*|+^()])|(?P<other>\S))")
+OPERAND_START = ("!", "(")
+
+
+class _Parser:
+    # Precedence from loosest to tightest is or, and, xor, not, as Liberty
+    # defines it. Two operands side by side are an and.
+
+    def __init__(self, text, pins, place):
+        self.text = text
+        self.pins = set(pins)
+        self.place = place
+        self.tokens = []
+        for match in TOKEN.finditer(text):
+            if match.group("other"):
+                self.fail(f"unexpected character '{match.group('other')}'", match.start("other"))
+            kind = "word" if match.group("word") else "symbol"
+            self.tokens.append((kind, match.group(kind), match.start(kind)))
+        self.position = 0
+
+    def fail(self, problem, column=None):
+        where = f" at column {column + 1}" if column is not None else " at end"
+        _fail(self.place, f"{problem}{where} in '{self.text}'")
+
+    def peek(self):
+        if self.position < len(self.tokens):
+            return self.tokens[self.position]
+        return (None, None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            _fail(self.place, "empty function")
+        expr = self.parse_or()
+        kind, text, column = self.peek()
+        if kind is not None:
+            self.fail(f"unexpected '{text}'", column)
+        return expr
+
+    def parse_or(self):
+        expr = self.parse_and()
+        while self.peek()[1] in ("|", "+"):
+            self.take()
+            expr = Binary("|", expr, self.parse_and())
+        return expr
+
+    def parse_and(self):
+        expr = self.parse_xor()
+        while True:
+            kind, text, _ = self.peek()
+            if text in ("&", "*"):
+                self.take()
+            elif kind != "word" and text not in OPERAND_START:
+                return expr
+            expr = Binary("&", expr, self.parse_xor())
+
+    def parse_xor(self):
+        expr = self.parse_unary()
+        while self.peek()[1] == "^":
+            self.take()
+            expr = Binary("^", expr, self.parse_unary())
+        return expr
+
+    def parse_unary(self):
+        if self.peek()[1] == "!":
+            self.take()
+            return Not(self.parse_unary())
+        expr = self.parse_primary()
+        while self.peek()[1] == "'":
+            self.take()
+            expr = Not(expr)
+        return expr
+
+    def parse_primary(self):
+        kind, text, column = self.take()
+        if kind is None:
+            self.fail("operand missing")
+        if text == "(":
+            expr = self.parse_or()
+            kind, text, column = self.take()
+            if text != ")":
+                self.fail("missing ')'", column)
+            return expr
+        if kind != "word":
+            self.fail(f"unexpected '{text}'", column)
+        if text in ("0", "1"):
+            return Const(int(text))
+        if not PIN_NAME.match(text):
+            self.fail(f"bad name '{text}'", column)
+        if text not in self.pins:
+            self.fail(f"unknown pin '{text}'", column)
+        return Pin(text)
+
+
+def parse(text, pins, place=None):
+    if not isinstance(text, str):
+        _fail(place, f"function {text!r} is not a string")
+    return _Parser(text, pins, place).parse()
+
+
+def evaluate(expr, assignment):
+    match expr:
+        case Const(value):
+            return value
+        case Pin(name):
+            if name not in assignment:
+                raise LogicError(f"no level given for pin {name}")
+            level = assignment[name]
+            if level not in (0, 1):
+                raise LogicError(f"pin {name} has level {level!r}, not 0 or 1")
+            return int(level)
+        case Not(operand):
+            return 1 - evaluate(operand, assignment)
+        case Binary("&", left, right):
+            return evaluate(left, assignment) & evaluate(right, assignment)
+        case Binary("|", left, right):
+            return evaluate(left, assignment) | evaluate(right, assignment)
+        case Binary("^", left, right):
+            return evaluate(left, assignment) ^ evaluate(right, assignment)
+    raise LogicError(f"not an expression: {expr!r}")
+
+
+def _assignments(pins):
+    for levels in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, levels))
+
+
+def depends_on(expr, pins, pin):
+    others = [name for name in pins if name != pin]
+    return any(
+        evaluate(expr, {**side, pin: 0}) != evaluate(expr, {**side, pin: 1})
+        for side in _assignments(others)
+    )
+
+
+# CELLS
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: dict  # pin -> function text
+    three_state: dict = field(default_factory=dict)  # pin -> text that is true when the pin is off
+    source: str | None = field(default=None, compare=False)
+
+    def __post_init__(self):
+        object.__setattr__(self, "inputs", tuple(self.inputs))
+        object.__setattr__(self, "outputs", dict(self.outputs))
+        object.__setattr__(self, "three_state", dict(self.three_state))
+        self._check()
+
+    def __hash__(self):
+        return hash((self.name, self.inputs, tuple(self.outputs.items()), tuple(self.three_state.items())))
+
+    def place(self, pin=None):
+        return _place(self.source, self.name, pin)
+
+    def function(self, pin):
+        if pin not in self.outputs:
+            _fail(self.place(), f"no output {pin}")
+        return parse(self.outputs[pin], self.inputs, self.place(pin))
+
+    def off_expression(self, pin):
+        if pin not in self.three_state:
+            return None
+        return parse(self.three_state[pin], self.inputs, self.place(pin))
+
+    def _check(self):
+        seen = set()
+        for pin in self.inputs + tuple(self.outputs):
+            if not isinstance(pin, str) or not PIN_NAME.match(pin):
+                _fail(self.place(), f"bad pin name {pin!r}")
+            if pin in seen:
+                _fail(self.place(pin), "pin is listed twice")
+            seen.add(pin)
+        if not self.outputs:
+            _fail(self.place(), "cell has no outputs")
+
+        used = set()
+        for pin in self.outputs:
+            function = self.function(pin)
+            used.update(name for name in self.inputs if depends_on(function, self.inputs, name))
+        for pin in self.three_state:
+            if pin not in self.outputs:
+                _fail(self.place(pin), "three_state names a pin that is not an output")
+            off = self.off_expression(pin)
+            levels = {evaluate(off, assignment) for assignment in _assignments(self.inputs)}
+            if len(levels) == 1:
+                _fail(self.place(pin), f"three_state '{self.three_state[pin]}' is constant")
+            used.update(name for name in self.inputs if depends_on(off, self.inputs, name))
+        for pin in self.inputs:
+            if pin not in used:
+                _fail(self.place(pin), "input drives no output")
+
+
+def _cell_at_line(text, line):
+    header = None
+    for number, row in enumerate(text.splitlines(), 1):
+        if number > line:
+            break
+        match = re.match(r'\s*\[+\s*"?([A-Za-z0-9_]+)', row)
+        if match:
+            header = match.group(1)
+    return header
+
+
+def load_cells(path=None):
+    path = Path(path) if path is not None else CELLS_FILE
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        _fail(str(path), "cell file not found")
+    except OSError as error:
+        _fail(str(path), f"cannot read cell file ({error.strerror})")
+
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        line = re.search(r"line (\d+)", str(error))
+        cell = _cell_at_line(text, int(line.group(1))) if line else None
+        _fail(_place(path, cell), f"TOML error: {error}")
+    if not data:
+        _fail(str(path), "no cells")
+
+    cells = {}
+    for name, table in data.items():
+        place = _place(path, name)
+        if not isinstance(table, dict):
+            _fail(place, "is not a table")
+        for key in table:
+            if key not in CELL_KEYS:
+                _fail(place, f"unknown key '{key}'")
+        inputs = table.get("inputs")
+        if not isinstance(inputs, list):
+            _fail(place, "inputs must be a list of pin names")
+        for key in ("outputs", "three_state"):
+            pins = table.get(key, {})
+            if not isinstance(pins, dict):
+                _fail(place, f"{key} must be a table of pin = text")
+            for pin, function in pins.items():
+                if not isinstance(function, str):
+                    _fail(_place(path, name, pin), f"{key} entry {function!r} is not a string")
+        cells[name] = Cell(name, tuple(inputs), table.get("outputs", {}), table.get("three_state", {}), str(path))
+    return cells
+
+
+# ARC STATES
+def when_text(side):
+    return "&".join(pin if level else f"!{pin}" for pin, level in side) or None
+
+
+def sdf_cond_text(side):
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in side) or None
+
+
+def _side_key(related_pin, pin, side):
+    key = f"{related_pin}>{pin}"
+    if side:
+        key += ":" + ",".join(f"{name}={level}" for name, level in side)
+    return key
+
+
+def _flip(edge):
+    if edge not in EDGES:
+        raise LogicError(f"edge {edge!r} is not rise or fall")
+    return "fall" if edge == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class ArcState:
+    cell: str
+    related_pin: str
+    pin: str
+    sense: str
+    side: tuple  # (pin, level) pairs in input order
+    when: str | None
+    sdf_cond: str | None
+
+    @property
+    def key(self):
+        return _side_key(self.related_pin, self.pin, self.side)
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+    def output_edge(self, input_edge):
+        flipped = _flip(input_edge)
+        return input_edge if self.sense == "positive_unate" else flipped
+
+
+@dataclass(frozen=True)
+class EnableState:
+    cell: str
+    related_pin: str  # the enable pin
+    pin: str  # the three-state output
+    side: tuple
+    when: str | None
+    sdf_cond: str | None
+    enable_level: int  # related_pin level that drives pin
+    output_level: int  # level pin is driven to
+
+    @property
+    def key(self):
+        return _side_key(self.related_pin, self.pin, self.side)
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+    @property
+    def enable_sense(self):
+        return "positive_unate" if self.enable_level else "negative_unate"
+
+    @property
+    def disable_sense(self):
+        return "negative_unate" if self.enable_level else "positive_unate"
+
+
+def arc_states(cell):
+    """One state per output, input and side assignment in which the output follows or inverts the input."""
+    states = []
+    for pin in cell.outputs:
+        function = cell.function(pin)
+        off = cell.off_expression(pin)
+        for related_pin in cell.inputs:
+            # Arcs from an enable pin are three-state arcs and come from enable_states
+            if off is not None and depends_on(off, cell.inputs, related_pin):
+                continue
+            others = [name for name in cell.inputs if name != related_pin]
+            for assignment in _assignments(others):
+                if off is not None and evaluate(off, {**assignment, related_pin: 0}):
+                    continue
+                low = evaluate(function, {**assignment, related_pin: 0})
+                high = evaluate(function, {**assignment, related_pin: 1})
+                if low == high:
+                    continue
+                side = tuple(assignment.items())
+                sense = "positive_unate" if high else "negative_unate"
+                states.append(ArcState(cell.name, related_pin, pin, sense, side, when_text(side), sdf_cond_text(side)))
+    return states
+
+
+def enable_states(cell):
+    """One state per three-state output, enable pin and side assignment in which the pin turns the output on."""
+    states = []
+    for pin in cell.three_state:
+        function = cell.function(pin)
+        off = cell.off_expression(pin)
+        for related_pin in cell.inputs:
+            others = [name for name in cell.inputs if name != related_pin]
+            for assignment in _assignments(others):
+                off_low = evaluate(off, {**assignment, related_pin: 0})
+                off_high = evaluate(off, {**assignment, related_pin: 1})
+                if off_low == off_high:
+                    continue
+                enable_level = 0 if off_high else 1
+                output_level = evaluate(function, {**assignment, related_pin: enable_level})
+                side = tuple(assignment.items())
+                states.append(EnableState(cell.name, related_pin, pin, side, when_text(side), sdf_cond_text(side),
+                                          enable_level, output_level))
+    return states
+
+
+def pin_sense(states):
+    """Timing sense of each (related_pin, pin) arc over the states given."""
+    senses = {}
+    cells = set()
+    for state in states:
+        sense = getattr(state, "sense", None)
+        if sense not in SENSES:
+            raise LogicError(f"cell {state.cell}: arc state {state.key} has sense {sense!r}")
+        cells.add(state.cell)
+        if len(cells) > 1:
+            raise LogicError(f"arc states of more than one cell: {', '.join(sorted(cells))}")
+        arc = (state.related_pin, state.pin)
+        previous = senses.get(arc)
+        senses[arc] = state.sense if previous in (None, state.sense) else "non_unate"
+    return senses
+
+
+def input_states(cell):
+    """Every input assignment with its when text and output levels, for leakage."""
+    states = []
+    offs = {pin: cell.off_expression(pin) for pin in cell.outputs}
+    functions = {pin: cell.function(pin) for pin in cell.outputs}
+    for assignment in _assignments(cell.inputs):
+        side = tuple(assignment.items())
+        outputs = {}
+        for pin, function in functions.items():
+            off = offs[pin]
+            outputs[pin] = None if off is not None and evaluate(off, assignment) else evaluate(function, assignment)
+        states.append({
+            "assignment": assignment,
+            "when": when_text(side),
+            "sdf_cond": sdf_cond_text(side),
+            "outputs": outputs,  # None where a three-state output is off
+        })
+    return states
+
+
+def sensitising_state(cell, related_pin, pin, input_edge):
+    """First arc or enable state in which related_pin controls pin."""
+    # One state serves both edges, so the pin capacitance of either edge and
+    # the fanout copies that stand for it are taken in the same state.
+    if input_edge not in EDGES:
+        _fail(cell.place(related_pin), f"input edge {input_edge!r} is not rise or fall")
+    if related_pin not in cell.inputs:
+        _fail(cell.place(), f"no input {related_pin}")
+    if pin not in cell.outputs:
+        _fail(cell.place(), f"no output {pin}")
+
+    for states in (arc_states(cell), enable_states(cell)):
+        for state in states:
+            if state.related_pin == related_pin and state.pin == pin:
+                return state
+    _fail(cell.place(related_pin), f"never controls {pin}")
+
+
+# LIBERTY FUNCTION
+def _prime_implicants(minterms):
+    current = set(minterms)
+    primes = set()
+    while current:
+        merged = set()
+        used = set()
+        for cube in current:
+            for index, level in enumerate(cube):
+                if level is None:
+                    continue
+                neighbour = cube[:index] + (1 - level,) + cube[index + 1:]
+                if neighbour in current:
+                    merged.add(cube[:index] + (None,) + cube[index + 1:])
+                    used.add(cube)
+        primes |= current - used
+        current = merged
+    return primes
+
+
+def _covers(cube, minterm):
+    return all(level is None or level == bit for level, bit in zip(cube, minterm))
+
+
+def _term_order(cube):
+    literals = sum(level is not None for level in cube)
+    return (literals, tuple(2 if level is None else 1 - level for level in cube))
+
+
+def _cover(minterms, primes):
+    order = sorted(primes, key=_term_order)
+    covered_by = {cube: {m for m in minterms if _covers(cube, m)} for cube in order}
+
+    # essential primes, then the widest remaining
+    chosen = []
+    for minterm in minterms:
+        covering = [cube for cube in order if minterm in covered_by[cube]]
+        if len(covering) == 1 and covering[0] not in chosen:
+            chosen.append(covering[0])
+    uncovered = set(minterms).difference(*(covered_by[cube] for cube in chosen))
+    while uncovered:
+        best = max(order, key=lambda cube: len(covered_by[cube] & uncovered))
+        chosen.append(best)
+        uncovered -= covered_by[best]
+
+    # drop terms that the others already cover
+    for cube in sorted(chosen, key=_term_order, reverse=True):
+        rest = [other for other in chosen if other != cube]
+        if set(minterms) <= set().union(*(covered_by[other] for other in rest)):
+            chosen = rest
+    return sorted(chosen, key=_term_order)
+
+
+def liberty_function(text, pins, place=None):
+    """Irredundant sum of prime implicants, terms and literals in pin order."""
+    pins = tuple(pins)
+    expr = parse(text, pins, place)
+    minterms = [
+        tuple(assignment.values()) for assignment in _assignments(pins) if evaluate(expr, assignment)
+    ]
+    if not minterms:
+        return "0"
+    if len(minterms) == 2 ** len(pins):
+        return "1"
+
+    terms = []
+    for cube in _cover(minterms, _prime_implicants(minterms)):
+        literals = [pin if level else f"!{pin}" for pin, level in zip(pins, cube) if level is not None]
+        terms.append("(" + "&".join(literals) + ")")
+    return " | ".join(terms)

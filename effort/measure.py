@@ -1,0 +1,120 @@
+import numpy
+
+SETTLE_FRACTION = 0.02
+VERSION = 3  # part of every cache key, raised when the figures taken from a run change
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+class Thresholds:
+    """Switching and slew levels as fractions of the supply, from the kit header."""
+
+    def __init__(self, header, vdd):
+        self.vdd = vdd
+        self.input_rise = header.input_threshold_pct_rise / 100
+        self.input_fall = header.input_threshold_pct_fall / 100
+        self.output_rise = header.output_threshold_pct_rise / 100
+        self.output_fall = header.output_threshold_pct_fall / 100
+        self.lower_rise = header.slew_lower_threshold_pct_rise / 100
+        self.upper_rise = header.slew_upper_threshold_pct_rise / 100
+        self.lower_fall = header.slew_lower_threshold_pct_fall / 100
+        self.upper_fall = header.slew_upper_threshold_pct_fall / 100
+        self.derate = header.slew_derate_from_library
+
+    def as_dict(self):
+        return dict(vars(self))
+
+
+def crossing(time, wave, level, rising, start, stop):
+    """First time in [start, stop] where wave crosses level in the given direction."""
+    low = numpy.searchsorted(time, start)
+    # one sample past stop, so a crossing between the last sample and stop is found
+    high = numpy.searchsorted(time, stop, side="right") + 1
+    segment = wave[max(low - 1, 0):high]
+    times = time[max(low - 1, 0):high]
+    if rising:
+        hits = numpy.nonzero((segment[:-1] < level) & (segment[1:] >= level))[0]
+    else:
+        hits = numpy.nonzero((segment[:-1] > level) & (segment[1:] <= level))[0]
+    for index in hits:
+        t0, t1 = times[index], times[index + 1]
+        v0, v1 = segment[index], segment[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= when <= stop:
+            return float(when)
+    return None
+
+
+def value_at(time, wave, when):
+    return float(numpy.interp(when, time, wave))
+
+
+def charge(time, current, start, stop):
+    """Charge delivered by a source between start and stop (ngspice gives source current into its + node)."""
+    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(-numpy.trapezoid(numpy.interp(grid, time, current), grid))
+
+
+def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window_end, rising):
+    """Delay, slew and charges of one input edge; outputs that do not switch are reported as such."""
+    vdd = thresholds.vdd
+    time = vectors["time"]
+    level = (thresholds.input_rise if rising else thresholds.input_fall) * vdd
+    wave = vectors[related.lower()]
+    input_cross = crossing(time, wave, level, rising, edge_start, edge_start + ramp * 1.01 + 1e-13)
+    if input_cross is None:
+        raise MeasureError(f"input {related} did not cross {level:.3f} V in its ramp")
+    figures = {"input_cross": input_cross}
+    for pin in outputs:
+        out = vectors[pin.lower()]
+        before = value_at(time, out, edge_start)
+        after = value_at(time, out, window_end)
+        result = {"switched": False, "settled": True}
+        if abs(after - before) > 0.5 * vdd:
+            out_rising = after > before
+            threshold = (thresholds.output_rise if out_rising else thresholds.output_fall) * vdd
+            cross = crossing(time, out, threshold, out_rising, edge_start, window_end)
+            if out_rising:
+                low, high = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
+                first = crossing(time, out, low, True, edge_start, window_end)
+                second = crossing(time, out, high, True, edge_start, window_end)
+            else:
+                low, high = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
+                first = crossing(time, out, low, False, edge_start, window_end)
+                second = crossing(time, out, high, False, edge_start, window_end)
+            target = vdd if out_rising else 0.0
+            if cross is None or first is None or second is None:
+                # still moving at the end of the window: the caller extends the window
+                figures[pin] = {"switched": True, "rising": out_rising, "settled": False}
+                continue
+            result = {
+                "switched": True,
+                "rising": out_rising,
+                "delay": cross - input_cross,
+                "slew": (second - first) / thresholds.derate,
+                "settled": abs(after - target) <= SETTLE_FRACTION * vdd,
+            }
+        else:
+            rail = vdd if before > 0.5 * vdd else 0.0
+            result["settled"] = abs(after - rail) <= SETTLE_FRACTION * vdd and abs(before - rail) <= SETTLE_FRACTION * vdd
+        figures[pin] = result
+    figures["supply_charge"] = charge(time, vectors["i(vvpwr)"], edge_start, window_end)
+    figures["input_charge"] = charge(time, vectors[f"i(v{related.lower()})"], edge_start, window_end)
+    figures["input_charge_ramp"] = charge(time, vectors[f"i(v{related.lower()})"], edge_start, edge_start + ramp)
+    figures["input_charge_half"] = charge(time, vectors[f"i(v{related.lower()})"], edge_start, input_cross)
+    return figures
+
+
+def tran_figures(vectors, thresholds, spec):
+    """Figures of both edges of a general or fanout bench transient."""
+    edges = []
+    for edge in spec["edges"]:
+        edges.append(edge_figures(vectors, thresholds, spec["related"], spec["outputs"], edge["start"],
+                                  edge["ramp"], edge["end"], edge["rising"]))
+    return {"edges": edges}
+
+
+def settled(figures):
+    return all(item["settled"] for edge in figures["edges"] for key, item in edge.items() if isinstance(item, dict))

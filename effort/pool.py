@@ -1,0 +1,191 @@
+import multiprocessing
+import os
+import sys
+import time
+from collections import defaultdict
+from multiprocessing.connection import wait
+from pathlib import Path
+
+from .session import worker_main
+
+LOAD_STEPS = 200_000  # a model load costs about as much as this many time steps
+POINT_STEPS = 2_000  # and a reset, a few commands and the measurement as this many
+
+
+def cost(point):
+    """Time steps of a point's analysis, the measure of its run time."""
+    words = point.analysis.split()
+    if words[0] != "tran":
+        return POINT_STEPS
+    return POINT_STEPS + float(words[2]) / float(words[-1])
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Worker:
+    def __init__(self, context, index, run_root):
+        self.index = index
+        self.run_dir = Path(run_root) / f"worker-{index}"
+        self.connection, child = context.Pipe()
+        self.process = context.Process(target=worker_main, args=(child, str(self.run_dir)), daemon=True)
+        self.process.start()
+        child.close()
+        self.session_key = None
+        self.job = None
+
+    def stop(self):
+        try:
+            self.connection.send(None)
+        except (BrokenPipeError, OSError):
+            pass
+        self.process.join(timeout=5)
+        if self.process.is_alive():
+            self.process.kill()
+            self.process.join()
+
+
+class Pool:
+    """Spawned ngspice workers, each holding one circuit; jobs go to a worker that holds their session."""
+
+    def __init__(self, jobs, run_root, cache, environment, thresholds, progress=True):
+        # Workers inherit these at start; libgomp reads them once, when libngspice loads
+        os.environ["OMP_NUM_THREADS"] = "1"
+        os.environ["OPENBLAS_NUM_THREADS"] = "1"
+        self.context = multiprocessing.get_context("spawn")
+        self.size = max(1, jobs)
+        self.run_root = Path(run_root)
+        self.cache = cache
+        self.environment = environment
+        self.thresholds = thresholds
+        self.progress = progress
+        self.workers = []
+        self.next_index = 0
+        self.loads = 0
+        self.transients = 0
+        self.load_keys = defaultdict(int)
+
+    def _spawn(self):
+        worker = Worker(self.context, self.next_index, self.run_root)
+        self.next_index += 1
+        return worker
+
+    def _replace(self, worker):
+        worker.stop()
+        self.workers.remove(worker)
+        fresh = self._spawn()
+        self.workers.append(fresh)
+        return fresh
+
+    def close(self):
+        for worker in self.workers:
+            worker.stop()
+        self.workers = []
+
+    def run(self, points, label="points"):
+        """Figures for every point, from the cache or from ngspice, in the order given."""
+        results = [None] * len(points)
+        keys = [point.key(self.environment) for point in points]
+        pending = defaultdict(list)
+        for index, (point, key) in enumerate(zip(points, keys)):
+            cached = self.cache.get(key)
+            if cached is not None:
+                results[index] = cached
+            else:
+                pending[point.session.key].append(index)
+        total = sum(len(items) for items in pending.values())
+        if total == 0:
+            return results
+
+        # JOBS, LONGEST SESSION FIRST
+        jobs = []
+        for session_key, indices in sorted(pending.items(), key=lambda item: -sum(cost(points[i]) for i in item[1])):
+            costs = [cost(points[i]) for i in indices]
+            target = max(sum(costs) / self.size, LOAD_STEPS)
+            chunk, accumulated = [], 0.0
+            for index, steps in zip(indices, costs):
+                chunk.append(index)
+                accumulated += steps
+                if accumulated >= target:
+                    jobs.append({"session": points[index].session, "indices": chunk, "tries": 0})
+                    chunk, accumulated = [], 0.0
+            if chunk:
+                jobs.append({"session": points[chunk[0]].session, "indices": chunk, "tries": 0})
+        while len(self.workers) < min(self.size, len(jobs)):
+            self.workers.append(self._spawn())
+
+        done = 0
+        started = time.time()
+        last_report = 0.0
+        queue = list(jobs)
+        while queue or any(worker.job for worker in self.workers):
+            # DISPATCH
+            for stage in ("same", "fresh", "replace"):
+                for worker in list(self.workers):
+                    if worker.job or not queue:
+                        continue
+                    if stage == "same":
+                        job = next((item for item in queue if item["session"].key == worker.session_key), None)
+                    elif stage == "fresh":
+                        job = queue[0] if worker.session_key is None else None
+                    else:
+                        # one libngspice holds one circuit, so a worker that changes circuit is replaced
+                        held = {other.session_key for other in self.workers if other.job}
+                        job = next((item for item in queue if item["session"].key not in held), queue[0])
+                        worker = self._replace(worker)
+                    if job is None:
+                        continue
+                    queue.remove(job)
+                    if worker.session_key is None:
+                        self.loads += 1
+                        self.load_keys[job["session"].key] += 1
+                    worker.session_key = job["session"].key
+                    worker.job = job
+                    worker.connection.send((job["session"], [points[i] for i in job["indices"]], self.thresholds))
+
+            # COLLECT
+            busy = {worker.connection: worker for worker in self.workers if worker.job}
+            for connection in wait(list(busy), timeout=1.0):
+                worker = busy[connection]
+                job = worker.job
+                try:
+                    replies = connection.recv()
+                except (EOFError, OSError):
+                    # a dead worker is replaced and its job retried once
+                    self._replace(worker)
+                    job["tries"] += 1
+                    if job["tries"] > 1:
+                        raise SimulationError(f"worker died twice on {job['session'].key}")
+                    queue.insert(0, job)
+                    continue
+                worker.job = None
+                for index, (status, figures) in zip(job["indices"], replies):
+                    if status != "ok":
+                        point = points[index]
+                        raise SimulationError(
+                            f"{point.session.cell} ({point.session.kind}) point {keys[index][:12]} "
+                            f"{point.measure.get('label', '')}: {figures}")
+                    self.cache.put(keys[index], figures)
+                    results[index] = figures
+                    self.transients += 1
+                    done += 1
+                if len(replies) < len(job["indices"]):
+                    index = job["indices"][len(replies)]
+                    raise SimulationError(f"{points[index].session.cell}: worker returned no result for point {keys[index][:12]}")
+            for worker in list(self.workers):
+                if worker.job and not worker.process.is_alive():
+                    job = worker.job
+                    self._replace(worker)
+                    job["tries"] += 1
+                    if job["tries"] > 1:
+                        raise SimulationError(f"worker died twice on {job['session'].key}")
+                    queue.insert(0, job)
+
+            if self.progress and time.time() - last_report > 5:
+                last_report = time.time()
+                print(f"  {label}: {done}/{total} simulated, {time.time() - started:.0f} s, "
+                      f"{self.loads} model loads", file=sys.stderr, flush=True)
+        if self.progress:
+            print(f"  {label}: {total} simulated in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+        return results

@@ -1,0 +1,100 @@
+import os
+import time
+import traceback
+from pathlib import Path
+
+from . import bench, measure
+from .ngspice import NgSpice, SpiceError
+
+MAX_EXTENSIONS = 2
+
+
+class PointError(RuntimeError):
+    pass
+
+
+class Session:
+    """A worker's libngspice with one bench loaded."""
+
+    def __init__(self, spec, run_dir):
+        self.spec = spec
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        os.chdir(self.run_dir)
+        self.spice = NgSpice()
+        # ngspice starts two OpenMP threads per instance unless told, which stalls a full pool
+        self.spice.command("set num_threads=1")
+        self.spice.command("set ngbehavior=hsa")
+        self.spice.command("set ng_nomodcheck")
+        self.deck = spec.render()
+        (self.run_dir / "bench.sp").write_text(self.deck)
+        started = time.perf_counter()
+        self.spice.load(self.deck)
+        self.load_seconds = time.perf_counter() - started
+
+    def run(self, point, thresholds):
+        # every parameter is set, so nothing is left over from the previous point
+        values = {**self.spec.defaults(), **point.values}
+        measure_spec = dict(point.measure)
+        analysis = point.analysis
+        started = time.perf_counter()
+        for attempt in range(MAX_EXTENSIONS + 1):
+            for name, value in values.items():
+                self.spice.command(f"alterparam {name}={value:.9e}")
+            self.spice.command("reset")
+            try:
+                self.spice.command(analysis)
+                result = self.collect(analysis, measure_spec, thresholds)
+            finally:
+                self.spice.command("destroy all", check=False)
+            if analysis == "op" or measure.settled(result) or not measure_spec.get("window"):
+                result["attempts"] = attempt + 1
+                result["solve_seconds"] = time.perf_counter() - started
+                return result
+            window = measure_spec["window"] * 2
+            ramp = measure_spec["ramp"]
+            values_new, analysis, edges = bench.drive_values(
+                self.spec, measure_spec["related"], ramp, window, {}, thresholds.vdd)
+            for name, value in values_new.items():
+                if name.startswith(("t1_", "t2_", "tr_")):
+                    values[name] = value
+            if measure_spec.get("invert"):
+                edges = [dict(edge, rising=not edge["rising"]) for edge in edges]
+            measure_spec.update(window=window, edges=edges)
+        raise PointError(f"outputs not settled after {MAX_EXTENSIONS} extensions of the window")
+
+    def collect(self, analysis, spec, thresholds):
+        if analysis == "op":
+            current = self.spice.vector("i(vvpwr)")
+            return {"supply_current": -float(current[0])}
+        names = ["time", "i(vvpwr)", f"i(v{spec['related'].lower()})"]
+        names += [pin.lower() for pin in self.spec.inputs] + [pin.lower() for pin in self.spec.outputs]
+        vectors = {name: self.spice.vector(name) for name in names}
+        return measure.tran_figures(vectors, thresholds, spec)
+
+
+def worker_main(connection, run_dir):
+    """Serve points for one session until told to stop."""
+    os.environ["OMP_NUM_THREADS"] = "1"
+    session = None
+    while True:
+        try:
+            message = connection.recv()
+        except EOFError:
+            return
+        if message is None:
+            return
+        spec, points, thresholds = message
+        replies = []
+        try:
+            if session is None:
+                session = Session(spec, run_dir)
+            elif session.spec != spec:
+                raise PointError("worker asked to change circuit")
+            for point in points:
+                replies.append(("ok", session.run(point, thresholds)))
+        except (SpiceError, measure.MeasureError, PointError) as error:
+            replies.append(("error", f"{error}"))
+        except Exception:
+            replies.append(("error", traceback.format_exc()))
+        connection.send(replies)

@@ -1,0 +1,5 @@
+[case_ebuf]
+inputs = ["A", "TE"]
+three_state = { Z = "TE & !TE" }
+[case_ebuf.outputs]
+Z = "A"

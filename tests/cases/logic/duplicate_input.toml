@@ -1,0 +1,4 @@
+[case_and2]
+inputs = ["A", "B", "A"]
+[case_and2.outputs]
+Y = "A & B"

@@ -1,0 +1,7 @@
+[case_inv]
+inputs = ["A"]
+[case_inv.outputs]
+Y = "!A"
+
+[case_empty]
+inputs = ["A", "B"]

@@ -1,0 +1,4 @@
+[case_buf]
+inputs = ["A", "Y"]
+[case_buf.outputs]
+Y = "A & Y"

@@ -1,0 +1,3 @@
+[case_inv]
+inputs = ["A"]
+function = "!A"

@@ -1,0 +1,129 @@
+import pytest
+
+import spice_host as host
+from effort import cli, extract, logic
+from effort.cache import Cache
+from effort.extract import extract_cell
+from effort.header import header_text
+from effort.kit import Kit
+from effort.pool import Pool, SimulationError
+
+CELL = host.CELL
+
+
+def run_cli(build, *arguments):
+    return cli.main(["--build", str(build), "--jobs", "1", *arguments])
+
+
+def liberty_files(folder):
+    return sorted(folder.rglob("*.lib"))
+
+
+@pytest.fixture
+def skip_extraction(monkeypatch):
+    # these cases fail after extraction, which is exercised in test_extract
+    monkeypatch.setattr(extract, "extract_all", lambda cells, build_dir, kit=None: {})
+
+
+# KIT, TOOLS AND CELLS
+def test_missing_kit(tmp_path, monkeypatch, capsys):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    assert run_cli(tmp_path / "build", "build", CELL) == 2
+    assert f"PDK not found: {empty / 'sky130A'}" in capsys.readouterr().err
+    assert liberty_files(tmp_path) == []
+
+
+def test_missing_magic(tmp_path, monkeypatch, capsys):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    monkeypatch.setenv("PATH", str(bin_dir))
+    assert run_cli(tmp_path / "build", "extract", CELL) == 2
+    error = capsys.readouterr().err
+    assert f"{CELL}: Magic (magic) not found on PATH" in error
+    assert liberty_files(tmp_path) == []
+
+
+def test_cell_missing_from_the_kit(tmp_path, capsys):
+    assert run_cli(tmp_path / "build", "build", "sky130_fd_sc_hd__nokit_1") == 2
+    error = capsys.readouterr().err
+    assert "layout of sky130_fd_sc_hd__nokit_1 not found" in error
+    assert "sky130_fd_sc_hd__nokit_1.mag" in error
+    assert liberty_files(tmp_path) == []
+
+
+# GARBLED INPUT FILES
+def test_unknown_pin_in_cells_file(tmp_path, monkeypatch, capsys, skip_extraction):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'[{CELL}]\ninputs = ["A"]\n[{CELL}.outputs]\nY = "!B"\n')
+    monkeypatch.setattr(logic, "CELLS_FILE", cells)
+    assert run_cli(tmp_path / "build", "build", CELL) == 2
+    error = capsys.readouterr().err
+    assert str(cells) in error
+    assert f"cell {CELL} pin Y" in error and "unknown pin 'B'" in error
+    assert liberty_files(tmp_path) == []
+
+
+def test_header_without_a_threshold(tmp_path, monkeypatch, capsys, skip_extraction):
+    kit = Kit()
+    lines = header_text(kit.liberty("tt_025C_1v80")).splitlines(keepends=True)
+    garbled = [line for line in lines if "slew_upper_threshold_pct_rise" not in line]
+    assert len(garbled) == len(lines) - 1
+    copy = tmp_path / "nokit.lib.header"
+    copy.write_text("".join(garbled))
+    monkeypatch.setattr(Kit, "liberty", lambda self, corner: copy)
+    assert run_cli(tmp_path / "build", "build", CELL) == 2
+    error = capsys.readouterr().err
+    assert f"{copy}: header has no slew_upper_threshold_pct_rise" in error
+    assert liberty_files(tmp_path / "build") == []
+
+
+# POINTS THROUGH THE POOL
+@pytest.fixture(scope="module")
+def pool(tmp_path_factory):
+    kit = Kit()
+    build = tmp_path_factory.mktemp("build")
+    spec = host.arc_spec(kit, extract_cell(CELL, build, kit))
+    cache = Cache(build / "cache")
+    workers = Pool(1, build / "run", cache, "bad input", host.thresholds(kit), progress=False)
+    yield workers, spec, cache
+    workers.close()
+
+
+def measured(figures):
+    return {name: value for name, value in figures.items() if name != "solve_seconds"}
+
+
+def test_corrupt_cache_entry_is_simulated_again(pool):
+    workers, spec, cache = pool
+    point = host.arc_point(spec, 30e-12, 5e-15, 0.5e-9, "cached arc")
+    first = workers.run([point])[0]
+    simulated = workers.transients
+    cache.path(point.key(workers.environment)).write_text("{ garbage")
+    second = workers.run([point])[0]
+    assert workers.transients == simulated + 1
+    assert measured(second) == measured(first)
+    assert measured(workers.run([point])[0]) == measured(first)
+    assert workers.transients == simulated + 1
+
+
+def test_ngspice_error_in_a_point(pool):
+    workers, spec, _ = pool
+    point = host.arc_point(spec, 30e-12, 5e-15, 0.5e-9, "arc starting after its stop")
+    point.analysis = "tran 1e-12 1.2e-9 2e-9 1e-12"
+    with pytest.raises(SimulationError) as caught:
+        workers.run([point])
+    message = str(caught.value)
+    assert f"{CELL} (extracted) point {point.key(workers.environment)[:12]} arc starting after its stop" in message
+    assert "TSTART is invalid" in message
+
+
+def test_output_that_never_crosses(pool):
+    workers, spec, _ = pool
+    point = host.arc_point(spec, 30e-12, 1e-12, 0.3e-9, "arc into 1 pF")
+    with pytest.raises(SimulationError) as caught:
+        workers.run([point])
+    message = str(caught.value)
+    assert f"{CELL} (extracted) point {point.key(workers.environment)[:12]} arc into 1 pF" in message
+    assert "not settled after 2 extensions" in message

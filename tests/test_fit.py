@@ -1,0 +1,245 @@
+import math
+
+import numpy as np
+import pytest
+
+from effort.fit import (EffortFit, PlaybackPoint, fanout_h, fit_effort, fit_tau, playback, predict, within,
+                        worst)
+
+PS = 1e-12
+TRAINING = [1, 2, 3, 4, 6, 8]
+
+
+def synthetic(g, p, tau, h=TRAINING):
+    return [tau * (g * load + p) for load in h]
+
+
+def ideal(g=1.0, p=1.2, tau=5 * PS):
+    return EffortFit(g=g, p=p, g_stderr=0.0, p_stderr=0.0, r2=1.0, tau=tau, h=np.array(TRAINING, dtype=float),
+                     delay=np.array(synthetic(g, p, tau)), residuals=np.zeros(len(TRAINING)))
+
+
+# TAU
+def test_tau_is_the_slope_for_a_unit_inverter():
+    tau, intercept, stderr = fit_tau(TRAINING, synthetic(1.0, 1.2, 5 * PS))
+
+    assert tau == pytest.approx(5 * PS, rel=1e-9)
+    assert intercept == pytest.approx(6 * PS, rel=1e-9)
+    assert stderr == pytest.approx(0.0, abs=1e-9 * PS)
+
+
+def test_tau_reports_a_standard_error_with_noise():
+    noise = [0.3 * PS, -0.2 * PS, 0.1 * PS, -0.25 * PS, 0.15 * PS, -0.1 * PS]
+    delay = [clean + extra for clean, extra in zip(synthetic(1.0, 1.2, 5 * PS), noise)]
+
+    tau, _, stderr = fit_tau(TRAINING, delay)
+
+    assert tau == pytest.approx(5 * PS, rel=0.02)
+    assert 0 < stderr < 0.1 * PS
+
+
+def test_tau_needs_delay_rising_with_h():
+    with pytest.raises(ValueError, match="slope"):
+        fit_tau([1, 2, 3], [30 * PS, 20 * PS, 10 * PS])
+
+
+# EFFORT FIT
+def test_fit_returns_known_g_and_p():
+    tau = 4.2 * PS
+    fit = fit_effort(TRAINING, synthetic(1.7, 0.85, tau), tau)
+
+    assert fit.g == pytest.approx(1.7, rel=1e-6)
+    assert fit.p == pytest.approx(0.85, rel=1e-6)
+    assert fit.tau == tau
+    assert fit.r2 == pytest.approx(1.0, abs=1e-12)
+    assert np.max(np.abs(fit.residuals)) < 1e-6 * PS
+    assert list(fit.h) == TRAINING
+
+
+def test_fit_with_noise_has_positive_standard_errors():
+    tau = 5 * PS
+    noise = [0.3 * PS, -0.2 * PS, 0.1 * PS, -0.25 * PS, 0.15 * PS, -0.1 * PS]
+    delay = [clean + extra for clean, extra in zip(synthetic(1.3, 1.2, tau), noise)]
+
+    fit = fit_effort(TRAINING, delay, tau)
+
+    assert fit.g == pytest.approx(1.3, rel=0.02)
+    assert fit.p == pytest.approx(1.2, rel=0.1)
+    assert 0 < fit.g_stderr < 0.05
+    assert 0 < fit.p_stderr < 0.2
+    assert 0.99 < fit.r2 < 1.0
+    assert fit.residuals == pytest.approx(np.array(delay) - predict(fit, TRAINING), abs=1e-6 * PS)
+
+
+def test_p_stays_at_its_bound_when_the_data_want_it_negative():
+    tau = 5 * PS
+    fit = fit_effort(TRAINING, synthetic(1.3, -0.5, tau), tau)
+
+    # With p held at 0, g = sum(h*d/tau)/sum(h^2) = (1.3*130 - 0.5*24)/130 = 157/130
+    assert fit.p == pytest.approx(0.0, abs=1e-9)
+    assert fit.g == pytest.approx(157 / 130, rel=1e-6)
+    assert fit.r2 < 1.0
+
+
+@pytest.mark.parametrize("h, delay, tau, message", [
+    ([1, 2], [11 * PS, 16 * PS], 5 * PS, "at least 3"),
+    ([1, 2, 3], [11 * PS, 16 * PS], 5 * PS, "one length"),
+    ([1, math.nan, 3], [11 * PS, 16 * PS, 21 * PS], 5 * PS, "finite"),
+    ([1, 2, 3], [11 * PS, math.nan, 21 * PS], 5 * PS, "finite"),
+    ([0, 2, 3], [11 * PS, 16 * PS, 21 * PS], 5 * PS, "positive"),
+    ([-1, 2, 3], [11 * PS, 16 * PS, 21 * PS], 5 * PS, "positive"),
+    ([2, 2, 2], [11 * PS, 16 * PS, 21 * PS], 5 * PS, "two different"),
+    ([1, 2, 3], [11 * PS, 16 * PS, 21 * PS], 0.0, "tau"),
+    ([1, 2, 3], [11 * PS, 16 * PS, 21 * PS], math.nan, "tau"),
+])
+def test_fit_rejects_bad_input(h, delay, tau, message):
+    with pytest.raises(ValueError, match=message):
+        fit_effort(h, delay, tau)
+
+
+def test_tau_fit_rejects_bad_input():
+    with pytest.raises(ValueError, match="at least 3"):
+        fit_tau([1, 2], [11 * PS, 16 * PS])
+    with pytest.raises(ValueError, match="finite"):
+        fit_tau([1, 2, 3], [11 * PS, math.inf, 21 * PS])
+
+
+# HAND CALCULATION
+def test_ideal_inverter_hand_calculation():
+    # d = 5 ps * (h + 1.2), worked out for h = 1 to 8
+    delays_ps = {1: 11.0, 2: 16.0, 3: 21.0, 4: 26.0, 5: 31.0, 6: 36.0, 7: 41.0, 8: 46.0}
+    tau = 5 * PS
+
+    fit = fit_effort(TRAINING, [delays_ps[load] * PS for load in TRAINING], tau)
+
+    assert fit.g == pytest.approx(1.0, rel=1e-6)
+    assert fit.p == pytest.approx(1.2, rel=1e-6)
+
+    # 5 ps * (1.5 + 1.2) = 13.5 ps and 5 ps * (2.5 + 1.2) = 18.5 ps
+    unseen = [1.5, 2.5, 5, 7]
+    measured = [13.5 * PS, 18.5 * PS, delays_ps[5] * PS, delays_ps[7] * PS]
+    points = playback(fit, unseen, measured)
+
+    assert [point.h for point in points] == unseen
+    assert [point.predicted for point in points] == pytest.approx(measured, rel=1e-6)
+    assert all(point.ok for point in points)
+    assert abs(worst(points).error_s) < 1e-5 * PS
+
+
+# PLAYBACK GATE
+@pytest.mark.parametrize("predicted_ps, measured_ps, expected", [
+    # percentage branch, 5% of 100 ps = 5 ps
+    (105.0, 100.0, True),
+    (95.0, 100.0, True),
+    (105.001, 100.0, False),
+    (94.999, 100.0, False),
+    # picosecond branch, 5% of 20 ps = 1 ps < 2 ps
+    (22.0, 20.0, True),
+    (18.0, 20.0, True),
+    (22.001, 20.0, False),
+    (17.999, 20.0, False),
+])
+def test_within_at_and_past_the_bound(predicted_ps, measured_ps, expected):
+    assert within(predicted_ps * PS, measured_ps * PS) is expected
+
+
+def test_within_takes_its_limits_as_arguments():
+    assert within(110 * PS, 100 * PS, pct=10.0)
+    assert not within(110 * PS, 100 * PS)
+    assert within(24 * PS, 20 * PS, ps=4.0)
+    assert not within(24 * PS, 20 * PS)
+
+
+def test_playback_at_and_past_the_percentage_bound():
+    fit = ideal()  # 46 ps at h = 8, where 5% is above 2 ps on both sides
+
+    at_limit = playback(fit, [8, 8], [46 * PS / 1.05, 46 * PS / 0.95])
+    past = playback(fit, [8, 8], [46 * PS / 1.0501, 46 * PS / 0.9499])
+
+    assert [point.ok for point in at_limit] == [True, True]
+    assert [point.error_pct for point in at_limit] == pytest.approx([5.0, -5.0])
+    assert [point.bound_s for point in at_limit] == pytest.approx([0.05 * 46 * PS / 1.05, 0.05 * 46 * PS / 0.95])
+    assert [point.ok for point in past] == [False, False]
+
+
+def test_playback_at_and_past_the_picosecond_bound():
+    fit = ideal()  # 11 ps at h = 1, where 5% is 0.55 ps
+
+    at_limit = playback(fit, [1, 1], [13 * PS, 9 * PS])
+    past = playback(fit, [1, 1], [13.001 * PS, 8.999 * PS])
+
+    assert [point.ok for point in at_limit] == [True, True]
+    assert [point.error_s for point in at_limit] == pytest.approx([-2 * PS, 2 * PS])
+    assert [point.bound_s for point in at_limit] == pytest.approx([2 * PS, 2 * PS])
+    assert [point.ok for point in past] == [False, False]
+
+
+def test_playback_rejects_bad_input():
+    fit = ideal()
+    with pytest.raises(ValueError, match="one nonzero length"):
+        playback(fit, [1, 2], [11 * PS])
+    with pytest.raises(ValueError, match="finite"):
+        playback(fit, [1, 2], [11 * PS, math.nan])
+    with pytest.raises(ValueError, match="positive"):
+        playback(fit, [0, 2], [11 * PS, 16 * PS])
+    with pytest.raises(ValueError, match="negative"):
+        playback(fit, [1, 2], [11 * PS, 16 * PS], pct=-1.0)
+
+
+# WORST POINT
+def test_worst_is_judged_against_each_bound():
+    fit = ideal()  # 16 ps at h = 2 and 46 ps at h = 8
+
+    # h = 2 misses by 1.4 ps of 2 ps (0.70), h = 8 by 1.5 ps of 2.225 ps (0.67)
+    small_error, large_error = playback(fit, [2, 8], [14.6 * PS, 44.5 * PS])
+
+    assert small_error.ratio > large_error.ratio
+    assert worst([small_error, large_error]) is small_error
+    assert worst([large_error, small_error]) is small_error
+
+
+def test_worst_breaks_ties_the_same_way_in_either_order():
+    first = PlaybackPoint(h=2.0, predicted=17 * PS, measured=16 * PS, error_s=1 * PS, error_pct=6.25, ok=True,
+                          bound_s=2 * PS)
+    second = PlaybackPoint(h=3.0, predicted=22 * PS, measured=21 * PS, error_s=1 * PS, error_pct=4.76, ok=True,
+                           bound_s=2 * PS)
+
+    assert worst([first, second]) is first
+    assert worst([second, first]) is first
+
+
+def test_worst_needs_points():
+    with pytest.raises(ValueError):
+        worst([])
+
+
+# FANOUT COPIES
+@pytest.mark.parametrize("copies, output_edge, input_edge, expected", [
+    (2, 5.0, 5.0, 2.0),
+    (2, 7.5, 6.3, 2.380952380952381),  # 15 / 6.3
+    (2, 6.3, 7.5, 1.68),
+    (4, 7.5, 6.3, 4.761904761904762),  # 30 / 6.3
+    (4, 6.3, 7.5, 3.36),
+])
+def test_fanout_h_hand_values(copies, output_edge, input_edge, expected):
+    assert fanout_h(copies, output_edge * 1e-15, input_edge * 1e-15) == pytest.approx(expected, rel=1e-12)
+
+
+def test_fanout_h_differs_between_edges_when_capacitances_differ():
+    rising = fanout_h(4, 7.5e-15, 6.3e-15)
+    falling = fanout_h(4, 6.3e-15, 7.5e-15)
+
+    assert rising != pytest.approx(falling, rel=0.05)
+
+
+@pytest.mark.parametrize("copies, output_edge, input_edge", [
+    (0, 7.5e-15, 6.3e-15),
+    (1.5, 7.5e-15, 6.3e-15),
+    (True, 7.5e-15, 6.3e-15),
+    (2, 0.0, 6.3e-15),
+    (2, 7.5e-15, -6.3e-15),
+    (2, math.nan, 6.3e-15),
+])
+def test_fanout_h_rejects_bad_input(copies, output_edge, input_edge):
+    with pytest.raises(ValueError):
+        fanout_h(copies, output_edge, input_edge)

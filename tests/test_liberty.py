@@ -1,0 +1,401 @@
+import copy
+import dataclasses
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from effort.header import read_header
+from effort.kit import Kit
+from effort.liberty import read_back, write_library
+
+LIBRARY = "effort_ss_100C_1v60"
+CORNER = {"name": "ss_100C_1v60", "process": 1.0, "voltage": 1.6, "temperature": 100.0}
+
+INV_T = [0.012, 0.07, 0.35, 1.4]  # ns
+INV_C = [0.0006, 0.0045, 0.031]  # pF
+AOI_T = [0.015, 0.2, 1.2]
+AOI_C = [0.0007, 0.002, 0.006, 0.017, 0.048]
+
+
+def plane(transitions, loads, base, per_ns, per_pf, twist):
+    """Made-up table rising in both axes with a cross term, so all four corners differ."""
+    return [[round(base + per_ns * t + per_pf * c + twist * t * c, 7) for c in loads] for t in transitions]
+
+
+def inverter():
+    t, c = INV_T, INV_C
+    return {
+        "cell": "sky130_fd_sc_hd__inv_1",
+        "area": 3.7536,
+        "index_1": t,
+        "index_2": c,
+        "pins": {
+            "A": {"direction": "input", "rise_capacitance": 0.00241, "fall_capacitance": 0.00227},
+            "Y": {"direction": "output", "function": "(!A)", "max_capacitance": 0.0731, "max_transition": 1.47},
+        },
+        "timing": [{
+            "pin": "Y", "related_pin": "A", "timing_sense": "negative_unate", "timing_type": "combinational",
+            "when": None, "sdf_cond": None,
+            "cell_rise": plane(t, c, 0.021, 0.31, 6.4, 0.9),
+            "rise_transition": plane(t, c, 0.017, 0.52, 11.3, 1.7),
+            "cell_fall": plane(t, c, 0.015, 0.24, 3.9, 0.6),
+            "fall_transition": plane(t, c, 0.011, 0.47, 6.1, 1.1),
+        }],
+        "internal_power": [{
+            "pin": "Y", "related_pin": "A", "when": None,
+            "rise_power": plane(t, c, 0.0021, 0.0013, 0.021, 0.004),
+            "fall_power": plane(t, c, 0.0018, 0.0017, 0.012, 0.003),
+        }],
+        "leakage": [{"when": "A", "value": 0.00134}, {"when": "!A", "value": 0.00412}],
+        "cell_leakage_power": 0.00273,
+    }
+
+
+def aoi():
+    t, c = AOI_T, AOI_C
+    when_b = [
+        ("A1_N&!A2_N&B2", "A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1"),
+        ("!A1_N&A2_N&B2", "A1_N == 1'b0 && A2_N == 1'b1 && B2 == 1'b1"),
+    ]
+    arcs = []
+    for k, (when, sdf_cond) in enumerate(when_b):
+        arcs.append({
+            "pin": "Y", "related_pin": "B1", "timing_sense": "negative_unate", "timing_type": "combinational",
+            "when": when, "sdf_cond": sdf_cond,
+            "cell_rise": plane(t, c, 0.041 + 0.003 * k, 0.28, 9.2, 1.3),
+            "rise_transition": plane(t, c, 0.033 + 0.002 * k, 0.49, 17.5, 2.1),
+            "cell_fall": plane(t, c, 0.027 + 0.004 * k, 0.19, 4.8, 0.7),
+            "fall_transition": plane(t, c, 0.019 + 0.001 * k, 0.38, 7.7, 1.4),
+        })
+    arcs.append({
+        "pin": "Y", "related_pin": "B1", "timing_sense": "negative_unate", "timing_type": "combinational",
+        "when": None, "sdf_cond": None,
+        "cell_rise": plane(t, c, 0.0445, 0.281, 9.25, 1.31),
+        "rise_transition": plane(t, c, 0.0352, 0.492, 17.6, 2.12),
+        "cell_fall": plane(t, c, 0.0313, 0.193, 4.83, 0.72),
+        "fall_transition": plane(t, c, 0.0203, 0.384, 7.71, 1.43),
+    })
+    arcs.append({  # only the rising tables, to cover absent ones
+        "pin": "Y", "related_pin": "A1_N", "timing_sense": "positive_unate", "timing_type": "combinational",
+        "when": None, "sdf_cond": None,
+        "cell_rise": plane(t, c, 0.083, 0.36, 9.4, 1.2),
+        "rise_transition": plane(t, c, 0.036, 0.45, 17.9, 2.3),
+    })
+    return {
+        "cell": "sky130_fd_sc_hd__a2bb2oi_1",
+        "area": 8.7584,
+        "index_1": t,
+        "index_2": c,
+        "pins": {
+            "A1_N": {"direction": "input", "rise_capacitance": 0.00251, "fall_capacitance": 0.00233},
+            "A2_N": {"direction": "input", "rise_capacitance": 0.00262, "fall_capacitance": 0.00239},
+            "B1": {"direction": "input", "rise_capacitance": 0.00244, "fall_capacitance": 0.00228},
+            "B2": {"direction": "input", "rise_capacitance": 0.00256, "fall_capacitance": 0.00241},
+            "Y": {"direction": "output", "function": "(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)",
+                  "max_capacitance": 0.0683, "max_transition": 1.49},
+        },
+        "timing": arcs,
+        "internal_power": [
+            {"pin": "Y", "related_pin": "B1", "when": "A1_N&!A2_N&B2",
+             "rise_power": plane(t, c, 0.0031, 0.0021, 0.017, 0.005),
+             "fall_power": plane(t, c, 0.0026, 0.0024, 0.011, 0.002)},
+            {"pin": "Y", "related_pin": "B1", "when": None,
+             "rise_power": plane(t, c, 0.0033, 0.0022, 0.018, 0.006),
+             "fall_power": plane(t, c, 0.0028, 0.0025, 0.013, 0.003)},
+        ],
+        "leakage": [
+            {"when": "!A1_N&!A2_N&!B1&!B2", "value": 0.00307},
+            {"when": "A1_N&A2_N&B1&B2", "value": 0.00291},
+            {"when": "A1_N&!A2_N&!B1&B2", "value": 0.0000352},
+        ],
+        "cell_leakage_power": 0.00317,
+    }
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(Kit().liberty("tt_025C_1v80"))
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return [inverter(), aoi()]
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory, header, cells):
+    path = tmp_path_factory.mktemp("lib") / f"{LIBRARY}.lib"
+    write_library(path, LIBRARY, CORNER, header, copy.deepcopy(cells))
+    return path
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def complaints(output):
+    return [line for line in output.splitlines() if re.search(r"warning|error", line, re.IGNORECASE)]
+
+
+def test_tables_are_made_up_and_corners_differ(cells):
+    for cell in cells:
+        for arc in cell["timing"] + cell["internal_power"]:
+            for key, values in arc.items():
+                if isinstance(values, list):
+                    corners = [values[0][0], values[0][-1], values[-1][0], values[-1][-1]]
+                    assert len(set(corners)) == 4, (cell["cell"], key)
+
+
+# TOOLS READ IT
+def run_sta(path, tmp_path, commands=()):
+    script = tmp_path / "read.tcl"
+    script.write_text("\n".join([f"read_liberty {path}", *commands]) + "\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not complaints(output), output
+    return output
+
+
+def test_sta_reads(written, tmp_path):
+    output = run_sta(written, tmp_path, [
+        f"report_lib_cell {LIBRARY}/sky130_fd_sc_hd__inv_1",
+        f"report_lib_cell {LIBRARY}/sky130_fd_sc_hd__a2bb2oi_1",
+    ])
+    assert "sky130_fd_sc_hd__a2bb2oi_1" in output
+
+    # every group on (Y, B1) must have become an arc set of its own
+    assert len(re.findall(r"^\s*B1 -> Y", output, re.MULTILINE)) == 3, output
+    assert len(re.findall(r"^\s*A1_N -> Y", output, re.MULTILINE)) == 1, output
+
+
+def test_yosys_reads(written):
+    result = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {written}"],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not complaints(output), output
+    assert "Imported 2 cell types" in output, output
+
+
+# CONTENT
+def test_first_line(written):
+    first = written.read_text().splitlines()[0]
+    assert first.startswith("/*") and first.endswith("*/")
+    assert "effort" in first and LIBRARY in first
+
+
+def test_header_and_corner(written, header):
+    library = parse_liberty(written.read_text())
+    assert library.args[0] == LIBRARY
+    assert library["delay_model"] == "table_lookup"
+    for field in dataclasses.fields(header):
+        if field.name.startswith("nom_"):
+            continue
+        value = getattr(header, field.name)
+        if field.name == "capacitive_load_unit":
+            assert [float(library[field.name][0]), library[field.name][1]] == [value[0], value[1]]
+        elif isinstance(value, str):
+            assert library[field.name] == value, field.name
+        else:
+            assert float(library[field.name]) == value, field.name
+
+    # nominal values and rails follow the corner, not the kit header
+    assert float(library["nom_voltage"]) == 1.6
+    assert float(library["nom_temperature"]) == 100.0
+    assert float(library["nom_process"]) == 1.0
+    assert library["default_operating_conditions"] == "ss_100C_1v60"
+    conditions = library.get_group("operating_conditions", "ss_100C_1v60")
+    assert (float(conditions["voltage"]), float(conditions["temperature"])) == (1.6, 100.0)
+    rails = {str(item[0].value): float(item[1]) for item in library.get_attributes("voltage_map")}
+    assert rails == {"VPWR": 1.6, "VGND": 0.0, "VPB": 1.6, "VNB": 0.0}
+
+    templates = {str(group.args[0].value) for group in library.groups if group.group_name.endswith("template")}
+    assert templates == {"delay_template_4x3", "delay_template_3x5", "power_template_4x3", "power_template_3x5"}
+
+
+def test_pins_and_rails(written):
+    library = parse_liberty(written.read_text())
+    cell = library.get_group("cell", "sky130_fd_sc_hd__a2bb2oi_1")
+    kinds = {str(group.args[0].value): (group["pg_type"], group["voltage_name"]) for group in cell.get_groups("pg_pin")}
+    assert kinds == {"VPWR": ("primary_power", "VPWR"), "VGND": ("primary_ground", "VGND"),
+                     "VPB": ("nwell", "VPB"), "VNB": ("pwell", "VNB")}
+    for pin in cell.get_groups("pin"):
+        assert pin["related_power_pin"] == "VPWR" and pin["related_ground_pin"] == "VGND"
+    a1 = cell.get_group("pin", "A1_N")
+    assert float(a1["capacitance"]) == pytest.approx((0.00251 + 0.00233) / 2, rel=1e-9)
+
+    timing = cell.get_group("pin", "Y").get_groups("timing")
+    has_when = [bool(group.get_attributes("when")) for group in timing]
+    assert has_when == sorted(has_when), "a timing group with when precedes one without"
+    assert timing[0].get_group("cell_rise")["index_1"][0] == "0.015, 0.2, 1.2"
+
+
+def expected_order(cell, key):
+    entries = []
+    for pin in cell["pins"]:
+        mine = [entry for entry in cell[key] if entry["pin"] == pin]
+        entries += [entry for entry in mine if entry["when"] is None] + [entry for entry in mine if entry["when"] is not None]
+    return entries
+
+
+def same(found, expected, where="cell"):
+    if isinstance(expected, dict):
+        assert set(found) == set(expected), (where, set(found) ^ set(expected))
+        for key in expected:
+            same(found[key], expected[key], f"{where}.{key}")
+    elif isinstance(expected, list):
+        assert len(found) == len(expected), where
+        for k, (a, b) in enumerate(zip(found, expected)):
+            same(a, b, f"{where}[{k}]")
+    elif isinstance(expected, float):
+        assert found == pytest.approx(expected, rel=1e-9, abs=0.0), where
+    else:
+        assert found == expected, where
+
+
+def test_read_back(written, cells):
+    found = read_back(written)
+    assert [cell["cell"] for cell in found] == [cell["cell"] for cell in cells]
+    for got, cell in zip(found, cells):
+        expected = dict(cell, timing=expected_order(cell, "timing"), internal_power=expected_order(cell, "internal_power"))
+        same(got, expected, cell["cell"])
+
+
+def test_units_follow_header(tmp_path, header, cells):
+    small = dataclasses.replace(header, time_unit="1ps", capacitive_load_unit=(1.0, "ff"), leakage_power_unit="1pW",
+                                voltage_unit="1mV")
+    path = tmp_path / "small_units.lib"
+    write_library(path, LIBRARY, CORNER, small, copy.deepcopy(cells))
+    library = parse_liberty(path.read_text())
+    inv = library.get_group("cell", "sky130_fd_sc_hd__inv_1")
+    arc = inv.get_group("pin", "Y").get_group("timing")
+    table = arc.get_group("cell_rise")
+    assert table["index_1"][0] == "12, 70, 350, 1400"  # ps
+    assert table["index_2"][0] == "0.6, 4.5, 31"  # fF
+    assert float(table["values"][0].value.split(",")[0]) == pytest.approx(1e3 * cells[0]["timing"][0]["cell_rise"][0][0])
+    power = inv.get_group("pin", "Y").get_group("internal_power").get_group("rise_power")
+    # energy is in fF times mV squared, which is 1e-21 J
+    assert float(power["values"][0].value.split(",")[0]) == pytest.approx(1e9 * cells[0]["internal_power"][0]["rise_power"][0][0])
+    assert float(inv["cell_leakage_power"]) == pytest.approx(1e3 * 0.00273)  # pW
+    assert float(library["nom_voltage"]) == pytest.approx(1600.0)
+    rails = {str(item[0].value): float(item[1]) for item in library.get_attributes("voltage_map")}
+    assert rails == pytest.approx({"VPWR": 1600.0, "VGND": 0.0, "VPB": 1600.0, "VNB": 0.0})
+    assert float(library["default_max_transition"]) == header.default_max_transition
+
+    found = read_back(path)
+    same(found[0]["timing"], cells[0]["timing"])
+    same(found[0]["internal_power"], cells[0]["internal_power"])
+    same(found[0]["pins"], cells[0]["pins"])
+    run_sta(path, tmp_path)
+
+
+# MISSING AND GARBLED INPUTS
+def broken(change):
+    cells = [inverter(), aoi()]
+    change(cells)
+    return cells
+
+
+def wrong_shape(cells):
+    cells[1]["timing"][2]["cell_fall"] = [row[:-1] for row in cells[1]["timing"][2]["cell_fall"]]
+
+
+def short_table(cells):
+    cells[0]["timing"][0]["rise_transition"] = cells[0]["timing"][0]["rise_transition"][:-1]
+
+
+def no_direction(cells):
+    del cells[1]["pins"]["B2"]["direction"]
+
+
+def nan_value(cells):
+    cells[0]["timing"][0]["cell_fall"][2][1] = math.nan
+
+
+def nan_power(cells):
+    cells[1]["internal_power"][0]["fall_power"][0][3] = math.nan
+
+
+def infinite_capacitance(cells):
+    cells[0]["pins"]["A"]["rise_capacitance"] = math.inf
+
+
+def no_fall_capacitance(cells):
+    del cells[1]["pins"]["A2_N"]["fall_capacitance"]
+
+
+def no_function(cells):
+    del cells[0]["pins"]["Y"]["function"]
+
+
+def unknown_related(cells):
+    cells[1]["timing"][3]["related_pin"] = "C1"
+
+
+def unknown_when(cells):
+    cells[1]["timing"][0]["when"] = "A1_N&C1"
+
+
+def bad_sense(cells):
+    cells[0]["timing"][0]["timing_sense"] = "negative"
+
+
+def no_tables(cells):
+    for key in ("cell_rise", "rise_transition"):
+        del cells[1]["timing"][3][key]
+
+
+def misspelt_table(cells):
+    cells[0]["timing"][0]["cell_rsie"] = cells[0]["timing"][0].pop("cell_rise")
+
+
+@pytest.mark.parametrize("change, cell, pin", [
+    (wrong_shape, "sky130_fd_sc_hd__a2bb2oi_1", "Y"),
+    (short_table, "sky130_fd_sc_hd__inv_1", "Y"),
+    (no_direction, "sky130_fd_sc_hd__a2bb2oi_1", "B2"),
+    (nan_value, "sky130_fd_sc_hd__inv_1", "Y"),
+    (nan_power, "sky130_fd_sc_hd__a2bb2oi_1", "Y"),
+    (infinite_capacitance, "sky130_fd_sc_hd__inv_1", "A"),
+    (no_fall_capacitance, "sky130_fd_sc_hd__a2bb2oi_1", "A2_N"),
+    (no_function, "sky130_fd_sc_hd__inv_1", "Y"),
+    (unknown_related, "sky130_fd_sc_hd__a2bb2oi_1", "Y"),
+    (unknown_when, "sky130_fd_sc_hd__a2bb2oi_1", "Y"),
+    (bad_sense, "sky130_fd_sc_hd__inv_1", "Y"),
+    (no_tables, "sky130_fd_sc_hd__a2bb2oi_1", "Y"),
+    (misspelt_table, "sky130_fd_sc_hd__inv_1", "Y"),
+])
+def test_bad_input(tmp_path, header, change, cell, pin):
+    path = tmp_path / "bad.lib"
+    with pytest.raises(ValueError, match=rf"{cell} pin {pin}\b"):
+        write_library(path, LIBRARY, CORNER, header, broken(change))
+    assert not path.exists()
+
+
+def test_bad_index(tmp_path, header):
+    cells = [inverter()]
+    cells[0]["index_2"] = [0.0006, 0.0045, 0.0045]
+    with pytest.raises(ValueError, match="sky130_fd_sc_hd__inv_1 index_2"):
+        write_library(tmp_path / "bad.lib", LIBRARY, CORNER, header, cells)
+
+
+def test_bad_corner(tmp_path, header):
+    corner = dict(CORNER)
+    del corner["voltage"]
+    with pytest.raises(ValueError, match="voltage"):
+        write_library(tmp_path / "bad.lib", LIBRARY, corner, header, [inverter()])
+
+
+def test_cell_without_arcs(tmp_path, header):
+    cells = [inverter()]
+    cells[0]["timing"] = []
+    with pytest.raises(ValueError, match="sky130_fd_sc_hd__inv_1: no timing"):
+        write_library(tmp_path / "bad.lib", LIBRARY, CORNER, header, cells)

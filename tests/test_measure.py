@@ -1,0 +1,221 @@
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+import spice_host as host
+from effort import measure
+from effort.extract import extract_cell
+from effort.kit import Kit
+from effort.measure import MeasureError, Thresholds, charge, crossing, edge_figures
+from effort.session import PointError
+
+VDD = 1.8
+PS = 1e-12
+
+
+def header(lower=20.0, upper=80.0, derate=1.0):
+    return SimpleNamespace(
+        input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
+        output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
+        slew_lower_threshold_pct_rise=lower, slew_upper_threshold_pct_rise=upper,
+        slew_lower_threshold_pct_fall=lower, slew_upper_threshold_pct_fall=upper,
+        slew_derate_from_library=derate)
+
+
+def ramp(time, points):
+    """Piecewise-linear wave through (time, level) points, flat outside them."""
+    return numpy.interp(time, [item[0] for item in points], [item[1] for item in points])
+
+
+# 1 ps grid with every corner of the test waves on a sample
+TIME = numpy.arange(2001) * PS
+EDGE = 100 * PS
+INPUT_RAMP = 50 * PS
+WINDOW_END = 1500 * PS
+
+
+def bench_vectors(output, rising_input=True):
+    levels = (0.0, VDD) if rising_input else (VDD, 0.0)
+    wave = ramp(TIME, [(EDGE, levels[0]), (EDGE + INPUT_RAMP, levels[1])])
+    zeros = numpy.zeros_like(TIME)
+    return {"time": TIME, "a": wave, "y": output, "i(vvpwr)": zeros, "i(va)": zeros}
+
+
+def figures(output, thresholds=None, rising_input=True):
+    return edge_figures(bench_vectors(output, rising_input), thresholds or Thresholds(header(), VDD), "A", ["Y"],
+                        EDGE, INPUT_RAMP, WINDOW_END, rising_input)
+
+
+# CROSSING
+def test_rising_crossing_is_interpolated():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    wave = numpy.array([0.0, 0.5, 1.0, 1.5])
+    assert crossing(time, wave, 0.75, True, 0.0, 3.0) == pytest.approx(1.5)
+    assert crossing(time, wave, 0.75, False, 0.0, 3.0) is None
+
+
+def test_falling_crossing_is_interpolated():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    wave = numpy.array([1.5, 1.0, 0.5, 0.0])
+    assert crossing(time, wave, 0.25, False, 0.0, 3.0) == pytest.approx(2.5)
+    assert crossing(time, wave, 0.25, True, 0.0, 3.0) is None
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_crossing_on_a_sample(rising):
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    wave = numpy.array([0.0, 1.0, 2.0, 3.0]) if rising else numpy.array([3.0, 2.0, 1.0, 0.0])
+    assert crossing(time, wave, 2.0 if rising else 1.0, rising, 0.0, 3.0) == 2.0
+
+
+def test_first_crossing_in_range_is_taken():
+    time = numpy.arange(7.0)
+    wave = numpy.array([0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 0.0])
+    assert crossing(time, wave, 0.5, True, 0.0, 6.0) == pytest.approx(0.5)
+    assert crossing(time, wave, 0.5, True, 1.0, 6.0) == pytest.approx(2.5)
+    assert crossing(time, wave, 0.5, False, 2.0, 6.0) == pytest.approx(3.5)
+
+
+def test_crossing_at_the_limits():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    wave = numpy.array([0.0, 0.0, 1.0, 1.0])
+    assert crossing(time, wave, 0.5, True, 0.0, 1.5) == pytest.approx(1.5)
+    assert crossing(time, wave, 0.5, True, 0.0, 1.499) is None
+    assert crossing(time, wave, 0.5, True, 1.5, 3.0) == pytest.approx(1.5)
+    assert crossing(time, wave, 0.5, True, 1.501, 3.0) is None
+
+
+def test_no_crossing_in_range():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    wave = numpy.array([0.0, 0.2, 0.4, 0.45])
+    assert crossing(time, wave, 0.5, True, 0.0, 3.0) is None
+
+
+# DELAY AND SLEW OF A LINEAR RAMP
+def test_falling_output_slew_and_delay():
+    output = ramp(TIME, [(200 * PS, VDD), (300 * PS, 0.0)])
+    result = figures(output)["Y"]
+    assert result["switched"] and result["settled"] and not result["rising"]
+    # 80 % at 220 ps and 20 % at 280 ps, 50 % at 250 ps against the input's 125 ps
+    assert result["slew"] == pytest.approx(60 * PS, rel=1e-9)
+    assert result["delay"] == pytest.approx(125 * PS, rel=1e-9)
+
+
+def test_rising_output_slew_and_delay():
+    output = ramp(TIME, [(400 * PS, 0.0), (600 * PS, VDD)])
+    result = figures(output, rising_input=False)["Y"]
+    assert result["switched"] and result["settled"] and result["rising"]
+    assert result["slew"] == pytest.approx(120 * PS, rel=1e-9)
+    assert result["delay"] == pytest.approx(375 * PS, rel=1e-9)
+
+
+def test_slew_is_divided_by_the_derate():
+    output = ramp(TIME, [(200 * PS, VDD), (300 * PS, 0.0)])
+    result = figures(output, Thresholds(header(derate=0.5), VDD))["Y"]
+    assert result["slew"] == pytest.approx(120 * PS, rel=1e-9)
+
+
+def test_slew_with_the_kit_thresholds():
+    thresholds = host.thresholds(Kit())
+    assert thresholds.lower_fall < thresholds.upper_fall
+    output = ramp(TIME, [(200 * PS, VDD), (300 * PS, 0.0)])
+    result = figures(output, thresholds)["Y"]
+    expected = (thresholds.upper_fall - thresholds.lower_fall) * 100 * PS / thresholds.derate
+    assert result["slew"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_input_that_does_not_cross_raises():
+    vectors = bench_vectors(numpy.full_like(TIME, VDD))
+    vectors["a"] = numpy.zeros_like(TIME)
+    with pytest.raises(MeasureError, match="input A did not cross"):
+        edge_figures(vectors, Thresholds(header(), VDD), "A", ["Y"], EDGE, INPUT_RAMP, WINDOW_END, True)
+
+
+# CHARGE
+def pulse():
+    # the source sinks 1 mA from 1.0 ns to 2.1 ns with 0.1 ns edges, so it delivers 1 pC
+    time = numpy.arange(3001) * PS
+    current = ramp(time, [(1000 * PS, 0.0), (1100 * PS, -1e-3), (2000 * PS, -1e-3), (2100 * PS, 0.0)])
+    return time, current
+
+
+def test_charge_of_a_whole_pulse():
+    time, current = pulse()
+    assert charge(time, current, 0.0, 3000 * PS) == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_charge_between_samples():
+    time, current = pulse()
+    start, stop = 1050.5 * PS, 1500.25 * PS
+    # half the rising edge from -0.505 mA, then the flat top
+    edge = 0.5 * (0.505e-3 + 1e-3) * (1100 * PS - start)
+    top = 1e-3 * (stop - 1100 * PS)
+    assert charge(time, current, start, stop) == pytest.approx(edge + top, rel=1e-9)
+
+
+def test_charge_into_a_source_is_negative():
+    time, current = pulse()
+    assert charge(time, -current, 0.0, 3000 * PS) == pytest.approx(-1e-12, rel=1e-9)
+
+
+# SETTLING
+def test_output_that_never_crosses_is_not_settled():
+    output = ramp(TIME, [(200 * PS, VDD), (1500 * PS, 1.2)])
+    result = figures(output)["Y"]
+    assert result == {"switched": False, "settled": False}
+    assert not measure.settled({"edges": [figures(output)]})
+
+
+@pytest.mark.parametrize("fraction, settled", [(0.021, False), (0.019, True)])
+def test_output_near_its_rail(fraction, settled):
+    output = ramp(TIME, [(200 * PS, VDD), (1000 * PS, VDD * (1 - fraction))])
+    assert figures(output)["Y"] == {"switched": False, "settled": settled}
+
+
+@pytest.mark.parametrize("final, settled", [(0.021 * VDD, False), (0.019 * VDD, True)])
+def test_switched_output_short_of_its_rail(final, settled):
+    output = ramp(TIME, [(200 * PS, VDD), (300 * PS, 0.1 * VDD), (1500 * PS, final)])
+    result = figures(output)["Y"]
+    assert result["switched"]
+    assert result["settled"] is settled
+
+
+def test_output_stopped_before_its_slew_point():
+    output = ramp(TIME, [(200 * PS, VDD), (300 * PS, 0.3 * VDD)])
+    assert figures(output)["Y"] == {"switched": True, "rising": False, "settled": False}
+
+
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_one_unsettled_output_unsettles_the_point(order):
+    edges = [{"Y": {"settled": order[0]}, "Z": {"settled": order[1]}, "supply_charge": 0.0}]
+    assert not measure.settled({"edges": edges})
+    assert measure.settled({"edges": [{"Y": {"settled": True}, "Z": {"settled": True}}]})
+
+
+# SESSION WITH A LOAD IT CANNOT DRIVE
+@pytest.fixture(scope="module")
+def arc_session(tmp_path_factory):
+    kit = Kit()
+    netlist = extract_cell(host.CELL, tmp_path_factory.mktemp("build"), kit)
+    spec = host.arc_spec(kit, netlist)
+    session = host.Host("session", spec, tmp_path_factory.mktemp("run"))
+    yield spec, session, host.thresholds(kit)
+    session.close()
+
+
+def test_session_gives_up_after_the_extensions(arc_session):
+    spec, session, thresholds = arc_session
+    # 1 pF moves Y by more than 2 % of the supply but never to 50 % in 0.3, 0.6 or 1.2 ns
+    point = host.arc_point(spec, 30e-12, 1e-12, 0.3e-9, "load of 1 pF")
+    with pytest.raises(PointError, match="not settled after 2 extensions"):
+        session.call("run", point, thresholds)
+
+
+def test_session_recovers_after_giving_up(arc_session):
+    spec, session, thresholds = arc_session
+    with pytest.raises(PointError):
+        session.call("run", host.arc_point(spec, 30e-12, 1e-12, 0.3e-9, "load of 1 pF"), thresholds)
+    result = session.call("run", host.arc_point(spec, 30e-12, 5e-15, 0.5e-9, "load of 5 fF"), thresholds)
+    assert result["attempts"] == 1
+    assert all(edge["Y"]["switched"] and edge["Y"]["settled"] for edge in result["edges"])
