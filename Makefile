@@ -15,7 +15,7 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-check: library unit flow report signoff pending
+check: library unit flow signoff report pending
 
 unit: $(VENV)/installed
 	$(BIN)/python -m pytest -q tests --ignore=tests/flow

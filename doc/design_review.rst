@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row below is a failing case that was shown on the plan, with the fix that the plan now carries and the test or run that covers it. A row whose part is not built yet says so, and that part stands on ``signoff/pending``.
+Each row below is a failing case that the design review of the plan showed, with the fix that the plan now carries and the test or run that covers it. A row whose part is not built yet says so, and that part stands on ``signoff/pending``.
 
 First review
 ------------

@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import json
 from dataclasses import dataclass, field
@@ -135,9 +136,30 @@ class Point:
         return self.session.render(self.values)
 
     def key(self, environment):
+        # The key holds file contents, not paths, so a build moved or copied keeps its cache
+        deck = self.deck().replace(self.session.netlist, file_digest(self.session.netlist))
+        deck = deck.replace(self.session.models, "MODELS")
         measured = {name: value for name, value in self.measure.items() if name != "label"}
-        text = "\n".join([self.deck(), self.analysis, json.dumps(measured, sort_keys=True), environment])
+        text = "\n".join([deck, self.analysis, json.dumps(rounded(measured), sort_keys=True), environment])
         return hashlib.sha256(text.encode()).hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def file_digest(path):
+    path = Path(path)
+    if not path.exists():
+        return f"missing {path}"
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.9e}")
+    if isinstance(value, dict):
+        return {name: rounded(item) for name, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    return value
 
 
 def environment_stamp(version, models_root):

@@ -40,12 +40,22 @@ def kit_medians(build, corner):
     """Median error against the kit's tables per cell and table kind, from signoff's reference output."""
     path = Path(build) / "signoff" / "effort" / "models" / f"reference.{corner}.csv"
     if not path.exists():
-        return None, path
+        raise ReportError(f"signoff's reference output not found: {path} (run signoff first)")
     groups = {}
     with path.open() as handle:
-        for row in csv.DictReader(handle):
-            groups.setdefault((row["cell"], row["table"]), []).append(abs(float(row["error_pct"])))
-    return {key: (statistics.median(values), len(values)) for key, values in sorted(groups.items())}, path
+        reader = csv.DictReader(handle)
+        missing = {"cell", "table", "own_ps", "kit_ps"} - set(reader.fieldnames or ())
+        if missing:
+            raise ReportError(f"{path}: columns {sorted(missing)} missing")
+        for row in reader:
+            own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            if kit <= 0:
+                continue
+            groups.setdefault((row["cell"], row["table"]), []).append(100 * (own - kit) / kit)
+    medians = {}
+    for key, errors in sorted(groups.items()):
+        medians[key] = (statistics.median(abs(error) for error in errors), statistics.median(errors), len(errors))
+    return medians, path
 
 
 def revision():
@@ -108,12 +118,11 @@ def write(build, corner, output=None):
     # KIT MEDIAN
     medians, path = kit_medians(build, corner)
     lines += ["Median error against the kit", "----------------------------", ""]
-    if medians is None:
-        lines += [f"signoff's reference output ({path}) was not there when this report was written, so no median "
-                  "is given.", ""]
-    else:
-        rows = [[short(cell), kind, f"{median:.2f}", str(count)] for (cell, kind), (median, count) in medians.items()]
-        lines += [f"Read from signoff's {path.name}.", "", table(["cell", "table", "median |error| (%)", "points"], rows), ""]
+    rows = [[short(cell), kind, f"{median:.2f}", f"{signed:+.2f}", str(count)]
+            for (cell, kind), (median, signed, count) in medians.items()]
+    lines += [f"Computed from signoff's {path.name} (our value against the kit's at each of the kit's grid "
+              "points). A positive signed median means our tables are slower than the kit's.", "",
+              table(["cell", "table", "median |error| (%)", "signed median (%)", "points"], rows), ""]
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines))
     print(f"wrote {output}")

@@ -18,7 +18,7 @@ class Session:
 
     def __init__(self, spec, run_dir):
         self.spec = spec
-        self.run_dir = Path(run_dir)
+        self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         os.chdir(self.run_dir)
         self.spice = NgSpice()

@@ -136,7 +136,7 @@ def test_evaluate_rejects_missing_and_bad_levels():
 
 
 # ARC STATES
-# Worked by hand from each function: the side levels where the output follows
+# Worked out from each function: the side levels where the output follows
 # the related pin, and whether it follows or inverts.
 STATES = {
     "inv_1": [

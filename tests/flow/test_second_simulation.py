@@ -1,0 +1,85 @@
+import json
+import re
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from effort import fit, table
+from effort.kit import Kit
+from effort.standalone import SPICEINIT, run_batch
+
+CASES = Path(__file__).parent.parent / "cases" / "second"
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def measured(output, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    if not match:
+        pytest.fail(f"measure {name} missing from the ngspice output")
+    return float(match.group(1))
+
+
+def run_case(name, tmp_path, build, **values):
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    text = Template((CASES / name).read_text()).substitute(
+        models=Kit().models, netlist=(build / "extracted" / f"{INV}.spice").resolve(), **values)
+    return run_batch(text, tmp_path)
+
+
+def test_pin_capacitance_against_ngspice_integral(effort_results, build, tmp_path):
+    """Charge to the threshold from ngspice's own integral, in a deck of its own, against the build's figures."""
+    pin = effort_results["capacitance"][INV]["A"]
+    ramp = effort_results["fo4_slew"] / 0.6
+    second = 0.1e-9 + ramp + 1.5e-9
+    output = run_case("pin_cap.sp", tmp_path, build, ramp=f"{ramp:.6e}", second=f"{second:.6e}",
+                      stop=f"{second + ramp + 1.5e-9:.6e}", load=f"{pin['load']:.6e}")
+    rise = -measured(output, "rise_charge") / 0.9
+    fall = measured(output, "fall_charge") / 0.9
+    assert rise == pytest.approx(pin["rise"], rel=0.01)
+    assert fall == pytest.approx(pin["fall"], rel=0.01)
+    # rise and fall differ by more than the tolerance, so a swapped edge fails
+    assert abs(pin["rise"] - pin["fall"]) > 0.03 * pin["rise"]
+
+
+def test_fo4_slew_is_a_fixed_point(effort_results, build, tmp_path):
+    """inv_1 driven at the FO4 slew into four copies gives that slew back, measured by ngspice's own meas."""
+    load = effort_results["capacitance"][INV]["A"]["load"]
+    slew = effort_results["fo4_slew"]
+    output = run_case("fo4_point.sp", tmp_path, build, load=f"{load:.6e}", ramp=f"{slew / 0.6:.6e}")
+    rise = measured(output, "rise_high") - measured(output, "rise_low")
+    fall = measured(output, "fall_low") - measured(output, "fall_high")
+    assert (rise + fall) / 2 == pytest.approx(slew, rel=0.01)
+
+
+def test_tau_against_real_copies(effort_results):
+    """Slope of inv_1's delay into 2 and 4 real copies, per output edge, against tau of that edge."""
+    checks = [check for check in effort_results["fanout"] if check["cell"] == INV]
+    for output_rising, edge in ((False, "fall"), (True, "rise")):
+        # inv_1 inverts, so a rising input gives a falling output
+        runs = {check["copies"]: check for check in checks if check["input_rising"] != output_rising}
+        slope = (runs[4]["measured"] - runs[2]["measured"]) / (runs[4]["h"] - runs[2]["h"])
+        assert slope == pytest.approx(effort_results["tau_edges"][edge], rel=0.1)
+    assert effort_results["tau_edges"]["rise"] > 1.3 * effort_results["tau_edges"]["fall"]
+
+
+def test_fit_against_liberty_tables(effort_results, build):
+    """g and p played back at h = 4 against the written tables, which come from other runs."""
+    tau = effort_results["tau"]
+    slew = effort_results["fo4_slew"] * 1e9
+    for arc in effort_results["arcs"]:
+        record = json.loads((build / "char" / "tt_025C_1v80" / f"{arc['cell']}.json").read_text())
+        pin = arc["state"].split(">")[0]
+        group = next(item for item in record["timing"] if item["related_pin"] == pin and state_matches(item, arc["state"]))
+        cin = effort_results["capacitance"][arc["cell"]][pin][arc["input_edge"]]
+        name = f"cell_{arc['output_edge']}"
+        lookup = table.interpolate(record["index_1"], record["index_2"], group[name], slew, 4 * cin * 1e12) * 1e-9
+        predicted = fit.effort_delay(4, tau, arc["g"], arc["p"])
+        assert fit.within(predicted, lookup, 5.0, 2.0), (arc["cell"], arc["state"], arc["input_edge"], predicted, lookup)
+
+
+def state_matches(group, key):
+    side = key.split(":", 1)[1] if ":" in key else ""
+    expected = "&".join(name if level == "1" else f"!{name}" for name, level in
+                        (item.split("=") for item in side.split(",") if item)) or None
+    return group["when"] == expected
