@@ -86,7 +86,7 @@ These cases were found by reading the plan and the specification.
      - Each constraint carries its expected result. Where Q must keep its value, a probe is violated when Q switches or moves past a stated level. Push-out stays for the others.
      - Part not built yet (flops); the rule is part of the constraint deck's description and the case stands on ``signoff/pending``.
    * - S2
-     - ebufn_4's load index starts at 0.5 fF while the simulated capacitor is the index less the off-state Z capacitance of several fF, so the low columns need a negative capacitor.
+     - ebufn_4's load index starts at 0.5 fF while the simulated capacitor is the index less the off-state Z capacitance, so the low columns need a negative capacitor. The case holds: with TE_B high, our extraction of ebufn_4 draws 14.87 fC into Z over a 0 to 1.8 V ramp, which is 8.26 fF (``tests/cases/review/ebufn_4_off_cap.sp`` run with ``ngspice -b`` on ``effort extract sky130_fd_sc_hd__ebufn_4``), so every column of the index below 8.26 fF would need a negative capacitor.
      - high
      - Start ebufn_4's load index at its measured off-state Z capacitance plus 0.5 fF, and raise an error for any negative external load.
      - Part not built yet (ebufn_4); the case stands on ``signoff/pending``.

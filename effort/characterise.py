@@ -162,19 +162,15 @@ class Characteriser:
         cell = UNIT_INVERTER
         state = logic.arc_states(self.specs[cell])[0]
         session = self.session(cell, template="fanout", pin=state.related_pin, copies=FO4_COPIES)
-        slew = 30e-12
-        history = []
-        for iteration in range(FO4_ITERATIONS):
-            point = self.arc_point(session, state, slew, 0.0, SLOPE_GUESS, f"fo4 {iteration}")
+
+        def output_slew(slew):
+            point = self.arc_point(session, state, slew, 0.0, SLOPE_GUESS, "fo4")
             point.values[bench.load_param(state.pin)] = capacitance[cell][state.related_pin]["load"]
             figures = self.pool.run([point], "FO4 slew")[0]
             slews = [self.edge_result(figures, state, rising)[1]["slew"] for rising in (True, False)]
-            new = sum(slews) / 2
-            history.append(new)
-            if abs(new - slew) <= FO4_TOLERANCE * new:
-                return new, history
-            slew = new
-        raise CharacteriseError(f"FO4 slew did not settle to {FO4_TOLERANCE:.1%} in {FO4_ITERATIONS} iterations: {history}")
+            return sum(slews) / 2
+
+        return fixed_point(output_slew, 30e-12, FO4_TOLERANCE, FO4_ITERATIONS, "FO4 slew")
 
     # STAGE: MAX CAPACITANCE
     def max_capacitance(self, cells):
@@ -202,14 +198,11 @@ class Characteriser:
                                              f"max cap {job['state'].key}"))
             for job, figures in zip(open_jobs, self.pool.run(points, "max capacitance")):
                 job["slews"].append(self.worst_slew(figures, job["state"]))
-        result = {}
         for job in jobs:
             if abs(job["slews"][-1] - self.max_transition) > 0.01 * self.max_transition:
                 raise CharacteriseError(f"{job['cell']} {job['state'].key}: max capacitance search did not converge "
                                         f"(loads {job['loads']}, slews {job['slews']})")
-            key = (job["cell"], job["state"].pin)
-            result[key] = min(result.get(key, math.inf), job["loads"][-1])
-        return result
+        return least_load((job["cell"], job["state"].pin, job["loads"][-1]) for job in jobs)
 
     def worst_slew(self, figures, state):
         return max(self.edge_result(figures, state, rising)[1]["slew"] for rising in (True, False))
@@ -268,7 +261,13 @@ class Characteriser:
                 tables[f"cell_{edge_name}"][i][j] = result["delay"] * 1e9
                 tables[f"{edge_name}_transition"][i][j] = result["slew"] * 1e9
                 tables[f"{edge_name}_energy"][i][j] = edge["supply_charge"] * self.corner.vdd
+                tables.setdefault("attempts", {})[(i, j)] = figures.get("attempts", 1)
         return tables
+
+    def edge_duration(self, slew, load, slope, attempts):
+        """Length of one edge's window as run, after any extensions."""
+        ramp = slew / 0.6
+        return ramp + self.window(ramp, load, slope) * 2 ** (attempts - 1)
 
     def refine(self, cell, record):
         rows, columns = record["index_1"], record["index_2"]
@@ -418,9 +417,14 @@ class Characteriser:
                      "timing_type": "combinational", "when": state.when, "sdf_cond": state.sdf_cond}
             timing.append({**group, **{name: values[name] for name in
                                       ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}})
-            rise_power = [[values["rise_energy"][i][j] * 1e12 - columns[j] * 1e12 * self.corner.vdd ** 2
+            # INTERNAL ENERGY, LESS LEAKAGE OVER THE EDGE AND THE LOAD'S CV2 WHERE THE SUPPLY CHARGES IT
+            leak = [[mean_leakage * 1e-9 * self.edge_duration(rows[i], columns[j], record["slope"],
+                                                              values["attempts"][(i, j)])
+                     for j in range(len(columns))] for i in range(len(rows))]
+            rise_power = [[(values["rise_energy"][i][j] - leak[i][j] - columns[j] * self.corner.vdd ** 2) * 1e12
                            for j in range(len(columns))] for i in range(len(rows))]
-            fall_power = [[values["fall_energy"][i][j] * 1e12 for j in range(len(columns))] for i in range(len(rows))]
+            fall_power = [[(values["fall_energy"][i][j] - leak[i][j]) * 1e12
+                           for j in range(len(columns))] for i in range(len(rows))]
             power.append({"pin": state.pin, "related_pin": state.related_pin, "when": state.when,
                           "rise_power": rise_power, "fall_power": fall_power})
             by_sense.setdefault((state.pin, state.related_pin, state.sense), []).append(timing[-1])
@@ -433,13 +437,7 @@ class Characteriser:
             merged = {"pin": pin, "related_pin": related_pin, "timing_sense": sense, "timing_type": "combinational",
                       "when": None, "sdf_cond": None}
             for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-                merged[delay] = [[None] * len(columns) for _ in rows]
-                merged[slew] = [[None] * len(columns) for _ in rows]
-                for i in range(len(rows)):
-                    for j in range(len(columns)):
-                        slowest = max(groups, key=lambda group: (group[delay][i][j], group[slew][i][j]))
-                        merged[delay][i][j] = slowest[delay][i][j]
-                        merged[slew][i][j] = slowest[slew][i][j]
+                merged[delay], merged[slew] = slowest(groups, delay, slew)
             plain.append(merged)
         return {
             "cell": cell, "area": self.kit.area(cell), "index_1": [value * 1e9 for value in rows],
@@ -448,6 +446,40 @@ class Characteriser:
             "senses": {f"{key[0]}>{key[1]}": sense for key, sense in senses.items()},
             "centre_misses": record["centre_misses"],
         }
+
+
+def slowest(groups, delay, slew):
+    """Pointwise slowest of several states' tables, each slew taken from the state whose delay it is."""
+    rows, columns = len(groups[0][delay]), len(groups[0][delay][0])
+    delays = [[None] * columns for _ in range(rows)]
+    slews = [[None] * columns for _ in range(rows)]
+    for i in range(rows):
+        for j in range(columns):
+            chosen = max(groups, key=lambda group: (group[delay][i][j], group[slew][i][j]))
+            delays[i][j] = chosen[delay][i][j]
+            slews[i][j] = chosen[slew][i][j]
+    return delays, slews
+
+
+def least_load(found):
+    """Least load of each (cell, output) over its arc states."""
+    result = {}
+    for cell, pin, load in found:
+        result[(cell, pin)] = min(result.get((cell, pin), math.inf), load)
+    return result
+
+
+def fixed_point(function, start, tolerance, iterations, name):
+    """Iterate x = function(x) until a step changes x by at most tolerance of its value."""
+    value = start
+    history = []
+    for _ in range(iterations):
+        new = function(value)
+        history.append(new)
+        if abs(new - value) <= tolerance * abs(new):
+            return new, history
+        value = new
+    raise CharacteriseError(f"{name} did not settle to {tolerance:.1%} in {iterations} iterations: {history}")
 
 
 def effort_summary(fits, runs, capacitance, fanout_checks, tau, tau_edges, fo4_slew, fo4_history):

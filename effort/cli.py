@@ -115,7 +115,7 @@ def main(argv=None):
         return 2
     except Exception as error:
         name = type(error).__name__
-        if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError"):
+        if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError", "ReportError"):
             print(f"effort: {error}", file=sys.stderr)
             return 2
         raise

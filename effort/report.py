@@ -90,8 +90,9 @@ def write(build, corner, output=None):
         for pin, item in pins.items():
             rows.append([short(cell), pin, f"{item['rise'] * 1e15:.3f}", f"{item['fall'] * 1e15:.3f}"])
     lines += ["Pin capacitance", "---------------", "",
-              "Charge drawn from the driving source over the full swing, with the output settled, in the first "
-              "sensitising state of the pin.", "", table(["cell", "pin", "rise (fF)", "fall (fF)"], rows), ""]
+              "Charge drawn from the driving source from the start of the edge until the pin crosses the input "
+              "threshold, over that part of the swing, with the output loaded by four times the pin's settled "
+              "capacitance, in the first sensitising state of the pin.", "", table(["cell", "pin", "rise (fF)", "fall (fF)"], rows), ""]
 
     # EFFORT FITS
     rows = []
@@ -117,11 +118,19 @@ def write(build, corner, output=None):
 
     # KIT MEDIAN
     medians, path = kit_medians(build, corner)
-    lines += ["Median error against the kit", "----------------------------", ""]
+    signoff = read_json(build / "signoff" / "effort" / "report.json", "signoff report")
+    figure = f"kit_median_error_{corner}_extracted_pct"
+    library_median = signoff.get("figures", {}).get(figure)
+    if not isinstance(library_median, (int, float)):
+        raise ReportError(f"signoff report has no figure {figure}")
+    lines += ["Median error against the kit", "----------------------------", "",
+              f"signoff's reference check gives a median error of {library_median:.2f}% for the whole library "
+              f"against the kit's tt tables (limit 10%).", ""]
     rows = [[short(cell), kind, f"{median:.2f}", f"{signed:+.2f}", str(count)]
             for (cell, kind), (median, signed, count) in medians.items()]
-    lines += [f"Computed from signoff's {path.name} (our value against the kit's at each of the kit's grid "
-              "points). A positive signed median means our tables are slower than the kit's.", "",
+    lines += [f"Computed from signoff's {path.name}, which holds each entry of our delay and slew tables beside "
+              "the kit's value at the same point. A positive signed median means our tables are slower than the "
+              "kit's.", "",
               table(["cell", "table", "median |error| (%)", "signed median (%)", "points"], rows), ""]
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines))

@@ -83,3 +83,31 @@ def state_matches(group, key):
     expected = "&".join(name if level == "1" else f"!{name}" for name, level in
                         (item.split("=") for item in side.split(",") if item)) or None
     return group["when"] == expected
+
+
+def test_energy_and_leakage_against_ngspice_integral(build, tmp_path):
+    """inv_1 at one grid point: supply charge integrated by ngspice, less the load's CV2 on the rising output."""
+    record = json.loads((build / "char" / "tt_025C_1v80" / f"{INV}.json").read_text())
+    i, j = 3, 4
+    slew, load = record["index_1"][i] * 1e-9, record["index_2"][j] * 1e-12
+    ramp = slew / 0.6
+    window = 5e-9
+    second = 0.1e-9 + ramp + window
+    stop = second + ramp + window
+    output = run_case("energy.sp", tmp_path, build, ramp=f"{ramp:.6e}", second=f"{second:.6e}", stop=f"{stop:.6e}",
+                      load=f"{load:.6e}", step=f"{min(max(ramp / 40, 0.5e-12), 5e-12):.4e}")
+    leakage = {item["when"]: item["value"] * 1e-9 for item in record["leakage"]}
+    vdd = 1.8
+
+    currents = run_case("leakage.sp", tmp_path, build)
+    assert -measured(currents, "high_current") * vdd == pytest.approx(leakage["A"], rel=0.01)
+    assert -measured(currents, "low_current") * vdd == pytest.approx(leakage["!A"], rel=0.01)
+    assert abs(leakage["A"] - leakage["!A"]) > 0.05 * leakage["A"]
+
+    power = record["internal_power"][0]
+    mean_leakage = sum(leakage.values()) / len(leakage)
+    fall = -measured(output, "fall_charge") * vdd - mean_leakage * (ramp + window)
+    rise = -measured(output, "rise_charge") * vdd - mean_leakage * (ramp + window) - load * vdd ** 2
+    assert fall == pytest.approx(power["fall_power"][i][j] * 1e-12, rel=0.02)
+    assert rise == pytest.approx(power["rise_power"][i][j] * 1e-12, rel=0.02)
+    assert abs(rise - fall) > 0.1 * abs(rise)

@@ -1,0 +1,78 @@
+import json
+
+import pytest
+
+from effort import report
+
+CORNER = "tt_025C_1v80"
+CELL = "sky130_fd_sc_hd__inv_1"
+
+
+def effort_results():
+    check = {"cell": CELL, "state": "A>Y", "copies": 2, "input_rising": True, "h": 2.0,
+             "predicted": 50e-12, "measured": 49e-12, "error_pct": 2.04, "error_s": 1e-12, "ok": True}
+    arc = {"cell": CELL, "state": "A>Y", "input_edge": "rise", "output_edge": "fall", "g": 1.0, "g_stderr": 0.01,
+           "p": 2.0, "p_stderr": 0.02, "r2": 0.999, "worst_playback_pct": 1.5}
+    return {"tau": 11e-12, "tau_edges": {"rise": 14e-12, "fall": 8e-12}, "fo4_slew": 78e-12, "fo4_history": [1, 2, 3],
+            "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": [arc], "fanout": [check],
+            "bound": {"pct": 5.0, "ps": 2.0},
+            "stats": {"jobs": 8, "transients": 10, "cache_hits": 0, "model_loads": 1, "seconds": 5.0}}
+
+
+def make_build(tmp_path, rows, figures=None):
+    build = tmp_path / "build"
+    (build / "char" / CORNER).mkdir(parents=True)
+    (build / "char" / CORNER / "effort.json").write_text(json.dumps(effort_results()))
+    models = build / "signoff" / "effort" / "models"
+    models.mkdir(parents=True)
+    (models / f"reference.{CORNER}.csv").write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n" + rows)
+    (build / "signoff" / "effort" / "report.json").write_text(json.dumps(
+        {"figures": figures if figures is not None else {f"kit_median_error_{CORNER}_extracted_pct": 8.5}}))
+    return build
+
+
+ROWS = [f"{CELL},A-Y,combinational,cell_rise,0 0,110,100\n",   # +10%
+        f"{CELL},A-Y,combinational,cell_rise,0 1,95,100\n",    # -5%
+        f"{CELL},A-Y,combinational,cell_rise,0 2,130,100\n"]   # +30%
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_kit_medians_by_cell_and_table(tmp_path, order):
+    build = make_build(tmp_path, "".join(ROWS[index] for index in order))
+    medians, _ = report.kit_medians(build, CORNER)
+    median, signed, count = medians[(CELL, "cell_rise")]
+    assert (median, signed, count) == (pytest.approx(10.0), pytest.approx(10.0), 3)
+
+
+def test_report_written_with_library_median(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS))
+    output = tmp_path / "results.rst"
+    report.write(build, CORNER, output)
+    text = output.read_text()
+    assert "8.50% for the whole library" in text
+    assert "11.000 ps" in text and "78.00 ps" in text
+
+
+def test_missing_effort_results_fail(tmp_path):
+    with pytest.raises(report.ReportError, match="effort results not found"):
+        report.write(tmp_path / "nokit_build", CORNER, tmp_path / "out.rst")
+
+
+def test_missing_reference_output_fails(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS))
+    (build / "signoff" / "effort" / "models" / f"reference.{CORNER}.csv").unlink()
+    with pytest.raises(report.ReportError, match="reference output not found"):
+        report.write(build, CORNER, tmp_path / "out.rst")
+
+
+def test_garbled_reference_output_fails(tmp_path):
+    build = make_build(tmp_path, "")
+    (build / "signoff" / "effort" / "models" / f"reference.{CORNER}.csv").write_text("cell,table,own\nx,y,1\n")
+    with pytest.raises(report.ReportError, match="columns"):
+        report.write(build, CORNER, tmp_path / "out.rst")
+
+
+def test_missing_library_median_fails(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS), figures={})
+    with pytest.raises(report.ReportError, match="no figure"):
+        report.write(build, CORNER, tmp_path / "out.rst")
