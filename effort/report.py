@@ -52,6 +52,7 @@ def kit_medians(build, corner):
             if kit <= 0:
                 continue
             groups.setdefault((row["cell"], row["table"]), []).append(100 * (own - kit) / kit)
+            groups.setdefault((row["cell"], "all tables"), []).append(100 * (own - kit) / kit)
     medians = {}
     for key, errors in sorted(groups.items()):
         medians[key] = (statistics.median(abs(error) for error in errors), statistics.median(errors), len(errors))

@@ -42,6 +42,7 @@ def test_kit_medians_by_cell_and_table(tmp_path, order):
     medians, _ = report.kit_medians(build, CORNER)
     median, signed, count = medians[(CELL, "cell_rise")]
     assert (median, signed, count) == (pytest.approx(10.0), pytest.approx(10.0), 3)
+    assert medians[(CELL, "all tables")][2] == 3
 
 
 def test_report_written_with_library_median(tmp_path):
