@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
 
-.PHONY: library check unit flow signoff report pending clean
+.PHONY: library check unit flow signoff report plots pending clean bench
 
 library: $(VENV)/installed
 	$(BIN)/effort --jobs $(JOBS) build
@@ -15,7 +15,7 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-check: library unit flow signoff report pending
+check: library unit flow signoff report plots pending
 
 unit: $(VENV)/installed
 	$(BIN)/python -m pytest -q tests --ignore=tests/flow
@@ -26,6 +26,9 @@ flow: $(VENV)/installed
 report: $(VENV)/installed
 	$(BIN)/effort report
 
+plots: $(VENV)/installed
+	$(BIN)/effort plots
+
 signoff:
 	signoff run signoff/effort.toml
 
@@ -35,3 +38,6 @@ pending: $(VENV)/installed
 
 clean:
 	rm -rf build
+
+bench: $(VENV)/installed
+	$(BIN)/python -m effort.benchmark

@@ -111,19 +111,20 @@ class Characteriser:
         return edge, result
 
     # STAGE: PIN CAPACITANCE
-    def pin_capacitance(self, cells, slew):
+    def pin_capacitance(self, cells, slew, kind="extracted"):
         """Rise and fall capacitance of every input pin, in every arc state.
 
         The charge over the full settle runs between two DC states and so includes all of the Miller charge that the
         cell's own output edge draws later. A driver's 50% delay depends only on the charge drawn until the pin reaches
         the input threshold, so the capacitance kept is that charge over that part of the swing, with the output loaded
         by four of its own pin, as the fanout copies are."""
-        settled = self.pin_charge(cells, slew, lambda cell, state: FO4_COPIES * 2e-15, "input_charge")
+        settled = self.pin_charge(cells, slew, lambda cell, state: FO4_COPIES * 2e-15, "input_charge", kind)
         loads = {}
         for cell, pins in settled.items():
             for pin, item in pins.items():
                 loads[(cell, pin)] = FO4_COPIES * (item["rise"] + item["fall"]) / 2
-        swing = self.pin_charge(cells, slew, lambda cell, state: loads[(cell, state.related_pin)], "input_charge_half")
+        swing = self.pin_charge(cells, slew, lambda cell, state: loads[(cell, state.related_pin)], "input_charge_half",
+                                kind)
         for cell, pins in swing.items():
             for pin, item in pins.items():
                 item["settled_rise"] = settled[cell][pin]["rise"]
@@ -131,10 +132,10 @@ class Characteriser:
                 item["load"] = loads[(cell, pin)]
         return swing
 
-    def pin_charge(self, cells, slew, load, figure):
+    def pin_charge(self, cells, slew, load, figure, kind):
         points, owners = [], []
         for cell in cells:
-            session = self.session(cell)
+            session = self.session(cell, kind)
             for state in logic.arc_states(self.specs[cell]):
                 points.append(self.arc_point(session, state, slew, load(cell, state), SLOPE_GUESS, f"pin cap {state.key}"))
                 owners.append((cell, state))
@@ -314,34 +315,39 @@ class Characteriser:
         """Cin of h = Cout/Cin: the related pin's capacitance for the input edge."""
         return capacitance[cell][state.related_pin]["rise" if input_rising else "fall"]
 
-    def effort(self, cells, capacitance, fo4_slew, tau=None):
-        """Delay against h for every arc state and input edge, at the FO4 slew."""
+    def effort(self, cells, capacitance, slews, kind="extracted", h_values=TRAINING_H + PLAYBACK_H):
+        """Delay against h for every arc state and input edge, at each input slew given."""
         points, owners = [], []
         for cell in cells:
-            session = self.session(cell)
+            session = self.session(cell, kind)
             for state in logic.arc_states(self.specs[cell]):
                 for input_rising in (True, False):
                     cin = self.effort_cin(cell, state, input_rising, capacitance)
-                    for h in TRAINING_H + PLAYBACK_H:
-                        points.append(self.arc_point(session, state, fo4_slew, h * cin, SLOPE_GUESS, f"effort {state.key} h={h}"))
-                        owners.append((cell, state, input_rising, h))
-        results = self.pool.run(points, "effort")
+                    for slew in slews:
+                        for h in h_values:
+                            points.append(self.arc_point(session, state, slew, h * cin, SLOPE_GUESS,
+                                                         f"effort {state.key} h={h}"))
+                            owners.append((cell, state, input_rising, slew, h))
+        results = self.pool.run(points, f"effort, {kind}")
         runs = {}
-        for (cell, state, input_rising, h), figures in zip(owners, results):
+        for (cell, state, input_rising, slew, h), figures in zip(owners, results):
             edge, result = self.edge_result(figures, state, input_rising)
-            item = runs.setdefault((cell, state.key, input_rising), {"state": state, "rising_output": result["rising"], "delay": {}})
+            key = (cell, state.key, input_rising) if len(slews) == 1 else (cell, state.key, input_rising, slew)
+            item = runs.setdefault(key, {"state": state, "rising_output": result["rising"], "delay": {}, "slew": slew})
             item["delay"][h] = result["delay"]
         return runs
 
-    def fits(self, runs, tau):
+    def fits(self, runs, tau, playback=True):
         fits = {}
         for key, item in runs.items():
             h = list(TRAINING_H)
             delay = [item["delay"][value] for value in TRAINING_H]
             effort = fit.fit_effort(h, delay, tau)
-            playback = fit.playback(effort, list(PLAYBACK_H), [item["delay"][value] for value in PLAYBACK_H],
-                                    BOUND_PCT, BOUND_PS)
-            fits[key] = {"fit": effort, "playback": playback}
+            points = []
+            if playback:
+                points = fit.playback(effort, list(PLAYBACK_H), [item["delay"][value] for value in PLAYBACK_H],
+                                      BOUND_PCT, BOUND_PS)
+            fits[key] = {"fit": effort, "playback": points}
         return fits
 
     def tau(self, runs):
@@ -482,7 +488,7 @@ def fixed_point(function, start, tolerance, iterations, name):
     raise CharacteriseError(f"{name} did not settle to {tolerance:.1%} in {iterations} iterations: {history}")
 
 
-def effort_summary(fits, runs, capacitance, fanout_checks, tau, tau_edges, fo4_slew, fo4_history):
+def arc_entries(fits, runs, netlist):
     arcs = []
     for key, item in fits.items():
         cell, state_key, input_rising = key
@@ -490,7 +496,7 @@ def effort_summary(fits, runs, capacitance, fanout_checks, tau, tau_edges, fo4_s
         worst = fit.worst(item["playback"])
         arcs.append({
             "cell": cell, "state": state_key, "input_edge": "rise" if input_rising else "fall",
-            "output_edge": "rise" if runs[key]["rising_output"] else "fall",
+            "output_edge": "rise" if runs[key]["rising_output"] else "fall", "netlist": netlist,
             "g": effort.g, "g_stderr": effort.g_stderr, "p": effort.p, "p_stderr": effort.p_stderr, "r2": effort.r2,
             "training": {str(h): runs[key]["delay"][h] for h in TRAINING_H},
             "playback": [{"h": point.h, "predicted": point.predicted, "measured": point.measured,
@@ -498,38 +504,67 @@ def effort_summary(fits, runs, capacitance, fanout_checks, tau, tau_edges, fo4_s
                          for point in item["playback"]],
             "worst_playback_pct": worst.error_pct, "worst_playback_ps": worst.error_s * 1e12,
         })
-    return {"tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": fo4_history,
-            "capacitance": capacitance, "arcs": arcs, "fanout": fanout_checks,
-            "bound": {"pct": BOUND_PCT, "ps": BOUND_PS}}
+    return arcs
 
 
-def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1, kind="extracted"):
+def slew_entries(fits, runs):
+    entries = []
+    for key, item in fits.items():
+        cell, state_key, input_rising, slew = key
+        effort = item["fit"]
+        entries.append({"cell": cell, "state": state_key, "input_edge": "rise" if input_rising else "fall",
+                        "output_edge": "rise" if runs[key]["rising_output"] else "fall", "slew": slew,
+                        "g": effort.g, "g_stderr": effort.g_stderr, "p": effort.p, "p_stderr": effort.p_stderr,
+                        "r2": effort.r2})
+    return entries
+
+
+def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1):
     started = time.time()
     runner = Characteriser(kit, build_dir, cells, corner, jobs)
     try:
         if UNIT_INVERTER not in runner.cell_names:
             raise CharacteriseError(f"{UNIT_INVERTER} sets tau and the FO4 slew and must be built")
+        cells = runner.cell_names
         log("pin capacitance")
-        capacitance = runner.pin_capacitance(runner.cell_names, 30e-12)
+        capacitance = runner.pin_capacitance(cells, 30e-12)
         log("FO4 slew")
         fo4_slew, history = runner.fo4(capacitance)
         log(f"  FO4 slew {fo4_slew * 1e12:.2f} ps after {len(history)} iterations")
-        capacitance = runner.pin_capacitance(runner.cell_names, fo4_slew)
+        capacitance = runner.pin_capacitance(cells, fo4_slew)
         log("effort")
-        runs = runner.effort(runner.cell_names, capacitance, fo4_slew)
+        runs = runner.effort(cells, capacitance, [fo4_slew])
         tau, tau_edges = runner.tau(runs)
         fits = runner.fits(runs, tau)
-        fanout_checks = runner.fanout(runner.cell_names, capacitance, fo4_slew, fits, tau)
+        fanout_checks = runner.fanout(cells, capacitance, fo4_slew, fits, tau)
+
+        # PLAIN NETLISTS, SAME FO4 SLEW AND TAU
+        plain_capacitance = runner.pin_capacitance(cells, fo4_slew, "plain")
+        plain_runs = runner.effort(cells, plain_capacitance, [fo4_slew], "plain")
+        plain_fits = runner.fits(plain_runs, tau)
+
+        # EFFORT AGAINST INPUT SLEW
+        slews = table.geometric(SLEW_MIN, runner.max_transition, GRID_POINTS)
+        slew_runs = runner.effort(cells, capacitance, slews, h_values=TRAINING_H)
+        slew_fits = runner.fits(slew_runs, tau, playback=False)
+
         log("max capacitance")
-        max_caps = runner.max_capacitance(runner.cell_names)
+        max_caps = runner.max_capacitance(cells)
         log("leakage")
-        leakage = runner.leakage(runner.cell_names)
+        leakage = runner.leakage(cells)
         log("tables")
-        grids = runner.tables(runner.cell_names, max_caps, leakage)
-        records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage) for cell in runner.cell_names]
-        summary = effort_summary(fits, runs, capacitance, fanout_checks, tau, tau_edges, fo4_slew, history)
-        summary["stats"] = {"model_loads": runner.pool.loads, "transients": runner.pool.transients,
-                            "cache_hits": runner.cache.hits, "seconds": time.time() - started, "jobs": jobs}
+        grids = runner.tables(cells, max_caps, leakage)
+        records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage) for cell in cells]
+        summary = {
+            "tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": history,
+            "capacitance": capacitance, "plain_capacitance": plain_capacitance,
+            "arcs": arc_entries(fits, runs, "extracted") + arc_entries(plain_fits, plain_runs, "plain"),
+            "fanout": fanout_checks, "per_slew": slew_entries(slew_fits, slew_runs),
+            "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
+            "stats": {"model_loads": runner.pool.loads, "transients": runner.pool.transients,
+                      "cache_hits": runner.cache.hits, "solve_seconds": runner.pool.solve_seconds,
+                      "seconds": time.time() - started, "jobs": jobs},
+        }
         for record in records:
             (runner.out / f"{record['cell']}.json").write_text(json.dumps(record, indent=1))
         (runner.out / "effort.json").write_text(json.dumps(summary, indent=1, default=_plain))

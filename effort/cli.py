@@ -39,7 +39,7 @@ def command_check_fanout(arguments, kit):
         capacitance = runner.pin_capacitance(cells, 30e-12)
         fo4_slew, _ = runner.fo4(capacitance)
         capacitance = runner.pin_capacitance(cells, fo4_slew)
-        runs = runner.effort(cells, capacitance, fo4_slew)
+        runs = runner.effort(cells, capacitance, [fo4_slew])
         tau, _ = runner.tau(runs)
         runs = {key: item for key, item in runs.items()
                 if key[0] == arguments.cell and (not arguments.pin or item["state"].related_pin == arguments.pin)}
@@ -73,6 +73,12 @@ def command_pending(arguments, kit):
     return 1 if held else 0
 
 
+def command_plots(arguments, kit):
+    from . import plots
+    paths = plots.write_all(arguments.build, arguments.corner, Path(arguments.build) / "reports")
+    print(f"wrote {len(paths)} plots under {Path(arguments.build) / 'reports'}")
+
+
 def command_report(arguments, kit):
     from . import report
     report.write(arguments.build, arguments.corner, arguments.output)
@@ -102,6 +108,9 @@ def main(argv=None):
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(handler=command_pending, needs_kit=False)
 
+    step = commands.add_parser("plots", help="write the datasheets and the error histograms")
+    step.set_defaults(handler=command_plots, needs_kit=False)
+
     step = commands.add_parser("report", help="write the results report")
     step.add_argument("--output", default=None)
     step.set_defaults(handler=command_report)
@@ -115,7 +124,7 @@ def main(argv=None):
         return 2
     except Exception as error:
         name = type(error).__name__
-        if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError", "ReportError"):
+        if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError", "ReportError", "PlotError"):
             print(f"effort: {error}", file=sys.stderr)
             return 2
         raise

@@ -193,6 +193,7 @@ def _reorder_ports(text, cell, ports, source):
 def _clean_extracted(text, cell, ports, source):
     lines = _reorder_ports(text, cell, ports, source)
     out = []
+    capacitors = []
     for line in lines:
         stripped = line.strip()
         lowered = stripped.lower()
@@ -200,6 +201,16 @@ def _clean_extracted(text, cell, ports, source):
             raise ExtractError(f"{cell}: Magic's netlist {source} has {stripped!r}; it must be self-contained")
         if stripped and stripped[0].upper() in "CXMDQRJ":
             line = strip_inline_comment(line)
+        if stripped[:1].upper() == "C":
+            # Magic writes its capacitors in a different order from run to run, which would change the
+            # netlist's hash and so every cache key, so they are sorted and renumbered
+            tokens = line.split()
+            capacitors.append((sorted(tokens[1:3]), tokens[3:]))
+            continue
+        if lowered.startswith(".ends") and capacitors:
+            for index, (nodes, rest) in enumerate(sorted(capacitors)):
+                out.append(" ".join([f"C{index}", *nodes, *rest]))
+            capacitors = []
         out.append(line)
     return "\n".join(out).rstrip() + "\n"
 

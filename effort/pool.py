@@ -64,6 +64,7 @@ class Pool:
         self.next_index = 0
         self.loads = 0
         self.transients = 0
+        self.solve_seconds = 0.0
         self.load_keys = defaultdict(int)
 
     def _spawn(self):
@@ -168,7 +169,8 @@ class Pool:
                             f"{point.measure.get('label', '')}: {figures}")
                     self.cache.put(keys[index], figures)
                     results[index] = figures
-                    self.transients += 1
+                    self.transients += figures.get("attempts", 1)
+                    self.solve_seconds += figures.get("solve_seconds", 0.0)
                     done += 1
                 if len(replies) < len(job["indices"]):
                     index = job["indices"][len(replies)]

@@ -106,6 +106,57 @@ def write(build, corner, output=None):
               "Playback is the worst error of the fit at h = 1.5, 2.5, 5 and 7 against direct runs.", "",
               table(["cell", "state", "in", "out", "g", "p", "R²", "playback (%)"], rows), ""]
 
+    # EXTRACTED AGAINST PLAIN
+    tau = effort["tau"]
+    pairs = {}
+    for arc in effort["arcs"]:
+        pairs.setdefault((arc["cell"], arc["state"], arc["input_edge"]), {})[arc.get("netlist", "extracted")] = arc
+    rows = []
+    shares = []
+    for (cell, state, edge), item in pairs.items():
+        if set(item) != {"extracted", "plain"}:
+            raise ReportError(f"{cell} {state} input {edge}: fits of both netlists are needed, got {sorted(item)}")
+        extracted, plain = item["extracted"], item["plain"]
+        share = extracted["p"] - plain["p"]
+        shares.append((share * tau, cell, state, edge))
+        rows.append([short(cell), state, edge, extracted["output_edge"],
+                     f"{extracted['p']:.3f} ± {extracted['p_stderr']:.3f}", f"{plain['p']:.3f} ± {plain['p_stderr']:.3f}",
+                     f"{share:+.3f}", f"{share * tau * 1e12:+.2f}", f"{extracted['g']:.3f}", f"{plain['g']:.3f}",
+                     f"{plain['worst_playback_pct']:+.2f}"])
+    largest = max(shares)
+    lines += ["Extracted against plain netlists", "--------------------------------", "",
+              "Every arc state and edge is fitted on our extraction and on the kit's plain netlist, with the same "
+              "FO4 slew, τ, training and playback points, and each netlist's own pin capacitance in h. The wiring "
+              "share of p is p(extracted) less p(plain), given in units of τ and in ps. The last column is the worst "
+              "playback error of the plain fit, which is held to the same bound.", "",
+              f"The largest wiring share is {largest[0] * 1e12:+.2f} ps, on {short(largest[1])} {largest[2]} with a "
+              f"{largest[3]} input.", "",
+              table(["cell", "state", "in", "out", "p extracted", "p plain", "share (τ)", "share (ps)", "g extracted",
+                     "g plain", "plain playback (%)"], rows), ""]
+
+    # EFFORT AGAINST INPUT SLEW
+    per_slew = effort.get("per_slew")
+    if not per_slew:
+        raise ReportError("effort results have no per_slew section")
+    slews = sorted({entry["slew"] for entry in per_slew})
+    first_states = {}
+    for entry in per_slew:
+        pin = entry["state"].split(">")[0]
+        first_states.setdefault((entry["cell"], pin), entry["state"])
+    for name, label in (("p", "p"), ("g", "g")):
+        rows = []
+        for (cell, pin), state in first_states.items():
+            for edge in ("rise", "fall"):
+                values = {entry["slew"]: entry[name] for entry in per_slew
+                          if entry["cell"] == cell and entry["state"] == state and entry["input_edge"] == edge}
+                rows.append([short(cell), state, edge] + [f"{values[slew]:.2f}" for slew in slews])
+        heading = f"{label} against input transition"
+        lines += [heading, "-" * len(heading), "",
+                  f"The fit of the first state of each pin repeated at each of the grid's input transitions (ps), "
+                  "with the same h values and τ. Every state is in the effort results and in the plot "
+                  "effort_against_slew.png.", "",
+                  table(["cell", "state", "in"] + [f"{slew * 1e12:.0f}" for slew in slews], rows), ""]
+
     # FANOUT COPIES
     checks = effort["fanout"]
     worst = max(checks, key=lambda check: abs(check["error_s"]) / max(abs(check["measured"]) * 0.05, 2e-12))
@@ -133,6 +184,24 @@ def write(build, corner, output=None):
               "the kit's value at the same point. A positive signed median means our tables are slower than the "
               "kit's.", "",
               table(["cell", "table", "median |error| (%)", "signed median (%)", "points"], rows), ""]
+    # PULL-UP GAP OF THE UNIT INVERTER
+    inverter = "sky130_fd_sc_hd__inv_1"
+    signed = {kind: medians[(inverter, kind)][1] for kind in ("cell_rise", "cell_fall")
+              if (inverter, kind) in medians}
+    if len(signed) != 2:
+        raise ReportError("signoff's reference output has no cell_rise and cell_fall rows for inv_1")
+    ratios = {}
+    for edge in ("rise", "fall"):
+        delays = {arc["netlist"]: arc["training"]["4"] for arc in effort["arcs"]
+                  if arc["cell"] == inverter and arc["output_edge"] == edge}
+        ratios[edge] = 100 * (delays["extracted"] / delays["plain"] - 1)
+    lines += ["Pull-up gap of inv_1", "--------------------", "",
+              f"Against the kit's tables, our inv_1 is {signed['cell_rise']:+.1f}% on cell_rise and "
+              f"{signed['cell_fall']:+.1f}% on cell_fall (signed medians above). At the FO4 slew and h = 4, the "
+              f"extraction is {ratios['rise']:+.1f}% on the rising output and {ratios['fall']:+.1f}% on the falling "
+              "output against the kit's plain netlist, run with the same models. The wiring therefore accounts for a "
+              "few percent of the rising gap, and the rest comes with the device models (the pull-up is a "
+              "pfet_01v8_hvt in both netlists), which nothing in the flow adjusts.", ""]
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines))
     print(f"wrote {output}")

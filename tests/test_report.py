@@ -11,10 +11,18 @@ CELL = "sky130_fd_sc_hd__inv_1"
 def effort_results():
     check = {"cell": CELL, "state": "A>Y", "copies": 2, "input_rising": True, "h": 2.0,
              "predicted": 50e-12, "measured": 49e-12, "error_pct": 2.04, "error_s": 1e-12, "ok": True}
-    arc = {"cell": CELL, "state": "A>Y", "input_edge": "rise", "output_edge": "fall", "g": 1.0, "g_stderr": 0.01,
-           "p": 2.0, "p_stderr": 0.02, "r2": 0.999, "worst_playback_pct": 1.5}
+    arcs = []
+    for netlist, p, scale in (("extracted", 2.0, 1.1), ("plain", 1.5, 1.0)):
+        for edge, output in (("rise", "fall"), ("fall", "rise")):
+            arcs.append({"cell": CELL, "state": "A>Y", "input_edge": edge, "output_edge": output, "netlist": netlist,
+                         "g": 1.0, "g_stderr": 0.01, "p": p, "p_stderr": 0.02, "r2": 0.999,
+                         "worst_playback_pct": 1.5, "training": {"4": 50e-12 * scale}})
+    per_slew = [{"cell": CELL, "state": "A>Y", "input_edge": edge, "output_edge": "fall", "slew": slew, "g": 1.0,
+                 "g_stderr": 0.0, "p": 2.0 + slew * 1e10, "p_stderr": 0.0, "r2": 1.0}
+                for slew in (10e-12, 1.5e-9) for edge in ("rise", "fall")]
     return {"tau": 11e-12, "tau_edges": {"rise": 14e-12, "fall": 8e-12}, "fo4_slew": 78e-12, "fo4_history": [1, 2, 3],
-            "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": [arc], "fanout": [check],
+            "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": arcs, "fanout": [check],
+            "per_slew": per_slew,
             "bound": {"pct": 5.0, "ps": 2.0},
             "stats": {"jobs": 8, "transients": 10, "cache_hits": 0, "model_loads": 1, "seconds": 5.0}}
 
@@ -34,24 +42,38 @@ def make_build(tmp_path, rows, figures=None):
 ROWS = [f"{CELL},A-Y,combinational,cell_rise,0 0,110,100\n",   # +10%
         f"{CELL},A-Y,combinational,cell_rise,0 1,95,100\n",    # -5%
         f"{CELL},A-Y,combinational,cell_rise,0 2,130,100\n"]   # +30%
+FALL = f"{CELL},A-Y,combinational,cell_fall,0 0,96,100\n"
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_kit_medians_by_cell_and_table(tmp_path, order):
     build = make_build(tmp_path, "".join(ROWS[index] for index in order))
     medians, _ = report.kit_medians(build, CORNER)
+    assert (CELL, "cell_fall") not in medians
     median, signed, count = medians[(CELL, "cell_rise")]
     assert (median, signed, count) == (pytest.approx(10.0), pytest.approx(10.0), 3)
     assert medians[(CELL, "all tables")][2] == 3
 
 
 def test_report_written_with_library_median(tmp_path):
-    build = make_build(tmp_path, "".join(ROWS))
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
     output = tmp_path / "results.rst"
     report.write(build, CORNER, output)
     text = output.read_text()
     assert "8.50% for the whole library" in text
     assert "11.000 ps" in text and "78.00 ps" in text
+    # wiring share: 0.5 tau of 11 ps; extraction 10% slower at h = 4; inv_1 +10% rise, -4% fall against the kit
+    assert "+5.50 ps" in text
+    assert "+10.0% on the rising output" in text and "-4.0% on cell_fall" in text
+
+
+def test_report_needs_both_netlists(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    results["arcs"] = [arc for arc in results["arcs"] if arc["netlist"] == "extracted"]
+    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    with pytest.raises(report.ReportError, match="both netlists"):
+        report.write(build, CORNER, tmp_path / "out.rst")
 
 
 def test_missing_effort_results_fail(tmp_path):

@@ -7,26 +7,36 @@ def describe(item):
             f"run {item['measured'] * 1e12:.2f} ps ({item['error_pct']:+.2f}%)")
 
 
-def test_every_arc_state_and_edge_fitted(effort_results):
+def test_every_arc_state_and_edge_fitted_on_both_netlists(effort_results):
     cells = logic.load_cells()
-    expected = {(cell, state.key, edge) for cell in FIRST_CELLS for state in logic.arc_states(cells[cell])
-                for edge in ("rise", "fall")}
-    fitted = {(arc["cell"], arc["state"], arc["input_edge"]) for arc in effort_results["arcs"]}
-    assert fitted == expected
+    expected = {(cell, state.key, edge, netlist) for cell in FIRST_CELLS for state in logic.arc_states(cells[cell])
+                for edge in ("rise", "fall") for netlist in ("extracted", "plain")}
+    fitted = [(arc["cell"], arc["state"], arc["input_edge"], arc["netlist"]) for arc in effort_results["arcs"]]
+    assert set(fitted) == expected and len(fitted) == len(expected)
+
+
+def test_effort_fitted_at_every_grid_slew(effort_results):
+    slews = {round(entry["slew"], 15) for entry in effort_results["per_slew"]}
+    assert len(slews) == 10
+    arcs = {(arc["cell"], arc["state"], arc["input_edge"]) for arc in effort_results["arcs"]}
+    for slew in slews:
+        fitted = {(entry["cell"], entry["state"], entry["input_edge"]) for entry in effort_results["per_slew"]
+                  if round(entry["slew"], 15) == slew}
+        assert fitted == arcs
 
 
 def test_playback_at_unseen_h_within_bound(effort_results):
     misses = []
     for arc in effort_results["arcs"]:
         assert sorted(point["h"] for point in arc["playback"]) == sorted(PLAYBACK_H)
-        misses += [describe({**point, "cell": arc["cell"], "state": arc["state"]})
+        misses += [describe({**point, "cell": arc["cell"], "state": f"{arc['state']} ({arc['netlist']})"})
                    for point in arc["playback"] if not point["ok"]]
     assert not misses, "playback misses:\n" + "\n".join(misses)
 
 
 def test_fanout_copies_within_bound(effort_results):
     checks = effort_results["fanout"]
-    states = {(arc["cell"], arc["state"]) for arc in effort_results["arcs"]}
+    states = {(arc["cell"], arc["state"]) for arc in effort_results["arcs"] if arc["netlist"] == "extracted"}
     assert {(check["cell"], check["state"]) for check in checks} == states
     assert {check["copies"] for check in checks} == set(FANOUT_COPIES)
     misses = [describe(check) for check in checks if not check["ok"]]

@@ -67,7 +67,7 @@ def test_fit_against_liberty_tables(effort_results, build):
     """g and p played back at h = 4 against the written tables, which come from other runs."""
     tau = effort_results["tau"]
     slew = effort_results["fo4_slew"] * 1e9
-    for arc in effort_results["arcs"]:
+    for arc in (arc for arc in effort_results["arcs"] if arc["netlist"] == "extracted"):
         record = json.loads((build / "char" / "tt_025C_1v80" / f"{arc['cell']}.json").read_text())
         pin = arc["state"].split(">")[0]
         group = next(item for item in record["timing"] if item["related_pin"] == pin and state_matches(item, arc["state"]))

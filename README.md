@@ -13,7 +13,9 @@ On a fresh clone, with the PDK at `$PDK_ROOT/sky130A` and the tools below on PAT
 | `make library` | makes a virtual environment in `.venv`, installs the package and builds the tt library into `build/lib/tt_025C_1v80/effort_tt_025C_1v80.lib` |
 | `make check` | does the same, then runs the unit tests, the flow tests, `effort report`, `signoff run signoff/effort.toml`, and prints `signoff/pending` |
 
-`make library JOBS=2` limits the number of ngspice workers (default: one per core).
+`make library JOBS=2` limits the number of ngspice workers (default: one per core). `make bench` times two cold builds (all cores, and two cores pinned with taskset) and writes `doc/results/benchmark.rst`.
+
+A build leaves the Liberty file under `build/lib/`, the characterisation and effort results under `build/char/`, and, after `make check`, one datasheet per cell under `build/reports/datasheet/` and a histogram of every error kind under `build/reports/histograms/`. `doc/results/tt_025C_1v80.rst` is the report of the build, written by `effort report`.
 
 ## Tools
 
