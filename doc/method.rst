@@ -31,6 +31,8 @@ Effort fit
 * Playback compares the fit with direct runs at h = 1.5, 2.5, 5 and 7. The worst error must be within 5% or 2 ps, whichever is larger.
 * The fanout check drives N = 2 and 4 real copies of the arc's own related pin, held in the pin's first sensitising state, and compares the delay with the fit at h = N·C(pin, output edge)/C(pin, input edge), within the same bound.
 
+Every arc state and edge is fitted twice, on our extraction and on the kit's plain netlist, with the same FO4 slew, τ and h values. Each netlist's own pin capacitance is used in its h. The wiring share of p is p(extracted) less p(plain), and the playback bound holds for both fits. The fit on the extraction is also repeated at each of the grid's ten input transitions, with the training h values only, to show how p takes up the input slope. That repetition is reported and plotted, and it is not a gate.
+
 Tables
 ------
 

@@ -195,13 +195,21 @@ def write(build, corner, output=None):
         delays = {arc["netlist"]: arc["training"]["4"] for arc in effort["arcs"]
                   if arc["cell"] == inverter and arc["output_edge"] == edge}
         ratios[edge] = 100 * (delays["extracted"] / delays["plain"] - 1)
+    gap_split = signed["cell_rise"] - signed["cell_fall"]
+    wiring_split = ratios["rise"] - ratios["fall"]
+    if abs(wiring_split) < 0.5 * abs(gap_split):
+        trace = (f"The wiring slows both edges by similar amounts, so most of the {gap_split:.1f}-point difference "
+                 "between the rising and the falling gap comes with the device models (the pull-up is a "
+                 "pfet_01v8_hvt in both netlists), which nothing in the flow adjusts.")
+    else:
+        trace = (f"The wiring alone differs between the edges by {wiring_split:.1f} points, so the difference between "
+                 "the gaps is not traced to the device models by this comparison.")
     lines += ["Pull-up gap of inv_1", "--------------------", "",
               f"Against the kit's tables, our inv_1 is {signed['cell_rise']:+.1f}% on cell_rise and "
               f"{signed['cell_fall']:+.1f}% on cell_fall (signed medians above). At the FO4 slew and h = 4, the "
               f"extraction is {ratios['rise']:+.1f}% on the rising output and {ratios['fall']:+.1f}% on the falling "
-              "output against the kit's plain netlist, run with the same models. The wiring therefore accounts for a "
-              "few percent of the rising gap, and the rest comes with the device models (the pull-up is a "
-              "pfet_01v8_hvt in both netlists), which nothing in the flow adjusts.", ""]
+              f"output against the kit's plain netlist, run with the same models. {trace} No plain-netlist library is "
+              "written, so the plain netlist's own median against the kit is not measured here.", ""]
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines))
     print(f"wrote {output}")

@@ -240,3 +240,15 @@ def test_reorder_ports():
     assert lines[1].startswith("X0 Y A")
     with pytest.raises(ExtractError, match="differ"):
         _reorder_ports(text, "cell", ["A", "VGND", "Y", "VPWR"], "test")
+
+
+def test_capacitors_written_in_one_order_whatever_magic_gives():
+    from effort import extract
+    header = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    lines = ["C0 Y VPWR 0.12f", "C1 A Y 0.04f", "C2 VGND A 0.05f"]
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    first = extract._clean_extracted(header + "\n".join(lines) + "\n.ends\n", "sky130_fd_sc_hd__inv_1", ports, "a")
+    second = extract._clean_extracted(header + "\n".join(reversed(lines)) + "\n.ends\n", "sky130_fd_sc_hd__inv_1",
+                                      ports, "b")
+    assert first == second
+    assert "C0 A VGND 0.05f" in first and "C2 VPWR Y 0.12f" in first

@@ -99,3 +99,17 @@ def test_missing_library_median_fails(tmp_path):
     build = make_build(tmp_path, "".join(ROWS), figures={})
     with pytest.raises(report.ReportError, match="no figure"):
         report.write(build, CORNER, tmp_path / "out.rst")
+
+
+@pytest.mark.parametrize("rise_scale, traced", [(1.16, True), (1.18, False)])
+def test_gap_traced_to_models_only_when_wiring_splits_the_edges_less(tmp_path, rise_scale, traced):
+    # the kit gap differs by 14 points between the edges; the wiring split is 6 and 8 points, half is 7
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    for arc in results["arcs"]:
+        if arc["netlist"] == "extracted":
+            arc["training"]["4"] = 50e-12 * (rise_scale if arc["output_edge"] == "rise" else 1.10)
+    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    output = tmp_path / "out.rst"
+    report.write(build, CORNER, output)
+    assert ("comes with the device models" in output.read_text()) == traced

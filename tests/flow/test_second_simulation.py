@@ -20,11 +20,35 @@ def measured(output, name):
     return float(match.group(1))
 
 
-def run_case(name, tmp_path, build, **values):
+def run_case(name, tmp_path, build, kind="extracted", **values):
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     text = Template((CASES / name).read_text()).substitute(
-        models=Kit().models, netlist=(build / "extracted" / f"{INV}.spice").resolve(), **values)
+        models=Kit().models, netlist=(build / kind / f"{INV}.spice").resolve(), **values)
     return run_batch(text, tmp_path)
+
+
+def rising_delays(tmp_path, build, kind, slew, loads):
+    """Rising-output delays of six inv_1 on one falling input, each into its own capacitor."""
+    ramp = slew / 0.6
+    second = 0.1e-9 + ramp + 3e-9
+    values = {f"load{index + 1}": f"{load:.6e}" for index, load in enumerate(loads)}
+    output = run_case("delay.sp", tmp_path, build, kind, ramp=f"{ramp:.6e}", second=f"{second:.6e}",
+                      stop=f"{second + ramp + 3e-9:.6e}", step=f"{min(max(ramp / 40, 0.5e-12), 5e-12):.4e}",
+                      **values)
+    return [measured(output, f"rise_delay{index + 1}") for index in range(len(loads))]
+
+
+def straight_line(h, delay, tau):
+    """Least-squares g and p of d = tau(g h + p), written out."""
+    count = len(h)
+    mean_h, mean_d = sum(h) / count, sum(delay) / count
+    slope = sum((x - mean_h) * (y - mean_d) for x, y in zip(h, delay)) / sum((x - mean_h) ** 2 for x in h)
+    return slope / tau, (mean_d - slope * mean_h) / tau
+
+
+def inverter_arc(effort_results, netlist, output_edge, key="arcs"):
+    return next(arc for arc in effort_results[key] if arc["cell"] == INV and arc["output_edge"] == output_edge
+                and arc.get("netlist", "extracted") == netlist)
 
 
 def test_pin_capacitance_against_ngspice_integral(effort_results, build, tmp_path):
@@ -111,3 +135,38 @@ def test_energy_and_leakage_against_ngspice_integral(build, tmp_path):
     assert fall == pytest.approx(power["fall_power"][i][j] * 1e-12, rel=0.02)
     assert rise == pytest.approx(power["rise_power"][i][j] * 1e-12, rel=0.02)
     assert abs(rise - fall) > 0.1 * abs(rise)
+
+
+def test_plain_and_extracted_delays_against_their_own_runs(effort_results, build, tmp_path):
+    """Training delays of each netlist's fit against a deck of its own, the fit redone by least squares, and the
+    two netlists apart by more than the tolerance."""
+    tau = effort_results["tau"]
+    h = [1, 2, 3, 4, 6, 8]
+    fits = {}
+    for netlist, capacitance in (("extracted", "capacitance"), ("plain", "plain_capacitance")):
+        # a rising output comes from a falling input, so its h is taken on the fall capacitance
+        cin = effort_results[capacitance][INV]["A"]["fall"]
+        delays = rising_delays(tmp_path, build, netlist, effort_results["fo4_slew"], [value * cin for value in h])
+        arc = inverter_arc(effort_results, netlist, "rise")
+        assert delays == pytest.approx([arc["training"][str(value)] for value in h], rel=0.01)
+        fits[netlist] = straight_line(h, delays, tau)
+        assert fits[netlist][0] == pytest.approx(arc["g"], rel=0.02)
+        assert fits[netlist][1] == pytest.approx(arc["p"], rel=0.02)
+    share = fits["extracted"][1] - fits["plain"][1]
+    fitted = inverter_arc(effort_results, "extracted", "rise")["p"] - inverter_arc(effort_results, "plain", "rise")["p"]
+    assert share == pytest.approx(fitted, rel=0.05)
+    assert fitted > 0.1
+
+
+def test_effort_at_the_largest_slew_by_least_squares(effort_results, build, tmp_path):
+    slew = max(entry["slew"] for entry in effort_results["per_slew"])
+    entry = next(item for item in effort_results["per_slew"] if item["cell"] == INV and item["slew"] == slew
+                 and item["output_edge"] == "rise")
+    h = [1, 2, 3, 4, 6, 8]
+    cin = effort_results["capacitance"][INV]["A"]["fall"]
+    delays = rising_delays(tmp_path, build, "extracted", slew, [value * cin for value in h])
+    g, p = straight_line(h, delays, effort_results["tau"])
+    assert g == pytest.approx(entry["g"], rel=0.02)
+    assert p == pytest.approx(entry["p"], rel=0.02)
+    fo4 = inverter_arc(effort_results, "extracted", "rise")
+    assert entry["p"] > 2 * fo4["p"]
