@@ -18,7 +18,7 @@ An arc run drives the related pin up and then down, with the side inputs held at
 Pin capacitance
 ---------------
 
-The capacitance of an input pin is the charge that its source delivers from the start of the edge until the pin crosses the input threshold, divided by that part of the swing (0.9 V at tt). The cell's output is loaded by four times the pin's own settled capacitance, which is the load that the fanout copies carry. The charge over the whole edge, up to a settled output, runs between two DC states and so holds all of the Miller charge that the cell's own output draws after the driver has passed its 50% point. With that figure the fit overestimated the delay into real copies of inv_1 by 7 to 8% and of mux2i_2 by up to 12.6%. The charge over the ramp alone left misses of up to 5.9% on slow edges. The charge to the threshold is the part that sets a driver's 50% delay, and with it every fanout check of the first cells is within the bound. Both other figures are kept in the effort results for comparison.
+The capacitance of an input pin is the charge that its source delivers from the start of the edge until the pin crosses the input threshold, divided by that part of the swing (0.9 V at tt). The cell's output is loaded by four times the pin's own settled capacitance, which is the load that the fanout copies carry. The charge over the whole edge, up to a settled output, runs between two DC states and so holds all of the Miller charge that the cell's own output draws after the driver has passed its 50% point. With that figure the fit overestimated the delay into real copies of inv_1 by 7 to 8% and of mux2i_2 by up to 12.6%, and the charge over the ramp alone left misses of up to 5.9% on slow edges (builds of the first cells with each definition, run on 2026-12-19 before this definition was adopted and not kept). The charge to the threshold is the part that sets a driver's 50% delay, and with it every fanout check of the first cells is within the bound (``doc/results/tt_025C_1v80.rst``). The settled charge is kept in the effort results for comparison.
 
 The rise and fall capacitance of a pin are taken in its first sensitising state. The figures in every other state are kept in the effort results.
 

@@ -8,7 +8,7 @@ import time
 from datetime import date
 from pathlib import Path
 
-from . import characterise, logic, session
+from . import characterise, extract, logic, session
 from .kit import Kit
 from .standalone import run_standalone
 
@@ -43,6 +43,7 @@ def point_timing(folder, repeats=5):
     """One arc point in a loaded session against the same point as its own ngspice process."""
     kit = Kit()
     folder = Path(folder).resolve()
+    extract.extract_all([characterise.UNIT_INVERTER], folder, kit)
     here = os.getcwd()
     runner = characterise.Characteriser(kit, folder, [characterise.UNIT_INVERTER], jobs=1, progress=False)
     try:
@@ -73,7 +74,7 @@ def point_timing(folder, repeats=5):
 def write(results, points, output):
     machine = f"{os.cpu_count()} cores, {platform.machine()}, Python {platform.python_version()}"
     lines = ["Build benchmark", "===============", "",
-             f"Run by ``make bench`` (``python -m effort.benchmark``) on {date.today().isoformat()}, on a machine with "
+             f"Run by ``python -m effort.benchmark`` (``make bench``) on {date.today().isoformat()}, on a machine with "
              f"{machine}. Each build starts from an empty build folder, so every point is simulated and no cache "
              "entry is used. The simulator-bound limit is the summed transient solve time over the number of workers, "
              "which is the wall time the build would take with no model loads, no job control and no idle worker.", "",

@@ -1,7 +1,7 @@
 import numpy
 
 SETTLE_FRACTION = 0.02
-VERSION = 3  # part of every cache key, raised when the figures taken from a run change
+VERSION = 4  # part of every cache key, raised when the figures taken from a run change
 
 
 class MeasureError(RuntimeError):
@@ -102,7 +102,6 @@ def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window
         figures[pin] = result
     figures["supply_charge"] = charge(time, vectors["i(vvpwr)"], edge_start, window_end)
     figures["input_charge"] = charge(time, vectors[f"i(v{related.lower()})"], edge_start, window_end)
-    figures["input_charge_ramp"] = charge(time, vectors[f"i(v{related.lower()})"], edge_start, edge_start + ramp)
     figures["input_charge_half"] = charge(time, vectors[f"i(v{related.lower()})"], edge_start, input_cross)
     return figures
 

@@ -1,0 +1,67 @@
+import os
+import signal
+import threading
+import time
+
+import pytest
+
+import spice_host as host
+from effort.cache import Cache
+from effort.extract import extract_cell
+from effort.kit import Kit
+from effort.pool import Pool, SimulationError
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    kit = Kit()
+    build = tmp_path_factory.mktemp("pool")
+    spec = host.arc_spec(kit, extract_cell(host.CELL, build, kit))
+    return kit, build, spec
+
+
+def kill_when_busy(pool, kills):
+    """Kill the worker that holds a job, as many times as asked, once its model has loaded."""
+    done = 0
+    deadline = time.monotonic() + 120
+    seen = set()
+    while done < kills and time.monotonic() < deadline:
+        for worker in list(pool.workers):
+            pid = worker.process.pid
+            if worker.job and pid not in seen and (worker.run_dir / "bench.sp").exists():
+                seen.add(pid)
+                os.kill(pid, signal.SIGKILL)
+                done += 1
+        time.sleep(0.05)
+
+
+def slow_points(spec, count):
+    # heavy loads keep the worker busy long enough to be killed mid-job
+    return [host.arc_point(spec, 1e-11, 50e-15 + index * 1e-15, 6e-9, f"slow {index}") for index in range(count)]
+
+
+def test_dead_worker_replaced_and_its_job_retried_once(bench):
+    kit, build, spec = bench
+    pool = Pool(1, build / "run-once", Cache(build / "cache-once"), "pool test", host.thresholds(kit), progress=False)
+    try:
+        killer = threading.Thread(target=kill_when_busy, args=(pool, 1))
+        killer.start()
+        results = pool.run(slow_points(spec, 4))
+        killer.join()
+        assert all(result["edges"] for result in results)
+        assert pool.loads == 2
+    finally:
+        pool.close()
+
+
+def test_worker_dying_twice_fails_the_job(bench):
+    kit, build, spec = bench
+    pool = Pool(1, build / "run-twice", Cache(build / "cache-twice"), "pool test", host.thresholds(kit), progress=False)
+    try:
+        killer = threading.Thread(target=kill_when_busy, args=(pool, 2))
+        killer.start()
+        with pytest.raises(SimulationError, match="died twice"):
+            pool.run(slow_points(spec, 4))
+        killer.join()
+    finally:
+        pool.close()
