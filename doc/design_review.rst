@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a failing case that the design review of the plan showed, with the fix that the plan now carries and the test or run that covers it. A row whose part is not built yet says so, and that part stands on ``signoff/pending``.
+Each row below is a failing case that the design review of the plan showed, with the fix that the plan now carries and the test or run that covers it. A row whose part is not built yet says so, and that part stands on ``signoff/pending``. The figures in the failing cases of the first review are those the review gave, and were not run again here. The figures of the second review's cases come from the runs that their rows name.
 
 First review
 ------------

@@ -84,7 +84,6 @@ class Session:
         connections = " ".join(SUPPLY_PORTS.get(port, node(port)) for port in self.ports)
         if self.template == "fanout":
             output = self.outputs[0]
-            loads = ""
             copy_lines = []
             for index in range(self.copies):
                 nets = []
@@ -95,7 +94,7 @@ class Session:
                         nets.append("vpwr_copy")
                     elif port in ("VGND", "VNB"):
                         nets.append("vgnd")
-                    elif port in self.outputs_of_copy():
+                    elif port in self.outputs:
                         nets.append(f"copy{index}_{node(port)}")
                     else:
                         nets.append(f"copy_{node(port)}")
@@ -103,7 +102,7 @@ class Session:
             for pin, level in self.copy_side:
                 copy_lines.append(f"vcopy_{node(pin)} copy_{node(pin)} 0 {level * self.corner.vdd:g}")
             for index in range(self.copies):
-                for port in self.outputs_of_copy():
+                for port in self.outputs:
                     copy_lines.append(f"ccopy{index}_{node(port)} copy{index}_{node(port)} 0 {{{load_param(output)}}}")
             loads = "* the copies are the load"
             extra = {"copies": self.copies, "pin": self.pin, "copies_lines": "\n".join(copy_lines)}
@@ -117,12 +116,6 @@ class Session:
             vdd=f"{self.corner.vdd:g}", options=OPTIONS, params=params, sources=sources,
             loads=loads, connections=connections, **extra)
 
-    def outputs_of_copy(self):
-        return [port for port in self.ports if port in self.all_outputs]
-
-    @property
-    def all_outputs(self):
-        return self.outputs
 
 
 @dataclass
@@ -144,12 +137,18 @@ class Point:
         return hashlib.sha256(text.encode()).hexdigest()
 
 
-@functools.lru_cache(maxsize=None)
 def file_digest(path):
     path = Path(path)
     if not path.exists():
         return f"missing {path}"
-    return hashlib.sha256(path.read_bytes()).hexdigest()
+    status = path.stat()
+    return _digest(str(path), status.st_mtime_ns, status.st_size)
+
+
+@functools.lru_cache(maxsize=None)
+def _digest(path, modified, size):
+    # modified and size are part of the cache key, so a netlist written again is hashed again
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def rounded(value):

@@ -31,6 +31,7 @@ CENTRE_PS = 1.0
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 FO4_COPIES = 4
+SETTLED_SLEW = 30e-12
 SLOPE_GUESS = 20e3  # output slew per load (s/F) used to size windows before max_capacitance is known
 
 
@@ -111,25 +112,30 @@ class Characteriser:
         return edge, result
 
     # STAGE: PIN CAPACITANCE
-    def pin_capacitance(self, cells, slew, kind="extracted"):
+    def settled_capacitance(self, cells, kind="extracted"):
+        """Charge over the whole edge, up to a settled output, for every input pin.
+
+        It runs between two DC states, so neither the slew nor the load changes it. It sets the load of the pin
+        capacitance bench and of the fanout copies, four of the pin's own."""
+        settled = self.pin_charge(cells, SETTLED_SLEW, lambda cell, state: FO4_COPIES * 2e-15, "input_charge", kind)
+        for pins in settled.values():
+            for item in pins.values():
+                item["load"] = FO4_COPIES * (item["rise"] + item["fall"]) / 2
+        return settled
+
+    def pin_capacitance(self, cells, slew, settled, kind="extracted"):
         """Rise and fall capacitance of every input pin, in every arc state.
 
-        The charge over the full settle runs between two DC states and so includes all of the Miller charge that the
-        cell's own output edge draws later. A driver's 50% delay depends only on the charge drawn until the pin reaches
-        the input threshold, so the capacitance kept is that charge over that part of the swing, with the output loaded
-        by four of its own pin, as the fanout copies are."""
-        settled = self.pin_charge(cells, slew, lambda cell, state: FO4_COPIES * 2e-15, "input_charge", kind)
-        loads = {}
-        for cell, pins in settled.items():
-            for pin, item in pins.items():
-                loads[(cell, pin)] = FO4_COPIES * (item["rise"] + item["fall"]) / 2
-        swing = self.pin_charge(cells, slew, lambda cell, state: loads[(cell, state.related_pin)], "input_charge_half",
-                                kind)
+        The settled charge includes all of the Miller charge that the cell's own output edge draws later. A driver's
+        50% delay depends only on the charge drawn until the pin reaches the input threshold, so the capacitance kept
+        is that charge over that part of the swing, with the output loaded as the fanout copies are."""
+        swing = self.pin_charge(cells, slew, lambda cell, state: settled[cell][state.related_pin]["load"],
+                                "input_charge_half", kind)
         for cell, pins in swing.items():
             for pin, item in pins.items():
                 item["settled_rise"] = settled[cell][pin]["rise"]
                 item["settled_fall"] = settled[cell][pin]["fall"]
-                item["load"] = loads[(cell, pin)]
+                item["load"] = settled[cell][pin]["load"]
         return swing
 
     def pin_charge(self, cells, slew, load, figure, kind):
@@ -159,14 +165,14 @@ class Characteriser:
         return capacitance
 
     # STAGE: FO4 SLEW AND TAU
-    def fo4(self, capacitance):
+    def fo4(self, settled):
         cell = UNIT_INVERTER
         state = logic.arc_states(self.specs[cell])[0]
         session = self.session(cell, template="fanout", pin=state.related_pin, copies=FO4_COPIES)
 
         def output_slew(slew):
             point = self.arc_point(session, state, slew, 0.0, SLOPE_GUESS, "fo4")
-            point.values[bench.load_param(state.pin)] = capacitance[cell][state.related_pin]["load"]
+            point.values[bench.load_param(state.pin)] = settled[cell][state.related_pin]["load"]
             figures = self.pool.run([point], "FO4 slew")[0]
             slews = [self.edge_result(figures, state, rising)[1]["slew"] for rising in (True, False)]
             return sum(slews) / 2
@@ -315,8 +321,10 @@ class Characteriser:
         """Cin of h = Cout/Cin: the related pin's capacitance for the input edge."""
         return capacitance[cell][state.related_pin]["rise" if input_rising else "fall"]
 
-    def effort(self, cells, capacitance, slews, kind="extracted", h_values=TRAINING_H + PLAYBACK_H):
-        """Delay against h for every arc state and input edge, at each input slew given."""
+    def effort(self, cells, capacitance, slews, kind="extracted", h_values=TRAINING_H + PLAYBACK_H, by_slew=False):
+        """Delay against h for every arc state and input edge, at each input slew given.
+
+        Runs are keyed by (cell, state, input rising), with the slew added when by_slew is set."""
         points, owners = [], []
         for cell in cells:
             session = self.session(cell, kind)
@@ -332,7 +340,7 @@ class Characteriser:
         runs = {}
         for (cell, state, input_rising, slew, h), figures in zip(owners, results):
             edge, result = self.edge_result(figures, state, input_rising)
-            key = (cell, state.key, input_rising) if len(slews) == 1 else (cell, state.key, input_rising, slew)
+            key = (cell, state.key, input_rising, slew) if by_slew else (cell, state.key, input_rising)
             item = runs.setdefault(key, {"state": state, "rising_output": result["rising"], "delay": {}, "slew": slew})
             item["delay"][h] = result["delay"]
         return runs
@@ -360,6 +368,20 @@ class Characteriser:
         if set(slopes) != {"rise", "fall"}:
             raise CharacteriseError(f"tau needs both output edges of {UNIT_INVERTER}, got {sorted(slopes)}")
         return (slopes["rise"] + slopes["fall"]) / 2, slopes
+
+    # SHARED OPENING
+    def effort_basis(self, cells):
+        """Pin capacitance, FO4 slew, the effort runs at the FO4 slew and tau, as every effort check needs them."""
+        log("pin capacitance")
+        settled = self.settled_capacitance(cells)
+        log("FO4 slew")
+        fo4_slew, history = self.fo4(settled)
+        log(f"  FO4 slew {fo4_slew * 1e12:.2f} ps after {len(history)} iterations")
+        capacitance = self.pin_capacitance(cells, fo4_slew, settled)
+        log("effort")
+        runs = self.effort(cells, capacitance, [fo4_slew])
+        tau, tau_edges = self.tau(runs)
+        return capacitance, fo4_slew, history, runs, tau, tau_edges
 
     # STAGE: FANOUT COPIES
     def fanout(self, cells, capacitance, fo4_slew, fits, tau, only_pin=None):
@@ -526,26 +548,18 @@ def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1):
         if UNIT_INVERTER not in runner.cell_names:
             raise CharacteriseError(f"{UNIT_INVERTER} sets tau and the FO4 slew and must be built")
         cells = runner.cell_names
-        log("pin capacitance")
-        capacitance = runner.pin_capacitance(cells, 30e-12)
-        log("FO4 slew")
-        fo4_slew, history = runner.fo4(capacitance)
-        log(f"  FO4 slew {fo4_slew * 1e12:.2f} ps after {len(history)} iterations")
-        capacitance = runner.pin_capacitance(cells, fo4_slew)
-        log("effort")
-        runs = runner.effort(cells, capacitance, [fo4_slew])
-        tau, tau_edges = runner.tau(runs)
+        capacitance, fo4_slew, history, runs, tau, tau_edges = runner.effort_basis(cells)
         fits = runner.fits(runs, tau)
         fanout_checks = runner.fanout(cells, capacitance, fo4_slew, fits, tau)
 
         # PLAIN NETLISTS, SAME FO4 SLEW AND TAU
-        plain_capacitance = runner.pin_capacitance(cells, fo4_slew, "plain")
+        plain_capacitance = runner.pin_capacitance(cells, fo4_slew, runner.settled_capacitance(cells, "plain"), "plain")
         plain_runs = runner.effort(cells, plain_capacitance, [fo4_slew], "plain")
         plain_fits = runner.fits(plain_runs, tau)
 
         # EFFORT AGAINST INPUT SLEW
         slews = table.geometric(SLEW_MIN, runner.max_transition, GRID_POINTS)
-        slew_runs = runner.effort(cells, capacitance, slews, h_values=TRAINING_H)
+        slew_runs = runner.effort(cells, capacitance, slews, h_values=TRAINING_H, by_slew=True)
         slew_fits = runner.fits(slew_runs, tau, playback=False)
 
         log("max capacitance")

@@ -36,11 +36,7 @@ def command_check_fanout(arguments, kit):
                                         arguments.corner, arguments.jobs)
     try:
         cells = [characterise.UNIT_INVERTER, arguments.cell]
-        capacitance = runner.pin_capacitance(cells, 30e-12)
-        fo4_slew, _ = runner.fo4(capacitance)
-        capacitance = runner.pin_capacitance(cells, fo4_slew)
-        runs = runner.effort(cells, capacitance, [fo4_slew])
-        tau, _ = runner.tau(runs)
+        capacitance, fo4_slew, _, runs, tau, _ = runner.effort_basis(cells)
         runs = {key: item for key, item in runs.items()
                 if key[0] == arguments.cell and (not arguments.pin or item["state"].related_pin == arguments.pin)}
         fits = runner.fits(runs, tau)

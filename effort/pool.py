@@ -65,7 +65,6 @@ class Pool:
         self.loads = 0
         self.transients = 0
         self.solve_seconds = 0.0
-        self.load_keys = defaultdict(int)
 
     def _spawn(self):
         worker = Worker(self.context, self.next_index, self.run_root)
@@ -140,7 +139,6 @@ class Pool:
                     queue.remove(job)
                     if worker.session_key is None:
                         self.loads += 1
-                        self.load_keys[job["session"].key] += 1
                     worker.session_key = job["session"].key
                     worker.job = job
                     worker.connection.send((job["session"], [points[i] for i in job["indices"]], self.thresholds))

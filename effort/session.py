@@ -28,9 +28,7 @@ class Session:
         self.spice.command("set ng_nomodcheck")
         self.deck = spec.render()
         (self.run_dir / "bench.sp").write_text(self.deck)
-        started = time.perf_counter()
         self.spice.load(self.deck)
-        self.load_seconds = time.perf_counter() - started
 
     def run(self, point, thresholds):
         # every parameter is set, so nothing is left over from the previous point
