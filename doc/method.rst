@@ -8,7 +8,9 @@ Bench
 
 Each cell has one general bench (``effort/decks/arc.sp``). Every input is driven by a PWL source whose levels and edge times are ``.param`` values, and every output is loaded by a ``.param`` capacitor. A session loads the bench once with the combined sky130 models and is swept with ``alterparam`` and ``reset``. One libngspice holds one circuit, so the fanout bench (``effort/decks/fanout.sp``), which has another topology, runs in another worker process.
 
-An arc run drives the related pin up and then down, with the side inputs held at one arc state, and measures both edges in one transient. A table transition S is a straight ramp whose 20% to 80% time is S, so the full ramp takes S/0.6. Thresholds and the slew derate come from the header of the kit's tt Liberty.
+An arc run drives one edge of the related pin, with the side inputs held at one arc state, and each edge is a transient of its own. The transient starts from the DC operating point of the input state before the edge, which ngspice solves at time zero, and the sources hold that state until the edge starts at 0.1 ns. The rising and the falling edge of a state are therefore two runs. A table transition S is a straight ramp whose 20% to 80% time is S, so the full ramp takes S/0.6. Thresholds and the slew derate come from the header of the kit's tt Liberty.
+
+Every bench that measures an edge (tables, pin capacitance, FO4 slew, ``max_capacitance``, effort and fanout copies) starts it from DC. Some internal nodes float in the measured state and keep the charge of an earlier edge for tens of microseconds, so an edge that follows the opposite one closely is not the edge of a long-idle input. With both edges in one transient, 1 ns apart, mux2i_2's A0 rise slew came out 8.2% below a DC-start run at 45.6 ps and 0.96 fF (tables of the 8d8d0c8 build against ngspice). DC is the state that signoff's arcs check starts from as well. The history study in the results report measures, for every arc state, how far an edge 0.5 ns after the opposite one moves from the DC figure.
 
 * Delay runs from the input's 50% crossing to the output's 50% crossing.
 * Slew runs between the 20% and 80% crossings of the output, divided by the slew derate.
@@ -38,4 +40,4 @@ Tables
 
 Each cell has one grid for every table: 10 input transitions from 10 ps to 1.5 ns (the header's ``default_max_transition``) and 10 loads from 0.5 fF to the cell's ``max_capacitance``, both geometric. ``max_capacitance`` is the load at which the slowest arc state's output slew reaches 1.5 ns at the 10 ps input transition. The centre of every grid cell is then simulated, and where the bilinear interpolation of the grid misses a centre by more than 2.5% or 1 ps, a row and a column are inserted through it. There is one round only.
 
-Each arc state has its own timing group with ``when`` and ``sdf_cond``, and each timing sense has a group without ``when`` that holds, at every table point, the slowest of its states. Internal power is the energy drawn from VPWR over the edge's window, less the load's CV² for a rising output. Leakage is the supply current at a DC operating point for each input state, and ``cell_leakage_power`` is the mean over the states.
+Each arc state has its own timing group with ``when`` and ``sdf_cond``, and each timing sense has a group without ``when`` that holds, at every table point, the slowest of its states. The delay and the slew of that group at a point both come from the state with the slowest delay there, which is how signoff reads the group. The slew is therefore not the largest slew of the states: where a faster state has the slower output edge, the group's slew lies below that state's slew. The results report lists by how much, per group. Internal power is the energy drawn from VPWR over the edge's window, less the load's CV² for a rising output. Leakage is the supply current at a DC operating point for each input state, and ``cell_leakage_power`` is the mean over the states.

@@ -171,20 +171,18 @@ def environment_stamp(version, models_root):
     return digest.hexdigest()
 
 
-# TIMING OF A TWO-EDGE TRANSIENT
+# TIMING OF ONE MEASURED EDGE
 SETTLE_START = 0.1e-9
+HISTORY_GAP = 0.5e-9
 
 
-def two_edge_timing(ramp, window):
-    """Edge times, stop time and the measurement windows of a rise-then-fall input."""
-    first = SETTLE_START
-    second = first + ramp + window
-    stop = second + ramp + window
-    edges = [
-        {"start": first, "ramp": ramp, "end": second, "rising": True},
-        {"start": second, "ramp": ramp, "end": stop, "rising": False},
-    ]
-    return first, second, stop, edges
+def edge_timing(ramp, window, history=False):
+    """Start of the measured edge and stop time.
+
+    The transient starts from the DC operating point of the state before the edge. A history run first drives the
+    related pin the other way, and the measured edge starts HISTORY_GAP after that ramp ends."""
+    start = SETTLE_START + (ramp + HISTORY_GAP if history else 0.0)
+    return start, start + ramp + window
 
 
 def tran_command(ramp, stop):
@@ -193,18 +191,33 @@ def tran_command(ramp, stop):
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
 
 
-def drive_values(session, related, ramp, window, side, vdd, invert=False):
-    """Bench values for one arc state: related pin rises then falls, side pins held."""
-    first, second, stop, edges = two_edge_timing(ramp, window)
+def drive_values(session, related, ramp, window, side, vdd, input_rising, history=False):
+    """Bench values for one edge of the related pin, side pins held at their levels."""
+    if not (ramp > 0 and window > 0 and vdd > 0):
+        raise ValueError(f"ramp, window and supply must be above zero, got {ramp}, {window} and {vdd}")
+    start, stop = edge_timing(ramp, window, history)
+    final = vdd if input_rising else 0.0
+    initial = vdd - final
     values = {}
     for pin in session.inputs:
         v0, v1, v2, t1, t2, tr = pin_params(pin)
-        if pin == related:
-            levels = (vdd, 0.0, vdd) if invert else (0.0, vdd, 0.0)
-        else:
+        if pin != related:
             level = side.get(pin, 0) * vdd
-            levels = (level, level, level)
-        values.update({v0: levels[0], v1: levels[1], v2: levels[2], t1: first, t2: second, tr: ramp})
-    if invert:
-        edges = [dict(edge, rising=not edge["rising"]) for edge in edges]
-    return values, tran_command(ramp, stop), edges
+            values.update({v0: level, v1: level, v2: level, t1: SETTLE_START, t2: stop, tr: ramp})
+        elif history:
+            values.update({v0: final, v1: initial, v2: final, t1: SETTLE_START, t2: start, tr: ramp})
+        else:
+            # the second PWL step holds the final level, so a longer window needs no new times
+            values.update({v0: initial, v1: final, v2: final, t1: start, t2: stop, tr: ramp})
+    edge = {"start": start, "ramp": ramp, "end": stop, "rising": input_rising}
+    return values, tran_command(ramp, stop), [edge]
+
+
+def widened(analysis, measure_spec):
+    """Analysis and measure spec of the same edge with its window doubled."""
+    window = measure_spec["window"] * 2
+    edges = []
+    for edge in measure_spec["edges"]:
+        edges.append(dict(edge, end=edge["start"] + edge["ramp"] + window))
+    stop = max(edge["end"] for edge in edges)
+    return tran_command(measure_spec["ramp"], stop), dict(measure_spec, window=window, edges=edges)

@@ -50,7 +50,7 @@ def point_timing(folder, repeats=5):
         cell = characterise.UNIT_INVERTER
         spec = runner.session(cell)
         state = logic.arc_states(runner.specs[cell])[0]
-        point = runner.arc_point(spec, state, 78e-12, 10e-15, characterise.SLOPE_GUESS, "benchmark")
+        point = runner.arc_point(spec, state, 78e-12, 10e-15, characterise.SLOPE_GUESS, "benchmark", True)
         started = time.perf_counter()
         loaded = session.Session(spec, Path(folder) / "run" / "benchmark-session")
         load = time.perf_counter() - started
@@ -85,7 +85,7 @@ def write(results, points, output):
         lines.append(f"{str(item['cores']):<10}  {item['jobs']:<5}  {item['wall']:<10.0f}  {item['transients']:<11}  "
                      f"{item['loads']:<10}  {item['solve']:<13.0f}  {item['limit']:<15.0f}  {item['wall'] / item['limit']:.2f}")
     lines += ["==========  =====  ==========  ===========  ==========  =============  ===============  =========", "",
-              "One point (inv_1, 78 ps input transition, 10 fF load, both edges) was also run "
+              "One point (inv_1, 78 ps input transition, 10 fF load, rising input from DC) was also run "
               f"{points['repeats']} times in a loaded session and as its own ngspice process, which loads the models "
               "each time.", "",
               "=========================  ========",

@@ -26,11 +26,15 @@ FO4_TOLERANCE = 0.005
 TRAINING_H = (1, 2, 3, 4, 6, 8)
 PLAYBACK_H = (1.5, 2.5, 5, 7)
 FANOUT_COPIES = (2, 4)
+HISTORY_H = (1, 8)
+HISTORY_LIMIT_PCT = 5.0  # beyond this spread one NLDM table per state cannot hold both histories
+HISTORY_GAP_NS = bench.HISTORY_GAP * 1e9
 CENTRE_PCT = 2.5
 CENTRE_PS = 1.0
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 FO4_COPIES = 4
+EDGES = (True, False)  # input rising, input falling
 SETTLED_SLEW = 30e-12
 SLOPE_GUESS = 20e3  # output slew per load (s/F) used to size windows before max_capacitance is known
 
@@ -91,20 +95,26 @@ class Characteriser:
     def window(self, ramp, load, slope):
         return 2 * ramp + 300e-12 + 3 * slope * load
 
-    def arc_point(self, session, state, slew, load, slope, label, invert=False):
+    def arc_point(self, session, state, slew, load, slope, label, input_rising, history=False):
+        """One edge of the related pin, from the DC operating point of the state before it."""
         ramp = slew / 0.6
         window = self.window(ramp, load, slope)
         values, analysis, edges = bench.drive_values(session, state.related_pin, ramp, window, dict(state.side),
-                                                     self.corner.vdd, invert)
+                                                     self.corner.vdd, input_rising, history)
         outputs = list(session.outputs)
         for pin in outputs:
             values[bench.load_param(pin)] = load if pin == state.pin else LOAD_MIN
+        edge = "rise" if input_rising else "fall"
         return Point(session, values, analysis, {
             "related": state.related_pin, "outputs": outputs, "edges": edges, "window": window,
-            "ramp": ramp, "invert": invert, "label": label})
+            "ramp": ramp, "label": f"{label} {edge}"})
+
+    def edge_points(self, session, state, slew, load, slope, label, history=False):
+        """The rising and the falling edge of one state, each a transient of its own."""
+        return [self.arc_point(session, state, slew, load, slope, label, rising, history) for rising in EDGES]
 
     def edge_result(self, figures, state, input_rising):
-        edge = figures["edges"][0 if input_rising else 1]
+        edge = figures["edges"][0]
         result = edge[state.pin]
         if not result["switched"]:
             raise CharacteriseError(f"{state.cell} {state.key}: output did not switch on the "
@@ -143,17 +153,18 @@ class Characteriser:
         for cell in cells:
             session = self.session(cell, kind)
             for state in logic.arc_states(self.specs[cell]):
-                points.append(self.arc_point(session, state, slew, load(cell, state), SLOPE_GUESS, f"pin cap {state.key}"))
+                points += self.edge_points(session, state, slew, load(cell, state), SLOPE_GUESS, f"pin cap {state.key}")
                 owners.append((cell, state))
         results = self.pool.run(points, "pin capacitance")
         capacitance = {}
-        for (cell, state), figures in zip(owners, results):
+        for index, (cell, state) in enumerate(owners):
+            rising, falling = results[2 * index], results[2 * index + 1]
             rise_swing, fall_swing = self.corner.vdd, self.corner.vdd
             if figure == "input_charge_half":
                 rise_swing *= self.thresholds.input_rise
                 fall_swing *= 1 - self.thresholds.input_fall
-            rise = figures["edges"][0][figure] / rise_swing
-            fall = -figures["edges"][1][figure] / fall_swing
+            rise = rising["edges"][0][figure] / rise_swing
+            fall = -falling["edges"][0][figure] / fall_swing
             pins = capacitance.setdefault(cell, {})
             per_state = pins.setdefault(state.related_pin, {"states": {}})
             per_state["states"][state.key] = {"rise": rise, "fall": fall}
@@ -171,10 +182,11 @@ class Characteriser:
         session = self.session(cell, template="fanout", pin=state.related_pin, copies=FO4_COPIES)
 
         def output_slew(slew):
-            point = self.arc_point(session, state, slew, 0.0, SLOPE_GUESS, "fo4")
-            point.values[bench.load_param(state.pin)] = settled[cell][state.related_pin]["load"]
-            figures = self.pool.run([point], "FO4 slew")[0]
-            slews = [self.edge_result(figures, state, rising)[1]["slew"] for rising in (True, False)]
+            points = self.edge_points(session, state, slew, 0.0, SLOPE_GUESS, "fo4")
+            for point in points:
+                point.values[bench.load_param(state.pin)] = settled[cell][state.related_pin]["load"]
+            results = self.pool.run(points, "FO4 slew")
+            slews = [self.edge_result(figures, state, rising)[1]["slew"] for figures, rising in zip(results, EDGES)]
             return sum(slews) / 2
 
         return fixed_point(output_slew, 30e-12, FO4_TOLERANCE, FO4_ITERATIONS, "FO4 slew")
@@ -188,10 +200,13 @@ class Characteriser:
             for state in logic.arc_states(self.specs[cell]):
                 jobs.append({"cell": cell, "state": state, "session": session, "loads": [40e-15, 160e-15], "slews": []})
         for load_index in range(2):
-            points = [self.arc_point(job["session"], job["state"], SLEW_MIN, job["loads"][load_index], SLOPE_GUESS,
-                                     f"max cap {job['state'].key}") for job in jobs]
-            for job, figures in zip(jobs, self.pool.run(points, "max capacitance")):
-                job["slews"].append(self.worst_slew(figures, job["state"]))
+            points = []
+            for job in jobs:
+                points += self.edge_points(job["session"], job["state"], SLEW_MIN, job["loads"][load_index],
+                                           SLOPE_GUESS, f"max cap {job['state'].key}")
+            results = self.pool.run(points, "max capacitance")
+            for index, job in enumerate(jobs):
+                job["slews"].append(self.worst_slew(results[2 * index:2 * index + 2], job["state"]))
         for iteration in range(MAX_TRANSITION_ITERATIONS):
             open_jobs = [job for job in jobs if abs(job["slews"][-1] - self.max_transition) > 0.01 * self.max_transition]
             if not open_jobs:
@@ -201,18 +216,19 @@ class Characteriser:
                 (l0, l1), (s0, s1) = job["loads"][-2:], job["slews"][-2:]
                 load = l1 + (self.max_transition - s1) * (l1 - l0) / (s1 - s0)
                 job["loads"].append(max(load, 1e-15))
-                points.append(self.arc_point(job["session"], job["state"], SLEW_MIN, job["loads"][-1], SLOPE_GUESS,
-                                             f"max cap {job['state'].key}"))
-            for job, figures in zip(open_jobs, self.pool.run(points, "max capacitance")):
-                job["slews"].append(self.worst_slew(figures, job["state"]))
+                points += self.edge_points(job["session"], job["state"], SLEW_MIN, job["loads"][-1], SLOPE_GUESS,
+                                           f"max cap {job['state'].key}")
+            results = self.pool.run(points, "max capacitance")
+            for index, job in enumerate(open_jobs):
+                job["slews"].append(self.worst_slew(results[2 * index:2 * index + 2], job["state"]))
         for job in jobs:
             if abs(job["slews"][-1] - self.max_transition) > 0.01 * self.max_transition:
                 raise CharacteriseError(f"{job['cell']} {job['state'].key}: max capacitance search did not converge "
                                         f"(loads {job['loads']}, slews {job['slews']})")
         return least_load((job["cell"], job["state"].pin, job["loads"][-1]) for job in jobs)
 
-    def worst_slew(self, figures, state):
-        return max(self.edge_result(figures, state, rising)[1]["slew"] for rising in (True, False))
+    def worst_slew(self, pair, state):
+        return max(self.edge_result(figures, state, rising)[1]["slew"] for figures, rising in zip(pair, EDGES))
 
     # STAGE: TABLES
     def grid_points(self, cell, index_1, index_2, slope, label):
@@ -221,8 +237,8 @@ class Characteriser:
         for state in logic.arc_states(self.specs[cell]):
             for i, slew in enumerate(index_1):
                 for j, load in enumerate(index_2):
-                    points.append(self.arc_point(session, state, slew, load, slope, f"{label} {state.key} {i},{j}"))
-                    owners.append((state.key, i, j))
+                    points += self.edge_points(session, state, slew, load, slope, f"{label} {state.key} {i},{j}")
+                    owners += [(state.key, i, j, rising) for rising in EDGES]
         return points, owners
 
     def tables(self, cells, max_caps, leakage):
@@ -250,8 +266,8 @@ class Characteriser:
                 points += cell_points
                 owners += [(cell, *owner) for owner in cell_owners]
             results = self.pool.run(points, f"tables, {phase}")
-            for (cell, key, i, j), figures in zip(owners, results):
-                records[cell].setdefault(phase, {}).setdefault(key, {})[(i, j)] = figures
+            for (cell, key, i, j, rising), figures in zip(owners, results):
+                records[cell].setdefault(phase, {}).setdefault(key, {})[(i, j, rising)] = figures
             if phase == "centres":
                 for cell in cells:
                     self.refine(cell, records[cell])
@@ -261,14 +277,14 @@ class Characteriser:
         """cell_rise, rise_transition, cell_fall, fall_transition and energies of one state on a grid."""
         tables = {name: [[None] * len(columns) for _ in rows] for name in
                   ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
-        for (i, j), figures in grid[state.key].items():
-            for input_rising in (True, False):
-                edge, result = self.edge_result(figures, state, input_rising)
-                edge_name = "rise" if result["rising"] else "fall"
-                tables[f"cell_{edge_name}"][i][j] = result["delay"] * 1e9
-                tables[f"{edge_name}_transition"][i][j] = result["slew"] * 1e9
-                tables[f"{edge_name}_energy"][i][j] = edge["supply_charge"] * self.corner.vdd
-                tables.setdefault("attempts", {})[(i, j)] = figures.get("attempts", 1)
+        tables["attempts"] = {}
+        for (i, j, input_rising), figures in grid[state.key].items():
+            edge, result = self.edge_result(figures, state, input_rising)
+            edge_name = "rise" if result["rising"] else "fall"
+            tables[f"cell_{edge_name}"][i][j] = result["delay"] * 1e9
+            tables[f"{edge_name}_transition"][i][j] = result["slew"] * 1e9
+            tables[f"{edge_name}_energy"][i][j] = edge["supply_charge"] * self.corner.vdd
+            tables["attempts"][(i, j, edge_name)] = figures.get("attempts", 1)
         return tables
 
     def edge_duration(self, slew, load, slope, attempts):
@@ -334,7 +350,7 @@ class Characteriser:
                     for slew in slews:
                         for h in h_values:
                             points.append(self.arc_point(session, state, slew, h * cin, SLOPE_GUESS,
-                                                         f"effort {state.key} h={h}"))
+                                                         f"effort {state.key} h={h}", input_rising))
                             owners.append((cell, state, input_rising, slew, h))
         results = self.pool.run(points, f"effort, {kind}")
         runs = {}
@@ -398,25 +414,57 @@ class Characteriser:
                 for copies in FANOUT_COPIES:
                     session = self.session(cell, template="fanout", pin=pin, copies=copies, copy_side=sensitive.side)
                     for state in pin_states:
-                        point = self.arc_point(session, state, fo4_slew, copies * 4e-15, SLOPE_GUESS, f"fanout {state.key} N={copies}")
-                        # copies carry the load of the pin capacitance bench, four of their own pin
-                        point.values[bench.load_param(session.outputs[0])] = capacitance[cell][pin]["load"]
-                        points.append(point)
-                        owners.append((cell, state, copies))
+                        for point, input_rising in zip(self.edge_points(session, state, fo4_slew, copies * 4e-15,
+                                                                        SLOPE_GUESS, f"fanout {state.key} N={copies}"),
+                                                       EDGES):
+                            # copies carry the load of the pin capacitance bench, four of their own pin
+                            point.values[bench.load_param(session.outputs[0])] = capacitance[cell][pin]["load"]
+                            points.append(point)
+                            owners.append((cell, state, copies, input_rising))
         results = self.pool.run(points, "fanout copies")
         checks = []
-        for (cell, state, copies), figures in zip(owners, results):
-            for input_rising in (True, False):
-                edge, result = self.edge_result(figures, state, input_rising)
-                c_in = capacitance[cell][state.related_pin]["rise" if input_rising else "fall"]
-                c_out = capacitance[cell][state.related_pin]["rise" if result["rising"] else "fall"]
-                h = fit.fanout_h(copies, c_out, c_in)
-                effort = fits[(cell, state.key, input_rising)]["fit"]
-                point = fit.playback(effort, [h], [result["delay"]], BOUND_PCT, BOUND_PS)[0]
-                checks.append({"cell": cell, "state": state.key, "copies": copies, "input_rising": input_rising,
-                               "h": h, "predicted": point.predicted, "measured": point.measured,
-                               "error_pct": point.error_pct, "error_s": point.error_s, "ok": point.ok})
+        for (cell, state, copies, input_rising), figures in zip(owners, results):
+            edge, result = self.edge_result(figures, state, input_rising)
+            c_in = capacitance[cell][state.related_pin]["rise" if input_rising else "fall"]
+            c_out = capacitance[cell][state.related_pin]["rise" if result["rising"] else "fall"]
+            h = fit.fanout_h(copies, c_out, c_in)
+            effort = fits[(cell, state.key, input_rising)]["fit"]
+            point = fit.playback(effort, [h], [result["delay"]], BOUND_PCT, BOUND_PS)[0]
+            checks.append({"cell": cell, "state": state.key, "copies": copies, "input_rising": input_rising,
+                           "h": h, "predicted": point.predicted, "measured": point.measured,
+                           "error_pct": point.error_pct, "error_s": point.error_s, "ok": point.ok})
         return checks
+
+    # STAGE: HISTORY STUDY
+    def history(self, cells, capacitance, fo4_slew):
+        """Each edge from its DC operating point against the same edge HISTORY_GAP after the opposite one."""
+        points, owners = [], []
+        for cell in cells:
+            session = self.session(cell)
+            for state in logic.arc_states(self.specs[cell]):
+                for input_rising in EDGES:
+                    cin = self.effort_cin(cell, state, input_rising, capacitance)
+                    places = [(f"FO4 h={h}", fo4_slew, h * cin) for h in HISTORY_H]
+                    places += [("least transition", SLEW_MIN, LOAD_MIN), ("greatest transition", self.max_transition,
+                                                                          LOAD_MIN)]
+                    for place, slew, load in places:
+                        for history in (False, True):
+                            points.append(self.arc_point(session, state, slew, load, SLOPE_GUESS,
+                                                         f"history {state.key} {place}", input_rising, history))
+                        owners.append((cell, state, input_rising, place, slew, load))
+        results = self.pool.run(points, "history study")
+        entries = []
+        for index, (cell, state, input_rising, place, slew, load) in enumerate(owners):
+            settled = self.edge_result(results[2 * index], state, input_rising)[1]
+            moved = self.edge_result(results[2 * index + 1], state, input_rising)[1]
+            entries.append({
+                "cell": cell, "state": state.key, "input_edge": "rise" if input_rising else "fall",
+                "output_edge": "rise" if settled["rising"] else "fall", "place": place, "slew": slew, "load": load,
+                "dc_delay": settled["delay"], "history_delay": moved["delay"],
+                "dc_slew": settled["slew"], "history_slew": moved["slew"],
+                "delay_spread_pct": spread_pct(moved["delay"], settled["delay"]),
+                "slew_spread_pct": spread_pct(moved["slew"], settled["slew"])})
+        return entries
 
     # RECORDS
     def cell_record(self, cell, capacitance, max_caps, grids, leakage):
@@ -446,19 +494,19 @@ class Characteriser:
             timing.append({**group, **{name: values[name] for name in
                                       ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}})
             # INTERNAL ENERGY, LESS LEAKAGE OVER THE EDGE AND THE LOAD'S CV2 WHERE THE SUPPLY CHARGES IT
-            leak = [[mean_leakage * 1e-9 * self.edge_duration(rows[i], columns[j], record["slope"],
-                                                              values["attempts"][(i, j)])
-                     for j in range(len(columns))] for i in range(len(rows))]
-            rise_power = [[(values["rise_energy"][i][j] - leak[i][j] - columns[j] * self.corner.vdd ** 2) * 1e12
+            leak = {edge: [[mean_leakage * 1e-9 * self.edge_duration(rows[i], columns[j], record["slope"],
+                                                                     values["attempts"][(i, j, edge)])
+                            for j in range(len(columns))] for i in range(len(rows))] for edge in ("rise", "fall")}
+            rise_power = [[(values["rise_energy"][i][j] - leak["rise"][i][j] - columns[j] * self.corner.vdd ** 2) * 1e12
                            for j in range(len(columns))] for i in range(len(rows))]
-            fall_power = [[(values["fall_energy"][i][j] - leak[i][j]) * 1e12
+            fall_power = [[(values["fall_energy"][i][j] - leak["fall"][i][j]) * 1e12
                            for j in range(len(columns))] for i in range(len(rows))]
             power.append({"pin": state.pin, "related_pin": state.related_pin, "when": state.when,
                           "rise_power": rise_power, "fall_power": fall_power})
             by_sense.setdefault((state.pin, state.related_pin, state.sense), []).append(timing[-1])
 
         # GROUPS WITHOUT WHEN, SLOWEST STATE AT EVERY POINT
-        plain = []
+        plain, gaps = [], []
         for (pin, related_pin, sense), groups in by_sense.items():
             if len(groups) == 1 and groups[0]["when"] is None:
                 continue
@@ -466,13 +514,16 @@ class Characteriser:
                       "when": None, "sdf_cond": None}
             for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
                 merged[delay], merged[slew] = slowest(groups, delay, slew)
+                below, (i, j) = slew_below_others(groups, merged[slew], slew)
+                gaps.append({"cell": cell, "pin": pin, "related_pin": related_pin, "sense": sense, "table": slew,
+                             "below_pct": below, "slew": rows[i], "load": columns[j]})
             plain.append(merged)
         return {
             "cell": cell, "area": self.kit.area(cell), "index_1": [value * 1e9 for value in rows],
             "index_2": [value * 1e12 for value in columns], "pins": pins, "timing": plain + timing,
             "internal_power": power, "leakage": leakage[cell], "cell_leakage_power": mean_leakage,
             "senses": {f"{key[0]}>{key[1]}": sense for key, sense in senses.items()},
-            "centre_misses": record["centre_misses"],
+            "centre_misses": record["centre_misses"], "slew_gaps": gaps,
         }
 
 
@@ -487,6 +538,34 @@ def slowest(groups, delay, slew):
             delays[i][j] = chosen[delay][i][j]
             slews[i][j] = chosen[slew][i][j]
     return delays, slews
+
+
+def spread_pct(moved, settled):
+    return 100 * (moved - settled) / settled
+
+
+def largest_spread(entries):
+    """Per arc state, the history entry and figure with the largest spread in either direction."""
+    largest = {}
+    for entry in entries:
+        for figure in ("delay", "slew"):
+            value = entry[f"{figure}_spread_pct"]
+            key = (entry["cell"], entry["state"])
+            if key not in largest or abs(value) > abs(largest[key][2]):
+                largest[key] = (entry, figure, value)
+    return largest
+
+
+def slew_below_others(groups, chosen, slew):
+    """Largest share (%) by which the chosen slew lies below another state's slew at the same point, and where."""
+    largest, where = 0.0, (0, 0)
+    for i, row in enumerate(chosen):
+        for j, value in enumerate(row):
+            highest = max(group[slew][i][j] for group in groups)
+            below = 100 * (highest - value) / highest
+            if below > largest:
+                largest, where = below, (i, j)
+    return largest, where
 
 
 def least_load(found):
@@ -551,6 +630,7 @@ def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1):
         capacitance, fo4_slew, history, runs, tau, tau_edges = runner.effort_basis(cells)
         fits = runner.fits(runs, tau)
         fanout_checks = runner.fanout(cells, capacitance, fo4_slew, fits, tau)
+        history_entries = runner.history(cells, capacitance, fo4_slew)
 
         # PLAIN NETLISTS, SAME FO4 SLEW AND TAU
         plain_capacitance = runner.pin_capacitance(cells, fo4_slew, runner.settled_capacitance(cells, "plain"), "plain")
@@ -573,7 +653,8 @@ def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1):
             "tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": history,
             "capacitance": capacitance, "plain_capacitance": plain_capacitance,
             "arcs": arc_entries(fits, runs, "extracted") + arc_entries(plain_fits, plain_runs, "plain"),
-            "fanout": fanout_checks, "per_slew": slew_entries(slew_fits, slew_runs),
+            "fanout": fanout_checks, "history": history_entries,
+            "slew_gaps": [gap for record in records for gap in record["slew_gaps"]], "per_slew": slew_entries(slew_fits, slew_runs),
             "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
             "stats": {"model_loads": runner.pool.loads, "transients": runner.pool.transients,
                       "cache_hits": runner.cache.hits, "solve_seconds": runner.pool.solve_seconds,

@@ -107,7 +107,7 @@ def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window
 
 
 def tran_figures(vectors, thresholds, spec):
-    """Figures of both edges of a general or fanout bench transient."""
+    """Figures of the measured edges of a general or fanout bench transient."""
     edges = []
     for edge in spec["edges"]:
         edges.append(edge_figures(vectors, thresholds, spec["related"], spec["outputs"], edge["start"],

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .characterise import HISTORY_LIMIT_PCT
+
 NETLISTS = ("extracted", "plain")
 EDGES = ("rise", "fall")
 H_MAX = 8.5
@@ -441,9 +443,21 @@ def kit_errors(build, corner):
                     {"all tables": errors}, KIT_MEDIAN_LIMIT_PCT, "|own − kit| / kit (%)", on_median=True, notes=notes)
 
 
+def history_errors(build, corner):
+    path = effort_path(build, corner)
+    entries = records(read_json(path, "effort results"), "history", path)
+    series = {}
+    for item in entries:
+        for figure in ("delay", "slew"):
+            series.setdefault(figure, []).append(number(item, f"{figure}_spread_pct", f"{path} history"))
+    return ErrorSet("history", "Edge 0.5 ns after the opposite edge against the same edge from DC (history study)",
+                    path, series, HISTORY_LIMIT_PCT, "spread (%), positive where the later edge is slower")
+
+
 def error_sets(build, corner):
     effort = read_effort(build, corner)
-    return [playback_errors(effort), fanout_errors(effort), arcs_errors(build, corner), kit_errors(build, corner)]
+    return [playback_errors(effort), fanout_errors(effort), arcs_errors(build, corner), kit_errors(build, corner),
+            history_errors(build, corner)]
 
 
 # HISTOGRAMS

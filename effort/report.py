@@ -168,6 +168,54 @@ def write(build, corner, output=None):
               f"{worst['state']} with N = {worst['copies']}: fit {worst['predicted'] * 1e12:.2f} ps against "
               f"{worst['measured'] * 1e12:.2f} ps ({worst['error_pct']:+.2f}%).", ""]
 
+    # HISTORY STUDY
+    history = effort.get("history")
+    if not history:
+        raise ReportError("effort results have no history section")
+    largest = characterise.largest_spread(history)
+    rows = []
+    for (cell, state), (entry, figure, value) in largest.items():
+        rows.append([short(cell), state, figure, entry["input_edge"], entry["place"],
+                     f"{entry[f'dc_{figure}'] * 1e12:.2f}", f"{entry[f'history_{figure}'] * 1e12:.2f}", f"{value:+.2f}"])
+    beyond = [f"{short(cell)} {state}" for (cell, state), (_, _, value) in largest.items()
+              if abs(value) > characterise.HISTORY_LIMIT_PCT]
+    per_cell = {}
+    for (cell, state), (entry, figure, value) in largest.items():
+        if cell not in per_cell or abs(value) > abs(per_cell[cell][0]):
+            per_cell[cell] = (value, state, figure)
+    lines += ["History study", "-------------", "",
+              "Every table entry is measured on an edge that starts from the DC operating point of its input state. "
+              "This study runs every arc state and input edge at four places (the FO4 slew with loads of h = 1 and 8, "
+              "and the least and greatest grid transitions at the least load) once from DC and once "
+              f"{characterise.HISTORY_GAP_NS:g} ns after the end of the opposite edge of the related pin, and gives the "
+              "spread of the later edge's delay and slew against the DC figure. It is reported and gates nothing. "
+              "The table holds the largest spread of each arc state, positive where the later edge is slower, and "
+              "the histogram history_tt_025C_1v80.png holds every spread.", ""]
+    if beyond:
+        lines += [f"The spread passes {characterise.HISTORY_LIMIT_PCT:g}% in {len(beyond)} states: "
+                  f"{', '.join(beyond)}. A single NLDM table per state cannot hold both histories within the arcs "
+                  "bound, and ours holds the DC one, so an edge that follows the opposite one within "
+                  f"{characterise.HISTORY_GAP_NS:g} ns can differ from the table by the spread given.", ""]
+    else:
+        lines += [f"No state's spread passes {characterise.HISTORY_LIMIT_PCT:g}%.", ""]
+    lines += ["Largest spread per cell: " + ", ".join(
+        f"{short(cell)} {value:+.2f}% ({state}, {figure})" for cell, (value, state, figure) in per_cell.items()) + ".",
+        "", table(["cell", "state", "figure", "in", "place", "DC (ps)", "after opposite (ps)", "spread (%)"], rows), ""]
+
+    # GROUPS WITHOUT WHEN
+    gaps = effort.get("slew_gaps")
+    if gaps is None:
+        raise ReportError("effort results have no slew_gaps section")
+    rows = [[short(gap["cell"]), f"{gap['related_pin']}>{gap['pin']}", gap["sense"], gap["table"],
+             f"{gap['below_pct']:.1f}", f"{gap['slew'] * 1e12:.1f}", f"{gap['load'] * 1e15:.2f}"]
+            for gap in gaps if gap["below_pct"] > 0]
+    lines += ["Groups without when", "-------------------", "",
+              "At each table point, the delay and the slew of a group without ``when`` come from the state with the "
+              "slowest delay there. Where another state has the larger slew, the group's slew lies below it by the "
+              "share given, at the largest such point.", ""]
+    lines += [table(["cell", "arc", "sense", "table", "below (%)", "transition (ps)", "load (fF)"], rows)
+              if rows else "No group's slew lies below another state's.", ""]
+
     # KIT MEDIAN
     medians, path = kit_medians(build, corner)
     signoff = read_json(build / "signoff" / "effort" / "report.json", "signoff report")

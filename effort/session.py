@@ -49,16 +49,7 @@ class Session:
                 result["attempts"] = attempt + 1
                 result["solve_seconds"] = time.perf_counter() - started
                 return result
-            window = measure_spec["window"] * 2
-            ramp = measure_spec["ramp"]
-            values_new, analysis, edges = bench.drive_values(
-                self.spec, measure_spec["related"], ramp, window, {}, thresholds.vdd)
-            for name, value in values_new.items():
-                if name.startswith(("t1_", "t2_", "tr_")):
-                    values[name] = value
-            if measure_spec.get("invert"):
-                edges = [dict(edge, rising=not edge["rising"]) for edge in edges]
-            measure_spec.update(window=window, edges=edges)
+            analysis, measure_spec = bench.widened(analysis, measure_spec)
         raise PointError(f"outputs not settled after {MAX_EXTENSIONS} extensions of the window")
 
     def collect(self, analysis, spec, thresholds):

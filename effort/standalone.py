@@ -121,13 +121,7 @@ def run_standalone(point, thresholds, work_dir):
             result["attempts"] = attempt + 1
             return result
 
-        # LONGER WINDOW, SAME EDGES
-        window = measure_spec["window"] * 2
-        timing, analysis, edges = bench.drive_values(spec, measure_spec["related"], measure_spec["ramp"], window,
-                                                     {}, thresholds.vdd)
-        values.update({name: value for name, value in timing.items() if name.startswith(("t1_", "t2_", "tr_"))})
-        if measure_spec.get("invert"):
-            edges = [dict(edge, rising=not edge["rising"]) for edge in edges]
-        measure_spec.update(window=window, edges=edges)
+        # LONGER WINDOW, SAME EDGE
+        analysis, measure_spec = bench.widened(analysis, measure_spec)
     raise PointError(f"{spec.cell} {measure_spec.get('label', '')}: outputs not settled after "
                      f"{MAX_EXTENSIONS} extensions of the window")

@@ -106,13 +106,12 @@ def fanout_spec(kit, netlist, copies=2):
                          tuple(kit.ports(CELL)), ("A",), ("Y",), pin="A", copies=copies)
 
 
-def arc_point(spec, slew, load, window, label, invert=False):
+def arc_point(spec, slew, load, window, label, input_rising=True, history=False):
     ramp = slew / 0.6
-    values, analysis, edges = bench.drive_values(spec, "A", ramp, window, {}, CORNER.vdd, invert)
+    values, analysis, edges = bench.drive_values(spec, "A", ramp, window, {}, CORNER.vdd, input_rising, history)
     values[bench.load_param("Y")] = load
     return bench.Point(spec, values, analysis, {
-        "related": "A", "outputs": ["Y"], "edges": edges, "window": window, "ramp": ramp,
-        "invert": invert, "label": label})
+        "related": "A", "outputs": ["Y"], "edges": edges, "window": window, "ramp": ramp, "label": label})
 
 
 def leakage_point(spec, level, label):

@@ -18,7 +18,7 @@ def spec(netlist="nokit/extracted/sky130_fd_sc_hd__inv_1.spice"):
 
 def point(**measure):
     session = spec()
-    values, analysis, edges = bench.drive_values(session, "A", 50e-12, 500e-12, {}, 1.8)
+    values, analysis, edges = bench.drive_values(session, "A", 50e-12, 500e-12, {}, 1.8, True)
     values[bench.load_param("Y")] = 5e-15
     return Point(session, values, analysis, {"related": "A", "outputs": ["Y"], "edges": edges, "window": 500e-12,
                                              "ramp": 50e-12, "label": "arc A>Y", **measure})

@@ -1,7 +1,8 @@
 import pytest
 
 from effort import characterise
-from effort.characterise import CharacteriseError, fixed_point, least_load, slowest
+from effort.characterise import (CharacteriseError, fixed_point, largest_spread, least_load, slew_below_others,
+                                 slowest, spread_pct)
 
 
 def state(delay_rise, slew_rise):
@@ -14,6 +15,44 @@ def test_slowest_takes_delay_and_its_own_slew(order):
     delays, slews = slowest([groups[index] for index in order], "cell_rise", "rise_transition")
     # the slower delay comes with its own slew, not the larger slew of the other state
     assert delays[0][0] == 0.30 and slews[0][0] == 0.10
+
+
+def two_states():
+    # state 0 is slower at the first point and state 1 at the second, and each has the faster slew there
+    return [{"cell_rise": [[0.30, 0.20]], "rise_transition": [[0.10, 0.50]]},
+            {"cell_rise": [[0.25, 0.40]], "rise_transition": [[0.15, 0.25]]}]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_follows_the_slower_state_point_by_point(order):
+    groups = [two_states()[index] for index in order]
+    delays, slews = slowest(groups, "cell_rise", "rise_transition")
+    assert delays == [[0.30, 0.40]]
+    assert slews == [[0.10, 0.25]]
+    below, where = slew_below_others(groups, slews, "rise_transition")
+    # at the second point 0.25 lies 50% below the other state's 0.50
+    assert below == pytest.approx(50.0) and where == (0, 1)
+
+
+def test_slew_below_others_is_zero_when_the_slowest_has_the_largest_slew():
+    groups = [state(0.30, 0.40), state(0.20, 0.10)]
+    delays, slews = slowest(groups, "cell_rise", "rise_transition")
+    assert slew_below_others(groups, slews, "rise_transition") == (0.0, (0, 0))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_spread_takes_either_sign(order):
+    entries = [{"cell": "c", "state": "A>Y", "delay_spread_pct": 1.0, "slew_spread_pct": -6.0},
+               {"cell": "c", "state": "A>Y", "delay_spread_pct": 5.9, "slew_spread_pct": 0.5},
+               {"cell": "c", "state": "B>Y", "delay_spread_pct": -0.2, "slew_spread_pct": 0.1}]
+    chosen = largest_spread([entries[index] for index in order] + entries[2:])
+    assert chosen[("c", "A>Y")][1:] == ("slew", -6.0)
+    assert chosen[("c", "B>Y")][1:] == ("delay", -0.2)
+
+
+def test_spread_is_relative_to_the_dc_figure():
+    assert spread_pct(105.0, 100.0) == pytest.approx(5.0)
+    assert spread_pct(100.0, 105.0) == pytest.approx(-4.7619, rel=1e-4)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

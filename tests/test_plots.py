@@ -73,8 +73,11 @@ def effort_results():
     per_slew = [{"cell": CELL, "state": STATES[0], "input_edge": "rise", "output_edge": "fall", "slew": slew,
                  "g": 2.0 + slew * 1e9, "g_stderr": 0.01, "p": 8.0, "p_stderr": 0.02, "r2": 0.999}
                 for slew in (20e-12, 80e-12)]
+    history = [{"cell": CELL, "state": STATES[0], "delay_spread_pct": delay, "slew_spread_pct": slew}
+               for delay, slew in ((0.4, -8.5), (-1.2, 2.0))]
     return {"tau": TAU, "tau_edges": {"rise": 12e-12, "fall": 8e-12}, "fo4_slew": 75e-12,
-            "bound": {"pct": 5.0, "ps": 2.0}, "arcs": arcs, "fanout": checks, "per_slew": per_slew}
+            "bound": {"pct": 5.0, "ps": 2.0}, "arcs": arcs, "fanout": checks, "per_slew": per_slew,
+            "history": history}
 
 
 def make_build(tmp_path, effort=None, report=None, csv_text=None, reverse=False):
@@ -117,7 +120,8 @@ def test_histogram_per_kind(tmp_path):
     build = make_build(tmp_path)
     paths = plots.histograms(build, CORNER, tmp_path / "histograms")
 
-    assert [path.name for path in paths] == [f"{kind}_{CORNER}.png" for kind in ("playback", "fanout", "arcs", "kit")]
+    assert [path.name for path in paths] == [f"{kind}_{CORNER}.png"
+                                             for kind in ("playback", "fanout", "arcs", "kit", "history")]
     assert all(is_png(path) for path in paths)
 
 
@@ -128,7 +132,7 @@ def test_write_all_sets_a_config_folder(tmp_path, monkeypatch):
 
     assert os.path.isdir(os.environ["MPLCONFIGDIR"])
     assert {path.parent.name for path in paths} == {"datasheet", "histograms"}
-    assert len(paths) == 6 and all(is_png(path) for path in paths)
+    assert len(paths) == 7 and all(is_png(path) for path in paths)
 
 
 def test_effort_against_slew_page(tmp_path):
@@ -190,6 +194,10 @@ def test_histogram_values_match_the_input(tmp_path, reverse):
     assert sorted(kit.series["all tables"]) == pytest.approx([-5.0, 0.0, 10.0, 30.0])
     assert kit.notes == ["1 rows with kit_ps ≤ 0 left out"]
     assert "4 entries, median |error| 7.50% (limit 10%), signed median +5.00%" in plots.summary(kit)
+
+    history = sets["history"].series
+    assert history == {"delay": [0.4, -1.2], "slew": [-8.5, 2.0]}
+    assert plots.worst(history["slew"]) == -8.5
 
 
 @pytest.mark.parametrize("values", [[-3.0, 3.0], [3.0, -3.0]])
@@ -274,6 +282,9 @@ HISTOGRAM_FAULTS = [
     ({"csv_text": CSV_HEADER}, r"\.csv: no rows with a positive kit_ps"),
     ({"csv_text": CSV_HEADER + "nokit,A-Y,combinational,cell_rise,0 0,fast,100\n"}, r"\.csv line 2: own_ps is not"),
     ({"effort": without("bound")}, r"effort\.json has no 'bound'"),
+    ({"effort": without("history")}, r"effort\.json has no 'history'"),
+    ({"effort": {**effort_results(), "history": []}}, r"history is empty or not a list"),
+    ({"effort": {**effort_results(), "history": [{"delay_spread_pct": 1.0}]}}, r"history has no 'slew_spread_pct'"),
 ]
 
 

@@ -22,9 +22,24 @@ def effort_results():
                 for slew in (10e-12, 1.5e-9) for edge in ("rise", "fall")]
     return {"tau": 11e-12, "tau_edges": {"rise": 14e-12, "fall": 8e-12}, "fo4_slew": 78e-12, "fo4_history": [1, 2, 3],
             "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": arcs, "fanout": [check],
-            "per_slew": per_slew,
+            "per_slew": per_slew, "history": HISTORY, "slew_gaps": SLEW_GAPS,
             "bound": {"pct": 5.0, "ps": 2.0},
             "stats": {"jobs": 8, "transients": 10, "cache_hits": 0, "model_loads": 1, "seconds": 5.0}}
+
+
+def history_entry(state, delay, slew, place="least transition"):
+    return {"cell": CELL, "state": state, "input_edge": "rise", "output_edge": "fall", "place": place,
+            "slew": 10e-12, "load": 0.5e-15, "dc_delay": 20e-12, "history_delay": 20e-12 * (1 + delay / 100),
+            "dc_slew": 30e-12, "history_slew": 30e-12 * (1 + slew / 100), "delay_spread_pct": delay,
+            "slew_spread_pct": slew}
+
+
+# A>Y passes 5% on its slew at one place only; B>Y stays inside
+HISTORY = [history_entry("A>Y", 0.5, -5.2, "FO4 h=8"), history_entry("A>Y", 1.0, 2.0), history_entry("B>Y", 4.9, 1.0)]
+SLEW_GAPS = [{"cell": CELL, "pin": "Y", "related_pin": "A", "sense": "negative_unate", "table": "rise_transition",
+              "below_pct": 23.4, "slew": 45e-12, "load": 1e-15},
+             {"cell": CELL, "pin": "Y", "related_pin": "A", "sense": "negative_unate", "table": "fall_transition",
+              "below_pct": 0.0, "slew": 10e-12, "load": 0.5e-15}]
 
 
 def make_build(tmp_path, rows, figures=None):
@@ -65,6 +80,32 @@ def test_report_written_with_library_median(tmp_path):
     # wiring share: 0.5 tau of 11 ps; extraction 10% slower at h = 4; inv_1 +10% rise, -4% fall against the kit
     assert "+5.50 ps" in text
     assert "+10.0% on the rising output" in text and "-4.0% on cell_fall" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_history_states_past_the_limit_are_named(tmp_path, reverse):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    if reverse:
+        results["history"].reverse()
+    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    output = tmp_path / "out.rst"
+    report.write(build, CORNER, output)
+    text = output.read_text()
+    assert "passes 5% in 1 states: inv_1 A>Y." in text
+    assert "inv_1 -5.20% (A>Y, slew)" in text
+    assert "30.00" in text and "28.44" in text
+    assert "23.4" in text and "fall_transition" not in text
+
+
+@pytest.mark.parametrize("section", ["history", "slew_gaps"])
+def test_report_needs_the_history_and_gap_sections(tmp_path, section):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    del results[section]
+    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    with pytest.raises(report.ReportError, match=section):
+        report.write(build, CORNER, tmp_path / "out.rst")
 
 
 def test_report_needs_both_netlists(tmp_path):

@@ -40,7 +40,9 @@ def runs(kit, thresholds, netlist, tmp_path_factory):
     del partial.values[bench.load_param("Y")]
     points = {
         "arc": host.arc_point(arc, 30e-12, 5e-15, 0.5e-9, "arc"),
-        "arc extended": host.arc_point(arc, 30e-12, 5e-15, 0.1e-9, "arc extended"),
+        "arc falling": host.arc_point(arc, 30e-12, 5e-15, 0.5e-9, "arc falling", input_rising=False),
+        "arc history": host.arc_point(arc, 30e-12, 5e-15, 0.5e-9, "arc history", history=True),
+        "arc extended": host.arc_point(arc, 30e-12, 5e-15, 0.1e-9, "arc extended", input_rising=False),
         "arc without load": partial,
         "leakage": host.leakage_point(arc, 1, "leakage A=1"),
         "fanout": host.arc_point(fanout, 30e-12, 4e-15, 0.5e-9, "fanout"),
@@ -56,7 +58,7 @@ def runs(kit, thresholds, netlist, tmp_path_factory):
             # Each session first runs a point of another slew and load, so a parameter left over from it shows.
             sessions = {}
             hosts["arc"].call("run", host.arc_point(arc, 100e-12, 60e-15, 1e-9, "arc before"), thresholds)
-            for name in ("arc", "arc extended"):
+            for name in ("arc", "arc falling", "arc history", "arc extended"):
                 sessions[name] = hosts["arc"].call("run", points[name], thresholds)
             hosts["arc"].call("run", host.arc_point(arc, 100e-12, 200e-15, 2e-9, "large load"), thresholds)
             sessions["arc without load"] = hosts["arc"].call("run", points["arc without load"], thresholds)
@@ -98,16 +100,30 @@ def compare(session, alone):
 
 
 # AGREEMENT OF SESSION AND STANDALONE
-@pytest.mark.parametrize("name", ["arc", "fanout", "arc extended", "arc without load"])
+@pytest.mark.parametrize("name", ["arc", "arc falling", "arc history", "fanout", "arc extended", "arc without load"])
 def test_transient_figures_agree(runs, name):
     session, alone = runs[name]
     compared = compare(session, alone)
-    for index in (0, 1):
-        assert session["edges"][index]["Y"]["switched"]
-        for figure in ("delay", "slew"):
-            assert f"/edges/{index}/Y/{figure}" in compared
-        for figure in ("supply_charge", "input_charge"):
-            assert f"/edges/{index}/{figure}" in compared
+    assert len(session["edges"]) == 1
+    assert session["edges"][0]["Y"]["switched"]
+    for figure in ("delay", "slew"):
+        assert f"/edges/0/Y/{figure}" in compared
+    for figure in ("supply_charge", "input_charge"):
+        assert f"/edges/0/{figure}" in compared
+
+
+def test_each_point_measures_its_own_edge(runs):
+    # inv_1 inverts, so the rising input gives the falling output
+    assert runs["arc"][0]["edges"][0]["Y"]["rising"] is False
+    assert runs["arc falling"][0]["edges"][0]["Y"]["rising"] is True
+    assert runs["arc history"][0]["edges"][0]["Y"]["rising"] is False
+
+
+def test_history_of_the_unit_inverter_is_small(runs):
+    # inv_1 has no floating node, so an edge after the opposite one keeps its DC-start delay within 0.1%
+    settled = runs["arc"][0]["edges"][0]["Y"]["delay"]
+    moved = runs["arc history"][0]["edges"][0]["Y"]["delay"]
+    assert moved == pytest.approx(settled, rel=1e-3)
 
 
 def test_extension_runs_in_both(runs):
@@ -123,10 +139,9 @@ def test_leakage_agrees(runs):
 
 def test_copies_load_the_fanout_output(runs):
     # the bare arc has only the 1 fF default on Y, the fanout bench two inverter inputs
-    for index in (0, 1):
-        bare = runs["arc without load"][0]["edges"][index]["Y"]["delay"]
-        fanout = runs["fanout"][0]["edges"][index]["Y"]["delay"]
-        assert fanout > bare
+    bare = runs["arc without load"][0]["edges"][0]["Y"]["delay"]
+    fanout = runs["fanout"][0]["edges"][0]["Y"]["delay"]
+    assert fanout > bare
 
 
 # FAILURES OF THE BATCH RUN

@@ -1,0 +1,74 @@
+import numpy
+import pytest
+
+from effort import bench
+from effort.bench import HISTORY_GAP, SETTLE_START, Corner, Session
+
+VDD = 1.8
+RAMP = 50e-12
+WINDOW = 500e-12
+
+
+def spec():
+    return Session("arc", "sky130_fd_sc_hd__mux2i_2", "extracted", Corner("tt_025C_1v80", "tt", VDD, 25.0),
+                   "nokit/extracted/mux2i_2.spice", "nokit/models.spice",
+                   ("A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A0", "A1", "S"), ("Y",))
+
+
+def wave(values, pin, times):
+    """The PWL of bench.source_line, evaluated at the given times."""
+    v0, v1, v2, t1, t2, tr = (values[name] for name in bench.pin_params(pin))
+    corners = [0.0, t1, t1 + tr, t2, t2 + tr]
+    assert all(b > a for a, b in zip(corners, corners[1:]))
+    return numpy.interp(times, corners, [v0, v0, v1, v1, v2])
+
+
+def stop_of(analysis):
+    return float(analysis.split()[2])
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_one_edge_from_the_dc_level(rising):
+    values, analysis, edges = bench.drive_values(spec(), "A0", RAMP, WINDOW, {"A1": 1, "S": 0}, VDD, rising)
+    stop = stop_of(analysis)
+    (edge,) = edges
+    initial, final = (0.0, VDD) if rising else (VDD, 0.0)
+    times = numpy.linspace(0, stop, 2001)
+    related = wave(values, "A0", times)
+
+    # flat from time zero, where the operating point is solved, to the edge
+    assert edge["start"] == SETTLE_START and edge["rising"] is rising
+    assert numpy.all(related[times <= edge["start"]] == initial)
+    assert numpy.all(related[times >= edge["start"] + RAMP] == final)
+    assert edge["end"] == pytest.approx(stop) and stop == pytest.approx(SETTLE_START + RAMP + WINDOW)
+    assert numpy.all(wave(values, "A1", times) == VDD)
+    assert numpy.all(wave(values, "S", times) == 0.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_history_edge_follows_the_opposite_one(rising):
+    values, analysis, edges = bench.drive_values(spec(), "A0", RAMP, WINDOW, {}, VDD, rising, history=True)
+    (edge,) = edges
+    initial, final = (0.0, VDD) if rising else (VDD, 0.0)
+    assert edge["start"] == pytest.approx(SETTLE_START + RAMP + HISTORY_GAP)
+    at = [0.0, SETTLE_START, SETTLE_START + RAMP, edge["start"], edge["start"] + RAMP, stop_of(analysis)]
+    assert list(wave(values, "A0", at)) == pytest.approx([final, final, initial, initial, final, final])
+
+
+def test_widened_keeps_the_edge_and_doubles_the_window():
+    values, analysis, edges = bench.drive_values(spec(), "A0", RAMP, WINDOW, {}, VDD, False)
+    measure = {"related": "A0", "edges": edges, "window": WINDOW, "ramp": RAMP}
+    longer, widened = bench.widened(analysis, measure)
+    assert widened["window"] == 2 * WINDOW
+    assert widened["edges"][0]["start"] == edges[0]["start"]
+    assert stop_of(longer) == pytest.approx(SETTLE_START + RAMP + 2 * WINDOW)
+    # the source holds its final level past the old stop, so the values need no change
+    times = numpy.linspace(stop_of(analysis), stop_of(longer), 50)
+    assert numpy.all(wave(values, "A0", times) == 0.0)
+    assert measure["window"] == WINDOW
+
+
+@pytest.mark.parametrize("ramp, window, vdd", [(0.0, WINDOW, VDD), (RAMP, -1e-12, VDD), (RAMP, WINDOW, 0.0)])
+def test_garbled_timing_fails(ramp, window, vdd):
+    with pytest.raises(ValueError, match="above zero"):
+        bench.drive_values(spec(), "A0", ramp, window, {}, vdd, True)
