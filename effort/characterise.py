@@ -105,9 +105,11 @@ class Characteriser:
         for pin in outputs:
             values[bench.load_param(pin)] = load if pin == state.pin else LOAD_MIN
         edge = "rise" if input_rising else "fall"
-        return Point(session, values, analysis, {
-            "related": state.related_pin, "outputs": outputs, "edges": edges, "window": window,
-            "ramp": ramp, "label": f"{label} {edge}"})
+        measure = {"related": state.related_pin, "outputs": outputs, "edges": edges, "window": window,
+                   "ramp": ramp, "label": f"{label} {edge}"}
+        if history:
+            measure["history"] = True
+        return Point(session, values, analysis, measure)
 
     def edge_points(self, session, state, slew, load, slope, label, history=False):
         """The rising and the falling edge of one state, each a transient of its own."""
@@ -116,6 +118,8 @@ class Characteriser:
     def edge_result(self, figures, state, input_rising):
         edge = figures["edges"][0]
         result = edge[state.pin]
+        if "off_rail" in result:
+            return edge, result
         if not result["switched"]:
             raise CharacteriseError(f"{state.cell} {state.key}: output did not switch on the "
                                     f"{'rising' if input_rising else 'falling'} input edge")
@@ -457,13 +461,20 @@ class Characteriser:
         for index, (cell, state, input_rising, place, slew, load) in enumerate(owners):
             settled = self.edge_result(results[2 * index], state, input_rising)[1]
             moved = self.edge_result(results[2 * index + 1], state, input_rising)[1]
-            entries.append({
-                "cell": cell, "state": state.key, "input_edge": "rise" if input_rising else "fall",
-                "output_edge": "rise" if settled["rising"] else "fall", "place": place, "slew": slew, "load": load,
-                "dc_delay": settled["delay"], "history_delay": moved["delay"],
-                "dc_slew": settled["slew"], "history_slew": moved["slew"],
-                "delay_spread_pct": spread_pct(moved["delay"], settled["delay"]),
-                "slew_spread_pct": spread_pct(moved["slew"], settled["slew"])})
+            if "off_rail" in settled:
+                raise CharacteriseError(f"{cell} {state.key}: output off its rail at the start of a DC edge")
+            entry = {"cell": cell, "state": state.key, "input_edge": "rise" if input_rising else "fall",
+                     "output_edge": "rise" if settled["rising"] else "fall", "place": place, "slew": slew,
+                     "load": load, "dc_delay": settled["delay"], "dc_slew": settled["slew"]}
+            if "off_rail" in moved:
+                # the opposite edge had not finished, so there is no later edge of full swing to compare
+                entry.update(off_rail_v=moved["off_rail"], history_delay=None, history_slew=None,
+                             delay_spread_pct=None, slew_spread_pct=None)
+            else:
+                entry.update(history_delay=moved["delay"], history_slew=moved["slew"],
+                             delay_spread_pct=spread_pct(moved["delay"], settled["delay"]),
+                             slew_spread_pct=spread_pct(moved["slew"], settled["slew"]))
+            entries.append(entry)
         return entries
 
     # RECORDS
@@ -550,6 +561,8 @@ def largest_spread(entries):
     for entry in entries:
         for figure in ("delay", "slew"):
             value = entry[f"{figure}_spread_pct"]
+            if value is None:
+                continue
             key = (entry["cell"], entry["state"])
             if key not in largest or abs(value) > abs(largest[key][2]):
                 largest[key] = (entry, figure, value)

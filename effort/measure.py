@@ -1,7 +1,7 @@
 import numpy
 
 SETTLE_FRACTION = 0.02
-VERSION = 4  # part of every cache key, raised when the figures taken from a run change
+VERSION = 5  # part of every cache key, raised when the figures taken from a run change
 
 
 class MeasureError(RuntimeError):
@@ -57,8 +57,11 @@ def charge(time, current, start, stop):
     return float(-numpy.trapezoid(numpy.interp(grid, time, current), grid))
 
 
-def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window_end, rising):
-    """Delay, slew and charges of one input edge; outputs that do not switch are reported as such."""
+def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window_end, rising, history=False):
+    """Delay, slew and charges of one input edge; outputs that do not switch are reported as such.
+
+    In a history run an output may not have reached its rail when the edge starts, and then only its level is
+    reported, because neither a delay nor a 20% to 80% slew of a partial swing is the figure that the study compares."""
     vdd = thresholds.vdd
     time = vectors["time"]
     level = (thresholds.input_rise if rising else thresholds.input_fall) * vdd
@@ -71,6 +74,9 @@ def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window
         out = vectors[pin.lower()]
         before = value_at(time, out, edge_start)
         after = value_at(time, out, window_end)
+        if history and min(abs(before), abs(vdd - before)) > SETTLE_FRACTION * vdd:
+            figures[pin] = {"switched": True, "rising": after > before, "settled": True, "off_rail": before}
+            continue
         result = {"switched": False, "settled": True}
         if abs(after - before) > 0.5 * vdd:
             out_rising = after > before
@@ -111,7 +117,7 @@ def tran_figures(vectors, thresholds, spec):
     edges = []
     for edge in spec["edges"]:
         edges.append(edge_figures(vectors, thresholds, spec["related"], spec["outputs"], edge["start"],
-                                  edge["ramp"], edge["end"], edge["rising"]))
+                                  edge["ramp"], edge["end"], edge["rising"], spec.get("history", False)))
     return {"edges": edges}
 
 

@@ -449,7 +449,11 @@ def history_errors(build, corner):
     series = {}
     for item in entries:
         for figure in ("delay", "slew"):
-            series.setdefault(figure, []).append(number(item, f"{figure}_spread_pct", f"{path} history"))
+            # an edge that started before the opposite one finished has no spread
+            if entry(item, f"{figure}_spread_pct", f"{path} history") is not None:
+                series.setdefault(figure, []).append(number(item, f"{figure}_spread_pct", f"{path} history"))
+    if not series:
+        raise PlotError(f"{path}: no history entry has a spread")
     return ErrorSet("history", "Edge 0.5 ns after the opposite edge against the same edge from DC (history study)",
                     path, series, HISTORY_LIMIT_PCT, "spread (%), positive where the later edge is slower")
 

@@ -198,6 +198,12 @@ def write(build, corner, output=None):
                   f"{characterise.HISTORY_GAP_NS:g} ns can differ from the table by the spread given.", ""]
     else:
         lines += [f"No state's spread passes {characterise.HISTORY_LIMIT_PCT:g}%.", ""]
+    unfinished = [entry for entry in history if entry["delay_spread_pct"] is None]
+    if unfinished:
+        lines += [f"At {len(unfinished)} places the output had not come within 2% of its rail when the later edge "
+                  "started, so that edge has no full swing and no spread is taken: " + ", ".join(
+                      f"{short(entry['cell'])} {entry['state']} {entry['input_edge']} input at {entry['place']} "
+                      f"({entry['off_rail_v']:.2f} V)" for entry in unfinished) + ".", ""]
     lines += ["Largest spread per cell: " + ", ".join(
         f"{short(cell)} {value:+.2f}% ({state}, {figure})" for cell, (value, state, figure) in per_cell.items()) + ".",
         "", table(["cell", "state", "figure", "in", "place", "DC (ps)", "after opposite (ps)", "spread (%)"], rows), ""]

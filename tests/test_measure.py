@@ -186,6 +186,24 @@ def test_output_stopped_before_its_slew_point():
     assert figures(output)["Y"] == {"switched": True, "rising": False, "settled": False}
 
 
+@pytest.mark.parametrize("start, off_rail", [(VDD * 0.979, True), (VDD * 0.981, False)])
+def test_history_edge_from_an_unfinished_output(start, off_rail):
+    # the output is still short of VDD when the falling edge starts, as after an opposite edge that has not finished
+    output = ramp(TIME, [(EDGE, start), (300 * PS, 0.0)])
+    result = edge_figures(bench_vectors(output), Thresholds(header(), VDD), "A", ["Y"], EDGE, INPUT_RAMP,
+                          WINDOW_END, True, history=True)["Y"]
+    assert ("off_rail" in result) is off_rail
+    if off_rail:
+        assert result == {"switched": True, "rising": False, "settled": True, "off_rail": pytest.approx(start)}
+    else:
+        assert result["delay"] > 0 and result["slew"] > 0
+
+
+def test_unfinished_output_outside_a_history_run_is_not_settled():
+    output = ramp(TIME, [(EDGE, 0.7 * VDD), (300 * PS, 0.0)])
+    assert figures(output)["Y"] == {"switched": True, "rising": False, "settled": False}
+
+
 @pytest.mark.parametrize("order", [(True, False), (False, True)])
 def test_one_unsettled_output_unsettles_the_point(order):
     edges = [{"Y": {"settled": order[0]}, "Z": {"settled": order[1]}, "supply_charge": 0.0}]

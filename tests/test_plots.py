@@ -74,7 +74,7 @@ def effort_results():
                  "g": 2.0 + slew * 1e9, "g_stderr": 0.01, "p": 8.0, "p_stderr": 0.02, "r2": 0.999}
                 for slew in (20e-12, 80e-12)]
     history = [{"cell": CELL, "state": STATES[0], "delay_spread_pct": delay, "slew_spread_pct": slew}
-               for delay, slew in ((0.4, -8.5), (-1.2, 2.0))]
+               for delay, slew in ((0.4, -8.5), (-1.2, 2.0), (None, None))]
     return {"tau": TAU, "tau_edges": {"rise": 12e-12, "fall": 8e-12}, "fo4_slew": 75e-12,
             "bound": {"pct": 5.0, "ps": 2.0}, "arcs": arcs, "fanout": checks, "per_slew": per_slew,
             "history": history}
@@ -285,6 +285,8 @@ HISTOGRAM_FAULTS = [
     ({"effort": without("history")}, r"effort\.json has no 'history'"),
     ({"effort": {**effort_results(), "history": []}}, r"history is empty or not a list"),
     ({"effort": {**effort_results(), "history": [{"delay_spread_pct": 1.0}]}}, r"history has no 'slew_spread_pct'"),
+    ({"effort": {**effort_results(), "history": [{"delay_spread_pct": None, "slew_spread_pct": None}]}},
+     r"no history entry has a spread"),
 ]
 
 
