@@ -174,6 +174,9 @@ def environment_stamp(version, models_root):
 # TIMING OF ONE MEASURED EDGE
 SETTLE_START = 0.1e-9
 HISTORY_GAP = 0.5e-9
+# A PWL corner at or near the stop time makes ngspice fail with "timestep too small", so a step that never
+# comes is placed here, far past every run
+NEVER = 1e-3
 
 
 def edge_timing(ramp, window, history=False):
@@ -203,12 +206,11 @@ def drive_values(session, related, ramp, window, side, vdd, input_rising, histor
         v0, v1, v2, t1, t2, tr = pin_params(pin)
         if pin != related:
             level = side.get(pin, 0) * vdd
-            values.update({v0: level, v1: level, v2: level, t1: SETTLE_START, t2: stop, tr: ramp})
+            values.update({v0: level, v1: level, v2: level, t1: SETTLE_START, t2: NEVER, tr: ramp})
         elif history:
             values.update({v0: final, v1: initial, v2: final, t1: SETTLE_START, t2: start, tr: ramp})
         else:
-            # the second PWL step holds the final level, so a longer window needs no new times
-            values.update({v0: initial, v1: final, v2: final, t1: start, t2: stop, tr: ramp})
+            values.update({v0: initial, v1: final, v2: final, t1: start, t2: NEVER, tr: ramp})
     edge = {"start": start, "ramp": ramp, "end": stop, "rising": input_rising}
     return values, tran_command(ramp, stop), [edge]
 

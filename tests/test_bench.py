@@ -44,6 +44,11 @@ def test_one_edge_from_the_dc_level(rising):
     assert numpy.all(wave(values, "A1", times) == VDD)
     assert numpy.all(wave(values, "S", times) == 0.0)
 
+    # no PWL corner near the stop, where ngspice would take a vanishing step
+    for pin in ("A0", "A1", "S"):
+        t1, t2, tr = (values[name] for name in bench.pin_params(pin)[3:])
+        assert all(corner <= edge["start"] + RAMP or corner > 100 * stop for corner in (t1, t1 + tr, t2, t2 + tr))
+
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_history_edge_follows_the_opposite_one(rising):
