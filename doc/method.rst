@@ -40,4 +40,4 @@ Tables
 
 Each cell has one grid for every table: 10 input transitions from 10 ps to 1.5 ns (the header's ``default_max_transition``) and 10 loads from 0.5 fF to the cell's ``max_capacitance``, both geometric. ``max_capacitance`` is the load at which the slowest arc state's output slew reaches 1.5 ns at the 10 ps input transition. The centre of every grid cell is then simulated, and where the bilinear interpolation of the grid misses a centre by more than 2.5% or 1 ps, a row and a column are inserted through it. There is one round only.
 
-Each arc state has its own timing group with ``when`` and ``sdf_cond``, and each timing sense has a group without ``when`` that holds, at every table point, the slowest of its states. The delay and the slew of that group at a point both come from the state with the slowest delay there, which is how signoff reads the group. The slew is therefore not the largest slew of the states: where a faster state has the slower output edge, the group's slew lies below that state's slew. The results report lists by how much, per group. Internal power is the energy drawn from VPWR over the edge's window, less the load's CV² for a rising output. Leakage is the supply current at a DC operating point for each input state, and ``cell_leakage_power`` is the mean over the states.
+Each arc state has its own timing group with ``when`` and ``sdf_cond``, and each timing sense has a group without ``when`` that holds, at every table point, the slowest of its states. The delay and the slew of that group at a point both come from the state with the slowest delay there, which is how signoff reads the group. The slew is therefore not the largest slew of the states: where a faster state has the slower output edge, the group's slew lies below that state's slew. In the build of e4b1b20 this reaches 23.2% on mux2i_2 A0 (fall_transition at 1.5 ns and 0.5 fF) and 21.8% on A1, and stays within 1.2% on a2bb2oi_1. The results report lists the figure of every group. Internal power is the energy drawn from VPWR over the edge's window, less the load's CV² for a rising output. Leakage is the supply current at a DC operating point for each input state, and ``cell_leakage_power`` is the mean over the states.
