@@ -3,11 +3,18 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
+BUILT := build/lib/$(CORNER)/effort_$(CORNER)
 
-.PHONY: library check unit flow signoff report plots pending clean bench
+.PHONY: library sample check unit flow signoff report report-check plots pending clean bench
 
+# FULL BUILD, WHICH RENEWS THE COMMITTED LIBRARY AND FIGURES
 library: $(VENV)/installed
 	$(BIN)/effort --jobs $(JOBS) build
+	cp $(BUILT).lib $(BUILT).json lib/$(CORNER)/
+
+# CI BUILD: THE SAMPLE AFRESH, THE OTHER CELLS FROM lib/
+sample: $(VENV)/installed
+	$(BIN)/effort --jobs $(JOBS) build --sample
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -15,7 +22,7 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-check: library unit flow signoff report plots pending
+check: sample unit flow signoff report-check plots pending
 
 unit: $(VENV)/installed
 	$(BIN)/python -m pytest -q tests --ignore=tests/flow
@@ -25,6 +32,11 @@ flow: $(VENV)/installed
 
 report: $(VENV)/installed
 	$(BIN)/effort report
+
+# the report written from the assembled figures must equal the committed one
+report-check: $(VENV)/installed
+	$(BIN)/effort report --output build/reports/$(CORNER).rst
+	diff -u doc/results/$(CORNER).rst build/reports/$(CORNER).rst
 
 plots: $(VENV)/installed
 	$(BIN)/effort plots

@@ -54,10 +54,11 @@ class Session:
     pin: str = ""                 # fanout bench: DUT output drives this pin of each copy
     copies: int = 0
     copy_side: tuple = ()         # fanout bench: (pin, level) held on every copy
+    options: str = OPTIONS
 
     @property
     def key(self):
-        return f"{self.template}:{self.cell}:{self.kind}:{self.corner.name}:{self.pin}:{self.copies}"
+        return f"{self.template}:{self.cell}:{self.kind}:{self.corner.name}:{self.pin}:{self.copies}:{self.options}"
 
     def param_names(self):
         names = []
@@ -113,7 +114,7 @@ class Session:
         return template.substitute(
             cell=self.cell, kind=self.kind, corner=self.corner.name, models=self.models,
             process=self.corner.process, netlist=self.netlist, temp=f"{self.corner.temp:g}",
-            vdd=f"{self.corner.vdd:g}", options=OPTIONS, params=params, sources=sources,
+            vdd=f"{self.corner.vdd:g}", options=self.options, params=params, sources=sources,
             loads=loads, connections=connections, **extra)
 
 
@@ -161,9 +162,21 @@ def rounded(value):
     return value
 
 
-def environment_stamp(version, models_root):
-    from .measure import VERSION
-    digest = hashlib.sha256(f"{version} measure {VERSION}".encode())
+# The modules that turn a run into figures; a change to either misses every cache entry
+FIGURE_CODE = ("measure.py", "session.py")
+
+
+def code_digest(root=None):
+    root = Path(root) if root is not None else Path(__file__).parent
+    digest = hashlib.sha256()
+    for name in FIGURE_CODE:
+        digest.update(name.encode())
+        digest.update((root / name).read_bytes())
+    return digest.hexdigest()
+
+
+def environment_stamp(version, models_root, code=None):
+    digest = hashlib.sha256(f"{version} measure {code or code_digest()}".encode())
     for path in sorted(Path(models_root).rglob("*")):
         if path.is_file():
             digest.update(str(path.relative_to(models_root)).encode())
@@ -188,16 +201,31 @@ def edge_timing(ramp, window, history=False):
     return start, start + ramp + window
 
 
-def tran_command(ramp, stop):
-    # The step follows the ramp near the edges and the window in long runs, where the output is slow too
-    step = min(max(ramp / 40, stop / 4000, 0.5e-12), 5e-12)
+# STEP RULE
+STEPS_PER_EDGE = 20
+STEP_MIN = 0.5e-12
+STEP_MAX = 50e-12
+
+
+def expected_edge(ramp, output_load_edge):
+    """Expected 20% to 80% time of the output: the load's share, and a tenth of the input ramp as a floor."""
+    return max(output_load_edge, ramp / 10)
+
+
+def tran_command(ramp, stop, output_load_edge):
+    # The largest step is a fraction of the output edge that is measured, because ngspice keeps one maximum step
+    # for the whole run and the output edge is the slowest thing in it that must be resolved
+    step = min(max(expected_edge(ramp, output_load_edge) / STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
 
 
-def drive_values(session, related, ramp, window, side, vdd, input_rising, history=False):
-    """Bench values for one edge of the related pin, side pins held at their levels."""
-    if not (ramp > 0 and window > 0 and vdd > 0):
-        raise ValueError(f"ramp, window and supply must be above zero, got {ramp}, {window} and {vdd}")
+def drive_values(session, related, ramp, window, side, vdd, input_rising, history=False, output_load_edge=0.0):
+    """Bench values for one edge of the related pin, side pins held at their levels.
+
+    output_load_edge is the output transition expected from the load alone, which sets the step."""
+    if not (ramp > 0 and window > 0 and vdd > 0 and output_load_edge >= 0):
+        raise ValueError(f"ramp, window and supply must be above zero, got {ramp}, {window} and {vdd}, "
+                         f"and the load's edge not below zero, got {output_load_edge}")
     start, stop = edge_timing(ramp, window, history)
     final = vdd if input_rising else 0.0
     initial = vdd - final
@@ -212,14 +240,17 @@ def drive_values(session, related, ramp, window, side, vdd, input_rising, histor
         else:
             values.update({v0: initial, v1: final, v2: final, t1: start, t2: NEVER, tr: ramp})
     edge = {"start": start, "ramp": ramp, "end": stop, "rising": input_rising}
-    return values, tran_command(ramp, stop), [edge]
+    return values, tran_command(ramp, stop, output_load_edge), [edge]
 
 
 def widened(analysis, measure_spec):
     """Analysis and measure spec of the same edge with its window doubled."""
+    words = analysis.split()
+    if len(words) != 5 or words[0] != "tran" or not measure_spec["edges"]:
+        raise ValueError(f"cannot widen the analysis {analysis!r}")
     window = measure_spec["window"] * 2
-    edges = []
-    for edge in measure_spec["edges"]:
-        edges.append(dict(edge, end=edge["start"] + edge["ramp"] + window))
+    edges = [dict(edge, end=edge["start"] + edge["ramp"] + window) for edge in measure_spec["edges"]]
     stop = max(edge["end"] for edge in edges)
-    return tran_command(measure_spec["ramp"], stop), dict(measure_spec, window=window, edges=edges)
+
+    # the step stays as it was, so a fine reference run stays fine
+    return f"tran {words[1]} {stop:.6e} {words[3]} {words[4]}", dict(measure_spec, window=window, edges=edges)

@@ -13,7 +13,6 @@ from .measure import Thresholds
 from .pool import Pool
 
 CORNERS = {"tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25.0)}
-FIRST_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a2bb2oi_1", "sky130_fd_sc_hd__mux2i_2")
 UNIT_INVERTER = "sky130_fd_sc_hd__inv_1"
 
 # GRID AND SEARCH LIMITS
@@ -48,9 +47,11 @@ def log(text):
 
 
 class Characteriser:
-    def __init__(self, kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1, progress=True):
+    def __init__(self, kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, progress=True):
         self.kit = kit
         self.build = Path(build_dir)
+        if corner not in CORNERS:
+            raise CharacteriseError(f"unknown corner {corner}; the corners are {', '.join(CORNERS)}")
         self.corner = CORNERS[corner]
         self.cell_names = list(cells)
         self.specs = logic.load_cells()
@@ -100,7 +101,7 @@ class Characteriser:
         ramp = slew / 0.6
         window = self.window(ramp, load, slope)
         values, analysis, edges = bench.drive_values(session, state.related_pin, ramp, window, dict(state.side),
-                                                     self.corner.vdd, input_rising, history)
+                                                     self.corner.vdd, input_rising, history, slope * load)
         outputs = list(session.outputs)
         for pin in outputs:
             values[bench.load_param(pin)] = load if pin == state.pin else LOAD_MIN
@@ -633,7 +634,7 @@ def slew_entries(fits, runs):
     return entries
 
 
-def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1):
+def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1):
     started = time.time()
     runner = Characteriser(kit, build_dir, cells, corner, jobs)
     try:
@@ -663,7 +664,7 @@ def build(kit, build_dir, cells=FIRST_CELLS, corner="tt_025C_1v80", jobs=1):
         grids = runner.tables(cells, max_caps, leakage)
         records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage) for cell in cells]
         summary = {
-            "tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": history,
+            "cells": list(cells), "tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": history,
             "capacitance": capacitance, "plain_capacitance": plain_capacitance,
             "arcs": arc_entries(fits, runs, "extracted") + arc_entries(plain_fits, plain_runs, "plain"),
             "fanout": fanout_checks, "history": history_entries,

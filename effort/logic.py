@@ -9,6 +9,8 @@ PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 SENSES = ("positive_unate", "negative_unate")
 EDGES = ("rise", "fall")
 CELL_KEYS = ("inputs", "outputs", "three_state")
+BUILD_TABLE = "build"  # not a cell: the cells of the full build and of each corner's CI sample
+BUILD_KEYS = ("library", "sample")
 
 
 class LogicError(ValueError):
@@ -280,6 +282,8 @@ def load_cells(path=None):
 
     cells = {}
     for name, table in data.items():
+        if name == BUILD_TABLE:
+            continue
         place = _place(path, name)
         if not isinstance(table, dict):
             _fail(place, "is not a table")
@@ -298,6 +302,47 @@ def load_cells(path=None):
                     _fail(_place(path, name, pin), f"{key} entry {function!r} is not a string")
         cells[name] = Cell(name, tuple(inputs), table.get("outputs", {}), table.get("three_state", {}), str(path))
     return cells
+
+
+@dataclass(frozen=True)
+class Builds:
+    library: tuple  # cells of the full build, in library order
+    sample: dict  # corner: cells that CI rebuilds there
+
+
+def _names(value, place, what):
+    if not isinstance(value, list) or not value or not all(isinstance(item, str) for item in value):
+        _fail(place, f"{what} must be a non-empty list of cell names")
+    if len(set(value)) != len(value):
+        _fail(place, f"{what} names a cell twice")
+    return tuple(value)
+
+
+def load_builds(path=None):
+    path = Path(path) if path is not None else CELLS_FILE
+    cells = load_cells(path)
+    data = tomllib.loads(path.read_text())
+    place = f"{path}: [{BUILD_TABLE}]"
+    table = data.get(BUILD_TABLE)
+    if not isinstance(table, dict):
+        _fail(str(path), f"no [{BUILD_TABLE}] table naming the library and its samples")
+    for key in table:
+        if key not in BUILD_KEYS:
+            _fail(place, f"unknown key '{key}'")
+    library = _names(table.get("library"), place, "library")
+    for name in library:
+        if name not in cells:
+            _fail(place, f"library names {name}, which has no entry")
+    samples = table.get("sample")
+    if not isinstance(samples, dict) or not samples:
+        _fail(place, "sample must be a table of corner = list of cells")
+    sample = {}
+    for corner, names in samples.items():
+        sample[corner] = _names(names, place, f"sample {corner}")
+        for name in sample[corner]:
+            if name not in library:
+                _fail(place, f"sample {corner} names {name}, which the library does not hold")
+    return Builds(library, sample)
 
 
 # ARC STATES

@@ -1,7 +1,6 @@
 import numpy
 
 SETTLE_FRACTION = 0.02
-VERSION = 5  # part of every cache key, raised when the figures taken from a run change
 
 
 class MeasureError(RuntimeError):

@@ -146,7 +146,8 @@ class Effort:
 
 
 def effort_path(build, corner):
-    return Path(build) / "char" / corner / "effort.json"
+    """The figures file of the written library, which the full build writes and a sample build assembles."""
+    return Path(build) / "lib" / corner / f"effort_{corner}.json"
 
 
 def read_arc(record, where):

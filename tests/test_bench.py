@@ -71,9 +71,44 @@ def test_widened_keeps_the_edge_and_doubles_the_window():
     times = numpy.linspace(stop_of(analysis), stop_of(longer), 50)
     assert numpy.all(wave(values, "A0", times) == 0.0)
     assert measure["window"] == WINDOW
+    assert longer.split()[1] == analysis.split()[1] and longer.split()[4] == analysis.split()[4]
 
 
-@pytest.mark.parametrize("ramp, window, vdd", [(0.0, WINDOW, VDD), (RAMP, -1e-12, VDD), (RAMP, WINDOW, 0.0)])
-def test_garbled_timing_fails(ramp, window, vdd):
+def test_widened_keeps_a_fine_step():
+    measure = {"edges": [{"start": 1e-10, "ramp": RAMP, "end": 6e-10}], "window": WINDOW, "ramp": RAMP}
+    longer, _ = bench.widened("tran 2.5000e-13 6.000000e-10 0 2.5000e-13", measure)
+    assert longer == "tran 2.5000e-13 1.150000e-09 0 2.5000e-13"
+
+
+@pytest.mark.parametrize("analysis", ["op", "tran 1e-12 1e-9 0", "ac dec 10 1 1e9 0 1"])
+def test_widened_needs_a_transient(analysis):
+    with pytest.raises(ValueError, match="cannot widen"):
+        bench.widened(analysis, {"edges": [], "window": WINDOW, "ramp": RAMP})
+
+
+def step_of(analysis):
+    return float(analysis.split()[4])
+
+
+@pytest.mark.parametrize("ramp, load_edge, step", [
+    (16.7e-12, 3e-12, 0.5e-12),          # a tenth of the ramp is below the floor
+    (2.5e-9, 4e-12, 12.5e-12),           # slow input into a light load: a tenth of the ramp over 20
+    (130e-12, 200e-12, 10e-12),          # the load's edge over 20
+    (2.5e-9, 1.5e-9, 50e-12),            # slowest input at the largest load: the cap
+])
+def test_step_follows_the_expected_output_edge(ramp, load_edge, step):
+    assert step_of(bench.tran_command(ramp, 5e-9, load_edge)) == pytest.approx(step)
+
+
+def test_step_just_past_the_cap_and_the_floor():
+    assert step_of(bench.tran_command(1e-10, 1e-9, 20 * 50.1e-12)) == pytest.approx(50e-12)
+    assert step_of(bench.tran_command(1e-10, 1e-9, 20 * 49.9e-12)) == pytest.approx(49.9e-12)
+    assert step_of(bench.tran_command(1e-12, 1e-9, 20 * 0.49e-12)) == pytest.approx(0.5e-12)
+    assert step_of(bench.tran_command(1e-12, 1e-9, 20 * 0.51e-12)) == pytest.approx(0.51e-12)
+
+
+@pytest.mark.parametrize("ramp, window, vdd, load_edge", [(0.0, WINDOW, VDD, 0.0), (RAMP, -1e-12, VDD, 0.0),
+                                                          (RAMP, WINDOW, 0.0, 0.0), (RAMP, WINDOW, VDD, -1e-12)])
+def test_garbled_timing_fails(ramp, window, vdd, load_edge):
     with pytest.raises(ValueError, match="above zero"):
-        bench.drive_values(spec(), "A0", ramp, window, {}, vdd, True)
+        bench.drive_values(spec(), "A0", ramp, window, {}, vdd, True, output_load_edge=load_edge)

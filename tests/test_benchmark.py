@@ -2,21 +2,39 @@ import pytest
 
 from effort import benchmark
 
+POINTS = {"load": 7.0, "in_session": 0.1, "standalone": 8.0, "repeats": 5, "analysis": "tran 1e-12 1e-9 0 1e-12",
+          "parts": {"alterparam": 0.004, "reset": 0.03, "transient": 0.05, "measures": 0.006}}
+
 
 def test_table_gives_ratio_to_the_simulator_bound_limit(tmp_path):
-    results = [{"jobs": 8, "cores": "all", "wall": 500.0, "loads": 50, "transients": 4000, "solve": 2400.0,
-                "limit": 300.0},
-               {"jobs": 2, "cores": "0,1", "wall": 1500.0, "loads": 20, "transients": 4000, "solve": 2400.0,
-                "limit": 1200.0}]
-    points = {"load": 7.0, "in_session": 0.1, "standalone": 8.0, "repeats": 5}
+    builds = [{"jobs": 8, "cores": "all", "tree": "0123abc", "wall": 500.0, "loads": 50, "transients": 4000,
+               "solve": 2400.0, "limit": 300.0},
+              {"jobs": 2, "cores": "0,1", "tree": "0123abc", "wall": 1500.0, "loads": 20, "transients": 4000,
+               "solve": 2400.0, "limit": 1200.0}]
+    runs = [{"cores": "all", "tree": "0123abc", "wall": 900.0, "last": "SIGNOFF OPEN"},
+            {"cores": "0,1", "tree": "0123abc", "wall": 2400.0, "last": "SIGNOFF OPEN"}]
     output = tmp_path / "benchmark.rst"
-    benchmark.write(results, points, output)
+    benchmark.write(builds, POINTS, runs, output)
     text = output.read_text()
     assert "1.67" in text and "1.25" in text
     assert "80 times as long" in text
+    assert "0,1         0123abc   2400      40.0      SIGNOFF OPEN" in text
+    assert "reset                             0.0300" in text
 
 
 def test_pinned_build_needs_taskset(tmp_path, monkeypatch):
     monkeypatch.setattr(benchmark.shutil, "which", lambda name: None)
     with pytest.raises(benchmark.BenchmarkError, match="taskset not found"):
         benchmark.cold_build(tmp_path / "two", 2, "0,1")
+
+
+def test_unknown_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("EFFORT_BENCH_DIR", str(tmp_path))
+    with pytest.raises(benchmark.BenchmarkError, match="unknown benchmark step 'nokit'"):
+        benchmark.main(["nokit"])
+
+
+def test_missing_step_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("EFFORT_BENCH_DIR", str(tmp_path))
+    with pytest.raises(benchmark.BenchmarkError, match="all.json missing"):
+        benchmark.main(["table"])

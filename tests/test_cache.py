@@ -1,9 +1,11 @@
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
 from effort import bench
-from effort.bench import Corner, Point, Session, environment_stamp
+from effort.bench import Corner, Point, Session, code_digest, environment_stamp
 from effort.cache import Cache
 
 FIGURES = {"edges": [{"Y": {"switched": True, "delay": 3.5e-11, "slew": 2.75e-11}, "supply_charge": 1.25e-14}],
@@ -147,6 +149,32 @@ def test_stamp_follows_a_new_file(models):
     before = environment_stamp("ngspice-45", models)
     (models / "parameters" / "extra.spice").write_text("")
     assert environment_stamp("ngspice-45", models) != before
+
+
+@pytest.fixture
+def package(tmp_path):
+    copy = tmp_path / "effort"
+    shutil.copytree(Path(bench.__file__).parent, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def test_changed_measure_module_misses_the_cache(models, package):
+    before = environment_stamp("ngspice-45", models, code_digest(package))
+    text = (package / "measure.py").read_text()
+    (package / "measure.py").write_text(text.replace("SETTLE_FRACTION = 0.02", "SETTLE_FRACTION = 0.03"))
+    assert environment_stamp("ngspice-45", models, code_digest(package)) != before
+
+
+def test_changed_fit_module_keeps_the_cache(models, package):
+    before = environment_stamp("ngspice-45", models, code_digest(package))
+    (package / "fit.py").write_text((package / "fit.py").read_text() + "\n# tail\n")
+    assert environment_stamp("ngspice-45", models, code_digest(package)) == before
+
+
+def test_missing_measure_module_fails(package):
+    (package / "measure.py").unlink()
+    with pytest.raises(FileNotFoundError):
+        code_digest(package)
 
 
 def test_stamp_follows_a_renamed_file(models):

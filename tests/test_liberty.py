@@ -4,13 +4,14 @@ import math
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from effort.header import read_header
 from effort.kit import Kit
-from effort.liberty import read_back, write_library
+from effort.liberty import DELAY_TABLES, POWER_TABLES, read_back, read_comment_lines, write_library
 
 LIBRARY = "effort_ss_100C_1v60"
 CORNER = {"name": "ss_100C_1v60", "process": 1.0, "voltage": 1.6, "temperature": 100.0}
@@ -262,11 +263,21 @@ def same(found, expected, where="cell"):
         assert found == expected, where
 
 
+def with_mean(pins):
+    """Pins as read back, which keeps the printed mean capacitance beside rise and fall."""
+    result = copy.deepcopy(pins)
+    for entry in result.values():
+        if "rise_capacitance" in entry:
+            entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2.0
+    return result
+
+
 def test_read_back(written, cells):
     found = read_back(written)
     assert [cell["cell"] for cell in found] == [cell["cell"] for cell in cells]
     for got, cell in zip(found, cells):
-        expected = dict(cell, timing=expected_order(cell, "timing"), internal_power=expected_order(cell, "internal_power"))
+        expected = dict(cell, pins=with_mean(cell["pins"]), timing=expected_order(cell, "timing"),
+                        internal_power=expected_order(cell, "internal_power"))
         same(got, expected, cell["cell"])
 
 
@@ -294,8 +305,231 @@ def test_units_follow_header(tmp_path, header, cells):
     found = read_back(path)
     same(found[0]["timing"], cells[0]["timing"])
     same(found[0]["internal_power"], cells[0]["internal_power"])
-    same(found[0]["pins"], cells[0]["pins"])
+    same(found[0]["pins"], with_mean(cells[0]["pins"]))
     run_sta(path, tmp_path)
+
+
+# ROUND TRIP
+COMMITTED = Path(__file__).resolve().parents[1] / "lib" / "tt_025C_1v80" / "effort_tt_025C_1v80.lib"
+TT = {"name": "tt_025C_1v80", "process": 1.0, "voltage": 1.8, "temperature": 25.0}
+SAMPLE_COMMENT = ["sample: sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2", "*"]
+
+
+def tristate():
+    t, c = INV_T, INV_C
+    return {
+        "cell": "sky130_fd_sc_hd__ebufn_1",
+        "area": 10.0096,
+        "index_1": t,
+        "index_2": c,
+        "pins": {
+            "A": {"direction": "input", "rise_capacitance": 0.00175, "fall_capacitance": 0.00168},
+            "TE_B": {"direction": "input", "rise_capacitance": 0.00301, "fall_capacitance": 0.00288},
+            "Z": {"direction": "output", "function": "A", "three_state": "TE_B", "max_capacitance": 0.118,
+                  "max_transition": 1.5, "rise_capacitance": 0.00112, "fall_capacitance": 0.00109},
+        },
+        "timing": [
+            {"pin": "Z", "related_pin": "A", "timing_sense": "positive_unate", "timing_type": "combinational",
+             "when": None, "sdf_cond": None,
+             "cell_rise": plane(t, c, 0.052, 0.27, 5.9, 0.8),
+             "rise_transition": plane(t, c, 0.021, 0.33, 10.8, 1.6),
+             "cell_fall": plane(t, c, 0.061, 0.22, 4.1, 0.5),
+             "fall_transition": plane(t, c, 0.018, 0.29, 6.6, 1.2)},
+            {"pin": "Z", "related_pin": "TE_B", "timing_sense": "negative_unate", "timing_type": "three_state_enable",
+             "when": "A", "sdf_cond": "A == 1'b1",
+             "cell_rise": plane(t, c, 0.071, 0.31, 6.2, 0.9),
+             "rise_transition": plane(t, c, 0.024, 0.35, 11.1, 1.7)},
+            {"pin": "Z", "related_pin": "TE_B", "timing_sense": "positive_unate", "timing_type": "three_state_disable",
+             "when": None, "sdf_cond": None,
+             "cell_fall": plane(t, c, 0.043, 0.18, 0.9, 0.2),
+             "fall_transition": plane(t, c, 0.012, 0.14, 1.3, 0.3)},
+        ],
+        "internal_power": [{
+            "pin": "Z", "related_pin": "A", "when": "!TE_B",
+            "rise_power": plane(t, c, 0.0024, 0.0015, 0.019, 0.004),
+            "fall_power": plane(t, c, 0.0019, 0.0016, 0.014, 0.002),
+        }],
+        "leakage": [
+            {"when": "A&!TE_B", "value": 0.00622},
+            {"when": "TE_B", "value": -0.0},  # printed as 0, because the parser reads "-0" back without its sign
+        ],
+        "cell_leakage_power": 0.00311,
+    }
+
+
+def times(value, factor):
+    return [times(item, factor) for item in value] if isinstance(value, list) else value * factor
+
+
+def many_digits(cell):
+    """The cell with every table value, capacitance and leakage carried to a full double."""
+    cell = copy.deepcopy(cell)
+    for entry in cell["pins"].values():
+        for key, factor in (("rise_capacitance", math.pi / 3.1), ("fall_capacitance", math.e / 2.7),
+                            ("max_capacitance", math.sqrt(2.0) / 1.4)):
+            if key in entry:
+                entry[key] *= factor
+    for arc in cell["timing"] + cell["internal_power"]:
+        for key in DELAY_TABLES + POWER_TABLES:
+            if key in arc:
+                arc[key] = times(arc[key], math.sqrt(3.0) / 1.7)
+    for entry in cell["leakage"]:
+        entry["value"] *= math.log(3.0)
+    cell["cell_leakage_power"] *= math.log(3.0)
+    return cell
+
+
+def small_units(header):
+    return dataclasses.replace(header, time_unit="1ps", capacitive_load_unit=(1.0, "ff"), leakage_power_unit="1pW",
+                               voltage_unit="1mV")
+
+
+def moved_means(path):
+    """Pins whose printed capacitance is not the mean of their printed rise and fall, printed again."""
+    moved = []
+    for cell in parse_liberty(path.read_text()).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if pin.get_attributes("capacitance"):
+                mean = (float(pin["rise_capacitance"]) + float(pin["fall_capacitance"])) / 2.0
+                if f"{mean:.10g}" != f"{float(pin['capacitance']):.10g}":
+                    moved.append(pin.args[0].value)
+    return moved
+
+
+@pytest.mark.parametrize("units", ["kit", "small"])
+def test_round_trip_is_exact(tmp_path, header, units):
+    header = header if units == "kit" else small_units(header)
+    first = tmp_path / "first.lib"
+    write_library(first, LIBRARY, CORNER, header, [many_digits(aoi()), many_digits(tristate())],
+                  comment_lines=SAMPLE_COMMENT)
+    assert moved_means(first), "no pin has a mean capacitance that the printed rise and fall do not give"
+
+    again = tmp_path / "again.lib"
+    write_library(again, LIBRARY, CORNER, header, read_back(first), comment_lines=read_comment_lines(first))
+    assert again.read_text() == first.read_text()
+
+
+def test_committed_library_round_trip(tmp_path, header):
+    again = tmp_path / COMMITTED.name
+    write_library(again, "effort_tt_025C_1v80", TT, header, read_back(COMMITTED),
+                  comment_lines=read_comment_lines(COMMITTED))
+    assert again.read_text() == COMMITTED.read_text()
+
+
+def test_read_back_keeps_three_state_and_conditions(tmp_path, header):
+    path = tmp_path / "tristate.lib"
+    write_library(path, LIBRARY, CORNER, header, [tristate()])
+    cell = tristate()
+    expected = dict(cell, pins=with_mean(cell["pins"]), timing=expected_order(cell, "timing"),
+                    internal_power=expected_order(cell, "internal_power"))
+    found = read_back(path)
+    same(found[0], expected, cell["cell"])
+    assert found[0]["pins"]["Z"]["three_state"] == "TE_B"
+    assert [arc["sdf_cond"] for arc in found[0]["timing"]] == [None, None, "A == 1'b1"]
+    assert [entry["when"] for entry in found[0]["leakage"]] == ["A&!TE_B", "TE_B"]
+    run_sta(path, tmp_path)
+
+
+def test_read_back_keeps_printed_mean(tmp_path, header):
+    path = tmp_path / "digits.lib"
+    write_library(path, LIBRARY, CORNER, header, [many_digits(aoi())])
+    library = parse_liberty(path.read_text())
+    printed = {pin.args[0].value: float(pin["capacitance"])
+               for pin in library.get_group("cell", "sky130_fd_sc_hd__a2bb2oi_1").get_groups("pin")
+               if pin.get_attributes("capacitance")}
+    found = read_back(path)[0]["pins"]
+    assert {pin: entry["capacitance"] for pin, entry in found.items() if "capacitance" in entry} == printed
+
+
+def test_kept_capacitance_must_be_the_mean(tmp_path, header):
+    cells = [inverter()]
+    cells[0]["pins"]["A"]["capacitance"] = 0.00241  # the rise value
+    with pytest.raises(ValueError, match=r"sky130_fd_sc_hd__inv_1 pin A: capacitance .* is not the mean"):
+        write_library(tmp_path / "bad.lib", LIBRARY, CORNER, header, cells)
+
+    cells[0]["pins"]["A"]["capacitance"] = 0.00234
+    del cells[0]["pins"]["A"]["rise_capacitance"]
+    with pytest.raises(ValueError, match="sky130_fd_sc_hd__inv_1 pin A: no rise_capacitance"):
+        write_library(tmp_path / "bad.lib", LIBRARY, CORNER, header, cells)
+
+    cells = [inverter()]
+    cells[0]["pins"]["A"]["capacitance"] = 0.0023400000004  # within the rounding of printed values
+    path = write_library(tmp_path / "good.lib", LIBRARY, CORNER, header, cells)
+    assert "capacitance : 0.00234;" in path.read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('cell ("sky130_fd_sc_hd__inv_1") {\n', 'cell ("sky130_fd_sc_hd__inv_1") {\n        dont_use : true;\n',
+     "dont_use"),
+    ('direction : "input";\n', 'direction : "input";\n            clock : true;\n', "clock"),
+    ('timing_type : "combinational";\n', 'timing_type : "combinational";\n                fpga_arc : "x";\n',
+     "fpga_arc"),
+    ('related_power_pin : "VPWR";', 'related_power_pin : "VPB";', "related_power_pin is not VPWR"),
+    ('pg_type : "nwell";', 'pg_type : "pwell";', "pg_pin"),
+    ('values ("', 'valuse ("', "valuse"),
+    ('area : 3.7536;', 'area : "3.7536";', "area '3.7536' is not a number"),
+    ('time_unit : "1ns";', 'time_unit : "1 parsec";', "not a Liberty unit"),
+])
+def test_read_back_refuses_edited_library(tmp_path, written, old, new, message):
+    text = written.read_text()
+    assert old in text
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        read_back(path)
+
+
+# COMMENT LINES
+def test_comment_lines(tmp_path, header):
+    lines = ["sample: sky130_fd_sc_hd__inv_1", "*", "", "a /* b", "ends in *", "/ starts", "  padded  "]
+    path = tmp_path / "commented.lib"
+    write_library(path, LIBRARY, CORNER, header, [inverter()], comment_lines=lines)
+    top = path.read_text().splitlines()[:len(lines) + 3]
+    assert top == [f"/* {LIBRARY}: generated by effort from ngspice runs; do not edit",
+                   *("   " + line for line in lines), " */", f'library ("{LIBRARY}") {{']
+    assert read_comment_lines(path) == [line.strip() for line in lines]
+    assert [cell["cell"] for cell in read_back(path)] == ["sky130_fd_sc_hd__inv_1"]
+    run_sta(path, tmp_path)
+
+
+def test_without_comment_lines_the_first_line_stays(written):
+    assert written.read_text().splitlines()[0] == f"/* {LIBRARY}: generated by effort from ngspice runs; do not edit */"
+    assert read_comment_lines(written) == []
+
+
+@pytest.mark.parametrize("line", ["*/", "ends */", "*/ starts", "two\nlines", "carriage\rreturn"])
+def test_comment_line_refused(tmp_path, header, line):
+    path = tmp_path / "bad.lib"
+    with pytest.raises(ValueError, match="comment line"):
+        write_library(path, LIBRARY, CORNER, header, [inverter()], comment_lines=["fine", line])
+    assert not path.exists()
+
+
+def test_comment_lines_as_one_string(tmp_path, header):
+    with pytest.raises(ValueError, match="comment_lines"):
+        write_library(tmp_path / "bad.lib", LIBRARY, CORNER, header, [inverter()], comment_lines="one line")
+
+
+TITLE = f"/* {LIBRARY}: generated by effort from ngspice runs; do not edit"
+
+
+@pytest.mark.parametrize("text, message", [
+    (f'library ("{LIBRARY}") {{\n}}\n', "does not begin"),
+    (f'/* {LIBRARY}: written by hand */\nlibrary ("{LIBRARY}") {{\n}}\n', "does not begin"),
+    ("", "does not begin"),
+    (f'{TITLE}\n   open\nlibrary ("{LIBRARY}") {{\n}}\n', "never closed"),
+    (f'{TITLE}\n   closed inline */\nlibrary ("{LIBRARY}") {{\n}}\n', "not on a line of its own"),
+])
+def test_read_comment_lines_refuses(tmp_path, text, message):
+    path = tmp_path / "other.lib"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_comment_lines(path)
+
+
+def test_read_comment_lines_of_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nokit.lib"):
+        read_comment_lines(tmp_path / "nokit.lib")
 
 
 # MISSING AND GARBLED INPUTS

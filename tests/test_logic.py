@@ -14,6 +14,7 @@ from effort.logic import (
     evaluate,
     input_states,
     liberty_function,
+    load_builds,
     load_cells,
     parse,
     pin_sense,
@@ -456,3 +457,35 @@ def test_cell_built_in_code_is_checked():
         Cell("case_none", ("A",), {})
     with pytest.raises(LogicError, match=r"^cell case_bad: bad pin name 'A\[0\]'"):
         Cell("case_bad", ("A[0]",), {"Y": "1"})
+
+
+# BUILDS
+BUILDS = Path(__file__).parent / "cases" / "builds"
+
+
+def test_builds_of_the_package():
+    builds = load_builds()
+    assert builds.library == (PREFIX + "inv_1", PREFIX + "a2bb2oi_1", PREFIX + "mux2i_2")
+    assert builds.sample == {"tt_025C_1v80": (PREFIX + "inv_1", PREFIX + "mux2i_2")}
+    # the build table is no cell
+    assert "build" not in load_cells()
+
+
+def test_builds_keep_the_file_order():
+    builds = load_builds(BUILDS / "good.toml")
+    assert builds.library == ("case_inv", "case_buf")
+    assert builds.sample == {"tt_025C_1v80": ("case_inv",)}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_build.toml", r"no \[build\] table naming the library and its samples"),
+    ("unknown_key.toml", r"\[build\]: unknown key 'corners'"),
+    ("library_unknown_cell.toml", r"\[build\]: library names case_nand2, which has no entry"),
+    ("sample_outside_library.toml", r"\[build\]: sample tt_025C_1v80 names case_buf, which the library does not hold"),
+    ("empty_library.toml", r"\[build\]: library must be a non-empty list of cell names"),
+    ("repeated_cell.toml", r"\[build\]: library names a cell twice"),
+    ("sample_not_a_table.toml", r"\[build\]: sample must be a table of corner = list of cells"),
+])
+def test_bad_builds(name, message):
+    with pytest.raises(LogicError, match=rf"^{re.escape(str(BUILDS / name))}: {message}"):
+        load_builds(BUILDS / name)

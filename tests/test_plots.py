@@ -91,11 +91,11 @@ def make_build(tmp_path, effort=None, report=None, csv_text=None, reverse=False)
     csv_text = CSV_HEADER + "".join(rows) if csv_text is None else csv_text
 
     build = tmp_path / "build"
-    (build / "char" / CORNER).mkdir(parents=True)
+    (build / "lib" / CORNER).mkdir(parents=True)
     models = build / "signoff" / "effort" / "models"
     models.mkdir(parents=True)
     if effort is not False:
-        (build / "char" / CORNER / "effort.json").write_text(json.dumps(effort))
+        (build / "lib" / CORNER / f"effort_{CORNER}.json").write_text(json.dumps(effort))
     if report is not False:
         (build / "signoff" / "effort" / "report.json").write_text(json.dumps(report))
     if csv_text is not False:
@@ -243,12 +243,12 @@ def stray_fanout():
 
 
 EFFORT_FAULTS = [
-    (False, r"effort results not found: .*effort\.json"),
-    (without("arcs"), r"effort\.json has no 'arcs'"),
-    (without("fanout"), r"effort\.json has no 'fanout'"),
-    (without("tau"), r"effort\.json has no 'tau'"),
-    (dict(effort_results(), arcs=[]), r"effort\.json: arcs is empty"),
-    (arc_without("g"), r"effort\.json arcs\[2\] .* has no 'g'"),
+    (False, r"effort results not found: .*effort_tt_025C_1v80\.json"),
+    (without("arcs"), r"effort_tt_025C_1v80\.json has no 'arcs'"),
+    (without("fanout"), r"effort_tt_025C_1v80\.json has no 'fanout'"),
+    (without("tau"), r"effort_tt_025C_1v80\.json has no 'tau'"),
+    (dict(effort_results(), arcs=[]), r"effort_tt_025C_1v80\.json: arcs is empty"),
+    (arc_without("g"), r"effort_tt_025C_1v80\.json arcs\[2\] .* has no 'g'"),
     (arc_without("training"), r"arcs\[2\] .* has no 'training'"),
     (with_netlist("nokit"), r"arcs\[0\] .*: netlist is 'nokit'"),
     (stray_fanout(), r"fanout point of .* has no extracted arc"),
@@ -281,8 +281,8 @@ HISTOGRAM_FAULTS = [
     ({"csv_text": "cell,arc,table,kit_ps\nnokit,A-Y,cell_rise,100\n"}, r"\.csv: columns own_ps missing"),
     ({"csv_text": CSV_HEADER}, r"\.csv: no rows with a positive kit_ps"),
     ({"csv_text": CSV_HEADER + "nokit,A-Y,combinational,cell_rise,0 0,fast,100\n"}, r"\.csv line 2: own_ps is not"),
-    ({"effort": without("bound")}, r"effort\.json has no 'bound'"),
-    ({"effort": without("history")}, r"effort\.json has no 'history'"),
+    ({"effort": without("bound")}, r"effort_tt_025C_1v80\.json has no 'bound'"),
+    ({"effort": without("history")}, r"effort_tt_025C_1v80\.json has no 'history'"),
     ({"effort": {**effort_results(), "history": []}}, r"history is empty or not a list"),
     ({"effort": {**effort_results(), "history": [{"delay_spread_pct": 1.0}]}}, r"history has no 'slew_spread_pct'"),
     ({"effort": {**effort_results(), "history": [{"delay_spread_pct": None, "slew_spread_pct": None}]}},

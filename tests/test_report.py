@@ -24,7 +24,8 @@ def effort_results():
             "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": arcs, "fanout": [check],
             "per_slew": per_slew, "history": HISTORY, "slew_gaps": SLEW_GAPS,
             "bound": {"pct": 5.0, "ps": 2.0},
-            "stats": {"jobs": 8, "transients": 10, "cache_hits": 0, "model_loads": 1, "seconds": 5.0}}
+            "stats": {"jobs": 8, "transients": 10, "cache_hits": 0, "model_loads": 1, "seconds": 5.0},
+            "tree": "0123abc", "cells": [CELL]}
 
 
 def history_entry(state, delay, slew, place="least transition"):
@@ -46,8 +47,8 @@ SLEW_GAPS = [{"cell": CELL, "pin": "Y", "related_pin": "A", "sense": "negative_u
 
 def make_build(tmp_path, rows, figures=None):
     build = tmp_path / "build"
-    (build / "char" / CORNER).mkdir(parents=True)
-    (build / "char" / CORNER / "effort.json").write_text(json.dumps(effort_results()))
+    (build / "lib" / CORNER).mkdir(parents=True)
+    (build / "lib" / CORNER / f"effort_{CORNER}.json").write_text(json.dumps(effort_results()))
     models = build / "signoff" / "effort" / "models"
     models.mkdir(parents=True)
     (models / f"reference.{CORNER}.csv").write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n" + rows)
@@ -87,10 +88,10 @@ def test_report_written_with_library_median(tmp_path):
 @pytest.mark.parametrize("reverse", [False, True])
 def test_history_states_past_the_limit_are_named(tmp_path, reverse):
     build = make_build(tmp_path, "".join(ROWS) + FALL)
-    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    results = json.loads((build / "lib" / CORNER / f"effort_{CORNER}.json").read_text())
     if reverse:
         results["history"].reverse()
-    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    (build / "lib" / CORNER / f"effort_{CORNER}.json").write_text(json.dumps(results))
     output = tmp_path / "out.rst"
     report.write(build, CORNER, output)
     text = output.read_text()
@@ -105,24 +106,41 @@ def test_history_states_past_the_limit_are_named(tmp_path, reverse):
 @pytest.mark.parametrize("section", ["history", "slew_gaps"])
 def test_report_needs_the_history_and_gap_sections(tmp_path, section):
     build = make_build(tmp_path, "".join(ROWS) + FALL)
-    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    results = json.loads((build / "lib" / CORNER / f"effort_{CORNER}.json").read_text())
     del results[section]
-    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    (build / "lib" / CORNER / f"effort_{CORNER}.json").write_text(json.dumps(results))
     with pytest.raises(report.ReportError, match=section):
         report.write(build, CORNER, tmp_path / "out.rst")
 
 
+@pytest.mark.parametrize("key", ["stats", "tree", "cells"])
+def test_report_needs_the_full_build_stamp(tmp_path, key):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    path = build / "lib" / CORNER / f"effort_{CORNER}.json"
+    results = json.loads(path.read_text())
+    del results[key]
+    path.write_text(json.dumps(results))
+    with pytest.raises(report.ReportError, match=f"has no {key}"):
+        report.write(build, CORNER, tmp_path / "out.rst")
+
+
+def test_report_names_the_tree_of_the_figures(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    report.write(build, CORNER, tmp_path / "out.rst")
+    assert "full build of tree 0123abc (``effort --jobs 8 build``" in (tmp_path / "out.rst").read_text()
+
+
 def test_report_needs_both_netlists(tmp_path):
     build = make_build(tmp_path, "".join(ROWS) + FALL)
-    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    results = json.loads((build / "lib" / CORNER / f"effort_{CORNER}.json").read_text())
     results["arcs"] = [arc for arc in results["arcs"] if arc["netlist"] == "extracted"]
-    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    (build / "lib" / CORNER / f"effort_{CORNER}.json").write_text(json.dumps(results))
     with pytest.raises(report.ReportError, match="both netlists"):
         report.write(build, CORNER, tmp_path / "out.rst")
 
 
 def test_missing_effort_results_fail(tmp_path):
-    with pytest.raises(report.ReportError, match="effort results not found"):
+    with pytest.raises(report.ReportError, match="figures file not found"):
         report.write(tmp_path / "nokit_build", CORNER, tmp_path / "out.rst")
 
 
@@ -150,11 +168,11 @@ def test_missing_library_median_fails(tmp_path):
 def test_gap_traced_to_models_only_when_wiring_splits_the_edges_less(tmp_path, rise_scale, traced):
     # the kit gap differs by 14 points between the edges; the wiring split is 6 and 8 points, half is 7
     build = make_build(tmp_path, "".join(ROWS) + FALL)
-    results = json.loads((build / "char" / CORNER / "effort.json").read_text())
+    results = json.loads((build / "lib" / CORNER / f"effort_{CORNER}.json").read_text())
     for arc in results["arcs"]:
         if arc["netlist"] == "extracted":
             arc["training"]["4"] = 50e-12 * (rise_scale if arc["output_edge"] == "rise" else 1.10)
-    (build / "char" / CORNER / "effort.json").write_text(json.dumps(results))
+    (build / "lib" / CORNER / f"effort_{CORNER}.json").write_text(json.dumps(results))
     output = tmp_path / "out.rst"
     report.write(build, CORNER, output)
     assert ("comes with the device models" in output.read_text()) == traced

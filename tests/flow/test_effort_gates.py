@@ -1,5 +1,5 @@
 from effort import logic
-from effort.characterise import FIRST_CELLS, PLAYBACK_H, FANOUT_COPIES
+from effort.characterise import PLAYBACK_H, FANOUT_COPIES
 
 
 def describe(item):
@@ -7,9 +7,15 @@ def describe(item):
             f"run {item['measured'] * 1e12:.2f} ps ({item['error_pct']:+.2f}%)")
 
 
+def test_built_cells_are_a_sample_or_the_library(effort_results):
+    builds = logic.load_builds()
+    assert tuple(effort_results["cells"]) in (builds.library, builds.sample["tt_025C_1v80"])
+
+
 def test_every_arc_state_and_edge_fitted_on_both_netlists(effort_results):
     cells = logic.load_cells()
-    expected = {(cell, state.key, edge, netlist) for cell in FIRST_CELLS for state in logic.arc_states(cells[cell])
+    built = effort_results["cells"]
+    expected = {(cell, state.key, edge, netlist) for cell in built for state in logic.arc_states(cells[cell])
                 for edge in ("rise", "fall") for netlist in ("extracted", "plain")}
     fitted = [(arc["cell"], arc["state"], arc["input_edge"], arc["netlist"]) for arc in effort_results["arcs"]]
     assert set(fitted) == expected and len(fitted) == len(expected)
