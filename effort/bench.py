@@ -162,8 +162,8 @@ def rounded(value):
     return value
 
 
-# The modules that turn a run into figures; a change to either misses every cache entry
-FIGURE_CODE = ("measure.py", "session.py")
+# The modules that turn a run into figures; a change to any of them misses every cache entry
+FIGURE_CODE = ("bench.py", "measure.py", "session.py")
 
 
 def code_digest(root=None):
@@ -217,6 +217,29 @@ def tran_command(ramp, stop, output_load_edge):
     # for the whole run and the output edge is the slowest thing in it that must be resolved
     step = min(max(expected_edge(ramp, output_load_edge) / STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+
+
+def step_of(analysis):
+    words = analysis.split()
+    if len(words) != 5 or words[0] != "tran":
+        raise ValueError(f"{analysis!r} is not a transient with a largest step")
+    return float(words[4])
+
+
+def finer(analysis, figures):
+    """The same transient with a step of 1/STEPS_PER_EDGE of the fastest measured output edge, where the run's step
+    was coarser than that, else None."""
+    slews = [item["slew"] for edge in figures["edges"] for item in edge.values()
+             if isinstance(item, dict) and "slew" in item]
+    if not slews:
+        return None
+    if min(slews) <= 0:
+        raise ValueError(f"an output slew of {min(slews)!r} s cannot set a step")
+    step = max(min(slews) / STEPS_PER_EDGE, STEP_MIN)
+    if step >= step_of(analysis):
+        return None
+    words = analysis.split()
+    return f"tran {step:.4e} {words[2]} {words[3]} {step:.4e}"
 
 
 def drive_values(session, related, ramp, window, side, vdd, input_rising, history=False, output_load_edge=0.0):

@@ -167,7 +167,7 @@ class Pool:
                             f"{point.measure.get('label', '')}: {figures}")
                     self.cache.put(keys[index], figures)
                     results[index] = figures
-                    self.transients += figures.get("attempts", 1)
+                    self.transients += figures.get("attempts", 1) + figures.get("refined", False)
                     self.solve_seconds += figures.get("solve_seconds", 0.0)
                     done += 1
                 if len(replies) < len(job["indices"]):

@@ -13,6 +13,26 @@ class PointError(RuntimeError):
     pass
 
 
+def run_transient(simulate, analysis, measure_spec):
+    """Figures of a transient point whose window is widened until every output settles, and whose step is made
+    finer once where a measured output edge spans fewer than bench.STEPS_PER_EDGE steps."""
+    extensions = 0
+    refined = False
+    while True:
+        result = simulate(analysis, measure_spec)
+        if measure_spec.get("window") and not measure.settled(result):
+            if extensions == MAX_EXTENSIONS:
+                raise PointError(f"outputs not settled after {MAX_EXTENSIONS} extensions of the window")
+            analysis, measure_spec = bench.widened(analysis, measure_spec)
+            extensions += 1
+            continue
+        step = None if refined else bench.finer(analysis, result)
+        if step is None:
+            result.update(attempts=extensions + 1, refined=refined, step=bench.step_of(analysis))
+            return result
+        analysis, refined = step, True
+
+
 class Session:
     """A worker's libngspice with one bench loaded."""
 
@@ -36,21 +56,24 @@ class Session:
         measure_spec = dict(point.measure)
         analysis = point.analysis
         started = time.perf_counter()
-        for attempt in range(MAX_EXTENSIONS + 1):
+
+        def simulate(analysis, measure_spec):
             for name, value in values.items():
                 self.spice.command(f"alterparam {name}={value:.9e}")
             self.spice.command("reset")
             try:
                 self.spice.command(analysis)
-                result = self.collect(analysis, measure_spec, thresholds)
+                return self.collect(analysis, measure_spec, thresholds)
             finally:
                 self.spice.command("destroy all", check=False)
-            if analysis == "op" or measure.settled(result) or not measure_spec.get("window"):
-                result["attempts"] = attempt + 1
-                result["solve_seconds"] = time.perf_counter() - started
-                return result
-            analysis, measure_spec = bench.widened(analysis, measure_spec)
-        raise PointError(f"outputs not settled after {MAX_EXTENSIONS} extensions of the window")
+
+        if analysis == "op":
+            result = simulate(analysis, measure_spec)
+            result["attempts"] = 1
+        else:
+            result = run_transient(simulate, analysis, measure_spec)
+        result["solve_seconds"] = time.perf_counter() - started
+        return result
 
     def collect(self, analysis, spec, thresholds):
         if analysis == "op":

@@ -8,7 +8,7 @@ import numpy
 
 from . import bench, measure
 from .ngspice import BENIGN_PATTERNS, ERROR_PATTERNS, SpiceError
-from .session import MAX_EXTENSIONS, PointError
+from .session import PointError, run_transient
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 DECK_NAME = "standalone.sp"
@@ -113,15 +113,12 @@ def run_standalone(point, thresholds, work_dir):
         return {"supply_current": -float(found[0]), "attempts": 1}
 
     names = tran_vectors(spec, measure_spec["related"])
-    for attempt in range(MAX_EXTENSIONS + 1):
-        run_batch(batch_deck(spec.render(values), control_block(analysis, names)), work_dir)
-        vectors = read_vectors(work_dir / DATA_NAME, names)
-        result = measure.tran_figures(vectors, thresholds, measure_spec)
-        if measure.settled(result) or not measure_spec.get("window"):
-            result["attempts"] = attempt + 1
-            return result
 
-        # LONGER WINDOW, SAME EDGE
-        analysis, measure_spec = bench.widened(analysis, measure_spec)
-    raise PointError(f"{spec.cell} {measure_spec.get('label', '')}: outputs not settled after "
-                     f"{MAX_EXTENSIONS} extensions of the window")
+    def simulate(analysis, measure_spec):
+        run_batch(batch_deck(spec.render(values), control_block(analysis, names)), work_dir)
+        return measure.tran_figures(read_vectors(work_dir / DATA_NAME, names), thresholds, measure_spec)
+
+    try:
+        return run_transient(simulate, analysis, measure_spec)
+    except PointError as error:
+        raise PointError(f"{spec.cell} {measure_spec.get('label', '')}: {error}") from None

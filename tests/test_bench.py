@@ -112,3 +112,79 @@ def test_step_just_past_the_cap_and_the_floor():
 def test_garbled_timing_fails(ramp, window, vdd, load_edge):
     with pytest.raises(ValueError, match="above zero"):
         bench.drive_values(spec(), "A0", ramp, window, {}, vdd, True, output_load_edge=load_edge)
+
+
+# REFINED STEP
+def figures_with(*slews):
+    return {"edges": [{"Y": {"switched": True, "slew": slew, "settled": True} for slew in slews}
+                      | {"supply_charge": 0.0}]}
+
+
+def test_finer_step_follows_the_fastest_edge():
+    analysis = "tran 1.2500e-11 4.000000e-09 0 1.2500e-11"
+    assert bench.finer(analysis, figures_with(50e-12)) == "tran 2.5000e-12 4.000000e-09 0 2.5000e-12"
+
+
+def test_finer_step_just_at_and_past_the_rule():
+    analysis = "tran 1.0000e-11 1.000000e-09 0 1.0000e-11"
+    assert bench.finer(analysis, figures_with(20 * 10e-12)) is None
+    assert bench.finer(analysis, figures_with(20 * 9.9e-12)) == "tran 9.9000e-12 1.000000e-09 0 9.9000e-12"
+
+
+def test_finer_step_stops_at_the_floor():
+    analysis = "tran 5.0000e-13 1.000000e-09 0 5.0000e-13"
+    assert bench.finer(analysis, figures_with(2e-12)) is None
+    assert bench.finer("tran 1e-12 1e-9 0 1e-12", figures_with(2e-12)) == "tran 5.0000e-13 1e-9 0 5.0000e-13"
+
+
+def test_finer_step_without_a_slew():
+    off_rail = {"edges": [{"Y": {"switched": True, "settled": True, "off_rail": 1.2}}]}
+    assert bench.finer("tran 1e-11 1e-9 0 1e-11", off_rail) is None
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-12])
+def test_finer_step_refuses_a_garbled_slew(slew):
+    with pytest.raises(ValueError, match="cannot set a step"):
+        bench.finer("tran 1e-11 1e-9 0 1e-11", figures_with(slew))
+
+
+def scripted(*results):
+    """A simulate function that returns the given figures in turn and records the analyses it was given."""
+    calls = []
+
+    def simulate(analysis, measure_spec):
+        calls.append(analysis)
+        return results[len(calls) - 1]
+    return simulate, calls
+
+
+def settled(slew, flag=True):
+    return {"edges": [{"Y": {"switched": True, "slew": slew, "settled": flag}}]}
+
+
+MEASURE = {"edges": [{"start": 1e-10, "ramp": 5e-11, "end": 1.15e-9}], "window": 1e-9, "ramp": 5e-11}
+
+
+def test_transient_widened_then_refined_once():
+    from effort.session import run_transient
+    simulate, calls = scripted(settled(50e-12, False), settled(50e-12), settled(49e-12))
+    result = run_transient(simulate, "tran 1e-11 1.15e-09 0 1e-11", MEASURE)
+    assert (result["attempts"], result["refined"]) == (2, True)
+    assert result["step"] == pytest.approx(2.5e-12)
+    assert calls[1] == "tran 1e-11 2.150000e-09 0 1e-11"
+    assert calls[2] == "tran 2.5000e-12 2.150000e-09 0 2.5000e-12"
+
+
+def test_transient_refined_only_once():
+    from effort.session import run_transient
+    simulate, calls = scripted(settled(50e-12), settled(10e-12))
+    result = run_transient(simulate, "tran 1e-11 1.15e-09 0 1e-11", MEASURE)
+    assert len(calls) == 2 and result["refined"] and result["step"] == pytest.approx(2.5e-12)
+
+
+def test_transient_that_never_settles_fails():
+    from effort.session import PointError, run_transient
+    simulate, calls = scripted(*[settled(50e-12, False)] * 3)
+    with pytest.raises(PointError, match="not settled after 2 extensions"):
+        run_transient(simulate, "tran 1e-11 1.15e-09 0 1e-11", MEASURE)
+    assert len(calls) == 3

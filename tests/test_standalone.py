@@ -13,7 +13,7 @@ from effort.standalone import run_standalone
 
 AGREEMENT = 1e-3
 FIGURES = ("input_cross", "delay", "slew", "supply_charge", "input_charge", "supply_current")
-FLAGS = ("switched", "rising", "settled", "attempts")
+FLAGS = ("switched", "rising", "settled", "attempts", "refined", "step")
 
 
 @pytest.fixture(scope="module")

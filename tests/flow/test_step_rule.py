@@ -15,10 +15,10 @@ BOUND_PCT = 0.2
 BOUND_PS = 0.1
 
 
-def fine(point):
-    """The same point at a quarter of its step with reltol 1e-5."""
+def fine(point, used):
+    """The same point at a quarter of the step that its run used, with reltol 1e-5."""
     words = point.analysis.split()
-    step = float(words[4]) / 4
+    step = used / 4
     analysis = f"tran {step:.4e} {words[2]} 0 {step:.4e}"
     session = dataclasses.replace(point.session, options=FINE_OPTIONS)
     return Point(session, dict(point.values), analysis, dict(point.measure))
@@ -43,25 +43,32 @@ def test_step_rule_against_the_fine_reference(build):
             slope = record["index_1"][-1] * 1e-9 / (record["index_2"][-1] * 1e-12)
             state = next(state for state in logic.arc_states(runner.specs[item["cell"]]) if state.key == item["state"])
             rising = item["input_edge"] == "rise"
-            point = runner.arc_point(runner.session(item["cell"]), state, slew, load, slope, "step rule", rising)
-            points += [point, fine(point)]
-            owners.append((item, state, rising, slew, load, point.analysis.split()[4]))
-        results = runner.pool.run(points, "step rule")
+            points.append(runner.arc_point(runner.session(item["cell"]), state, slew, load, slope, "step rule",
+                                           rising))
+            owners.append((item, state, rising, slew, load))
+        normal = runner.pool.run(points, "step rule")
+        reference = runner.pool.run([fine(point, result["step"]) for point, result in zip(points, normal)],
+                                    "fine reference")
     finally:
         runner.close()
 
     rows, misses = [], []
-    for index, (item, state, rising, slew, load, step) in enumerate(owners):
-        normal = runner.edge_result(results[2 * index], state, rising)[1]
-        reference = runner.edge_result(results[2 * index + 1], state, rising)[1]
+    refined = sum(1 for result in normal if result["refined"])
+    for index, (item, state, rising, slew, load) in enumerate(owners):
+        step = normal[index]["step"]
+        first = points[index].analysis.split()[4]
+        normal_edge = runner.edge_result(normal[index], state, rising)[1]
+        reference_edge = runner.edge_result(reference[index], state, rising)[1]
         for figure in ("delay", "slew"):
-            error = 100 * (normal[figure] - reference[figure]) / reference[figure]
-            ok = fit.within(normal[figure], reference[figure], BOUND_PCT, BOUND_PS)
+            ours, theirs = normal_edge[figure], reference_edge[figure]
+            error = 100 * (ours - theirs) / theirs
             rows.append(f"{item['cell'].replace('sky130_fd_sc_hd__', '')} {item['state']} {item['input_edge']} "
-                        f"{slew * 1e12:.1f} ps {load * 1e15:.2f} fF step {float(step) * 1e12:.2f} ps {figure}: "
-                        f"{normal[figure] * 1e12:.3f} against {reference[figure] * 1e12:.3f} ps ({error:+.4f}%)")
-            if not ok:
+                        f"{slew * 1e12:.1f} ps {load * 1e15:.2f} fF step {float(first) * 1e12:.2f} then "
+                        f"{step * 1e12:.2f} ps {figure}: {ours * 1e12:.3f} against {theirs * 1e12:.3f} ps "
+                        f"({error:+.4f}%, {(ours - theirs) * 1e12:+.4f} ps)")
+            if not fit.within(ours, theirs, BOUND_PCT, BOUND_PS):
                 misses.append(rows[-1])
+    rows.append(f"{refined} of {len(points)} points ran again with a finer step")
     report = build / "reports" / "step_rule.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(rows) + "\n")
