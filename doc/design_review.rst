@@ -29,7 +29,7 @@ First review
      - The fanout-copies check played the fit back at h = N·Cin(input edge), while the copies present the pin's capacitance for the output edge. mux2i_2 A0 fall was 6.2% apart and ebufn_4 TE_B enable 10%, so a correct build would fail.
      - high
      - Play the fit back at h = N·C(pin, output edge)/C(pin, input edge).
-     - ``effort.fit.fanout_h`` and its tests. The fanout gate in ``tests/flow/test_effort_gates.py`` runs on every arc state of the first cells, and the planted fault ``summed_input_cap`` is caught by it on a2bb2oi_1 B1. The ebufn_4 TE_B case waits for ebufn_4.
+     - ``effort.fit.fanout_h`` and its tests. The fanout gate in ``tests/flow/test_effort_gates.py`` runs on every arc state of the first cells, and the planted fault ``summed_input_cap`` is caught by it on mux2i_2 A0. The ebufn_4 TE_B case waits for ebufn_4.
    * - R4
      - A three-state disable measured 50% to 50% on a capacitor never crosses, because Z only leaks.
      - high
@@ -58,8 +58,8 @@ First review
    * - R9
      - The summed-capacitance fault re-simulated every arc of every cell inside signoff.
      - medium
-     - The fault's test runs on one arc (a2bb2oi_1 B1).
-     - ``effort check-fanout sky130_fd_sc_hd__a2bb2oi_1 --pin B1`` is the fault's command.
+     - The fault's test runs on one pin of a sample cell (mux2i_2 A0, since C2).
+     - ``effort check-fanout sky130_fd_sc_hd__mux2i_2 --pin A0`` is the fault's command.
    * - R10
      - A second circuit in the same libngspice loads in 20 s and a third in 42 s, against 7 s for the first.
      - high
@@ -90,3 +90,43 @@ These cases were found by reading the plan and the specification.
      - high
      - Start ebufn_4's load index at its measured off-state Z capacitance plus 0.5 fF, and raise an error for any negative external load.
      - Part not built yet (ebufn_4); the case stands on ``signoff/pending``.
+
+Review of the full build and the CI sample
+------------------------------------------
+
+The split of the full build from a fixed CI sample was reviewed the same way. The figures in these cases are the review's own, except where a row names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The tt sample held one flop of three, so CI had no study figures of edfxtp_1 and sdfbbp_1, and a report written after ``make check`` would have covered four cells over a committed report of eight.
+     - high
+     - The full build writes a figures file per corner beside the Liberty file, both committed. CI assembles the figures as it assembles the library, and the report and plots read only the figures file. edfxtp_1 and sdfbbp_1 join the sample for their study benches when they are built.
+     - ``effort.assemble`` and ``tests/test_assemble.py``; ``make check`` writes the report from the assembled figures and fails when it differs from ``doc/results/tt_025C_1v80.rst`` (target ``report-check``). The flops are not built yet.
+   * - C2
+     - With a2bb2oi_1 and dfxtp_1 in the sample and every later corner rebuilding a flop, CI on two cores would run near 90 minutes.
+     - high
+     - mux2i_2 replaces a2bb2oi_1 in the sample and carries the summed-capacitance fault, later corners rebuild only inv_1, and the step follows the measured edge.
+     - ``[build.sample]`` in ``effort/cells.toml``; the ``summed_input_cap`` fault runs ``check-fanout`` on mux2i_2 A0; the CI runs pinned to two cores and on all cores in ``doc/results/benchmark.rst``.
+   * - C3
+     - A change to how a figure is taken from a run leaves the rendered decks as they were, so a warm full build would commit old figures, and tool versions were outside any digest.
+     - high
+     - The cache key carries a digest of the modules that turn a run into figures (``bench``, ``measure``, ``session``). The library header carries one hash per figure-shaping file, per kit file read and per tool version, and the sample build stops on any difference, naming the files.
+     - ``tests/test_cache.py`` (a changed measure module misses the cache, a changed fit module does not) and ``tests/test_digest.py`` (a changed deck template, model file or version string fails by name, a changed report module does not).
+   * - C4
+     - A cell left out for a miss is absent from the assembled library, so a mapped design that instantiates it by name cannot link, and the timed-path gate fails on every landing.
+     - high
+     - The design's hard instances are generated from the cells of the written library, and the paths that lost a cell are listed with its measured error.
+     - Part not built yet (mapped design); the case stands on ``signoff/pending``.
+   * - C5
+     - The constraint decks called any probe without an output edge violated, while a probe where Q must keep its value passes exactly when Q has no edge.
+     - medium
+     - The no-edge rule applies only to probes that expect a capture. A keep-Q probe measures the largest excursion of Q and fails past 10% of the supply. One keep-Q point of edfxtp_1 runs in CI.
+     - Part not built yet (flops); the case stands on ``signoff/pending``.

@@ -15,6 +15,7 @@ Every bench that measures an edge (tables, pin capacitance, FO4 slew, ``max_capa
 * Delay runs from the input's 50% crossing to the output's 50% crossing.
 * Slew runs between the 20% and 80% crossings of the output, divided by the slew derate.
 * Each edge has a window sized from the ramp and the expected output slew. An output that has not settled within 2% of its rail by the end of the window is run again with the window doubled, at most twice, and then the build fails.
+* The largest time step of a transient is a twentieth of the output edge expected at the point, which is the table's slope (``default_max_transition`` over ``max_capacitance``) times the load or a tenth of the input ramp, whichever is larger, kept between 0.5 ps and 50 ps. ngspice holds one largest step for a whole run, and the measured output edge is what it must resolve. Where a measured output edge spans fewer than twenty steps after all, because the cell's last stage is faster than the estimate, the point is run once more with a step of a twentieth of that edge.
 * ngspice runs with one OpenMP thread per instance (``set num_threads=1``). With its default of two, eight workers on eight cores ran about sixty times slower.
 
 Pin capacitance

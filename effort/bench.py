@@ -202,7 +202,8 @@ def edge_timing(ramp, window, history=False):
 
 
 # STEP RULE
-STEPS_PER_EDGE = 20
+STEPS_PER_EDGE = 20  # least steps over a measured output edge
+FIRST_STEPS_PER_EDGE = 60  # steps over the expected edge, which is up to three times the measured one
 STEP_MIN = 0.5e-12
 STEP_MAX = 50e-12
 
@@ -214,8 +215,10 @@ def expected_edge(ramp, output_load_edge):
 
 def tran_command(ramp, stop, output_load_edge):
     # The largest step is a fraction of the output edge that is measured, because ngspice keeps one maximum step
-    # for the whole run and the output edge is the slowest thing in it that must be resolved
-    step = min(max(expected_edge(ramp, output_load_edge) / STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
+    # for the whole run and the output edge is the slowest thing in it that must be resolved. The estimate is
+    # often high for states faster than the slowest and for cells with an output buffer, so it is divided finely
+    # enough that few points need the second run with a finer step.
+    step = min(max(expected_edge(ramp, output_load_edge) / FIRST_STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
 
 

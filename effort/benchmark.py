@@ -193,7 +193,8 @@ def main(argv=None):
         if step == "all":
             result = cold_build(root / "all", os.cpu_count() or 1)
         elif step == "two":
-            result = cold_build(root / "two", 2, "0,1")
+            # another pair of cores lets the pinned build run beside the pinned CI run
+            result = cold_build(root / "two", 2, os.environ.get("EFFORT_BENCH_CORES", "0,1"))
         elif step == "points":
             result = point_timing(root / "points")
         elif step == "ci-all":

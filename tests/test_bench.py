@@ -92,19 +92,19 @@ def step_of(analysis):
 
 @pytest.mark.parametrize("ramp, load_edge, step", [
     (16.7e-12, 3e-12, 0.5e-12),          # a tenth of the ramp is below the floor
-    (2.5e-9, 4e-12, 12.5e-12),           # slow input into a light load: a tenth of the ramp over 20
-    (130e-12, 200e-12, 10e-12),          # the load's edge over 20
-    (2.5e-9, 1.5e-9, 50e-12),            # slowest input at the largest load: the cap
+    (2.5e-9, 4e-12, 250e-12 / 60),       # slow input into a light load: a tenth of the ramp
+    (130e-12, 600e-12, 10e-12),          # the load's edge
+    (2.5e-9, 4.5e-9, 50e-12),            # slowest input at the largest load: the cap
 ])
 def test_step_follows_the_expected_output_edge(ramp, load_edge, step):
-    assert step_of(bench.tran_command(ramp, 5e-9, load_edge)) == pytest.approx(step)
+    assert step_of(bench.tran_command(ramp, 5e-9, load_edge)) == pytest.approx(step, rel=1e-4)
 
 
 def test_step_just_past_the_cap_and_the_floor():
-    assert step_of(bench.tran_command(1e-10, 1e-9, 20 * 50.1e-12)) == pytest.approx(50e-12)
-    assert step_of(bench.tran_command(1e-10, 1e-9, 20 * 49.9e-12)) == pytest.approx(49.9e-12)
-    assert step_of(bench.tran_command(1e-12, 1e-9, 20 * 0.49e-12)) == pytest.approx(0.5e-12)
-    assert step_of(bench.tran_command(1e-12, 1e-9, 20 * 0.51e-12)) == pytest.approx(0.51e-12)
+    assert step_of(bench.tran_command(1e-10, 1e-9, 60 * 50.1e-12)) == pytest.approx(50e-12)
+    assert step_of(bench.tran_command(1e-10, 1e-9, 60 * 49.9e-12)) == pytest.approx(49.9e-12)
+    assert step_of(bench.tran_command(1e-12, 1e-9, 60 * 0.49e-12)) == pytest.approx(0.5e-12)
+    assert step_of(bench.tran_command(1e-12, 1e-9, 60 * 0.51e-12)) == pytest.approx(0.51e-12)
 
 
 @pytest.mark.parametrize("ramp, window, vdd, load_edge", [(0.0, WINDOW, VDD, 0.0), (RAMP, -1e-12, VDD, 0.0),

@@ -10,12 +10,24 @@ On a fresh clone, with the PDK at `$PDK_ROOT/sky130A` and the tools below on PAT
 
 | command | what it does |
 | --- | --- |
-| `make library` | makes a virtual environment in `.venv`, installs the package and builds the tt library into `build/lib/tt_025C_1v80/effort_tt_025C_1v80.lib` |
-| `make check` | does the same, then runs the unit tests, the flow tests, `effort report`, `signoff run signoff/effort.toml`, and prints `signoff/pending` |
+| `make library` | the full build: makes a virtual environment in `.venv`, installs the package, characterises every cell of the library (`[build] library` in `effort/cells.toml`) and copies the Liberty file and its figures file into `lib/tt_025C_1v80/` |
+| `make check` | the tests, as CI runs them: rebuilds the corner's sample of cells (`[build.sample]`), assembles the library from it and the committed one, runs the unit and flow tests and `signoff run signoff/effort.toml`, checks that the report written from the assembled figures equals `doc/results/tt_025C_1v80.rst`, writes the plots and prints `signoff/pending` |
 
-`make library JOBS=2` limits the number of ngspice workers (default: one per core). `make bench` times two cold builds (all cores, and two cores pinned with taskset) and writes `doc/results/benchmark.rst`.
+`make library JOBS=2` limits the number of ngspice workers (default: one per core). `make bench` times the full build cold on all cores and pinned to two with taskset, and `.ci/run` on a fresh clone both ways, and writes `doc/results/benchmark.rst`.
 
-A build leaves the Liberty file under `build/lib/`, the characterisation and effort results under `build/char/`, and, after `make check`, one datasheet per cell under `build/reports/datasheet/` and a histogram of every error kind under `build/reports/histograms/`. `doc/results/tt_025C_1v80.rst` is the report of the build, written by `effort report`.
+### Full build and the CI sample
+
+CI cannot afford the full build on two cores, so `make check` rebuilds a fixed sample at each corner (at tt: inv_1 and mux2i_2) from ngspice and carries every other cell's groups and figures as they stand in `lib/`. Every gate of the effort fit runs on the sample. The assembled library has the same cells in the same order as the committed one. signoff's `[[rebuilt]]` check therefore compares a real reproduction only for the sample cells; for the carried cells it compares the committed groups with themselves. signoff's logic, liberty, arcs and reference checks simulate every cell of the assembled library again on every run, carried cells included.
+
+The header comment of each written library holds the method digest: one SHA-256 for each package file that shapes a figure, for each kit file that the build reads (device models, layouts, kit netlist, LEF, the tt Liberty, the Magic and netgen set-up) and the version strings of ngspice, Magic and netgen. The sample build compares the digest of the committed library with the tree's before any simulation and stops, naming each file that changed, when they differ. A change that shapes a figure therefore lands only with a full rebuild and its committed library, figures and report:
+
+```
+make library                # full build, renews lib/tt_025C_1v80/
+make signoff report plots   # signoff on the full library, doc/results/tt_025C_1v80.rst
+make check                  # what CI runs
+```
+
+A build leaves the Liberty and figures files under `build/lib/`, the characterisation and effort results of the cells it simulated under `build/char/`, and, after `make check`, one datasheet per cell under `build/reports/datasheet/` and a histogram of every error kind under `build/reports/histograms/`. `doc/results/tt_025C_1v80.rst` is the report of the full build, written by `effort report` from the figures file.
 
 ## Tools
 
