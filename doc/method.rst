@@ -15,8 +15,42 @@ Every bench that measures an edge (tables, pin capacitance, FO4 slew, ``max_capa
 * Delay runs from the input's 50% crossing to the output's 50% crossing.
 * Slew runs between the 20% and 80% crossings of the output, divided by the slew derate.
 * Each edge has a window sized from the ramp and the expected output slew. An output that has not settled within 2% of its rail by the end of the window is run again with the window doubled, at most twice, and then the build fails.
-* The largest time step of a transient is a twentieth of the output edge expected at the point, which is the table's slope (``default_max_transition`` over ``max_capacitance``) times the load or a tenth of the input ramp, whichever is larger, kept between 0.5 ps and 50 ps. ngspice holds one largest step for a whole run, and the measured output edge is what it must resolve. Where a measured output edge spans fewer than twenty steps after all, because the cell's last stage is faster than the estimate, the point is run once more with a step of a twentieth of that edge.
+* The largest time step of a transient is a sixtieth of the output edge expected at the point, which is the table's slope (``default_max_transition`` over ``max_capacitance``) times the load or a tenth of the input ramp, whichever is larger, kept between 0.5 ps and 50 ps. ngspice holds one largest step for a whole run, and the measured output edge is what it must resolve. The estimate is often high, for states faster than the slowest and for cells whose last stage is faster than the load suggests, so it is divided finely. Where a measured output edge spans fewer than twenty steps all the same, the point is run once more with a step of a twentieth of that edge.
 * ngspice runs with one OpenMP thread per instance (``set num_threads=1``). With its default of two, eight workers on eight cores ran about sixty times slower.
+
+Fine reference of the step
+--------------------------
+
+Twelve points over the three cells, among them the greatest transition at the greatest load of each cell, are held to a fine reference run at a quarter of the step that the point used, with ``reltol=1e-5``, within 0.2% or 0.1 ps (``tests/flow/test_step_rule.py``, points in ``tests/cases/step/points.toml``). The table is the test's output on the full build of fa5e647. Two of the twelve points ran a second time with a finer step. The worst figure is 0.129% (mux2i_2 S falling at 1.5 ns into 0.5 fF, a 50 ps output edge).
+
+=========  =======================  ====  ===============  =========  ===============  =========  ======  ========  ==============  =========  ==========
+cell       state                    in    transition (ps)  load (fF)  first step (ps)  step (ps)  figure  run (ps)  reference (ps)  error (%)  error (ps)
+=========  =======================  ====  ===============  =========  ===============  =========  ======  ========  ==============  =========  ==========
+inv_1      A>Y                      rise  10.0             0.50       0.50             0.50       delay   13.710    13.710          -0.003     -0.000    
+inv_1      A>Y                      rise  10.0             0.50       0.50             0.50       slew    8.081     8.079           +0.033     +0.003    
+inv_1      A>Y                      fall  78.0             9.00       1.59             1.59       delay   119.419   119.420         -0.001     -0.002    
+inv_1      A>Y                      fall  78.0             9.00       1.59             1.59       slew    109.370   109.366         +0.004     +0.004    
+inv_1      A>Y                      fall  1500.0           141.57     25.00            25.00      delay   1762.563  1762.592        -0.002     -0.029    
+inv_1      A>Y                      fall  1500.0           141.57     25.00            25.00      slew    1512.232  1512.089        +0.009     +0.143    
+inv_1      A>Y                      rise  1500.0           0.50       4.17             4.17       delay   -22.395   -22.393         +0.012     -0.003    
+inv_1      A>Y                      rise  1500.0           0.50       4.17             4.17       slew    142.316   142.299         +0.012     +0.017    
+mux2i_2    A0>Y:A1=0,S=0            fall  45.6             0.96       0.50             0.50       delay   73.803    73.803          -0.000     -0.000    
+mux2i_2    A0>Y:A1=0,S=0            fall  45.6             0.96       0.50             0.50       slew    95.896    95.896          -0.000     -0.000    
+mux2i_2    A0>Y:A1=0,S=0            rise  10.0             135.80     25.00            25.00      delay   397.492   397.702         -0.053     -0.210    
+mux2i_2    A0>Y:A1=0,S=0            rise  10.0             135.80     25.00            25.00      slew    511.492   511.314         +0.035     +0.177    
+mux2i_2    A1>Y:A0=1,S=1            fall  1500.0           135.80     25.00            25.00      delay   1741.983  1741.997        -0.001     -0.014    
+mux2i_2    A1>Y:A0=1,S=1            fall  1500.0           135.80     25.00            25.00      slew    1500.897  1500.784        +0.008     +0.113    
+mux2i_2    S>Y:A0=0,A1=1            rise  200.0            20.00      3.68             3.68       delay   147.229   147.232         -0.002     -0.003    
+mux2i_2    S>Y:A0=0,A1=1            rise  200.0            20.00      3.68             3.68       slew    106.130   106.091         +0.036     +0.039    
+mux2i_2    S>Y:A0=1,A1=0            fall  1500.0           0.50       4.17             2.51       delay   535.537   535.542         -0.001     -0.005    
+mux2i_2    S>Y:A0=1,A1=0            fall  1500.0           0.50       4.17             2.51       slew    50.058    49.993          +0.129     +0.064    
+a2bb2oi_1  B2>Y:A1_N=1,A2_N=1,B1=1  fall  200.0            0.50       0.56             0.56       delay   149.363   149.363         +0.000     +0.000    
+a2bb2oi_1  B2>Y:A1_N=1,A2_N=1,B1=1  fall  200.0            0.50       0.56             0.56       slew    63.612    63.611          +0.001     +0.001    
+a2bb2oi_1  A1_N>Y:A2_N=0,B1=0,B2=1  rise  1500.0           69.20      25.00            25.00      delay   1254.176  1253.957        +0.017     +0.219    
+a2bb2oi_1  A1_N>Y:A2_N=0,B1=0,B2=1  rise  1500.0           69.20      25.00            25.00      slew    1500.861  1500.779        +0.005     +0.082    
+a2bb2oi_1  A2_N>Y:A1_N=0,B1=1,B2=0  fall  30.0             40.00      14.45            9.35       delay   276.715   276.936         -0.080     -0.221    
+a2bb2oi_1  A2_N>Y:A1_N=0,B1=1,B2=0  fall  30.0             40.00      14.45            9.35       slew    186.743   186.644         +0.053     +0.099    
+=========  =======================  ====  ===============  =========  ===============  =========  ======  ========  ==============  =========  ==========
 
 Pin capacitance
 ---------------

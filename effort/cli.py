@@ -90,6 +90,8 @@ def command_build(arguments, kit):
                                             cells)
     else:
         liberty.write_library(path, name, corner_text, header, records, comment_lines=lines)
+        # the per-cell sections go in the order that an assembly gives them, so a sample build can reproduce them
+        figures = assemble.assemble_figures(figures, figures, cells)
     assemble.write_figures(figures_path(out, corner_name), figures)
     stats = summary["stats"]
     carried = [cell for cell in figures["cells"] if cell not in cells]

@@ -127,3 +127,39 @@ def test_output_that_never_crosses(pool):
     message = str(caught.value)
     assert f"{CELL} (extracted) point {point.key(workers.environment)[:12]} arc into 1 pF" in message
     assert "not settled after 2 extensions" in message
+
+
+# SAMPLE BUILD AGAINST THE COMMITTED LIBRARY
+def committed_copy(tmp_path, monkeypatch, text):
+    library = tmp_path / "lib" / "tt_025C_1v80" / "effort_tt_025C_1v80.lib"
+    library.parent.mkdir(parents=True)
+    if text is not None:
+        library.write_text(text)
+    monkeypatch.setattr(cli, "COMMITTED", tmp_path / "lib")
+    return library
+
+
+def test_sample_build_stops_on_another_method(tmp_path, monkeypatch, capsys):
+    from effort import digest
+    current = digest.method_digest(Kit(), list(logic.load_builds().library), "tt")
+    changed = dict(current, **{"effort/decks/arc.sp": "0" * 64})
+    lines = "\n".join(f"   {line}" for line in digest.header_lines(changed))
+    library = committed_copy(tmp_path, monkeypatch, f"/* effort_tt_025C_1v80: generated\n{lines}\n */\nlibrary (x) {{}}\n")
+    assert run_cli(tmp_path / "build", "build", "--sample") == 2
+    error = capsys.readouterr().err
+    assert f"the committed library {library} was built by another method" in error
+    assert "effort/decks/arc.sp" in error
+    # stopped before any extraction or simulation
+    assert not (tmp_path / "build").exists()
+
+
+def test_sample_build_without_a_committed_library(tmp_path, monkeypatch, capsys):
+    library = committed_copy(tmp_path, monkeypatch, None)
+    assert run_cli(tmp_path / "build", "build", "--sample") == 2
+    assert str(library) in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_sample_build_takes_no_cells(tmp_path, capsys):
+    assert run_cli(tmp_path / "build", "build", "--sample", CELL) == 2
+    assert "--sample builds the sample of cells.toml and takes no cell names" in capsys.readouterr().err

@@ -7,6 +7,7 @@ from effort import bench, fit, liberty, logic
 from effort.bench import Point
 from effort.characterise import Characteriser, UNIT_INVERTER
 from effort.kit import Kit
+from effort.report import table
 
 POINTS = tomllib.loads((Path(__file__).parent.parent / "cases" / "step" / "points.toml").read_text())["point"]
 LIBRARY = Path("lib") / "tt_025C_1v80" / "effort_tt_025C_1v80.lib"
@@ -55,22 +56,22 @@ def test_step_rule_against_the_fine_reference(build):
     rows, misses = [], []
     refined = sum(1 for result in normal if result["refined"])
     for index, (item, state, rising, slew, load) in enumerate(owners):
-        step = normal[index]["step"]
-        first = points[index].analysis.split()[4]
+        first = float(points[index].analysis.split()[4])
         normal_edge = runner.edge_result(normal[index], state, rising)[1]
         reference_edge = runner.edge_result(reference[index], state, rising)[1]
         for figure in ("delay", "slew"):
             ours, theirs = normal_edge[figure], reference_edge[figure]
-            error = 100 * (ours - theirs) / theirs
-            rows.append(f"{item['cell'].replace('sky130_fd_sc_hd__', '')} {item['state']} {item['input_edge']} "
-                        f"{slew * 1e12:.1f} ps {load * 1e15:.2f} fF step {float(first) * 1e12:.2f} then "
-                        f"{step * 1e12:.2f} ps {figure}: {ours * 1e12:.3f} against {theirs * 1e12:.3f} ps "
-                        f"({error:+.4f}%, {(ours - theirs) * 1e12:+.4f} ps)")
+            rows.append([item["cell"].replace("sky130_fd_sc_hd__", ""), item["state"], item["input_edge"],
+                         f"{slew * 1e12:.1f}", f"{load * 1e15:.2f}", f"{first * 1e12:.2f}",
+                         f"{normal[index]['step'] * 1e12:.2f}", figure, f"{ours * 1e12:.3f}", f"{theirs * 1e12:.3f}",
+                         f"{100 * (ours - theirs) / theirs:+.3f}", f"{(ours - theirs) * 1e12:+.3f}"])
             if not fit.within(ours, theirs, BOUND_PCT, BOUND_PS):
-                misses.append(rows[-1])
-    rows.append(f"{refined} of {len(points)} points ran again with a finer step")
-    report = build / "reports" / "step_rule.txt"
+                misses.append(" ".join(rows[-1]))
+    text = table(["cell", "state", "in", "transition (ps)", "load (fF)", "first step (ps)", "step (ps)", "figure",
+                  "run (ps)", "reference (ps)", "error (%)", "error (ps)"], rows)
+    text += f"\n\n{refined} of {len(points)} points ran again with a finer step.\n"
+    report = build / "reports" / "step_rule.rst"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(rows) + "\n")
-    print("\n".join(rows))
+    report.write_text(text)
+    print(text)
     assert not misses, f"beyond {BOUND_PCT}% or {BOUND_PS} ps of the fine reference:\n" + "\n".join(misses)
