@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
 BUILT := build/lib/$(CORNER)/effort_$(CORNER)
 
-.PHONY: library sample check unit flow signoff report report-check plots pending clean bench
+.PHONY: library sample check unit flow signoff report report-check plots pending clean bench constraints
 
 # FULL BUILD, WHICH RENEWS THE COMMITTED LIBRARY AND FIGURES
 library: $(VENV)/installed
@@ -16,11 +16,20 @@ library: $(VENV)/installed
 sample: $(VENV)/installed
 	$(BIN)/effort --jobs $(JOBS) build --sample
 
-$(VENV)/installed: pyproject.toml
+$(VENV)/installed: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e ".[test]"
+	$(BIN)/pip install --quiet -c constraints.txt -e ".[test]"
 	touch $@
+
+# EXACT VERSIONS, RENEWED FROM A FRESH ENVIRONMENT
+constraints:
+	rm -rf build/constraints-venv
+	$(PYTHON) -m venv build/constraints-venv
+	build/constraints-venv/bin/pip install --quiet --upgrade pip
+	build/constraints-venv/bin/pip install --quiet -e ".[test]"
+	{ sed -n '1,2p' constraints.txt; build/constraints-venv/bin/pip freeze --exclude-editable; } > constraints.new
+	mv constraints.new constraints.txt
 
 check: sample unit flow signoff report-check plots pending
 

@@ -52,18 +52,25 @@ def command_build(arguments, kit):
     from . import assemble, digest, liberty
     builds = logic.load_builds()
     corner_name = arguments.corner
-    if corner_name not in characterise.CORNERS:
-        raise characterise.CharacteriseError(
-            f"unknown corner {corner_name}; the corners are {', '.join(characterise.CORNERS)}")
     library = list(builds.library)
     if arguments.sample:
         if arguments.cells:
-            raise characterise.CharacteriseError("--sample builds the sample of cells.toml and takes no cell names")
+            raise UsageError("--sample builds the sample of cells.toml and takes no cell names")
         if corner_name not in builds.sample:
-            raise characterise.CharacteriseError(f"cells.toml names no sample for {corner_name}")
+            raise UsageError(f"cells.toml names no sample for {corner_name}")
         cells = list(builds.sample[corner_name])
     else:
         cells = arguments.cells or library
+    for cell in cells:
+        kit.layout(cell)
+        if cell not in logic.load_cells():
+            raise UsageError(f"{cell} has no entry in cells.toml")
+
+    # A partial build works in a folder of its own, so the full or sample library is never replaced by a few cells
+    partial = not arguments.sample and cells != library
+    root = Path(arguments.build) / "partial" if partial else Path(arguments.build)
+    if root.exists() and not root.is_dir():
+        raise UsageError(f"build folder {root} is a file")
 
     # METHOD DIGEST, CHECKED BEFORE ANY SIMULATION
     process = characterise.CORNERS[corner_name].process
@@ -72,9 +79,9 @@ def command_build(arguments, kit):
         digest.check(library_path(COMMITTED, corner_name), current)
 
     # Every library cell is extracted, because signoff simulates the carried cells from the same netlists
-    extract.extract_all(library if arguments.sample else cells, arguments.build, kit)
-    records, summary, header, corner = characterise.build(kit, arguments.build, cells, corner_name, arguments.jobs)
-    out = Path(arguments.build) / "lib"
+    extract.extract_all(library if arguments.sample else cells, root, kit)
+    records, summary, header, corner = characterise.build(kit, root, cells, corner_name, arguments.jobs)
+    out = root / "lib"
     path = library_path(out, corner_name)
     corner_text = {"name": corner.name, "process": 1.0, "voltage": corner.vdd, "temperature": corner.temp}
     figures = rounded(summary)
@@ -98,10 +105,19 @@ def command_build(arguments, kit):
     print(f"wrote {path}: {len(cells)} cells characterised ({stats['transients']} transients, "
           f"{stats['model_loads']} model loads, {stats['seconds']:.0f} s)"
           + (f", {len(carried)} carried from {library_path(COMMITTED, corner_name)}" if carried else ""))
+    if partial:
+        print(f"partial build of {len(cells)} of the library's {len(library)} cells; "
+              f"{library_path(Path(arguments.build) / 'lib', corner_name)} was left as it was")
 
 
 def command_check_fanout(arguments, kit):
     """Fit one cell's arcs and compare with real fanout copies; exits 1 on any miss."""
+    cells = logic.load_cells()
+    if arguments.cell not in cells:
+        raise UsageError(f"{arguments.cell} has no entry in cells.toml")
+    inputs = cells[arguments.cell].inputs
+    if arguments.pin and arguments.pin not in inputs:
+        raise UsageError(f"{arguments.pin} is not an input of {arguments.cell}; its inputs are {', '.join(inputs)}")
     runner = characterise.Characteriser(kit, arguments.build, (characterise.UNIT_INVERTER, arguments.cell),
                                         arguments.corner, arguments.jobs)
     try:
@@ -150,11 +166,38 @@ def command_report(arguments, kit):
     report.write(arguments.build, arguments.corner, arguments.output)
 
 
+def worker_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers: at least one is needed")
+    return value
+
+
+class UsageError(RuntimeError):
+    pass
+
+
+def check_arguments(arguments):
+    """Errors that argparse cannot see, found before any tool runs."""
+    if arguments.corner not in characterise.CORNERS:
+        raise UsageError(f"unknown corner {arguments.corner}; the corners are {', '.join(characterise.CORNERS)}")
+    build = Path(arguments.build)
+    if build.exists() and not build.is_dir():
+        raise UsageError(f"build folder {build} is a file")
+    output = getattr(arguments, "output", None)
+    if output is not None and Path(output).is_dir():
+        raise UsageError(f"report output {output} is a folder; give a file name")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="effort", description="Logical-effort characterisation of sky130_fd_sc_hd cells")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
-    parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers (default: one per core)")
+    parser.add_argument("--corner", default="tt_025C_1v80", help=f"corner (one of {', '.join(characterise.CORNERS)})")
+    parser.add_argument("--jobs", type=worker_count, default=os.cpu_count() or 1,
+                        help="ngspice workers, at least one (default: one per core)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("extract", help="extract cells and compare them with the kit netlists")
@@ -185,9 +228,10 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        check_arguments(arguments)
         kit = Kit() if getattr(arguments, "needs_kit", True) else None
         status = arguments.handler(arguments, kit)
-    except (KitError, characterise.CharacteriseError, extract.ExtractError) as error:
+    except (UsageError, KitError, characterise.CharacteriseError, extract.ExtractError) as error:
         print(f"effort: {error}", file=sys.stderr)
         return 2
     except Exception as error:

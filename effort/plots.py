@@ -182,7 +182,7 @@ def read_fanout(record, where):
 
 def read_effort(build, corner):
     path = effort_path(build, corner)
-    data = read_json(path, "effort results")
+    data = read_json(path, "figures file")
     bound = entry(data, "bound", path)
     return Effort(path=path, tau=number(data, "tau", path), fo4_slew=number(data, "fo4_slew", path),
                   bound_pct=number(bound, "pct", f"{path} bound"), bound_ps=number(bound, "ps", f"{path} bound"),
@@ -446,7 +446,7 @@ def kit_errors(build, corner):
 
 def history_errors(build, corner):
     path = effort_path(build, corner)
-    entries = records(read_json(path, "effort results"), "history", path)
+    entries = records(read_json(path, "figures file"), "history", path)
     series = {}
     for item in entries:
         for figure in ("delay", "slew"):
@@ -534,7 +534,7 @@ def histograms(build, corner, out_dir):
 def effort_against_slew(build, corner, out_dir):
     """g and p of every arc state and edge against the input transition, one row of two panels per cell."""
     path = effort_path(build, corner)
-    data = read_json(path, "effort results")
+    data = read_json(path, "figures file")
     entries = records(data, "per_slew", path)
     if not entries:
         raise PlotError(f"{path}: section per_slew is empty")

@@ -1,7 +1,7 @@
 import pytest
 
 import spice_host as host
-from effort import cli, extract, logic
+from effort import characterise, cli, extract, logic
 from effort.cache import Cache
 from effort.extract import extract_cell
 from effort.header import header_text
@@ -163,3 +163,68 @@ def test_sample_build_without_a_committed_library(tmp_path, monkeypatch, capsys)
 def test_sample_build_takes_no_cells(tmp_path, capsys):
     assert run_cli(tmp_path / "build", "build", "--sample", CELL) == 2
     assert "--sample builds the sample of cells.toml and takes no cell names" in capsys.readouterr().err
+
+
+# COMMAND LINE
+@pytest.mark.parametrize("arguments", [["build", CELL], ["report"], ["plots"], ["check-fanout", CELL]])
+def test_unknown_corner_is_one_line(tmp_path, capsys, arguments):
+    assert cli.main(["--build", str(tmp_path / "build"), "--corner", "ss_100C_1v60", *arguments]) == 2
+    error = capsys.readouterr().err.strip()
+    assert error == "effort: unknown corner ss_100C_1v60; the corners are tt_025C_1v80"
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("jobs, message", [("0", "0 workers: at least one is needed"),
+                                           ("-3", "-3 workers: at least one is needed"),
+                                           ("two", "'two' is not a whole number")])
+def test_worker_count_below_one(tmp_path, capsys, jobs, message):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["--build", str(tmp_path / "build"), "--jobs", jobs, "build", CELL])
+    assert caught.value.code == 2
+    assert f"argument --jobs: {message}" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_build_folder_that_is_a_file(tmp_path, capsys):
+    folder = tmp_path / "build"
+    folder.write_text("")
+    assert run_cli(folder, "build", CELL) == 2
+    assert capsys.readouterr().err.strip() == f"effort: build folder {folder} is a file"
+
+
+def test_cell_without_an_entry_in_cells_file(tmp_path, capsys):
+    assert run_cli(tmp_path / "build", "build", "sky130_fd_sc_hd__nand2_1") == 2
+    assert "sky130_fd_sc_hd__nand2_1 has no entry in cells.toml" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["check-fanout", "sky130_fd_sc_hd__nokit_1"], "sky130_fd_sc_hd__nokit_1 has no entry in cells.toml"),
+    (["check-fanout", CELL, "--pin", "Y"], f"Y is not an input of {CELL}; its inputs are A"),
+])
+def test_fanout_check_of_an_unknown_cell_or_pin(tmp_path, capsys, arguments, message):
+    assert run_cli(tmp_path / "build", *arguments) == 2
+    assert message in capsys.readouterr().err
+    # refused before any simulation
+    assert not (tmp_path / "build").exists()
+
+
+def test_report_into_a_folder(tmp_path, capsys):
+    assert run_cli(tmp_path / "build", "report", "--output", str(tmp_path)) == 2
+    assert f"report output {tmp_path} is a folder" in capsys.readouterr().err
+
+
+def test_partial_build_leaves_the_library_alone(tmp_path, monkeypatch, capsys, skip_extraction):
+    library = tmp_path / "build" / "lib" / "tt_025C_1v80" / "effort_tt_025C_1v80.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("full library")
+    roots = []
+
+    def stop(kit, root, cells, corner, jobs):
+        roots.append(root)
+        raise characterise.CharacteriseError("stopped after the build folder was chosen")
+
+    monkeypatch.setattr(characterise, "build", stop)
+    assert run_cli(tmp_path / "build", "build", CELL) == 2
+    assert roots == [tmp_path / "build" / "partial"]
+    assert library.read_text() == "full library"

@@ -243,7 +243,7 @@ def stray_fanout():
 
 
 EFFORT_FAULTS = [
-    (False, r"effort results not found: .*effort_tt_025C_1v80\.json"),
+    (False, r"figures file not found: .*effort_tt_025C_1v80\.json"),
     (without("arcs"), r"effort_tt_025C_1v80\.json has no 'arcs'"),
     (without("fanout"), r"effort_tt_025C_1v80\.json has no 'fanout'"),
     (without("tau"), r"effort_tt_025C_1v80\.json has no 'tau'"),

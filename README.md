@@ -13,6 +13,10 @@ On a fresh clone, with the PDK at `$PDK_ROOT/sky130A` and the tools below on PAT
 | `make library` | the full build: makes a virtual environment in `.venv`, installs the package, characterises every cell of the library (`[build] library` in `effort/cells.toml`) and copies the Liberty file and its figures file into `lib/tt_025C_1v80/` |
 | `make check` | the tests, as CI runs them: rebuilds the corner's sample of cells (`[build.sample]`), assembles the library from it and the committed one, runs the unit and flow tests and `signoff run signoff/effort.toml`, checks that the report written from the assembled figures equals `doc/results/tt_025C_1v80.rst`, writes the plots and prints `signoff/pending` |
 
+Both commands install the Python packages at the exact versions of `constraints.txt`. `make constraints` renews that file from a fresh environment with the newest releases that `pyproject.toml` allows. Run it, then `make library` and `make check`, and commit the file with any rebuilt views.
+
+`.venv/bin/effort build CELL ...` characterises only the cells named, as a partial build in `build/partial/`, and leaves the library in `build/lib/` as it was.
+
 `make library JOBS=2` limits the number of ngspice workers (default: one per core). `make bench` times the full build cold on all cores and pinned to two with taskset, and `.ci/run` on a fresh clone both ways, and writes `doc/results/benchmark.rst`.
 
 ### Full build and the CI sample
