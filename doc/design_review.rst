@@ -94,7 +94,7 @@ These cases were found by reading the plan and the specification.
 Review of the full build and the CI sample
 ------------------------------------------
 
-The split of the full build from a fixed CI sample was reviewed the same way. The figures in these cases are the review's own, except where a row names a run.
+These cases come from the review of the split of the full build from a fixed CI sample. Their figures are the review's own, except where a row names a run.
 
 .. list-table::
    :header-rows: 1

@@ -33,15 +33,15 @@ MODEL_TREE = {  # a small model library in the layout of the kit's combined fold
 .param corner_factor=1
 .include continuous/parameters_fet_tt.spice
 .INCLUDE "corners/tt.spice"
-.lib 'shared.spice' fets
+.lib 'common.spice' fets
 .endl tt
 """,
-    "continuous/parameters_fet_tt.spice": ".param toxe_tt=1\n.inc ../shared/global.spice\n",
+    "continuous/parameters_fet_tt.spice": ".param toxe_tt=1\n.inc ../common/global.spice\n",
     "continuous/parameters_fet_ss.spice": ".param toxe_ss=1\n",
     "corners/tt.spice": ".include 'nested/leaf.spice'\n.include ../continuous/parameters_fet_tt.spice\n",
     "corners/nested/leaf.spice": ".model leaf nmos level=54\n",
-    "shared.spice": """.lib fets
-.include shared/global.spice
+    "common.spice": """.lib fets
+.include common/global.spice
 .include fet_models.spice
 .endl fets
 
@@ -49,11 +49,11 @@ MODEL_TREE = {  # a small model library in the layout of the kit's combined fold
 .include never.spice
 .endl unused
 """,
-    "shared/global.spice": ".param mc_switch=0\n",
+    "common/global.spice": ".param mc_switch=0\n",
     "fet_models.spice": ".model fet nmos level=54\n",
 }
-TT_MODELS = ["sky130.lib.spice", "continuous/parameters_fet_tt.spice", "shared/global.spice", "corners/tt.spice",
-             "corners/nested/leaf.spice", "shared.spice", "fet_models.spice"]
+TT_MODELS = ["sky130.lib.spice", "continuous/parameters_fet_tt.spice", "common/global.spice", "corners/tt.spice",
+             "corners/nested/leaf.spice", "common.spice", "fet_models.spice"]
 
 
 def write_files(root, files):
