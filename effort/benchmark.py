@@ -73,7 +73,15 @@ def ci_run(folder, cores=None):
     (folder / "ci.log").write_text(result.stdout)
     if result.returncode != 0:
         raise BenchmarkError(f"CI run in {clone} failed (status {result.returncode}); see {folder / 'ci.log'}")
-    return {"cores": cores or "all", "wall": wall, "tree": tree, "last": result.stdout.strip().splitlines()[-1]}
+    return {"cores": cores or "all", "wall": wall, "tree": tree, "verdict": verdict(result.stdout)}
+
+
+def verdict(log):
+    """signoff's last line in a CI log."""
+    lines = [line for line in log.splitlines() if line.startswith("SIGNOFF ")]
+    if not lines:
+        raise BenchmarkError("the CI log holds no signoff verdict")
+    return lines[-1].split(" (")[0]
 
 
 def overhead_timing(loaded, point, thresholds, repeats):
@@ -152,11 +160,11 @@ def write(builds, points, runs, output):
               "as CI runs it. It rebuilds the sample of each corner from an empty build folder and carries the other "
               "cells from the committed library.", "",
               "==========  ========  ========  ========  ===============",
-              "cores       tree      wall (s)  wall (m)  last line",
+              "cores       tree      wall (s)  wall (m)  signoff",
               "==========  ========  ========  ========  ==============="]
     for item in runs:
         lines.append(f"{str(item['cores']):<10}  {item['tree']:<8}  {item['wall']:<8.0f}  {item['wall'] / 60:<8.1f}  "
-                     f"{item['last']}")
+                     f"{item['verdict']}")
     lines += ["==========  ========  ========  ========  ===============", "", "Cost of a point", "---------------", "",
               "One point (inv_1, 78 ps input transition, 10 fF load, rising input from DC, "
               f"``{points['analysis']}``) was run {points['repeats']} times in a loaded session and as its own "
