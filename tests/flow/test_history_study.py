@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 from string import Template
 
@@ -7,17 +6,11 @@ import pytest
 from effort.bench import HISTORY_GAP
 from effort.kit import Kit
 from effort.standalone import SPICEINIT, run_batch
+from ngspice_output import measured
 
 DECK = Path(__file__).parent.parent / "cases" / "history" / "mux2i_2_a0_fall.sp"
 CELL = "sky130_fd_sc_hd__mux2i_2"
 STATE = "A0>Y:A1=0,S=0"
-
-
-def measured(output, name):
-    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
-    if not match:
-        pytest.fail(f"measure {name} missing from the ngspice output")
-    return float(match.group(1))
 
 
 def test_largest_slew_spread_of_mux2i_2_a0_against_its_own_deck(effort_results, build, tmp_path):

@@ -1,5 +1,4 @@
 import json
-import re
 from pathlib import Path
 from string import Template
 
@@ -8,16 +7,10 @@ import pytest
 from effort import fit, table
 from effort.kit import Kit
 from effort.standalone import SPICEINIT, run_batch
+from ngspice_output import measured
 
 CASES = Path(__file__).parent.parent / "cases" / "second"
 INV = "sky130_fd_sc_hd__inv_1"
-
-
-def measured(output, name):
-    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
-    if not match:
-        pytest.fail(f"measure {name} missing from the ngspice output")
-    return float(match.group(1))
 
 
 def run_case(name, tmp_path, build, kind="extracted", **values):
