@@ -155,7 +155,12 @@ def write(builds, points, runs, output):
         lines.append(f"{str(item['cores']):<10}  {item['jobs']:<5}  {item['tree']:<8}  {item['wall']:<10.0f}  "
                      f"{item['transients']:<11}  {item['loads']:<5}  {item['solve']:<13.0f}  {item['limit']:<9.0f}  "
                      f"{item['wall'] / item['limit']:.2f}")
-    lines += [rule, "", "CI", "--", "",
+    lines.append(rule)
+    beside = [item["cores"] for item in builds if item["cores"] not in ("all", "0,1")]
+    if beside:
+        lines += ["", f"The build pinned to cores {', '.join(beside)} ran beside the pinned CI run, which takes cores 0,1, "
+                  "so the two shared the memory bandwidth of the machine."]
+    lines += ["", "CI", "--", "",
               "``.ci/run`` on a fresh clone of the tree, with an empty HOME and the shared folder beside the clone, "
               "as CI runs it. It rebuilds the sample of each corner from an empty build folder and carries the other "
               "cells from the committed library.", "",
