@@ -28,6 +28,17 @@ class AssemblyError(RuntimeError):
     pass
 
 
+# FILES
+def library_path(root, corner):
+    """The Liberty file of a corner under a library folder (lib/ or build/lib/)."""
+    return Path(root) / corner / f"effort_{corner}.lib"
+
+
+def figures_path(root, corner):
+    """The figures file that sits beside the corner's Liberty file."""
+    return Path(root) / corner / f"effort_{corner}.json"
+
+
 # LIBRARY
 def assemble_library(committed_path, fresh, out_path, name, corner, header, comment_lines=()):
     """Write the committed library with the fresh cells in place of their committed records.

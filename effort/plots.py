@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .assemble import figures_path
 from .characterise import HISTORY_LIMIT_PCT
 
 NETLISTS = ("extracted", "plain")
@@ -147,7 +148,7 @@ class Effort:
 
 def effort_path(build, corner):
     """The figures file of the written library, which the full build writes and a sample build assembles."""
-    return Path(build) / "lib" / corner / f"effort_{corner}.json"
+    return figures_path(Path(build) / "lib", corner)
 
 
 def read_arc(record, where):
