@@ -8,6 +8,8 @@ from string import Template
 DECKS = Path(__file__).parent / "decks"
 SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 OPTIONS = "reltol=1e-4"
+# An output that is not measured carries this load, in the general bench and on the copies of the fanout bench
+IDLE_LOAD = 0.5e-15
 
 
 def node(pin):
@@ -54,11 +56,13 @@ class Session:
     pin: str = ""                 # fanout bench: DUT output drives this pin of each copy
     copies: int = 0
     copy_side: tuple = ()         # fanout bench: (pin, level) held on every copy
+    copy_output: str = ""         # fanout bench: the copies' output that carries the load parameter
     options: str = OPTIONS
 
     @property
     def key(self):
-        return f"{self.template}:{self.cell}:{self.kind}:{self.corner.name}:{self.pin}:{self.copies}:{self.options}"
+        return (f"{self.template}:{self.cell}:{self.kind}:{self.corner.name}:{','.join(self.outputs)}:{self.pin}:"
+                f"{self.copies}:{self.copy_output}:{self.options}")
 
     def param_names(self):
         names = []
@@ -85,6 +89,11 @@ class Session:
         connections = " ".join(SUPPLY_PORTS.get(port, node(port)) for port in self.ports)
         if self.template == "fanout":
             output = self.outputs[0]
+            # every output of the cell, the ones this bench measures or not
+            cell_outputs = [port for port in self.ports if port not in self.inputs and port not in SUPPLY_PORTS]
+            copy_output = self.copy_output or output
+            if copy_output not in cell_outputs:
+                raise ValueError(f"{self.cell}: the copies' loaded output {copy_output} is not an output")
             copy_lines = []
             for index in range(self.copies):
                 nets = []
@@ -95,17 +104,21 @@ class Session:
                         nets.append("vpwr_copy")
                     elif port in ("VGND", "VNB"):
                         nets.append("vgnd")
-                    elif port in self.outputs:
-                        nets.append(f"copy{index}_{node(port)}")
-                    else:
+                    elif port in self.inputs:
                         nets.append(f"copy_{node(port)}")
+                    else:
+                        # each copy's outputs are nets of their own
+                        nets.append(f"copy{index}_{node(port)}")
                 copy_lines.append(f"xcopy{index} {' '.join(nets)} {self.cell}")
             for pin, level in self.copy_side:
                 copy_lines.append(f"vcopy_{node(pin)} copy_{node(pin)} 0 {level * self.corner.vdd:g}")
             for index in range(self.copies):
-                for port in self.outputs:
-                    copy_lines.append(f"ccopy{index}_{node(port)} copy{index}_{node(port)} 0 {{{load_param(output)}}}")
-            loads = "* the copies are the load"
+                for port in cell_outputs:
+                    value = f"{{{load_param(output)}}}" if port == copy_output else f"{IDLE_LOAD:g}"
+                    copy_lines.append(f"ccopy{index}_{node(port)} copy{index}_{node(port)} 0 {value}")
+            # the cell's outputs that do not drive the copies are loaded as in the general bench
+            idle = [f"c{node(port)} {node(port)} 0 {IDLE_LOAD:g}" for port in cell_outputs if port != output]
+            loads = "\n".join(["* the copies are the load"] + idle)
             extra = {"copies": self.copies, "pin": self.pin, "copies_lines": "\n".join(copy_lines)}
         else:
             loads = "\n".join(f"c{node(pin)} {node(pin)} 0 {{{load_param(pin)}}}" for pin in self.outputs)

@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import sys
@@ -80,17 +81,18 @@ class Characteriser:
             raise CharacteriseError(f"{kind} netlist of {cell} missing: {path} (run the extraction first)")
         return str(path.resolve())
 
-    def session(self, cell, kind="extracted", template="arc", pin="", copies=0, copy_side=()):
+    def session(self, cell, kind="extracted", template="arc", pin="", copies=0, copy_side=(), output="",
+                copy_output=""):
+        """The general bench of a cell, or the fanout bench where its output drives copies of its pin."""
         spec = self.specs[cell]
         outputs = tuple(spec.outputs)
         if template == "fanout":
-            outputs = (self.fanout_output(cell, pin),)
+            if output not in spec.outputs:
+                raise CharacteriseError(f"{cell}: the fanout bench needs one of its outputs, got {output!r}")
+            outputs = (output,)
         return Session(template, cell, kind, self.corner, self.netlist(cell, kind), str(self.kit.models),
-                       tuple(self.kit.ports(cell)), tuple(spec.inputs), outputs, pin, copies, tuple(copy_side))
-
-    def fanout_output(self, cell, pin):
-        states = [state for state in logic.arc_states(self.specs[cell]) if state.related_pin == pin]
-        return states[0].pin
+                       tuple(self.kit.ports(cell)), tuple(spec.inputs), outputs, pin, copies, tuple(copy_side),
+                       copy_output)
 
     # POINTS
     def window(self, ramp, load, slope):
@@ -104,7 +106,7 @@ class Characteriser:
                                                      self.corner.vdd, input_rising, history, slope * load)
         outputs = list(session.outputs)
         for pin in outputs:
-            values[bench.load_param(pin)] = load if pin == state.pin else LOAD_MIN
+            values[bench.load_param(pin)] = load if pin == state.pin else bench.IDLE_LOAD
         edge = "rise" if input_rising else "fall"
         measure = {"related": state.related_pin, "outputs": outputs, "edges": edges, "window": window,
                    "ramp": ramp, "label": f"{label} {edge}"}
@@ -184,7 +186,7 @@ class Characteriser:
     def fo4(self, settled):
         cell = UNIT_INVERTER
         state = logic.arc_states(self.specs[cell])[0]
-        session = self.session(cell, template="fanout", pin=state.related_pin, copies=FO4_COPIES)
+        session = self.session(cell, template="fanout", pin=state.related_pin, copies=FO4_COPIES, output=state.pin)
 
         def output_slew(slew):
             points = self.edge_points(session, state, slew, 0.0, SLOPE_GUESS, "fo4")
@@ -325,7 +327,7 @@ class Characteriser:
                     v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
                     values.update({v0: level, v1: level, v2: level, t1: 1e-10, t2: 2e-10, tr: 1e-11})
                 for pin in session.outputs:
-                    values[bench.load_param(pin)] = LOAD_MIN
+                    values[bench.load_param(pin)] = bench.IDLE_LOAD
                 points.append(Point(session, values, "op", {"label": f"leakage {state['when']}"}))
                 owners.append((cell, state["when"]))
         results = self.pool.run(points, "leakage")
@@ -415,10 +417,16 @@ class Characteriser:
                 pin_states = [state for state in states if state.related_pin == pin]
                 if not pin_states:
                     continue
+                # The copies are held in the pin's first state, whose capacitance is the pin's written one, and
+                # each output of the cell with arcs from the pin drives its own set of copies
                 sensitive = pin_states[0]
-                for copies in FANOUT_COPIES:
-                    session = self.session(cell, template="fanout", pin=pin, copies=copies, copy_side=sensitive.side)
-                    for state in pin_states:
+                for copies, output in itertools.product(FANOUT_COPIES, self.specs[cell].outputs):
+                    output_states = [state for state in pin_states if state.pin == output]
+                    if not output_states:
+                        continue
+                    session = self.session(cell, template="fanout", pin=pin, copies=copies, copy_side=sensitive.side,
+                                           output=output, copy_output=sensitive.pin)
+                    for state in output_states:
                         for point, input_rising in zip(self.edge_points(session, state, fo4_slew, copies * 4e-15,
                                                                         SLOPE_GUESS, f"fanout {state.key} N={copies}"),
                                                        EDGES):
@@ -461,21 +469,8 @@ class Characteriser:
         entries = []
         for index, (cell, state, input_rising, place, slew, load) in enumerate(owners):
             settled = self.edge_result(results[2 * index], state, input_rising)[1]
-            moved = self.edge_result(results[2 * index + 1], state, input_rising)[1]
-            if "off_rail" in settled:
-                raise CharacteriseError(f"{cell} {state.key}: output off its rail at the start of a DC edge")
-            entry = {"cell": cell, "state": state.key, "input_edge": "rise" if input_rising else "fall",
-                     "output_edge": "rise" if settled["rising"] else "fall", "place": place, "slew": slew,
-                     "load": load, "dc_delay": settled["delay"], "dc_slew": settled["slew"]}
-            if "off_rail" in moved:
-                # the opposite edge had not finished, so there is no later edge of full swing to compare
-                entry.update(off_rail_v=moved["off_rail"], history_delay=None, history_slew=None,
-                             delay_spread_pct=None, slew_spread_pct=None)
-            else:
-                entry.update(history_delay=moved["delay"], history_slew=moved["slew"],
-                             delay_spread_pct=spread_pct(moved["delay"], settled["delay"]),
-                             slew_spread_pct=spread_pct(moved["slew"], settled["slew"]))
-            entries.append(entry)
+            moved = results[2 * index + 1]["edges"][0][state.pin]
+            entries.append(history_entry(state, input_rising, place, slew, load, settled, moved))
         return entries
 
     # RECORDS
@@ -550,6 +545,31 @@ def slowest(groups, delay, slew):
             delays[i][j] = chosen[delay][i][j]
             slews[i][j] = chosen[slew][i][j]
     return delays, slews
+
+
+def history_entry(state, input_rising, place, slew, load, settled, moved):
+    """Spread of the edge that follows the opposite one against the same edge from DC.
+
+    Where the output had not come within 2% of its rail when the later edge started (off_rail_v gives its level), or
+    had not left its rail at all (off_rail_v is None), there is no later edge of full swing and no spread is taken."""
+    if "off_rail" in settled or not settled.get("switched"):
+        raise CharacteriseError(f"{state.cell} {state.key}: the edge from DC has no full swing")
+    entry = {"cell": state.cell, "state": state.key, "input_edge": "rise" if input_rising else "fall",
+             "output_edge": "rise" if settled["rising"] else "fall", "place": place, "slew": slew,
+             "load": load, "dc_delay": settled["delay"], "dc_slew": settled["slew"]}
+    unfinished = dict(history_delay=None, history_slew=None, delay_spread_pct=None, slew_spread_pct=None)
+    if "off_rail" in moved:
+        entry.update(off_rail_v=moved["off_rail"], **unfinished)
+    elif not moved["switched"]:
+        # the opposite edge had not moved the output yet, so it already stood where this edge ends
+        entry.update(off_rail_v=None, **unfinished)
+    elif moved["rising"] != settled["rising"]:
+        raise CharacteriseError(f"{state.cell} {state.key}: the later edge moves the output the other way")
+    else:
+        entry.update(history_delay=moved["delay"], history_slew=moved["slew"],
+                     delay_spread_pct=spread_pct(moved["delay"], settled["delay"]),
+                     slew_spread_pct=spread_pct(moved["slew"], settled["slew"]))
+    return entry
 
 
 def spread_pct(moved, settled):

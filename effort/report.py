@@ -31,6 +31,11 @@ def table(headers, rows):
     return "\n".join(lines)
 
 
+def left(level):
+    """Where a history run's output stood when the later edge started."""
+    return "not left" if level is None else f"{level:.2f} V"
+
+
 def short(cell):
     return cell.replace("sky130_fd_sc_hd__", "")
 
@@ -196,9 +201,9 @@ def write(build, corner, output=None):
     unfinished = [entry for entry in history if entry["delay_spread_pct"] is None]
     if unfinished:
         lines += [f"At {len(unfinished)} places the output had not come within 2% of its rail when the later edge "
-                  "started, so that edge has no full swing and no spread is taken: " + ", ".join(
+                  "started, or had not left the rail where that edge ends (not left), so that edge has no full swing and no spread is taken: " + ", ".join(
                       f"{short(entry['cell'])} {entry['state']} {entry['input_edge']} input at {entry['place']} "
-                      f"({entry['off_rail_v']:.2f} V)" for entry in unfinished) + ".", ""]
+                      f"({left(entry['off_rail_v'])})" for entry in unfinished) + ".", ""]
     lines += ["Largest spread per cell: " + ", ".join(
         f"{short(cell)} {value:+.2f}% ({state}, {figure})" for cell, (value, state, figure) in per_cell.items()) + ".",
         "", table(["cell", "state", "figure", "in", "place", "DC (ps)", "after opposite (ps)", "spread (%)"], rows), ""]

@@ -188,3 +188,57 @@ def test_transient_that_never_settles_fails():
     with pytest.raises(PointError, match="not settled after 2 extensions"):
         run_transient(simulate, "tran 1e-11 1.15e-09 0 1e-11", MEASURE)
     assert len(calls) == 3
+
+
+# FANOUT BENCH OF A CELL WITH TWO OUTPUTS
+ADDER_PORTS = ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
+
+
+def adder_copies(output, copy_output="COUT", copies=2):
+    return Session("fanout", "sky130_fd_sc_hd__fa_1", "extracted", Corner("tt_025C_1v80", "tt", VDD, 25.0),
+                   "nokit/extracted/fa_1.spice", "nokit/models.spice", ADDER_PORTS, ("A", "B", "CIN"), (output,),
+                   pin="B", copies=copies, copy_side=(("A", 1), ("CIN", 0)), copy_output=copy_output)
+
+
+def instance_lines(deck):
+    return [line.split() for line in deck.splitlines() if line.startswith("x")]
+
+
+@pytest.mark.parametrize("output, other", [("SUM", "cout"), ("COUT", "sum")])
+def test_each_copy_output_is_a_net_of_its_own(output, other):
+    deck = adder_copies(output).render()
+    dut, first, second = instance_lines(deck)
+    assert dut[:4] == ["xdut", "a", "b", "cin"]
+    # the pin of every copy is the measured output, the other inputs are shared and held
+    assert first[1:4] == ["copy_a", output.lower(), "copy_cin"]
+    assert first[8:10] == ["copy0_cout", "copy0_sum"] and second[8:10] == ["copy1_cout", "copy1_sum"]
+    # the DUT's output that drives no copy carries the idle load of the general bench
+    assert f"c{other} {other} 0 5e-16" in deck
+
+
+def test_copies_load_only_the_output_of_their_sensitive_state():
+    deck = adder_copies("SUM", copy_output="COUT").render()
+    assert "ccopy0_cout copy0_cout 0 {c_sum}" in deck and "ccopy1_cout copy1_cout 0 {c_sum}" in deck
+    assert "ccopy0_sum copy0_sum 0 5e-16" in deck
+    deck = adder_copies("SUM", copy_output="SUM").render()
+    assert "ccopy0_sum copy0_sum 0 {c_sum}" in deck and "ccopy0_cout copy0_cout 0 5e-16" in deck
+
+
+def test_copies_of_another_output_are_another_session():
+    assert adder_copies("SUM").key != adder_copies("COUT").key
+    assert adder_copies("SUM", copy_output="SUM").key != adder_copies("SUM", copy_output="COUT").key
+
+
+def test_copies_loaded_on_an_input_fail():
+    with pytest.raises(ValueError, match="not an output"):
+        adder_copies("SUM", copy_output="B").render()
+
+
+def test_single_output_copies_are_rendered_as_before():
+    # one output: no idle load, and the copies' output carries the load parameter
+    inverter = Session("fanout", "sky130_fd_sc_hd__inv_1", "extracted", Corner("tt_025C_1v80", "tt", VDD, 25.0),
+                       "nokit/extracted/inv_1.spice", "nokit/models.spice", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+                       ("A",), ("Y",), pin="A", copies=2)
+    deck = inverter.render()
+    assert "* the copies are the load\n\nxdut" in deck
+    assert "ccopy1_y copy1_y 0 {c_y}" in deck

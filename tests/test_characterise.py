@@ -86,3 +86,46 @@ def test_fixed_point_just_inside_and_past_tolerance():
 def test_fixed_point_past_iteration_limit():
     with pytest.raises(CharacteriseError, match="in 10 iterations"):
         fixed_point(lambda x: -x, 1.0, 0.005, characterise.FO4_ITERATIONS, "test")
+
+
+# HISTORY ENTRIES
+def adder_state():
+    from effort import logic
+    return next(state for state in logic.arc_states(logic.load_cells()["sky130_fd_sc_hd__fa_1"])
+                if state.key.startswith("B>SUM"))
+
+
+DC_EDGE = {"switched": True, "rising": True, "settled": True, "delay": 100e-12, "slew": 50e-12}
+
+
+def test_history_entry_spread():
+    moved = dict(DC_EDGE, delay=110e-12, slew=45e-12)
+    entry = characterise.history_entry(adder_state(), False, "FO4 h=1", 80e-12, 2e-15, DC_EDGE, moved)
+    assert entry["delay_spread_pct"] == pytest.approx(10.0) and entry["slew_spread_pct"] == pytest.approx(-10.0)
+    assert entry["output_edge"] == "rise" and entry["input_edge"] == "fall"
+
+
+def test_history_entry_output_off_its_rail():
+    moved = {"switched": True, "rising": True, "settled": True, "off_rail": 0.3}
+    entry = characterise.history_entry(adder_state(), False, "FO4 h=8", 80e-12, 2e-15, DC_EDGE, moved)
+    assert entry["off_rail_v"] == 0.3 and entry["delay_spread_pct"] is None
+
+
+def test_history_entry_output_not_left():
+    # the opposite edge never moved the output, so the later edge finds it where it ends
+    moved = {"switched": False, "settled": True}
+    entry = characterise.history_entry(adder_state(), False, "FO4 h=8", 80e-12, 2e-15, DC_EDGE, moved)
+    assert entry["off_rail_v"] is None and entry["history_delay"] is None and entry["slew_spread_pct"] is None
+
+
+@pytest.mark.parametrize("settled", [{"switched": False, "settled": True},
+                                     {"switched": True, "rising": True, "settled": True, "off_rail": 0.9}])
+def test_history_entry_needs_a_full_edge_from_dc(settled):
+    with pytest.raises(characterise.CharacteriseError, match="no full swing"):
+        characterise.history_entry(adder_state(), False, "FO4 h=1", 80e-12, 2e-15, settled, DC_EDGE)
+
+
+def test_history_entry_refuses_a_later_edge_the_other_way():
+    with pytest.raises(characterise.CharacteriseError, match="other way"):
+        characterise.history_entry(adder_state(), False, "FO4 h=1", 80e-12, 2e-15, DC_EDGE,
+                                   dict(DC_EDGE, rising=False))

@@ -38,7 +38,9 @@ def history_entry(state, delay, slew, place="least transition"):
 # A>Y passes 5% on its slew at one place only; B>Y stays inside
 HISTORY = [history_entry("A>Y", 0.5, -5.2, "FO4 h=8"), history_entry("A>Y", 1.0, 2.0), history_entry("B>Y", 4.9, 1.0),
            {**history_entry("B>Y", 0.0, 0.0, "FO4 h=8"), "history_delay": None, "history_slew": None,
-            "delay_spread_pct": None, "slew_spread_pct": None, "off_rail_v": 1.2345}]
+            "delay_spread_pct": None, "slew_spread_pct": None, "off_rail_v": 1.2345},
+           {**history_entry("B>Y", 0.0, 0.0, "FO4 h=1"), "history_delay": None, "history_slew": None,
+            "delay_spread_pct": None, "slew_spread_pct": None, "off_rail_v": None}]
 SLEW_GAPS = [{"cell": CELL, "pin": "Y", "related_pin": "A", "sense": "negative_unate", "table": "rise_transition",
               "below_pct": 23.4, "slew": 45e-12, "load": 1e-15},
              {"cell": CELL, "pin": "Y", "related_pin": "A", "sense": "negative_unate", "table": "fall_transition",
@@ -99,8 +101,9 @@ def test_history_states_past_the_limit_are_named(tmp_path, reverse):
     assert "inv_1 -5.20% (A>Y, slew)" in text
     assert "30.00" in text and "28.44" in text
     assert "23.4" in text and "fall_transition" not in text
-    assert "At 1 places the output had not come within 2% of its rail" in text
+    assert "At 2 places the output had not come within 2% of its rail" in text
     assert "inv_1 B>Y rise input at FO4 h=8 (1.23 V)" in text
+    assert "inv_1 B>Y rise input at FO4 h=1 (not left)" in text
 
 
 @pytest.mark.parametrize("section", ["history", "slew_gaps"])
