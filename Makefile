@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
 BUILT := build/lib/$(CORNER)/effort_$(CORNER)
 
-.PHONY: library sample check unit flow signoff report report-check plots pending clean bench constraints
+.PHONY: library sample check unit flow signoff standin report report-check plots pending clean bench constraints
 
 # FULL BUILD, WHICH RENEWS THE COMMITTED LIBRARY AND FIGURES
 library: $(VENV)/installed
@@ -31,7 +31,7 @@ constraints:
 	{ sed -n '1,2p' constraints.txt; build/constraints-venv/bin/pip freeze --exclude-editable; } > constraints.new
 	mv constraints.new constraints.txt
 
-check: sample unit flow signoff report-check plots pending
+check: sample unit flow signoff standin report-check plots pending
 
 unit: $(VENV)/installed
 	$(BIN)/python -m pytest -q tests --ignore=tests/flow
@@ -52,6 +52,10 @@ plots: $(VENV)/installed
 
 signoff:
 	signoff run signoff/effort.toml
+
+# our own re-simulation of the three-state arcs at signoff's points, which stands in for its ebufn_4 items
+standin: $(VENV)/installed
+	$(BIN)/effort --jobs $(JOBS) standin
 
 pending: $(VENV)/installed
 	@echo "Open items (signoff/pending):"

@@ -10,6 +10,8 @@ SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 OPTIONS = "reltol=1e-4"
 # An output that is not measured carries this load, in the general bench and on the copies of the fanout bench
 IDLE_LOAD = 0.5e-15
+# The three-state disable bench pulls the output to the opposite rail through this resistance
+PULL_RESISTANCE = 10e3
 
 
 def node(pin):
@@ -23,6 +25,18 @@ def pin_params(pin):
 
 def load_param(pin):
     return f"c_{node(pin)}"
+
+
+def initial_param(pin):
+    """Level that .ic sets on an output for the DC operating point, where the driver is off or agrees."""
+    return f"ic_{node(pin)}"
+
+
+COPIES_INITIAL = "ic_copies"  # fanout bench: level that .ic sets on the copies' loaded output
+
+
+def pull_param(pin):
+    return f"vpull_{node(pin)}"
 
 
 def source_line(pin, prefix="v"):
@@ -57,18 +71,24 @@ class Session:
     copies: int = 0
     copy_side: tuple = ()         # fanout bench: (pin, level) held on every copy
     copy_output: str = ""         # fanout bench: the copies' output that carries the load parameter
+    held: tuple = ()              # outputs whose level at the DC operating point is set by .ic
+    pulled: tuple = ()            # outputs pulled through PULL_RESISTANCE to a level
     options: str = OPTIONS
 
     @property
     def key(self):
         return (f"{self.template}:{self.cell}:{self.kind}:{self.corner.name}:{','.join(self.outputs)}:{self.pin}:"
-                f"{self.copies}:{self.copy_output}:{self.options}")
+                f"{self.copies}:{self.copy_output}:{','.join(self.held)}:{','.join(self.pulled)}:{self.options}")
 
     def param_names(self):
         names = []
         for pin in self.inputs:
             names += pin_params(pin)
         names += [load_param(pin) for pin in self.outputs]
+        names += [initial_param(pin) for pin in self.held]
+        if self.template == "fanout" and self.held:
+            names.append(COPIES_INITIAL)
+        names += [pull_param(pin) for pin in self.pulled]
         return names
 
     def defaults(self):
@@ -77,6 +97,8 @@ class Session:
             values.update(dict(zip(pin_params(pin), (0.0, 0.0, 0.0, 1e-10, 2e-10, 1e-11))))
         for pin in self.outputs:
             values[load_param(pin)] = 1e-15
+        for name in self.param_names():
+            values.setdefault(name, 0.0)
         return values
 
     def render(self, values=None):
@@ -87,6 +109,12 @@ class Session:
         params = "\n".join(f".param {name}={values[name]:.9e}" for name in self.param_names())
         sources = "\n".join(source_line(pin) for pin in self.inputs)
         connections = " ".join(SUPPLY_PORTS.get(port, node(port)) for port in self.ports)
+        for pin in self.held + self.pulled:
+            if pin not in self.outputs:
+                raise ValueError(f"{self.cell}: {pin} is held or pulled but is not an output of this bench")
+        initial = [f".ic v({node(pin)})={{{initial_param(pin)}}}" for pin in self.held]
+        pulls = [f"rpull_{node(pin)} {node(pin)} pull_{node(pin)} {PULL_RESISTANCE:g}\n"
+                 f"vpull_{node(pin)} pull_{node(pin)} 0 {{{pull_param(pin)}}}" for pin in self.pulled]
         if self.template == "fanout":
             output = self.outputs[0]
             # every output of the cell, the ones this bench measures or not
@@ -116,6 +144,9 @@ class Session:
                 for port in cell_outputs:
                     value = f"{{{load_param(output)}}}" if port == copy_output else f"{IDLE_LOAD:g}"
                     copy_lines.append(f"ccopy{index}_{node(port)} copy{index}_{node(port)} 0 {value}")
+                if self.held:
+                    # a three-state copy that starts off stands at a set level, as the DUT's own output does
+                    initial.append(f".ic v(copy{index}_{node(copy_output)})={{{COPIES_INITIAL}}}")
             # the cell's outputs that do not drive the copies are loaded as in the general bench
             idle = [f"c{node(port)} {node(port)} 0 {IDLE_LOAD:g}" for port in cell_outputs if port != output]
             loads = "\n".join(["* the copies are the load"] + idle)
@@ -128,7 +159,8 @@ class Session:
             cell=self.cell, kind=self.kind, corner=self.corner.name, models=self.models,
             process=self.corner.process, netlist=self.netlist, temp=f"{self.corner.temp:g}",
             vdd=f"{self.corner.vdd:g}", options=self.options, params=params, sources=sources,
-            loads=loads, connections=connections, **extra)
+            loads=loads, connections=connections, initial="\n".join(initial) or "* no output set by .ic",
+            pulls="\n".join(pulls), **extra)
 
 
 

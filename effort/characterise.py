@@ -35,6 +35,7 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 FO4_COPIES = 4
 EDGES = (True, False)  # input rising, input falling
+DISABLE_EXCURSION = 0.1  # a disabled output has left its driven level once it moves by this share of the supply
 SETTLED_SLEW = 30e-12
 SLOPE_GUESS = 20e3  # output slew per load (s/F) used to size windows before max_capacitance is known
 
@@ -48,7 +49,7 @@ def log(text):
 
 
 class Characteriser:
-    def __init__(self, kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, progress=True):
+    def __init__(self, kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, progress=True, cache_dir=None):
         self.kit = kit
         self.build = Path(build_dir)
         if corner not in CORNERS:
@@ -65,7 +66,8 @@ class Characteriser:
         self.thresholds = Thresholds(self.header, self.corner.vdd)
         version = "ngspice-45"
         self.environment = bench.environment_stamp(version, kit.tech / "combined")
-        self.cache = Cache(self.build / "cache")
+        # a check that must simulate afresh gives a cache folder of its own
+        self.cache = Cache(Path(cache_dir) if cache_dir is not None else self.build / "cache")
         self.pool = Pool(jobs, self.build / "run", self.cache, self.environment, self.thresholds, progress)
         self.out = self.build / "char" / self.corner.name
         self.out.mkdir(parents=True, exist_ok=True)
@@ -83,16 +85,43 @@ class Characteriser:
 
     def session(self, cell, kind="extracted", template="arc", pin="", copies=0, copy_side=(), output="",
                 copy_output=""):
-        """The general bench of a cell, or the fanout bench where its output drives copies of its pin."""
+        """The general bench of a cell, its three-state enable or disable bench, or the fanout bench where its
+        output drives copies of its pin."""
         spec = self.specs[cell]
         outputs = tuple(spec.outputs)
+        held, pulled = (), ()
         if template == "fanout":
             if output not in spec.outputs:
                 raise CharacteriseError(f"{cell}: the fanout bench needs one of its outputs, got {output!r}")
             outputs = (output,)
+            if output in spec.three_state or (copy_output or output) in spec.three_state:
+                held = (output,)
+        elif template == "enable":
+            held = tuple(spec.three_state)
+        elif template == "disable":
+            pulled = tuple(spec.three_state)
+        if template in ("enable", "disable") and not spec.three_state:
+            raise CharacteriseError(f"{cell} has no three-state output for the {template} bench")
         return Session(template, cell, kind, self.corner, self.netlist(cell, kind), str(self.kit.models),
                        tuple(self.kit.ports(cell)), tuple(spec.inputs), outputs, pin, copies, tuple(copy_side),
-                       copy_output)
+                       copy_output, held, pulled)
+
+    def timing_states(self, cell):
+        """Arc states of every output and, for a three-state output, the states of its enable pin."""
+        spec = self.specs[cell]
+        return logic.arc_states(spec) + logic.enable_states(spec)
+
+    def state_session(self, cell, state, kind="extracted"):
+        """An arc state runs in the general bench and an enable state in the enable bench."""
+        if isinstance(state, logic.EnableState):
+            return self.session(cell, kind, template="enable")
+        return self.session(cell, kind)
+
+    def off_capacitance_session(self, cell, pin, kind="extracted"):
+        """The off-state capacitance bench: the three-state output is driven like one more input."""
+        spec = self.specs[cell]
+        return Session("off_cap", cell, kind, self.corner, self.netlist(cell, kind), str(self.kit.models),
+                       tuple(self.kit.ports(cell)), tuple(spec.inputs) + (pin,), ())
 
     # POINTS
     def window(self, ramp, load, slope):
@@ -102,21 +131,49 @@ class Characteriser:
         """One edge of the related pin, from the DC operating point of the state before it."""
         ramp = slew / 0.6
         window = self.window(ramp, load, slope)
+        if load < 0:
+            raise CharacteriseError(f"{state.cell} {state.key}: an external load of {load!r} F cannot be simulated")
         values, analysis, edges = bench.drive_values(session, state.related_pin, ramp, window, dict(state.side),
                                                      self.corner.vdd, input_rising, history, slope * load)
         outputs = list(session.outputs)
         for pin in outputs:
             values[bench.load_param(pin)] = load if pin == state.pin else bench.IDLE_LOAD
+        spec = self.specs[state.cell]
+        for pin in session.held:
+            level = dc_output_level(spec, pin, state.levels, state.related_pin, input_rising)
+            values[bench.initial_param(pin)] = level * self.corner.vdd
+            if session.template == "fanout":
+                copies = copies_dc_level(spec, session.copy_output or pin, dict(session.copy_side), session.pin, level)
+                values[bench.COPIES_INITIAL] = copies * self.corner.vdd
+        for pin in session.pulled:
+            # towards the opposite rail of the level that the output is driven to before the edge
+            driven = dc_output_level(spec, pin, state.levels, state.related_pin, input_rising)
+            values[bench.pull_param(pin)] = (1 - driven) * self.corner.vdd
         edge = "rise" if input_rising else "fall"
+        final = final_output_level(spec, state.pin, state.levels, state.related_pin, input_rising)
+        if final is None and not session.pulled:
+            # an output turned off floats wherever the edge leaves it, so it has no level to settle to and only the
+            # charges of the edge are taken
+            outputs = [pin for pin in outputs if pin != state.pin]
         measure = {"related": state.related_pin, "outputs": outputs, "edges": edges, "window": window,
                    "ramp": ramp, "label": f"{label} {edge}"}
         if history:
             measure["history"] = True
+        if session.pulled:
+            measure["excursion"] = DISABLE_EXCURSION
+        elif final is not None:
+            measure["expect"] = {state.pin: final}
         return Point(session, values, analysis, measure)
 
-    def edge_points(self, session, state, slew, load, slope, label, history=False):
-        """The rising and the falling edge of one state, each a transient of its own."""
-        return [self.arc_point(session, state, slew, load, slope, label, rising, history) for rising in EDGES]
+    def state_edges(self, state):
+        """Input edges measured for a state: both for an arc state, the enabling one for an enable state."""
+        if isinstance(state, logic.EnableState):
+            return (bool(state.enable_level),)
+        return EDGES
+
+    def edge_points(self, session, state, slew, load, slope, label, history=False, edges=EDGES):
+        """The rising and the falling edge of one state (or the edges given), each a transient of its own."""
+        return [self.arc_point(session, state, slew, load, slope, label, rising, history) for rising in edges]
 
     def edge_result(self, figures, state, input_rising):
         edge = figures["edges"][0]
@@ -158,9 +215,11 @@ class Characteriser:
     def pin_charge(self, cells, slew, load, figure, kind):
         points, owners = [], []
         for cell in cells:
-            session = self.session(cell, kind)
-            for state in logic.arc_states(self.specs[cell]):
-                points += self.edge_points(session, state, slew, load(cell, state), SLOPE_GUESS, f"pin cap {state.key}")
+            for state in self.timing_states(cell):
+                # an enable pin is measured on both edges: one turns the output on from the opposite rail, the other
+                # turns it off where it was driven
+                points += self.edge_points(self.state_session(cell, state, kind), state, slew, load(cell, state),
+                                           SLOPE_GUESS, f"pin cap {state.key}")
                 owners.append((cell, state))
         results = self.pool.run(points, "pin capacitance")
         capacitance = {}
@@ -203,17 +262,16 @@ class Characteriser:
         """Load at which the slowest state's output slew reaches the maximum transition at the least input slew."""
         jobs = []
         for cell in cells:
-            session = self.session(cell)
-            for state in logic.arc_states(self.specs[cell]):
-                jobs.append({"cell": cell, "state": state, "session": session, "loads": [40e-15, 160e-15], "slews": []})
+            for state in self.timing_states(cell):
+                jobs.append({"cell": cell, "state": state, "session": self.state_session(cell, state),
+                             "edges": self.state_edges(state), "loads": [40e-15, 160e-15], "slews": []})
         for load_index in range(2):
             points = []
             for job in jobs:
                 points += self.edge_points(job["session"], job["state"], SLEW_MIN, job["loads"][load_index],
-                                           SLOPE_GUESS, f"max cap {job['state'].key}")
+                                           SLOPE_GUESS, f"max cap {job['state'].key}", edges=job["edges"])
             results = self.pool.run(points, "max capacitance")
-            for index, job in enumerate(jobs):
-                job["slews"].append(self.worst_slew(results[2 * index:2 * index + 2], job["state"]))
+            self.take_worst_slews(jobs, results)
         for iteration in range(MAX_TRANSITION_ITERATIONS):
             open_jobs = [job for job in jobs if abs(job["slews"][-1] - self.max_transition) > 0.01 * self.max_transition]
             if not open_jobs:
@@ -224,37 +282,86 @@ class Characteriser:
                 load = l1 + (self.max_transition - s1) * (l1 - l0) / (s1 - s0)
                 job["loads"].append(max(load, 1e-15))
                 points += self.edge_points(job["session"], job["state"], SLEW_MIN, job["loads"][-1], SLOPE_GUESS,
-                                           f"max cap {job['state'].key}")
+                                           f"max cap {job['state'].key}", edges=job["edges"])
             results = self.pool.run(points, "max capacitance")
-            for index, job in enumerate(open_jobs):
-                job["slews"].append(self.worst_slew(results[2 * index:2 * index + 2], job["state"]))
+            self.take_worst_slews(open_jobs, results)
         for job in jobs:
             if abs(job["slews"][-1] - self.max_transition) > 0.01 * self.max_transition:
                 raise CharacteriseError(f"{job['cell']} {job['state'].key}: max capacitance search did not converge "
                                         f"(loads {job['loads']}, slews {job['slews']})")
         return least_load((job["cell"], job["state"].pin, job["loads"][-1]) for job in jobs)
 
-    def worst_slew(self, pair, state):
-        return max(self.edge_result(figures, state, rising)[1]["slew"] for figures, rising in zip(pair, EDGES))
+    def take_worst_slews(self, jobs, results):
+        """Append to each job the slowest output slew of its edges, taken in order from results."""
+        position = 0
+        for job in jobs:
+            count = len(job["edges"])
+            job["slews"].append(self.worst_slew(results[position:position + count], job["state"], job["edges"]))
+            position += count
+        if position != len(results):
+            raise CharacteriseError(f"{len(results)} results for {position} edges")
+
+    def worst_slew(self, runs, state, edges=EDGES):
+        return max(self.edge_result(figures, state, rising)[1]["slew"] for figures, rising in zip(runs, edges))
 
     # STAGE: TABLES
-    def grid_points(self, cell, index_1, index_2, slope, label):
-        session = self.session(cell)
+    def table_jobs(self, cell):
+        """(group, state, session, input edges) of every table of a cell.
+
+        A three-state output adds, for each enable state, the enabling edge from the opposite rail, the disabling edge
+        against the pull, and the disabling edge without the pull, whose supply charge is the disable energy."""
+        spec = self.specs[cell]
+        jobs = [("arc", state, self.session(cell), EDGES) for state in logic.arc_states(spec)]
+        for state in logic.enable_states(spec):
+            enabling = bool(state.enable_level)
+            jobs.append(("enable", state, self.session(cell, template="enable"), (enabling,)))
+            jobs.append(("disable", state, self.session(cell, template="disable"), (not enabling,)))
+            jobs.append(("disable_energy", state, self.session(cell, template="enable"), (not enabling,)))
+        return jobs
+
+    def external_load(self, cell, state, group, input_rising, index, off_caps):
+        """Capacitor of the bench at a load index: the index itself, or for a three-state output the index less the
+        output's own off-state capacitance for the edge, which OpenSTA adds to the net."""
+        if state.pin not in self.specs[cell].three_state:
+            return index
+        own = off_caps[(cell, state.pin)]["rise" if output_rises(state, group, input_rising) else "fall"]
+        load = index - own
+        if load <= 0:
+            raise CharacteriseError(f"{cell} {state.key}: load index {index * 1e15:.4g} fF is not above the off-state "
+                                    f"capacitance of {state.pin} ({own * 1e15:.4g} fF), so the external load is "
+                                    f"{load * 1e15:.4g} fF")
+        return load
+
+    def grid_points(self, cell, index_1, index_2, slope, label, off_caps):
         points, owners = [], []
-        for state in logic.arc_states(self.specs[cell]):
+        for group, state, session, edges in self.table_jobs(cell):
             for i, slew in enumerate(index_1):
-                for j, load in enumerate(index_2):
-                    points += self.edge_points(session, state, slew, load, slope, f"{label} {state.key} {i},{j}")
-                    owners += [(state.key, i, j, rising) for rising in EDGES]
+                for j, index in enumerate(index_2):
+                    for input_rising in edges:
+                        load = self.external_load(cell, state, group, input_rising, index, off_caps)
+                        points.append(self.arc_point(session, state, slew, load, slope,
+                                                     f"{label} {group} {state.key} {i},{j}", input_rising))
+                        owners.append(((group, state.key), i, j, input_rising))
         return points, owners
 
-    def tables(self, cells, max_caps, leakage):
+    def load_index(self, cell, max_caps, off_caps):
+        """Least and greatest load index of a cell: the external load, or for a three-state output the total net
+        capacitance, which starts at the output's off-state capacitance plus LOAD_MIN."""
+        outputs = self.specs[cell].outputs
+        own = max((off_capacitance(off_caps, cell, pin) for pin in self.specs[cell].three_state), default=0.0)
+        return LOAD_MIN + own, min(self.max_capacitance_index(cell, pin, max_caps, off_caps) for pin in outputs)
+
+    def max_capacitance_index(self, cell, pin, max_caps, off_caps):
+        """max_capacitance of an output in the load index: the external load plus its off-state capacitance."""
+        own = off_capacitance(off_caps, cell, pin) if pin in self.specs[cell].three_state else 0.0
+        return max_caps[(cell, pin)] + own
+
+    def tables(self, cells, max_caps, leakage, off_caps):
         records = {}
         for cell in cells:
-            outputs = self.specs[cell].outputs
-            load_max = min(max_caps[(cell, pin)] for pin in outputs)
+            load_min, load_max = self.load_index(cell, max_caps, off_caps)
             index_1 = table.geometric(SLEW_MIN, self.max_transition, GRID_POINTS)
-            index_2 = table.geometric(LOAD_MIN, load_max, GRID_POINTS)
+            index_2 = table.geometric(load_min, load_max, GRID_POINTS)
             slope = self.max_transition / load_max
             records[cell] = {"index_1": index_1, "index_2": index_2, "slope": slope}
 
@@ -269,7 +376,7 @@ class Characteriser:
                     rows, columns = table.centres(record["index_1"]), table.centres(record["index_2"])
                 else:
                     rows, columns = record["final_1"], record["final_2"]
-                cell_points, cell_owners = self.grid_points(cell, rows, columns, record["slope"], phase)
+                cell_points, cell_owners = self.grid_points(cell, rows, columns, record["slope"], phase, off_caps)
                 points += cell_points
                 owners += [(cell, *owner) for owner in cell_owners]
             results = self.pool.run(points, f"tables, {phase}")
@@ -280,16 +387,27 @@ class Characteriser:
                     self.refine(cell, records[cell])
         return records
 
-    def table_values(self, cell, state, grid, rows, columns):
-        """cell_rise, rise_transition, cell_fall, fall_transition and energies of one state on a grid."""
+    def table_values(self, cell, state, entries, rows, columns, group="arc"):
+        """cell_rise, rise_transition, cell_fall, fall_transition and energies of one state on a grid; a table that
+        the state does not give stays None."""
         tables = {name: [[None] * len(columns) for _ in rows] for name in
                   ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
         tables["attempts"] = {}
-        for (i, j, input_rising), figures in grid[state.key].items():
+        for (i, j, input_rising), figures in entries.items():
+            expected = "rise" if output_rises(state, group, input_rising) else "fall"
+            if group == "disable_energy":
+                # the output is turned off and keeps its level: only the supply charge is taken
+                edge = figures["edges"][0]
+                tables[f"{expected}_energy"][i][j] = edge["supply_charge"] * self.corner.vdd
+                tables["attempts"][(i, j, expected)] = figures.get("attempts", 1)
+                continue
             edge, result = self.edge_result(figures, state, input_rising)
             edge_name = "rise" if result["rising"] else "fall"
+            if edge_name != expected:
+                raise CharacteriseError(f"{cell} {group} {state.key}: the output moved the other way ({edge_name})")
             tables[f"cell_{edge_name}"][i][j] = result["delay"] * 1e9
-            tables[f"{edge_name}_transition"][i][j] = result["slew"] * 1e9
+            if group != "disable":
+                tables[f"{edge_name}_transition"][i][j] = result["slew"] * 1e9
             tables[f"{edge_name}_energy"][i][j] = edge["supply_charge"] * self.corner.vdd
             tables["attempts"][(i, j, edge_name)] = figures.get("attempts", 1)
         return tables
@@ -304,16 +422,58 @@ class Characteriser:
         centre_rows, centre_columns = table.centres(rows), table.centres(columns)
         missed = []
         worst = 0.0
-        for state in logic.arc_states(self.specs[cell]):
-            grid = self.table_values(cell, state, record["grid"], rows, columns)
-            centre = self.table_values(cell, state, record["centres"], centre_rows, centre_columns)
+        for group, state, _, _ in self.table_jobs(cell):
+            if group == "disable_energy":
+                continue
+            key = (group, state.key)
+            grid = self.table_values(cell, state, record["grid"][key], rows, columns, group)
+            centre = self.table_values(cell, state, record["centres"][key], centre_rows, centre_columns, group)
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if grid[name][0][0] is None:
+                    continue
                 for i, j, error in table.misses(rows, columns, grid[name], centre[name], CENTRE_PCT, CENTRE_PS):
                     missed.append((i, j, error))
                     worst = max(worst, abs(error))
         record["final_1"], record["final_2"] = table.insert_points(rows, columns, missed)
         record["centre_misses"] = len(missed)
         log(f"  {cell}: {len(missed)} centre misses, grid {len(record['final_1'])} x {len(record['final_2'])}")
+
+    # STAGE: OFF-STATE CAPACITANCE
+    def off_capacitance(self, cells, kind="extracted"):
+        """Rise and fall capacitance of each three-state output with its driver off.
+
+        The output is driven like an input through a full swing at SETTLED_SLEW in every input state that turns it
+        off, and the charge of its source up to a settled end, over the swing, is the capacitance of that state. The
+        greatest over the states is the pin's, in the Liberty and in the load index."""
+        points, owners = [], []
+        for cell in cells:
+            spec = self.specs[cell]
+            for pin in spec.three_state:
+                session = self.off_capacitance_session(cell, pin, kind)
+                off = spec.off_expression(pin)
+                for side in logic.input_states(spec):
+                    if not logic.evaluate(off, side["assignment"]):
+                        continue
+                    ramp = SETTLED_SLEW / 0.6
+                    window = self.window(ramp, 0.0, SLOPE_GUESS)
+                    for rising in EDGES:
+                        values, analysis, edges = bench.drive_values(session, pin, ramp, window, side["assignment"],
+                                                                     self.corner.vdd, rising)
+                        points.append(Point(session, values, analysis, {
+                            "related": pin, "outputs": [], "edges": edges, "window": window, "ramp": ramp,
+                            "label": f"off-state capacitance {pin} {side['when']} {'rise' if rising else 'fall'}"}))
+                        owners.append((cell, pin, side["when"], rising))
+        results = self.pool.run(points, "off-state capacitance")
+        found = {}
+        for (cell, pin, when, rising), figures in zip(owners, results):
+            value = figures["edges"][0]["input_charge"] / self.corner.vdd * (1 if rising else -1)
+            if value <= 0:
+                raise CharacteriseError(f"{cell} {pin} with {when}: off-state capacitance of {value!r} F")
+            found.setdefault((cell, pin), {"states": {}})["states"].setdefault(when, {})["rise" if rising else "fall"] = value
+        for item in found.values():
+            for edge in ("rise", "fall"):
+                item[edge] = max(state[edge] for state in item["states"].values())
+        return found
 
     # STAGE: LEAKAGE
     def leakage(self, cells):
@@ -350,9 +510,10 @@ class Characteriser:
         Runs are keyed by (cell, state, input rising), with the slew added when by_slew is set."""
         points, owners = [], []
         for cell in cells:
-            session = self.session(cell, kind)
-            for state in logic.arc_states(self.specs[cell]):
-                for input_rising in (True, False):
+            for state in self.timing_states(cell):
+                session = self.state_session(cell, state, kind)
+                for input_rising in self.state_edges(state):
+                    # a three-state output's Cout is the external load, and its own capacitance stays in p
                     cin = self.effort_cin(cell, state, input_rising, capacitance)
                     for slew in slews:
                         for h in h_values:
@@ -410,7 +571,7 @@ class Characteriser:
     def fanout(self, cells, capacitance, fo4_slew, fits, tau, only_pin=None):
         points, owners = [], []
         for cell in cells:
-            states = logic.arc_states(self.specs[cell])
+            states = self.timing_states(cell)
             for pin in self.specs[cell].inputs:
                 if only_pin and pin != only_pin:
                     continue
@@ -427,9 +588,10 @@ class Characteriser:
                     session = self.session(cell, template="fanout", pin=pin, copies=copies, copy_side=sensitive.side,
                                            output=output, copy_output=sensitive.pin)
                     for state in output_states:
+                        edges = self.state_edges(state)
                         for point, input_rising in zip(self.edge_points(session, state, fo4_slew, copies * 4e-15,
-                                                                        SLOPE_GUESS, f"fanout {state.key} N={copies}"),
-                                                       EDGES):
+                                                                        SLOPE_GUESS, f"fanout {state.key} N={copies}",
+                                                                        edges=edges), edges):
                             # copies carry the load of the pin capacitance bench, four of their own pin
                             point.values[bench.load_param(session.outputs[0])] = capacitance[cell][pin]["load"]
                             points.append(point)
@@ -474,7 +636,7 @@ class Characteriser:
         return entries
 
     # RECORDS
-    def cell_record(self, cell, capacitance, max_caps, grids, leakage):
+    def cell_record(self, cell, capacitance, max_caps, grids, leakage, off_caps):
         spec = self.specs[cell]
         record = grids[cell]
         rows, columns = record["final_1"], record["final_2"]
@@ -486,42 +648,70 @@ class Characteriser:
                          "fall_capacitance": item["fall"] * 1e12}
         for pin in spec.outputs:
             pins[pin] = {"direction": "output", "function": logic.liberty_function(spec.outputs[pin], spec.inputs),
-                         "max_capacitance": max_caps[(cell, pin)] * 1e12, "max_transition": self.max_transition * 1e9}
+                         "max_capacitance": self.max_capacitance_index(cell, pin, max_caps, off_caps) * 1e12,
+                         "max_transition": self.max_transition * 1e9}
+            if pin in spec.three_state:
+                # measured with the driver off; OpenSTA adds it to the net, which the load index counts
+                pins[pin].update(three_state=logic.liberty_function(spec.three_state[pin], spec.inputs),
+                                 rise_capacitance=off_caps[(cell, pin)]["rise"] * 1e12,
+                                 fall_capacitance=off_caps[(cell, pin)]["fall"] * 1e12)
         leak = {item["when"]: item["value"] for item in leakage[cell]}
         mean_leakage = sum(leak.values()) / len(leak)
-        states = logic.arc_states(spec)
-        senses = logic.pin_sense(states)
+        senses = logic.pin_sense(logic.arc_states(spec))
         timing, power = [], []
         by_sense = {}
-        window_energy = {}
-        for state in states:
-            values = self.table_values(cell, state, grid, rows, columns)
-            group = {"pin": state.pin, "related_pin": state.related_pin, "timing_sense": state.sense,
-                     "timing_type": "combinational", "when": state.when, "sdf_cond": state.sdf_cond}
-            timing.append({**group, **{name: values[name] for name in
-                                      ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}})
+        energies = {}
+        for group_name, state, _, _ in self.table_jobs(cell):
+            values = self.table_values(cell, state, grid[(group_name, state.key)], rows, columns, group_name)
+
             # INTERNAL ENERGY, LESS LEAKAGE OVER THE EDGE AND THE LOAD'S CV2 WHERE THE SUPPLY CHARGES IT
-            leak = {edge: [[mean_leakage * 1e-9 * self.edge_duration(rows[i], columns[j], record["slope"],
-                                                                     values["attempts"][(i, j, edge)])
-                            for j in range(len(columns))] for i in range(len(rows))] for edge in ("rise", "fall")}
-            rise_power = [[(values["rise_energy"][i][j] - leak["rise"][i][j] - columns[j] * self.corner.vdd ** 2) * 1e12
-                           for j in range(len(columns))] for i in range(len(rows))]
-            fall_power = [[(values["fall_energy"][i][j] - leak["fall"][i][j]) * 1e12
-                           for j in range(len(columns))] for i in range(len(rows))]
+            for edge in ("rise", "fall"):
+                if values[f"{edge}_energy"][0][0] is None:
+                    continue
+                charged = edge == "rise" and group_name in ("arc", "enable")
+                energies.setdefault(state.key, {})[f"{edge}_power"] = [[
+                    (values[f"{edge}_energy"][i][j]
+                     - mean_leakage * 1e-9 * self.edge_duration(rows[i], columns[j], record["slope"],
+                                                               values["attempts"][(i, j, edge)])
+                     - (columns[j] * self.corner.vdd ** 2 if charged else 0.0)) * 1e12
+                    for j in range(len(columns))] for i in range(len(rows))]
+            if group_name == "disable_energy":
+                continue
+            timing_type, sense = {"arc": ("combinational", getattr(state, "sense", None)),
+                                  "enable": ("three_state_enable", getattr(state, "enable_sense", None)),
+                                  "disable": ("three_state_disable", getattr(state, "disable_sense", None))}[group_name]
+            group = {"pin": state.pin, "related_pin": state.related_pin, "timing_sense": sense,
+                     "timing_type": timing_type, "when": state.when, "sdf_cond": state.sdf_cond}
+            timing.append({**group, **{name: values[name] for name in
+                                      ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                                      if values[name][0][0] is not None}})
+            if group_name == "disable":
+                # the output is left undriven: its transition is the scalar zero of the Liberty writer
+                for edge in ("rise", "fall"):
+                    if f"cell_{edge}" in timing[-1]:
+                        timing[-1][f"{edge}_transition"] = 0.0
+            by_sense.setdefault((state.pin, state.related_pin, sense, timing_type), []).append(timing[-1])
+        for state in self.timing_states(cell):
             power.append({"pin": state.pin, "related_pin": state.related_pin, "when": state.when,
-                          "rise_power": rise_power, "fall_power": fall_power})
-            by_sense.setdefault((state.pin, state.related_pin, state.sense), []).append(timing[-1])
+                          **energies[state.key]})
 
         # GROUPS WITHOUT WHEN, SLOWEST STATE AT EVERY POINT
         plain, gaps = [], []
-        for (pin, related_pin, sense), groups in by_sense.items():
+        for (pin, related_pin, sense, timing_type), groups in by_sense.items():
             if len(groups) == 1 and groups[0]["when"] is None:
                 continue
-            merged = {"pin": pin, "related_pin": related_pin, "timing_sense": sense, "timing_type": "combinational",
+            merged = {"pin": pin, "related_pin": related_pin, "timing_sense": sense, "timing_type": timing_type,
                       "when": None, "sdf_cond": None}
             for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-                merged[delay], merged[slew] = slowest(groups, delay, slew)
-                below, (i, j) = slew_below_others(groups, merged[slew], slew)
+                having = [group for group in groups if delay in group]
+                if not having:
+                    continue
+                if timing_type == "three_state_disable":
+                    # a disable group has a delay and the scalar zero transition
+                    merged[delay], merged[slew] = slowest(having, delay, delay)[0], 0.0
+                    continue
+                merged[delay], merged[slew] = slowest(having, delay, slew)
+                below, (i, j) = slew_below_others(having, merged[slew], slew)
                 gaps.append({"cell": cell, "pin": pin, "related_pin": related_pin, "sense": sense, "table": slew,
                              "below_pct": below, "slew": rows[i], "load": columns[j]})
             plain.append(merged)
@@ -532,6 +722,57 @@ class Characteriser:
             "senses": {f"{key[0]}>{key[1]}": sense for key, sense in senses.items()},
             "centre_misses": record["centre_misses"], "slew_gaps": gaps,
         }
+
+
+def off_capacitance(off_caps, cell, pin):
+    """The greater of a three-state output's rise and fall capacitance with the driver off."""
+    item = off_caps[(cell, pin)]
+    return max(item["rise"], item["fall"])
+
+
+def output_rises(state, group, input_rising):
+    """Whether a table's output edge rises: an arc follows its sense, an enabled output goes to its driven level,
+    and a disabled one leaves it towards the opposite rail."""
+    if group == "arc":
+        return input_rising == (state.sense == "positive_unate")
+    if group == "enable":
+        return bool(state.output_level)
+    if group in ("disable", "disable_energy"):
+        return not state.output_level
+    raise CharacteriseError(f"unknown table group {group!r}")
+
+
+def output_level_at(spec, pin, before, after):
+    """Level (0 or 1) of an output at the DC operating point of the input levels before an edge.
+
+    A driven output stands at its function's value. An output that is off stands at the rail opposite to the one
+    that the edge drives it to, which is where the enable bench sets it."""
+    off = spec.off_expression(pin)
+    if off is None or not logic.evaluate(off, before):
+        return logic.evaluate(spec.function(pin), before)
+    if logic.evaluate(off, after):
+        raise CharacteriseError(f"{spec.name} {pin} is off before and after the edge, so no level is set")
+    return 1 - logic.evaluate(spec.function(pin), after)
+
+
+def final_output_level(spec, pin, side, related, input_rising):
+    """Level where an output ends after an edge of related, or None where the edge turns it off."""
+    after = {**side, related: int(input_rising)}
+    off = spec.off_expression(pin)
+    if off is not None and logic.evaluate(off, after):
+        return None
+    return logic.evaluate(spec.function(pin), after)
+
+
+def dc_output_level(spec, pin, side, related, input_rising):
+    """Level of an output before an edge of related, with the side pins at their levels."""
+    before, after = {**side, related: 1 - int(input_rising)}, {**side, related: int(input_rising)}
+    return output_level_at(spec, pin, before, after)
+
+
+def copies_dc_level(spec, pin, copy_side, copy_pin, dut_level):
+    """Level of the copies' loaded output before the edge: the copies' pin stands at the DUT output's level."""
+    return output_level_at(spec, pin, {**copy_side, copy_pin: dut_level}, {**copy_side, copy_pin: 1 - dut_level})
 
 
 def slowest(groups, delay, slew):
@@ -676,16 +917,20 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1):
         slew_runs = runner.effort(cells, capacitance, slews, h_values=TRAINING_H, by_slew=True)
         slew_fits = runner.fits(slew_runs, tau, playback=False)
 
+        log("off-state capacitance")
+        off_caps = runner.off_capacitance(cells)
         log("max capacitance")
         max_caps = runner.max_capacitance(cells)
         log("leakage")
         leakage = runner.leakage(cells)
         log("tables")
-        grids = runner.tables(cells, max_caps, leakage)
-        records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage) for cell in cells]
+        grids = runner.tables(cells, max_caps, leakage, off_caps)
+        records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage, off_caps) for cell in cells]
         summary = {
             "cells": list(cells), "tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": history,
             "capacitance": capacitance, "plain_capacitance": plain_capacitance,
+            "off_capacitance": {cell: {pin: item for (owner, pin), item in off_caps.items() if owner == cell}
+                                for cell in dict.fromkeys(cell for cell, _ in off_caps)},
             "arcs": arc_entries(fits, runs, "extracted") + arc_entries(plain_fits, plain_runs, "plain"),
             "fanout": fanout_checks, "history": history_entries,
             "slew_gaps": [gap for record in records for gap in record["slew_gaps"]], "per_slew": slew_entries(slew_fits, slew_runs),

@@ -137,6 +137,28 @@ def command_check_fanout(arguments, kit):
     return 0
 
 
+def command_standin(arguments, kit):
+    """Re-simulate the three-state cells at the points of signoff's arcs check; exits 1 on any miss."""
+    from . import standin
+    specs = logic.load_cells()
+    cells = [cell for cell in logic.load_builds().library if specs[cell].three_state]
+    if not cells:
+        raise UsageError("the library has no three-state cell")
+    lines, missed = [], 0
+    for cell in cells:
+        rows, misses = standin.check(kit, arguments.build, cell, arguments.corner, arguments.report, arguments.jobs)
+        lines += [standin.format_row(*row) for row in rows]
+        missed += len(misses)
+        lines.append(f"{cell}: {len(rows) - len(misses)} of {len(rows)} of signoff's points within "
+                     f"{characterise.BOUND_PCT:g}% or {characterise.BOUND_PS:g} ps with the output's own capacitance "
+                     "out of the external load")
+    output = Path(arguments.build) / "reports" / f"standin_{arguments.corner}.txt"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if missed else 0
+
+
 def command_pending(arguments, kit):
     from . import pending
     rows = pending.read(arguments.path)
@@ -212,6 +234,11 @@ def main(argv=None):
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(handler=command_pending, needs_kit=False)
 
+    step = commands.add_parser("standin", help="re-simulate the three-state cells at signoff's arcs points, with the "
+                                               "output's own capacitance out of the external load")
+    step.add_argument("--report", default="build/signoff/effort/report.json", help="signoff's report.json")
+    step.set_defaults(handler=command_standin)
+
     step = commands.add_parser("plots", help="write the datasheets and the error histograms")
     step.set_defaults(handler=command_plots, needs_kit=False)
 
@@ -230,7 +257,7 @@ def main(argv=None):
     except Exception as error:
         name = type(error).__name__
         if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError", "ReportError",
-                    "PlotError", "DigestError", "AssemblyError"):
+                    "PlotError", "DigestError", "AssemblyError", "StandInError"):
             print(f"effort: {error}", file=sys.stderr)
             return 2
         raise

@@ -6,11 +6,15 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from effort.header import capacitance_scale, unit_scale
+from effort.header import THRESHOLDS, UNITS, capacitance_scale, unit_scale
 
 GENERATOR = "effort from ngspice runs"
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# A disabled three-state output is not driven, so its transition is one scalar, zero as in the kit's libraries;
+# OpenSTA warns of a disable group without transitions
+SCALAR = "scalar"
+SCALAR_TABLES = {"three_state_disable": ("rise_transition", "fall_transition")}
 POWER_TABLES = ("rise_power", "fall_power")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = (  # arcs whose tables are indexed by input transition and output load
@@ -32,19 +36,9 @@ RAILS = (  # pg_pin, pg_type, at supply voltage
     ("VNB", "pwell", False),
 )
 
-HEADER_UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
-HEADER_NUMBERS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-    "default_max_transition",
-)
+# The header's units and numbers, as the kit header reader takes them
+HEADER_UNITS = tuple(UNITS)
+HEADER_NUMBERS = (*THRESHOLDS, "slew_derate_from_library", "default_max_transition")
 
 # Our inputs are in ns, pF, pJ and nW
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
@@ -269,8 +263,15 @@ def checked_cell(cell):
         if unknown:
             raise ValueError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
         found = {}
+        scalars = SCALAR_TABLES.get(entry.get("timing_type"), ())
         for key in keys:
-            if entry.get(key) is not None:
+            if entry.get(key) is None:
+                continue
+            if key in scalars:
+                if real(entry[key], f"{where} {key}") != 0.0:
+                    raise ValueError(f"{where}: {key} of a disabled output must be the scalar 0")
+                found[key] = 0.0
+            else:
                 found[key] = table(entry[key], *shape, f"{where} {key}")
         if not found:
             raise ValueError(f"{where}: none of {', '.join(keys)}")
@@ -415,7 +416,11 @@ def write_cell(out, cell, scale):
             if arc["sdf_cond"] is not None:
                 out.string("sdf_cond", arc["sdf_cond"])
             for key in DELAY_TABLES:
-                if key in arc:
+                if key in SCALAR_TABLES.get(arc["timing_type"], ()) and key in arc:
+                    out.open(key, f'"{SCALAR}"')
+                    out.add(f'values ("{text(arc[key] * scale.time)}");')
+                    out.close()
+                elif key in arc:
                     out.table(key, delay_template, index_1, index_2, arc[key], scale.time)
             out.close()
 
@@ -526,6 +531,7 @@ PIN_CONTENT = (
 TIMING_CONTENT = ({"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"}, set(DELAY_TABLES))
 POWER_CONTENT = ({"related_pin", "when"}, set(POWER_TABLES))
 TABLE_CONTENT = ({"index_1", "index_2", "values"}, set())
+SCALAR_CONTENT = ({"values"}, set())
 
 
 def plain(value):
@@ -598,6 +604,12 @@ def read_table(owner, key, factor, grid, where):
     if len(found) > 1:
         raise ValueError(f"{where}: {key} given {len(found)} times")
     at = f"{where} {key}"
+    if found[0].args and plain(found[0].args[0]) == SCALAR:
+        known(found[0], SCALAR_CONTENT, at)
+        values = rows(found[0], "values", at)
+        if len(values) != 1 or len(values[0]) != 1:
+            raise ValueError(f"{at}: a scalar table holds one value")
+        return values[0][0] / factor
     known(found[0], TABLE_CONTENT, at)
     index = []
     for axis_key in ("index_1", "index_2"):

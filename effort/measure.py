@@ -56,8 +56,29 @@ def charge(time, current, start, stop):
     return float(-numpy.trapezoid(numpy.interp(grid, time, current), grid))
 
 
-def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window_end, rising, history=False):
+def excursion_figures(time, out, vdd, input_cross, edge_start, window_end, fraction):
+    """Delay from the input's crossing to the output's move by fraction of the supply from its level at the edge.
+
+    A three-state output that is turned off and pulled towards the opposite rail moves away from its driven level,
+    which need not be a rail; the pull sets the direction. There is no slew, because the move is set by the pull."""
+    if not 0 < fraction < 0.5:
+        raise MeasureError(f"an excursion of {fraction!r} of the supply cannot be measured")
+    before = value_at(time, out, edge_start)
+    rising = before < 0.5 * vdd
+    level = before + fraction * vdd if rising else before - fraction * vdd
+    cross = crossing(time, out, level, rising, edge_start, window_end)
+    if cross is None:
+        return {"switched": True, "rising": rising, "settled": False}
+    return {"switched": True, "rising": rising, "delay": cross - input_cross, "settled": True, "from": before}
+
+
+def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window_end, rising, history=False,
+                 excursion=None, expect=None):
     """Delay, slew and charges of one input edge; outputs that do not switch are reported as such.
+
+    expect gives the level (0 or 1) where an output must end after the edge. Such an output that has not switched
+    and does not stand at that level is not settled, so the caller widens the window: a slow output has not started
+    to move yet. One that already stood there, as after an opposite edge that never moved it, has not switched.
 
     In a history run an output may not have reached its rail when the edge starts, and then only its level is
     reported, because neither a delay nor a 20% to 80% slew of a partial swing is the figure that the study compares."""
@@ -71,6 +92,9 @@ def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window
     figures = {"input_cross": input_cross}
     for pin in outputs:
         out = vectors[pin.lower()]
+        if excursion is not None:
+            figures[pin] = excursion_figures(time, out, vdd, input_cross, edge_start, window_end, excursion)
+            continue
         before = value_at(time, out, edge_start)
         after = value_at(time, out, window_end)
         if history and min(abs(before), abs(vdd - before)) > SETTLE_FRACTION * vdd:
@@ -104,6 +128,11 @@ def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window
         else:
             rail = vdd if before > 0.5 * vdd else 0.0
             result["settled"] = abs(after - rail) <= SETTLE_FRACTION * vdd and abs(before - rail) <= SETTLE_FRACTION * vdd
+            final = (expect or {}).get(pin)
+            if final not in (None, 0, 1):
+                raise MeasureError(f"output {pin} is expected to end at level {final!r}, not 0 or 1")
+            if final is not None and abs(after - final * vdd) > SETTLE_FRACTION * vdd:
+                result["settled"] = False
         figures[pin] = result
     figures["supply_charge"] = charge(time, vectors["i(vvpwr)"], edge_start, window_end)
     figures["input_charge"] = charge(time, vectors[f"i(v{related.lower()})"], edge_start, window_end)
@@ -116,7 +145,8 @@ def tran_figures(vectors, thresholds, spec):
     edges = []
     for edge in spec["edges"]:
         edges.append(edge_figures(vectors, thresholds, spec["related"], spec["outputs"], edge["start"],
-                                  edge["ramp"], edge["end"], edge["rising"], spec.get("history", False)))
+                                  edge["ramp"], edge["end"], edge["rising"], spec.get("history", False),
+                                  spec.get("excursion"), spec.get("expect")))
     return {"edges": edges}
 
 

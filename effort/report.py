@@ -95,6 +95,24 @@ def write(build, corner, output=None):
               "threshold, over that part of the swing, with the output loaded by four times the pin's settled "
               "capacitance, in the first sensitising state of the pin.", "", table(["cell", "pin", "rise (fF)", "fall (fF)"], rows), ""]
 
+    # OFF-STATE CAPACITANCE
+    off = effort.get("off_capacitance")
+    if off is None:
+        raise ReportError(f"figures file {path} has no off_capacitance section")
+    rows = []
+    for cell, pins in off.items():
+        for pin, item in pins.items():
+            states = ", ".join(f"{when} {value['rise'] * 1e15:.3f}/{value['fall'] * 1e15:.3f}"
+                               for when, value in item["states"].items())
+            rows.append([short(cell), pin, f"{item['rise'] * 1e15:.3f}", f"{item['fall'] * 1e15:.3f}", states])
+    if rows:
+        lines += ["Three-state outputs with the driver off", "---------------------------------------", "",
+                  "Charge of a source that drives the output through a full swing, with the driver off, in every "
+                  "input state that turns it off, over the swing. The greatest over the states is written as the "
+                  "pin's rise and fall capacitance, and the load index of the cell's tables is the total net "
+                  "capacitance: the simulated capacitor is the index less this capacitance for the output's edge.",
+                  "", table(["cell", "pin", "rise (fF)", "fall (fF)", "per state, rise/fall (fF)"], rows), ""]
+
     # EFFORT FITS
     rows = []
     for arc in effort["arcs"]:
@@ -149,6 +167,9 @@ def write(build, corner, output=None):
             for edge in ("rise", "fall"):
                 values = {entry["slew"]: entry[name] for entry in per_slew
                           if entry["cell"] == cell and entry["state"] == state and entry["input_edge"] == edge}
+                if not values:
+                    # an enable state is fitted on its enabling edge only
+                    continue
                 rows.append([short(cell), state, edge] + [f"{values[slew]:.2f}" for slew in slews])
         heading = f"{label} against input transition"
         lines += [heading, "-" * len(heading), "",

@@ -240,5 +240,52 @@ def test_single_output_copies_are_rendered_as_before():
                        "nokit/extracted/inv_1.spice", "nokit/models.spice", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
                        ("A",), ("Y",), pin="A", copies=2)
     deck = inverter.render()
-    assert "* the copies are the load\n\nxdut" in deck
+    assert "* the copies are the load\n\n* OUTPUT LEVELS AT THE OPERATING POINT\n* no output set by .ic\n" in deck
+    assert "\n.ic" not in deck and "ic_" not in deck
     assert "ccopy1_y copy1_y 0 {c_y}" in deck
+
+
+# THREE-STATE BENCHES
+BUFFER_PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
+
+
+def buffer_bench(template, **fields):
+    return Session(template, "sky130_fd_sc_hd__ebufn_4", "extracted", Corner("tt_025C_1v80", "tt", VDD, 25.0),
+                   "nokit/extracted/ebufn_4.spice", "nokit/models.spice", BUFFER_PORTS, ("A", "TE_B"), ("Z",),
+                   **fields)
+
+
+def test_enable_bench_sets_the_output_level_by_ic():
+    session = buffer_bench("enable", held=("Z",))
+    deck = session.render({bench.initial_param("Z"): VDD})
+    assert ".ic v(z)={ic_z}" in deck and ".param ic_z=1.800000000e+00" in deck
+    assert "rpull" not in deck
+
+
+def test_disable_bench_pulls_the_output():
+    session = buffer_bench("disable", pulled=("Z",))
+    deck = session.render({bench.pull_param("Z"): VDD})
+    assert "rpull_z z pull_z 10000" in deck and "vpull_z pull_z 0 {vpull_z}" in deck
+    assert ".param vpull_z=1.800000000e+00" in deck and "\n.ic" not in deck
+
+
+def test_held_or_pulled_pin_must_be_an_output():
+    with pytest.raises(ValueError, match="not an output"):
+        buffer_bench("enable", held=("A",)).render()
+    with pytest.raises(ValueError, match="not an output"):
+        buffer_bench("disable", pulled=("TE_B",)).render()
+
+
+def test_three_state_copies_start_at_a_set_level():
+    session = buffer_bench("fanout", pin="TE_B", copies=2, copy_side=(("A", 0),), held=("Z",), copy_output="Z")
+    deck = session.render()
+    assert ".ic v(z)={ic_z}" in deck
+    assert ".ic v(copy0_z)={ic_copies}" in deck and ".ic v(copy1_z)={ic_copies}" in deck
+    assert session.key != buffer_bench("fanout", pin="TE_B", copies=2, copy_side=(("A", 0),), copy_output="Z").key
+
+
+def test_off_state_bench_drives_the_output_as_an_input():
+    session = Session("off_cap", "sky130_fd_sc_hd__ebufn_4", "extracted", Corner("tt_025C_1v80", "tt", VDD, 25.0),
+                      "nokit/extracted/ebufn_4.spice", "nokit/models.spice", BUFFER_PORTS, ("A", "TE_B", "Z"), ())
+    deck = session.render()
+    assert "vz z 0 PWL(" in deck and "\ncz " not in deck

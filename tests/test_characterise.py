@@ -129,3 +129,55 @@ def test_history_entry_refuses_a_later_edge_the_other_way():
     with pytest.raises(characterise.CharacteriseError, match="other way"):
         characterise.history_entry(adder_state(), False, "FO4 h=1", 80e-12, 2e-15, DC_EDGE,
                                    dict(DC_EDGE, rising=False))
+
+
+# OUTPUT LEVELS OF A THREE-STATE OUTPUT AROUND AN EDGE
+def buffer():
+    from effort import logic
+    return logic.load_cells()["sky130_fd_sc_hd__ebufn_4"]
+
+
+@pytest.mark.parametrize("a", [0, 1])
+def test_enabling_edge_starts_at_the_opposite_rail(a):
+    # TE_B falls and turns Z on towards A, so Z stands at the other rail before
+    assert characterise.dc_output_level(buffer(), "Z", {"A": a}, "TE_B", False) == 1 - a
+    assert characterise.final_output_level(buffer(), "Z", {"A": a}, "TE_B", False) == a
+
+
+@pytest.mark.parametrize("a", [0, 1])
+def test_disabling_edge_starts_at_the_driven_level(a):
+    assert characterise.dc_output_level(buffer(), "Z", {"A": a}, "TE_B", True) == a
+    assert characterise.final_output_level(buffer(), "Z", {"A": a}, "TE_B", True) is None
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_driven_output_follows_its_function(rising):
+    assert characterise.dc_output_level(buffer(), "Z", {"TE_B": 0}, "A", rising) == 1 - int(rising)
+    assert characterise.final_output_level(buffer(), "Z", {"TE_B": 0}, "A", rising) == int(rising)
+
+
+@pytest.mark.parametrize("dut, copies", [(1, 0), (0, 1)])
+def test_copies_of_the_enable_pin_start_where_the_dut_output_puts_them(dut, copies):
+    # copies held at A=0: a DUT output at 1 turns them off, so they stand at 1 (opposite to the 0 they go to);
+    # a DUT output at 0 turns them on, so they stand at A, 0
+    assert characterise.copies_dc_level(buffer(), "Z", {"A": 0}, "TE_B", dut) == (1 if dut else 0)
+
+
+def test_output_off_on_both_sides_of_an_edge_fails():
+    with pytest.raises(CharacteriseError, match="off before and after"):
+        characterise.output_level_at(buffer(), "Z", {"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1})
+
+
+@pytest.mark.parametrize("group, level, rising, expected", [
+    ("enable", 1, False, True), ("enable", 0, False, False), ("disable", 1, True, False), ("disable", 0, True, True),
+    ("disable_energy", 1, True, False)])
+def test_output_edge_of_each_three_state_table(group, level, rising, expected):
+    from effort import logic
+    state = next(item for item in logic.enable_states(buffer()) if item.output_level == level)
+    assert characterise.output_rises(state, group, rising) is expected
+
+
+def test_unknown_table_group_fails():
+    from effort import logic
+    with pytest.raises(CharacteriseError, match="unknown table group"):
+        characterise.output_rises(logic.enable_states(buffer())[0], "enabled", True)

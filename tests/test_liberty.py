@@ -342,7 +342,7 @@ def tristate():
             {"pin": "Z", "related_pin": "TE_B", "timing_sense": "positive_unate", "timing_type": "three_state_disable",
              "when": None, "sdf_cond": None,
              "cell_fall": plane(t, c, 0.043, 0.18, 0.9, 0.2),
-             "fall_transition": plane(t, c, 0.012, 0.14, 1.3, 0.3)},
+             "fall_transition": 0.0},
         ],
         "internal_power": [{
             "pin": "Z", "related_pin": "A", "when": "!TE_B",
@@ -633,3 +633,29 @@ def test_cell_without_arcs(tmp_path, header):
     cells[0]["timing"] = []
     with pytest.raises(ValueError, match="sky130_fd_sc_hd__inv_1: no timing"):
         write_library(tmp_path / "bad.lib", LIBRARY, CORNER, header, cells)
+
+
+# A DISABLED OUTPUT'S TRANSITION
+def test_disable_transition_is_a_scalar_zero(tmp_path, header):
+    path = tmp_path / "tristate.lib"
+    write_library(path, LIBRARY, CORNER, header, [tristate()])
+    text = path.read_text()
+    assert 'fall_transition ("scalar") {' in text and 'values ("0");' in text
+    disable = [arc for arc in read_back(path)[0]["timing"] if arc["timing_type"] == "three_state_disable"][0]
+    assert disable["fall_transition"] == 0.0 and isinstance(disable["cell_fall"], list)
+
+
+@pytest.mark.parametrize("value", [0.001, [[0.0] * 3] * 3, "0"])
+def test_disable_transition_other_than_zero_is_refused(tmp_path, header, value):
+    cell = tristate()
+    cell["timing"][2]["fall_transition"] = value
+    with pytest.raises(ValueError, match="fall_transition"):
+        write_library(tmp_path / "tristate.lib", LIBRARY, CORNER, header, [cell])
+
+
+def test_scalar_table_with_two_values_is_refused(tmp_path, header):
+    path = tmp_path / "tristate.lib"
+    write_library(path, LIBRARY, CORNER, header, [tristate()])
+    path.write_text(path.read_text().replace('values ("0");', 'values ("0, 0");'))
+    with pytest.raises(ValueError, match="one value"):
+        read_back(path)

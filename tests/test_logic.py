@@ -465,7 +465,8 @@ BUILDS = Path(__file__).parent / "cases" / "builds"
 
 def test_builds_of_the_package():
     builds = load_builds()
-    assert builds.library == (PREFIX + "inv_1", PREFIX + "a2bb2oi_1", PREFIX + "mux2i_2", PREFIX + "fa_1")
+    assert builds.library == (PREFIX + "inv_1", PREFIX + "a2bb2oi_1", PREFIX + "mux2i_2", PREFIX + "fa_1",
+                              PREFIX + "ebufn_4")
     assert builds.sample == {"tt_025C_1v80": (PREFIX + "inv_1", PREFIX + "mux2i_2")}
     # the build table is no cell
     assert "build" not in load_cells()

@@ -237,3 +237,64 @@ def test_session_recovers_after_giving_up(arc_session):
     result = session.call("run", host.arc_point(spec, 30e-12, 5e-15, 0.5e-9, "load of 5 fF"), thresholds)
     assert result["attempts"] == 1
     assert all(edge["Y"]["switched"] and edge["Y"]["settled"] for edge in result["edges"])
+
+
+# THREE-STATE DISABLE: EXCURSION FROM THE DRIVEN LEVEL
+def disable_figures(output, excursion=0.1):
+    return edge_figures(bench_vectors(output), Thresholds(header(), VDD), "A", ["Y"], EDGE, INPUT_RAMP, WINDOW_END,
+                        True, excursion=excursion)["Y"]
+
+
+@pytest.mark.parametrize("driven, towards", [(1.7, 0.0), (0.1, VDD)])
+def test_disable_delay_is_a_tenth_of_the_supply_from_the_driven_level(driven, towards):
+    # the output leaves its driven level (off the rail because of the pull) at 300 ps and moves 1 mV per ps
+    step = 0.001 if towards > driven else -0.001
+    output = ramp(TIME, [(300 * PS, driven), (1300 * PS, driven + 1000 * step)])
+    result = disable_figures(output)
+    # the input crosses 50% at 125 ps; the excursion of 0.18 V takes 180 ps after 300 ps
+    assert result["delay"] == pytest.approx((480 - 125) * PS, abs=0.01 * PS)
+    assert result["rising"] is (towards > driven) and result["from"] == pytest.approx(driven)
+
+
+@pytest.mark.parametrize("moved, settled", [(0.179, False), (0.181, True)])
+def test_disable_excursion_just_short_of_and_past_the_level(moved, settled):
+    output = ramp(TIME, [(300 * PS, 1.7), (1400 * PS, 1.7 - moved)])
+    result = disable_figures(output)
+    assert result["settled"] is settled and ("delay" in result) is settled
+
+
+@pytest.mark.parametrize("fraction", [0.0, -0.1, 0.5, float("nan")])
+def test_garbled_excursion_fails(fraction):
+    with pytest.raises(MeasureError, match="excursion"):
+        disable_figures(ramp(TIME, [(300 * PS, 1.7), (1300 * PS, 0.7)]), fraction)
+
+
+# AN OUTPUT THAT MUST SWITCH
+def expecting(output, final, history=False):
+    return edge_figures(bench_vectors(output), Thresholds(header(), VDD), "A", ["Y"], EDGE, INPUT_RAMP, WINDOW_END,
+                        True, history=history, expect={"Y": final})["Y"]
+
+
+def test_slow_output_that_has_not_started_is_not_settled():
+    # the output is still at VDD at the end of the window, and must end low
+    output = ramp(TIME, [(1800 * PS, VDD), (1900 * PS, 0.0)])
+    assert expecting(output, 0) == {"switched": False, "settled": False}
+
+
+@pytest.mark.parametrize("end, settled", [(0.021 * VDD, False), (0.019 * VDD, True)])
+def test_output_expected_low_just_short_of_and_at_its_level(end, settled):
+    # the output already stood low and wanders by end: it had not been moved by anything
+    output = ramp(TIME, [(200 * PS, 0.0), (1500 * PS, end)])
+    result = expecting(output, 0)
+    assert result["switched"] is False and result["settled"] is settled
+
+
+def test_history_output_already_at_its_final_level_has_not_switched():
+    output = numpy.zeros_like(TIME)
+    assert expecting(output, 0, history=True) == {"switched": False, "settled": True}
+
+
+@pytest.mark.parametrize("final", [2, -1, 0.5, "1"])
+def test_garbled_expected_level_fails(final):
+    with pytest.raises(MeasureError, match="expected to end"):
+        expecting(numpy.zeros_like(TIME), final)

@@ -22,7 +22,7 @@ def effort_results():
                 for slew in (10e-12, 1.5e-9) for edge in ("rise", "fall")]
     return {"tau": 11e-12, "tau_edges": {"rise": 14e-12, "fall": 8e-12}, "fo4_slew": 78e-12, "fo4_history": [1, 2, 3],
             "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": arcs, "fanout": [check],
-            "per_slew": per_slew, "history": HISTORY, "slew_gaps": SLEW_GAPS,
+            "per_slew": per_slew, "history": HISTORY, "slew_gaps": SLEW_GAPS, "off_capacitance": {},
             "bound": {"pct": 5.0, "ps": 2.0},
             "stats": {"jobs": 8, "transients": 10, "cache_hits": 0, "model_loads": 1, "seconds": 5.0},
             "tree": "0123abc", "cells": [CELL]}
@@ -179,3 +179,28 @@ def test_gap_traced_to_models_only_when_wiring_splits_the_edges_less(tmp_path, r
     output = tmp_path / "out.rst"
     report.write(build, CORNER, output)
     assert ("comes with the device models" in output.read_text()) == traced
+
+
+def test_off_state_capacitance_of_a_three_state_output(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    path = build / "lib" / CORNER / f"effort_{CORNER}.json"
+    results = json.loads(path.read_text())
+    results["off_capacitance"] = {"sky130_fd_sc_hd__ebufn_4": {"Z": {
+        "rise": 8.3e-15, "fall": 8.1e-15,
+        "states": {"!A&TE_B": {"rise": 8.2e-15, "fall": 8.1e-15}, "A&TE_B": {"rise": 8.3e-15, "fall": 8.0e-15}}}}}
+    path.write_text(json.dumps(results))
+    output = tmp_path / "out.rst"
+    report.write(build, CORNER, output)
+    text = output.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("ebufn_4"))
+    assert row.split(None, 4) == ["ebufn_4", "Z", "8.300", "8.100", "!A&TE_B 8.200/8.100, A&TE_B 8.300/8.000"]
+
+
+def test_report_needs_the_off_state_section(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    path = build / "lib" / CORNER / f"effort_{CORNER}.json"
+    results = json.loads(path.read_text())
+    del results["off_capacitance"]
+    path.write_text(json.dumps(results))
+    with pytest.raises(report.ReportError, match="off_capacitance"):
+        report.write(build, CORNER, tmp_path / "out.rst")

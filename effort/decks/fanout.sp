@@ -18,6 +18,9 @@ $sources
 * LOADS
 $loads
 
+* OUTPUT LEVELS AT THE OPERATING POINT
+$initial
+
 xdut $connections $cell
 
 * COPIES

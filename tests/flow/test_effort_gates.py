@@ -17,6 +17,9 @@ def test_every_arc_state_and_edge_fitted_on_both_netlists(effort_results):
     built = effort_results["cells"]
     expected = {(cell, state.key, edge, netlist) for cell in built for state in logic.arc_states(cells[cell])
                 for edge in ("rise", "fall") for netlist in ("extracted", "plain")}
+    # an enable state is fitted on the edge that turns its output on; disable arcs are not fitted
+    expected |= {(cell, state.key, "rise" if state.enable_level else "fall", netlist) for cell in built
+                 for state in logic.enable_states(cells[cell]) for netlist in ("extracted", "plain")}
     fitted = [(arc["cell"], arc["state"], arc["input_edge"], arc["netlist"]) for arc in effort_results["arcs"]]
     assert set(fitted) == expected and len(fitted) == len(expected)
 
