@@ -29,17 +29,17 @@ First review
      - The fanout-copies check played the fit back at h = N·Cin(input edge), while the copies present the pin's capacitance for the output edge. mux2i_2 A0 fall was 6.2% apart and ebufn_4 TE_B enable 10%, so a correct build would fail.
      - high
      - Play the fit back at h = N·C(pin, output edge)/C(pin, input edge).
-     - ``effort.fit.fanout_h`` and its tests. The fanout gate in ``tests/flow/test_effort_gates.py`` runs on every arc state of the first cells, and the planted fault ``summed_input_cap`` is caught by it on mux2i_2 A0. The ebufn_4 TE_B case waits for ebufn_4.
+     - ``effort.fit.fanout_h`` and its tests. The fanout gate in ``tests/flow/test_effort_gates.py`` runs on every arc state of the first cells, and the planted fault ``summed_input_cap`` is caught by it on mux2i_2 A0. ebufn_4 TE_B enable is the inverting case with unequal rise and fall capacitance: a falling TE_B of C(fall) drives copies whose TE_B rises, so h = N·C(rise)/C(fall). Each full build runs it in the fanout gate; the build log and the results report give its figures.
    * - R4
      - A three-state disable measured 50% to 50% on a capacitor never crosses, because Z only leaks.
      - high
      - Separate enable and disable decks. Disable uses a 10 kΩ pull to the opposite rail and a 10% excursion, and is not effort-fitted.
-     - Part not built yet (ebufn_4).
+     - ``effort/decks/enable.sp`` and ``disable.sp``; ``effort.measure.excursion_figures`` with its tests (a move just short of and past 10%, both directions, a garbled fraction). ``tests/flow/test_disable_delay.py`` holds the written disable tables to the hand slope R·ln(V0/(V0 − 0.18 V)) within 5% and to a deck of its own within 2% at a point where the two edges differ by about 40%.
    * - R5
      - OpenSTA adds the driver's own Z capacitance to the net, so an external-only load index reads ebufn_4's tables 24 to 28% slow.
      - high
      - Index ebufn_4's load as total net capacitance and simulate the index less the off-state Z capacitance.
-     - Part not built yet (ebufn_4).
+     - ``tests/flow/test_load_index.py`` shows with OpenSTA's ``report_net`` and ``report_dcalc`` on a one-cell netlist that the driver's Z capacitance is added to the net and that each table is looked up at the total. signoff's arcs check applies the index as external capacitance, so its ebufn_4 delay and slew items stand on ``signoff/pending`` as 'tool:' rows, and ``effort standin`` (``make standin`` in CI) re-simulates every point that signoff reported with Z's capacitance out of the external load, within 5% or 2 ps, as an accuracy gate.
    * - R6
      - Refining every midpoint and centre at 1% or 0.5 ps in two rounds costs about 841 points per arc state.
      - high
@@ -89,7 +89,7 @@ These cases were found by reading the plan and the specification.
      - ebufn_4's load index starts at 0.5 fF while the simulated capacitor is the index less the off-state Z capacitance, so the low columns need a negative capacitor. The case holds: with TE_B high, our extraction of ebufn_4 draws 14.87 fC into Z over a 0 to 1.8 V ramp, which is 8.26 fF (``tests/cases/review/ebufn_4_off_cap.sp`` run with ``ngspice -b`` on ``effort extract sky130_fd_sc_hd__ebufn_4``), so every column of the index below 8.26 fF would need a negative capacitor.
      - high
      - Start ebufn_4's load index at its measured off-state Z capacitance plus 0.5 fF, and raise an error for any negative external load.
-     - Part not built yet (ebufn_4); the case stands on ``signoff/pending``.
+     - ``Characteriser.load_index`` and ``external_load``; an index at or below Z's capacitance is an error. ``tests/flow/test_load_index.py`` checks that the written index starts at the written Z capacitance plus 0.5 fF. The full build measures 9.76 fF rising and 8.83 fF falling as the greater over A low and A high (the review's 8.26 fF is one ramp); the results report gives each state.
 
 Review of the full build and the CI sample
 ------------------------------------------

@@ -14,7 +14,7 @@ Every bench that measures an edge (tables, pin capacitance, FO4 slew, ``max_capa
 
 * Delay runs from the input's 50% crossing to the output's 50% crossing.
 * Slew runs between the 20% and 80% crossings of the output, divided by the slew derate.
-* Each edge has a window sized from the ramp and the expected output slew. An output that has not settled within 2% of its rail by the end of the window is run again with the window doubled, at most twice, and then the build fails.
+* Each edge has a window sized from the ramp and the expected output slew. An output that has not settled within 2% of its rail by the end of the window is run again with the window doubled, at most twice, and then the build fails. The measured output of the arc state must also end at the level that the cell's function gives after the edge: one that has not left its rail by the end of the window has not started yet, and widens the window in the same way. fa_1's SUM needs this, because its 50% delay (about 0.55 ns at h = 1) is longer than the window of a small load; without it the first build with fa_1 stopped with "output did not switch" on B>SUM:A=1,CIN=0 at the least transition of the history study. A three-state output that the edge turns off is not measured at all on that run, because it floats wherever the edge leaves it.
 * The largest time step of a transient is a sixtieth of the output edge expected at the point, which is the table's slope (``default_max_transition`` over ``max_capacitance``) times the load or a tenth of the input ramp, whichever is larger, kept between 0.5 ps and 50 ps. ngspice holds one largest step for a whole run, and the measured output edge is what it must resolve. The estimate is often high, for states faster than the slowest and for cells whose last stage is faster than the load suggests, so it is divided finely. Where a measured output edge spans fewer than twenty steps all the same, the point is run once more with a step of a twentieth of that edge.
 * ngspice runs with one OpenMP thread per instance (``set num_threads=1``). With its default of two, eight workers on eight cores ran about sixty times slower.
 
@@ -66,13 +66,28 @@ Effort fit
 * Each arc state and input edge is driven at the FO4 slew into a load of h·Cin, where Cin is the related pin's capacitance for the input edge. lmfit fits d = τ(g·h + p) at h = 1, 2, 3, 4, 6 and 8, with g > 0 and p ≥ 0.
 * τ is the slope of inv_1's delay against h, where g = 1 by definition, taken as the mean over the rising and the falling output.
 * Playback compares the fit with direct runs at h = 1.5, 2.5, 5 and 7. The worst error must be within 5% or 2 ps, whichever is larger.
-* The fanout check drives N = 2 and 4 real copies of the arc's own related pin, held in the pin's first sensitising state, and compares the delay with the fit at h = N·C(pin, output edge)/C(pin, input edge), within the same bound.
+* The fanout check drives N = 2 and 4 real copies of the arc's own related pin, held in the pin's first sensitising state, and compares the delay with the fit at h = N·C(pin, output edge)/C(pin, input edge), within the same bound. Each output of the cell with arcs from the pin drives a set of copies of its own (fa_1's COUT and SUM), the copies' outputs are nets of their own, the copies' output of that first state carries the load of the pin capacitance bench, and the others the 0.5 fF of an output that is not measured.
 
 Every arc state and edge is fitted twice, on our extraction and on the kit's plain netlist, with the same FO4 slew, τ and h values. Each netlist's own pin capacitance is used in its h. The wiring share of p is p(extracted) less p(plain), and the playback bound holds for both fits. The fit on the extraction is also repeated at each of the grid's ten input transitions, with the training h values only, to show how p takes up the input slope. That repetition is reported and plotted, and it is not a gate.
+
+Three-state outputs
+-------------------
+
+ebufn_4's Z is off while TE_B is high (``three_state : "TE_B"``). Three benches of their own serve it, each in its own worker process:
+
+* Off-state capacitance (``effort/decks/off_cap.sp``): with TE_B high, Z is driven like an input through a full swing at 30 ps, once rising and once falling, with A low and with A high. The charge of Z's source up to a settled end over the swing is Z's capacitance in that state, and the greater over the two states is written as Z's ``rise_capacitance`` and ``fall_capacitance``. The figures of both states are in the results report.
+* Enable (``effort/decks/enable.sp``): ``.ic`` sets Z at the DC operating point, at the rail opposite to the one that the falling TE_B drives it to. The transient then has one TE_B edge, measured 50% to 50% as an arc is. The same bench gives TE_B's rising-edge pin charge and the disable energy, with ``.ic`` at the level that Z is driven to, so that the operating point agrees with the driver.
+* Disable (``effort/decks/disable.sp``): Z is pulled to the opposite rail of its driven level through 10 kΩ, and the transient has one rising TE_B edge. The disable delay runs from TE_B's 50% crossing to the moment Z has moved by 10% of the supply from the level it stood at before the edge. With the pull, that level is off the rail (1.42 V driven high and 0.13 V driven low in a deck run of our extraction), which is why the excursion is taken from it. The delay grows by R·ln(V0/(V0 − 0.18 V)) per unit of net capacitance, V0 being Z's distance from the pull's rail, once the driver is off. ``tests/flow/test_disable_delay.py`` holds the written disable tables to that hand slope within 5% and to a deck of its own at the least transition and least load within 2%, where the two edges differ by about 40% (31.6 ps for 1 to Z, 50.6 ps for 0 to Z in a partial build of 8780923's parent tree; the figures of the full build are in its log). The disable group's ``rise_transition`` and ``fall_transition`` are the scalar 0, because a disabled output is not driven; OpenSTA warns of a disable group without them.
+
+OpenSTA adds the driver's own Z capacitance to the net like any other pin (``report_net`` and ``report_dcalc`` in ``tests/flow/test_load_index.py``, on a one-cell netlist). The load index of every ebufn_4 table is therefore the total net capacitance: the grid starts at Z's off-state capacitance plus 0.5 fF, and the capacitor in the bench is the index less Z's capacitance for the output's edge, so the tables are looked up as they were run. An index at or below that capacitance is an error, never a clipped load. In the effort fit of the A and TE_B enable arcs, Cout is the external load, and Z's own capacitance stays in p. Disable arcs are not fitted, because once the driver is off the delay is set by the pull and not by the cell's effort.
+
+Internal energy of the enable edge is the supply's energy over the edge less leakage and, where Z rises, the CV² of the load index. That index holds Z's own capacitance, which OpenSTA counts in the net's switching power. The disable energy, which Liberty keeps in the same group as the other edge of Z, comes from the enable bench without a pull, less leakage only.
+
+The history study runs the arc states only. After a disable edge Z stays where it was driven, so the enable edge that follows has no swing to compare.
 
 Tables
 ------
 
 Each cell has one grid for every table: 10 input transitions from 10 ps to 1.5 ns (the header's ``default_max_transition``) and 10 loads from 0.5 fF to the cell's ``max_capacitance``, both geometric. ``max_capacitance`` is the load at which the slowest arc state's output slew reaches 1.5 ns at the 10 ps input transition. The centre of every grid cell is then simulated, and where the bilinear interpolation of the grid misses a centre by more than 2.5% or 1 ps, a row and a column are inserted through it. There is one round only.
 
-Each arc state has its own timing group with ``when`` and ``sdf_cond``, and each timing sense has a group without ``when`` that holds, at every table point, the slowest of its states. The delay and the slew of that group at a point both come from the state with the slowest delay there, which is how signoff reads the group. The slew is therefore not the largest slew of the states: where a faster state has the slower output edge, the group's slew lies below that state's slew. In the build of e4b1b20 this reaches 23.2% on mux2i_2 A0 (fall_transition at 1.5 ns and 0.5 fF) and 21.8% on A1, and stays within 1.2% on a2bb2oi_1. The results report lists the figure of every group. Internal power is the energy drawn from VPWR over the edge's window, less the load's CV² for a rising output. Leakage is the supply current at a DC operating point for each input state, and ``cell_leakage_power`` is the mean over the states.
+Each arc state has its own timing group with ``when`` and ``sdf_cond``, and each timing sense has a group without ``when`` that holds, at every table point, the slowest of its states. fa_1's SUM is non-unate in every input, so each of its side states is a group with its own ``when``, and each sense of a pin (positive where the other two inputs are equal, negative where they differ) has its own group without ``when``. The delay and the slew of that group at a point both come from the state with the slowest delay there, which is how signoff reads the group. The slew is therefore not the largest slew of the states: where a faster state has the slower output edge, the group's slew lies below that state's slew. In the build of e4b1b20 this reaches 23.2% on mux2i_2 A0 (fall_transition at 1.5 ns and 0.5 fF) and 21.8% on A1, and stays within 1.2% on a2bb2oi_1. The results report lists the figure of every group. Internal power is the energy drawn from VPWR over the edge's window, less the load's CV² for a rising output. Leakage is the supply current at a DC operating point for each input state, and ``cell_leakage_power`` is the mean over the states.

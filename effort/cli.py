@@ -178,7 +178,7 @@ def command_plots(arguments, kit):
 
 def command_report(arguments, kit):
     from . import report
-    report.write(arguments.build, arguments.corner, arguments.output)
+    report.write(arguments.build, arguments.corner, arguments.output, kit.liberty(arguments.corner))
 
 
 def worker_count(text):
@@ -257,7 +257,7 @@ def main(argv=None):
     except Exception as error:
         name = type(error).__name__
         if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError", "ReportError",
-                    "PlotError", "DigestError", "AssemblyError", "StandInError"):
+                    "PlotError", "DigestError", "AssemblyError", "StandInError", "KitLoadError"):
             print(f"effort: {error}", file=sys.stderr)
             return 2
         raise

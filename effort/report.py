@@ -63,7 +63,45 @@ def kit_medians(build, corner):
     return medians, path
 
 
-def write(build, corner, output=None):
+def three_state_against_kit(build, corner, off, kit_liberty):
+    """Median error of each three-state cell against the kit at equal index and at equal external load."""
+    from . import kitload, liberty
+    path = assemble.library_path(build / "lib", corner)
+    written = {cell["cell"]: cell for cell in liberty.read_back(path)}
+    text = Path(kit_liberty).read_text()
+    rows = []
+    for cell, pins in off.items():
+        if cell not in written:
+            raise ReportError(f"{cell} has an off-state capacitance but is not in {path}")
+        record = written[cell]
+        for pin in pins:
+            ours = {}
+            for arc in record["timing"]:
+                if arc["pin"] == pin and arc["when"] is None and arc["timing_type"] != "three_state_disable":
+                    ours[(arc["related_pin"], arc["timing_type"])] = {
+                        name: {"index_1": record["index_1"], "index_2": record["index_2"], "values": arc[name]}
+                        for name in kitload.TABLES if name in arc}
+            kit_capacitance, kit = kitload.read_cell(text, cell, pin)
+            kit = {key: tables for key, tables in kit.items() if key[1] != "three_state_disable"}
+            capacitance = {"rise": record["pins"][pin]["rise_capacitance"],
+                           "fall": record["pins"][pin]["fall_capacitance"]}
+            index = kitload.errors(ours, kit, capacitance, kit_capacitance, "index")
+            load = kitload.errors(ours, kit, capacitance, kit_capacitance, "load")
+            for name in kitload.TABLES:
+                at_index = [item for item in index if item[1] == name]
+                at_load = [item for item in load if item[1] == name]
+                if at_index:
+                    rows.append([short(cell), pin, name, f"{kitload.median(at_index):.2f}",
+                                 f"{kitload.median(at_load):.2f}", str(len(at_load))])
+            rows.append([short(cell), pin, "all tables", f"{kitload.median(index):.2f}", f"{kitload.median(load):.2f}",
+                         str(len(load))])
+            note = (f"{short(cell)}'s {pin} is {capacitance['rise'] * 1e3:.3f} fF rising and "
+                    f"{capacitance['fall'] * 1e3:.3f} fF falling in our library and {kit_capacitance * 1e3:.3f} fF in "
+                    "the kit's")
+    return rows, note
+
+
+def write(build, corner, output=None, kit_liberty=None):
     build = Path(build)
     path = assemble.figures_path(build / "lib", corner)
     effort = read_json(path, "figures file")
@@ -259,6 +297,23 @@ def write(build, corner, output=None):
               "the kit's value at the same point. A positive signed median means our tables are slower than the "
               "kit's.", "",
               table(["cell", "table", "median |error| (%)", "signed median (%)", "points"], rows), ""]
+    # THREE-STATE OUTPUTS AGAINST THE KIT AT EQUAL EXTERNAL LOAD
+    if off:
+        if kit_liberty is None:
+            raise ReportError("the kit's Liberty is needed to compare the three-state tables at equal external load")
+        rows, note = three_state_against_kit(build, corner, off, kit_liberty)
+        lines += ["Three-state output against the kit at equal external load", "-" * 57, "",
+                  "Both libraries index a three-state output's tables by the total net capacitance and simulate the "
+                  f"index less the output's own capacitance, each with its own figure for it: {note}. signoff's "
+                  "reference check compares the tables at equal index, so there the two sides run different external "
+                  "loads. The second column below compares them at equal external load: at each point of the kit's "
+                  "groups without ``when`` (disable groups excepted), our tables are interpolated at the kit's "
+                  "index less the kit's capacitance plus ours for the table's output edge. The first column is the "
+                  "same computation at equal index. Both read the written library and the kit's tt Liberty; this "
+                  "comparison is reported and gates nothing.", "",
+                  table(["cell", "pin", "table", "median at equal index (%)", "median at equal load (%)", "points"],
+                        rows), ""]
+
     # PULL-UP GAP OF THE UNIT INVERTER
     inverter = "sky130_fd_sc_hd__inv_1"
     signed = {kind: medians[(inverter, kind)][1] for kind in ("cell_rise", "cell_fall")

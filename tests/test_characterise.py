@@ -181,3 +181,51 @@ def test_unknown_table_group_fails():
     from effort import logic
     with pytest.raises(CharacteriseError, match="unknown table group"):
         characterise.output_rises(logic.enable_states(buffer())[0], "enabled", True)
+
+
+# LOAD INDEX OF A THREE-STATE OUTPUT
+def bare_characteriser():
+    from effort import logic
+    runner = characterise.Characteriser.__new__(characterise.Characteriser)
+    runner.specs = logic.load_cells()
+    return runner
+
+
+OFF = {("sky130_fd_sc_hd__ebufn_4", "Z"): {"rise": 9e-15, "fall": 8e-15, "states": {}}}
+
+
+def enable_state(level):
+    from effort import logic
+    return next(state for state in logic.enable_states(buffer()) if state.output_level == level)
+
+
+@pytest.mark.parametrize("level, own", [(1, 9e-15), (0, 8e-15)])
+def test_external_load_is_the_index_less_the_output_capacitance_of_its_edge(level, own):
+    load = bare_characteriser().external_load("sky130_fd_sc_hd__ebufn_4", enable_state(level), "enable", False,
+                                              20e-15, OFF)
+    assert load == pytest.approx(20e-15 - own)
+
+
+@pytest.mark.parametrize("index", [9e-15, 8.999e-15, 5e-15])
+def test_index_not_above_the_output_capacitance_fails(index):
+    with pytest.raises(CharacteriseError, match="not above the off-state capacitance"):
+        bare_characteriser().external_load("sky130_fd_sc_hd__ebufn_4", enable_state(1), "enable", False, index, OFF)
+
+
+def test_index_just_above_the_output_capacitance_is_simulated():
+    load = bare_characteriser().external_load("sky130_fd_sc_hd__ebufn_4", enable_state(1), "enable", False,
+                                              9.001e-15, OFF)
+    assert load == pytest.approx(0.001e-15)
+
+
+def test_load_index_of_a_cell_without_three_state_output_is_the_load():
+    from effort import logic
+    state = logic.arc_states(logic.load_cells()["sky130_fd_sc_hd__inv_1"])[0]
+    assert bare_characteriser().external_load("sky130_fd_sc_hd__inv_1", state, "arc", True, 3e-15, {}) == 3e-15
+
+
+def test_load_index_starts_at_the_greater_output_capacitance():
+    runner = bare_characteriser()
+    least, greatest = runner.load_index("sky130_fd_sc_hd__ebufn_4", {("sky130_fd_sc_hd__ebufn_4", "Z"): 200e-15},
+                                        OFF)
+    assert least == pytest.approx(9.5e-15) and greatest == pytest.approx(209e-15)

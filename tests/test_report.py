@@ -181,19 +181,77 @@ def test_gap_traced_to_models_only_when_wiring_splits_the_edges_less(tmp_path, r
     assert ("comes with the device models" in output.read_text()) == traced
 
 
+def buffer_library(build):
+    """A written library with one ebufn_4 whose Z is 9 fF rising and 8 fF falling, delay 0.1 + 2 * external pF."""
+    from effort import liberty
+    from effort.header import read_header
+    from effort.kit import Kit
+
+    index_1, index_2 = [0.01, 0.3, 1.5], [0.0095, 0.059, 0.209]
+    plane = lambda own: [[0.1 + 2 * (index - own) + 0.01 * i for index in index_2] for i in range(3)]
+    record = {
+        "cell": "sky130_fd_sc_hd__ebufn_4", "area": 16.2656, "index_1": index_1, "index_2": index_2,
+        "pins": {"A": {"direction": "input", "rise_capacitance": 0.0024, "fall_capacitance": 0.0021},
+                 "TE_B": {"direction": "input", "rise_capacitance": 0.0075, "fall_capacitance": 0.0051},
+                 "Z": {"direction": "output", "function": "A", "three_state": "TE_B", "max_capacitance": 0.209,
+                       "max_transition": 1.5, "rise_capacitance": 0.009, "fall_capacitance": 0.008}},
+        "timing": [{"pin": "Z", "related_pin": "A", "timing_sense": "positive_unate", "timing_type": "combinational",
+                    "when": None, "sdf_cond": None, "cell_rise": plane(0.009), "cell_fall": plane(0.008)}],
+        "internal_power": [], "leakage": [{"when": "A", "value": 0.02}], "cell_leakage_power": 0.02}
+    path = build / "lib" / CORNER / f"effort_{CORNER}.lib"
+    liberty.write_library(path, f"effort_{CORNER}", {"name": CORNER, "process": 1.0, "voltage": 1.8,
+                                                      "temperature": 25.0},
+                          read_header(Kit().liberty(CORNER)), [record])
+
+
+KIT_BUFFER = """library (kit) {
+  cell ("sky130_fd_sc_hd__ebufn_4") {
+    pin ("Z") {
+      capacitance : 0.005;
+      timing () {
+        related_pin : "A";
+        timing_type : "combinational";
+        cell_rise ("del") { index_1 ("0.01, 0.3"); index_2 ("0.0055, 0.105"); values ("0.101, 0.3", "0.111, 0.31"); }
+        cell_fall ("del") { index_1 ("0.01, 0.3"); index_2 ("0.0055, 0.105"); values ("0.101, 0.3", "0.111, 0.31"); }
+      }
+    }
+  }
+}
+"""
+
+
 def test_off_state_capacitance_of_a_three_state_output(tmp_path):
     build = make_build(tmp_path, "".join(ROWS) + FALL)
     path = build / "lib" / CORNER / f"effort_{CORNER}.json"
     results = json.loads(path.read_text())
     results["off_capacitance"] = {"sky130_fd_sc_hd__ebufn_4": {"Z": {
-        "rise": 8.3e-15, "fall": 8.1e-15,
-        "states": {"!A&TE_B": {"rise": 8.2e-15, "fall": 8.1e-15}, "A&TE_B": {"rise": 8.3e-15, "fall": 8.0e-15}}}}}
+        "rise": 9e-15, "fall": 8e-15,
+        "states": {"!A&TE_B": {"rise": 8.2e-15, "fall": 8.0e-15}, "A&TE_B": {"rise": 9.0e-15, "fall": 7.9e-15}}}}}
     path.write_text(json.dumps(results))
+    buffer_library(build)
+    kit = tmp_path / "kit.lib"
+    kit.write_text(KIT_BUFFER)
     output = tmp_path / "out.rst"
-    report.write(build, CORNER, output)
+    report.write(build, CORNER, output, kit)
     text = output.read_text()
-    row = next(line for line in text.splitlines() if line.startswith("ebufn_4"))
-    assert row.split(None, 4) == ["ebufn_4", "Z", "8.300", "8.100", "!A&TE_B 8.200/8.100, A&TE_B 8.300/8.000"]
+    row = next(line for line in text.splitlines() if line.startswith("ebufn_4  Z    9.000"))
+    assert row.split(None, 4) == ["ebufn_4", "Z", "9.000", "8.000", "!A&TE_B 8.200/8.000, A&TE_B 9.000/7.900"]
+    # at equal external load both sides give the same delay; at equal index ours runs 4 or 3 fF less load
+    rows = {tuple(line.split()[:3]): line.split()[3:] for line in text.splitlines()
+            if line.startswith("ebufn_4  Z    ") and "fF" not in line and len(line.split()) == 6}
+    cell_rise = rows[("ebufn_4", "Z", "cell_rise")]
+    assert float(cell_rise[1]) == pytest.approx(0.0, abs=0.01) and float(cell_rise[0]) > 2.0
+    assert "9.000 fF rising and 8.000 fF falling in our library and 5.000 fF in the kit's" in text
+
+
+def test_three_state_comparison_needs_the_kit_library(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    path = build / "lib" / CORNER / f"effort_{CORNER}.json"
+    results = json.loads(path.read_text())
+    results["off_capacitance"] = {"sky130_fd_sc_hd__ebufn_4": {"Z": {"rise": 9e-15, "fall": 8e-15, "states": {}}}}
+    path.write_text(json.dumps(results))
+    with pytest.raises(report.ReportError, match="kit's Liberty is needed"):
+        report.write(build, CORNER, tmp_path / "out.rst")
 
 
 def test_report_needs_the_off_state_section(tmp_path):

@@ -1,3 +1,5 @@
+import pytest
+
 from effort import logic
 from effort.characterise import PLAYBACK_H, FANOUT_COPIES
 
@@ -48,5 +50,26 @@ def test_fanout_copies_within_bound(effort_results):
     states = {(arc["cell"], arc["state"]) for arc in effort_results["arcs"] if arc["netlist"] == "extracted"}
     assert {(check["cell"], check["state"]) for check in checks} == states
     assert {check["copies"] for check in checks} == set(FANOUT_COPIES)
+    misses = [describe(check) for check in checks if not check["ok"]]
+    assert not misses, "fanout copies misses:\n" + "\n".join(misses)
+
+
+def test_three_state_enable_is_the_inverting_case_with_unequal_capacitance(build):
+    """ebufn_4 TE_B falls to enable Z, and the copies' TE_B then rises: h = N·C(rise)/C(fall). The library's figures
+    hold it whether ebufn_4 was built here or carried from the full build."""
+    import json
+
+    figures = json.loads((build / "lib" / "tt_025C_1v80" / "effort_tt_025C_1v80.json").read_text())
+    cell = "sky130_fd_sc_hd__ebufn_4"
+    pins = figures["capacitance"][cell]["TE_B"]
+    checks = [check for check in figures["fanout"] if check["cell"] == cell and check["state"].startswith("TE_B>")]
+    assert {check["copies"] for check in checks} == set(FANOUT_COPIES)
+    assert all(not check["input_rising"] for check in checks)
+    # the two capacitances differ by more than the bound, so an h taken from the input edge alone would miss
+    assert pins["rise"] / pins["fall"] > 1.1
+    for check in checks:
+        # with A high Z rises and so does the copies' TE_B; with A low both fall
+        ratio = pins["rise"] / pins["fall"] if check["state"] == "TE_B>Z:A=1" else 1.0
+        assert check["h"] == pytest.approx(check["copies"] * ratio, rel=1e-6)
     misses = [describe(check) for check in checks if not check["ok"]]
     assert not misses, "fanout copies misses:\n" + "\n".join(misses)
