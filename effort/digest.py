@@ -19,6 +19,7 @@ EXCLUDED = (  # modules that only read results or drive commands
     "cache.py",
     "digest.py",
     "assemble.py",
+    "kitload.py",
 )
 KIT_CORNER = "tt_025C_1v80"
 
