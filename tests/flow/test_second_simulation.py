@@ -86,11 +86,16 @@ def test_fit_against_liberty_tables(effort_results, build):
     slew = effort_results["fo4_slew"] * 1e9
     for arc in (arc for arc in effort_results["arcs"] if arc["netlist"] == "extracted"):
         record = json.loads((build / "char" / "tt_025C_1v80" / f"{arc['cell']}.json").read_text())
-        pin = arc["state"].split(">")[0]
-        group = next(item for item in record["timing"] if item["related_pin"] == pin and state_matches(item, arc["state"]))
+        pin, output = arc["state"].split(":")[0].split(">")
+        # a cell with two outputs (fa_1) has groups of the same pin and side state on each
+        group = next(item for item in record["timing"] if item["related_pin"] == pin and item["pin"] == output
+                     and item["timing_type"] != "three_state_disable" and state_matches(item, arc["state"]))
         cin = effort_results["capacitance"][arc["cell"]][pin][arc["input_edge"]]
         name = f"cell_{arc['output_edge']}"
-        lookup = table.interpolate(record["index_1"], record["index_2"], group[name], slew, 4 * cin * 1e12) * 1e-9
+        # a three-state output's index is the total net capacitance: the external load plus the output's own
+        own = record["pins"][output].get(f"{arc['output_edge']}_capacitance", 0.0) \
+            if "three_state" in record["pins"][output] else 0.0
+        lookup = table.interpolate(record["index_1"], record["index_2"], group[name], slew, 4 * cin * 1e12 + own) * 1e-9
         predicted = fit.effort_delay(4, tau, arc["g"], arc["p"])
         assert fit.within(predicted, lookup, 5.0, 2.0), (arc["cell"], arc["state"], arc["input_edge"], predicted, lookup)
 
