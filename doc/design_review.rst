@@ -89,7 +89,7 @@ These cases were found by reading the plan and the specification.
      - ebufn_4's load index starts at 0.5 fF while the simulated capacitor is the index less the off-state Z capacitance, so the low columns need a negative capacitor. The case holds: with TE_B high, our extraction of ebufn_4 draws 14.87 fC into Z over a 0 to 1.8 V ramp, which is 8.26 fF (``tests/cases/review/ebufn_4_off_cap.sp`` run with ``ngspice -b`` on ``effort extract sky130_fd_sc_hd__ebufn_4``), so every column of the index below 8.26 fF would need a negative capacitor.
      - high
      - Start ebufn_4's load index at its measured off-state Z capacitance plus 0.5 fF, and raise an error for any negative external load.
-     - ``Characteriser.load_index`` and ``external_load``; an index at or below Z's capacitance is an error. ``tests/flow/test_load_index.py`` checks that the written index starts at the written Z capacitance plus 0.5 fF. The full build measures 9.76 fF rising and 8.83 fF falling as the greater over A low and A high (the review's 8.26 fF is one ramp); the results report gives each state.
+     - ``Characteriser.load_index`` and ``external_load``; an index at or below Z's capacitance is an error. ``tests/flow/test_load_index.py`` checks that the written index starts at the written Z capacitance plus 0.5 fF. The full build of 8780923 measures 8.24 fF rising with A low, near the review's 8.26 fF, and 9.76 fF rising with A high; the greater over the states, 9.76 fF rising and 8.83 fF falling, is written, and the results report gives each state.
 
 Review of the full build and the CI sample
 ------------------------------------------
