@@ -208,3 +208,20 @@ def read_header(path):
         if lower >= upper:
             raise HeaderError(f"{path}: slew_lower_threshold_pct_{edge} ({lower:g}) is not below slew_upper_threshold_pct_{edge} ({upper:g})")
     return Header(**fields)
+
+
+def cell_text(text, cell):
+    """The text of one cell group of a Liberty file, found by matching its braces, so that one cell is parsed
+    without the rest of a large library."""
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.MULTILINE)
+    if match is None:
+        raise HeaderError(f"no cell {cell} in the library")
+    depth = 0
+    for position in range(match.end() - 1, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start():position + 1]
+    raise HeaderError(f"cell {cell} is never closed in the library")

@@ -5,13 +5,13 @@ output's own capacitance, but each with its own figure for that capacitance. sig
 tables at equal index, so where the two figures differ it compares different external loads. This module compares
 them where the external load is the same: our index is the kit's index less the kit's Z capacitance plus ours, for
 the output edge of the table. The kit's tables are read for the comparison only."""
-import re
 import statistics
 
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from . import table
+from .header import HeaderError, cell_text
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -22,22 +22,6 @@ class KitLoadError(ValueError):
 
 def plain(value):
     return value.value if isinstance(value, EscapedString) else value
-
-
-def cell_text(text, cell):
-    """The text of one cell group of a Liberty file, found by matching its braces."""
-    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.MULTILINE)
-    if match is None:
-        raise KitLoadError(f"no cell {cell} in the kit's library")
-    depth, position = 0, match.end() - 1
-    for position in range(match.end() - 1, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[match.start():position + 1]
-    raise KitLoadError(f"cell {cell} is never closed in the kit's library")
 
 
 def numbers(group, key, where):
@@ -61,6 +45,8 @@ def read_cell(text, cell, pin):
         library = parse_liberty("library (kit) {\n" + cell_text(text, cell) + "\n}\n")
     except LibertyParserError as error:
         raise KitLoadError(f"{cell} in the kit's library does not parse: {error}") from None
+    except HeaderError as error:
+        raise KitLoadError(str(error)) from None
     group = library.get_groups("cell")[0]
     pins = [item for item in group.get_groups("pin") if plain(item.args[0]) == pin]
     if len(pins) != 1:

@@ -11,6 +11,11 @@ from effort.header import THRESHOLDS, UNITS, capacitance_scale, unit_scale
 GENERATOR = "effort from ngspice runs"
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+# Constraint groups of an input pin, each on its own grid of related pin transition (by constrained pin transition)
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width")
+EDGE_TYPES = ("rising_edge", "falling_edge")  # a clock edge to an output: no timing_sense
+FF_KEYS = ("state", "clocked_on", "next_state")
 # A disabled three-state output is not driven, so its transition is one scalar, zero as in the kit's libraries;
 # OpenSTA warns of a disable group without transitions
 SCALAR = "scalar"
@@ -176,6 +181,7 @@ def checked_cell(cell):
     area = real(need("area"), f"{name} area")
     if area <= 0.0:
         raise ValueError(f"{name}: area must be above zero")
+    ff = checked_ff(cell.get("ff"), cell.get("pins"), name)
     index_1 = axis(need("index_1"), f"{name} index_1")
     index_2 = axis(need("index_2"), f"{name} index_2")
     shape = (len(index_1), len(index_2))
@@ -197,6 +203,10 @@ def checked_cell(cell):
         if direction not in DIRECTIONS:
             raise ValueError(f"{where}: direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
         checked = {"direction": direction}
+        if entry.get("clock") is not None:
+            if entry["clock"] is not True or direction != "input":
+                raise ValueError(f"{where}: clock must be True on an input, found {entry['clock']!r}")
+            checked["clock"] = True
         given = [entry.get(key) is not None for key in ("rise_capacitance", "fall_capacitance", "capacitance")]
         if direction != "output" or any(given):
             for key in ("rise_capacitance", "fall_capacitance"):
@@ -223,14 +233,14 @@ def checked_cell(cell):
                     raise ValueError(f"{where}: three_state must be a non-empty string")
                 checked["three_state"] = entry["three_state"]
         unknown = set(entry) - {"direction", "capacitance", "rise_capacitance", "fall_capacitance", "function",
-                                "max_capacitance", "max_transition", "three_state"}
+                                "max_capacitance", "max_transition", "three_state", "clock"}
         if unknown:
             raise ValueError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
         checked_pins[pin] = checked
     for pin, entry in checked_pins.items():
         for key in ("function", "three_state"):
             if key in entry:
-                names_in(entry[key], checked_pins, f"{name} pin {pin} {key}")
+                names_in(entry[key], [*checked_pins, *ff.get("state", ())], f"{name} pin {pin} {key}")
 
     def arc_pins(entry, where):
         pin = entry.get("pin")
@@ -284,12 +294,15 @@ def checked_cell(cell):
             raise ValueError(f"{name} timing[{k}]: expected a dict")
         pin, related = arc_pins(entry, f"{name} timing[{k}]")
         where = f"{name} pin {pin} timing from {related}" + (f" when {entry['when']}" if entry.get("when") else "")
-        if entry.get("timing_sense") not in TIMING_SENSES:
+        if entry.get("timing_type") in EDGE_TYPES:
+            if entry.get("timing_sense") is not None:
+                raise ValueError(f"{where}: a {entry['timing_type']} group takes no timing_sense")
+        elif entry.get("timing_sense") not in TIMING_SENSES:
             raise ValueError(f"{where}: timing_sense {entry.get('timing_sense')!r} is not one of {', '.join(TIMING_SENSES)}")
         if entry.get("timing_type") not in TIMING_TYPES:
             raise ValueError(f"{where}: timing_type {entry.get('timing_type')!r} is not one of {', '.join(TIMING_TYPES)}")
         when, sdf_cond = conditions(entry, where, True)
-        timing.append({"pin": pin, "related_pin": related, "timing_sense": entry["timing_sense"],
+        timing.append({"pin": pin, "related_pin": related, "timing_sense": entry.get("timing_sense"),
                        "timing_type": entry["timing_type"], "when": when, "sdf_cond": sdf_cond,
                        **tables(entry, DELAY_TABLES, where)})
 
@@ -316,8 +329,86 @@ def checked_cell(cell):
         leakage.append({"when": entry["when"], "value": real(entry.get("value"), f"{where} value")})
     cell_leakage = real(need("cell_leakage_power"), f"{name} cell_leakage_power")
 
-    return {"cell": name, "area": area, "index_1": index_1, "index_2": index_2, "pins": checked_pins,
-            "timing": timing, "internal_power": power, "leakage": leakage, "cell_leakage_power": cell_leakage}
+    # constraints and the internal power of input pins, each on a grid of its own
+    constraints = []
+    for k, entry in enumerate(cell.get("constraints") or []):
+        where = f"{name} constraints[{k}]"
+        if not isinstance(entry, dict):
+            raise ValueError(f"{where}: expected a dict")
+        pin, related = entry.get("pin"), entry.get("related_pin")
+        for role, value in (("pin", pin), ("related_pin", related)):
+            if value not in checked_pins or checked_pins[value]["direction"] != "input":
+                raise ValueError(f"{where}: {role} {value!r} is not an input of the cell")
+        kind = entry.get("timing_type")
+        if kind not in CONSTRAINT_TYPES:
+            raise ValueError(f"{where}: timing_type {kind!r} is not one of {', '.join(CONSTRAINT_TYPES)}")
+        if (kind == "min_pulse_width") != (pin == related):
+            raise ValueError(f"{where}: a {kind} group relates {pin} to {related}")
+        unknown = set(entry) - {"pin", "related_pin", "timing_type", "when", "sdf_cond", "index_1", "index_2",
+                                *CONSTRAINT_TABLES}
+        if unknown:
+            raise ValueError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+        when, sdf_cond = conditions(entry, where, True)
+        grid_1 = axis(entry.get("index_1"), f"{where} index_1")
+        grid_2 = axis(entry["index_2"], f"{where} index_2") if entry.get("index_2") is not None else None
+        if (grid_2 is None) != (kind == "min_pulse_width"):
+            raise ValueError(f"{where}: a {kind} table is {'one' if kind == 'min_pulse_width' else 'two'}-dimensional")
+        found = {"pin": pin, "related_pin": related, "timing_type": kind, "when": when, "sdf_cond": sdf_cond,
+                 "index_1": grid_1}
+        if grid_2 is not None:
+            found["index_2"] = grid_2
+        for key in CONSTRAINT_TABLES:
+            if entry.get(key) is None:
+                raise ValueError(f"{where}: no {key}")
+            found[key] = (table(entry[key], len(grid_1), len(grid_2), f"{where} {key}") if grid_2 is not None
+                          else table([entry[key]], 1, len(grid_1), f"{where} {key}")[0])
+        constraints.append(found)
+    pin_power = []
+    for k, entry in enumerate(cell.get("pin_power") or []):
+        where = f"{name} pin_power[{k}]"
+        if not isinstance(entry, dict) or entry.get("pin") not in checked_pins \
+                or checked_pins[entry["pin"]]["direction"] != "input":
+            raise ValueError(f"{where}: expected a dict on an input pin")
+        unknown = set(entry) - {"pin", "when", "index_1", *POWER_TABLES}
+        if unknown:
+            raise ValueError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+        when, _ = conditions(entry, where, False)
+        grid_1 = axis(entry.get("index_1"), f"{where} index_1")
+        found = {"pin": entry["pin"], "when": when, "index_1": grid_1}
+        for key in POWER_TABLES:
+            if entry.get(key) is None:
+                raise ValueError(f"{where}: no {key}")
+            found[key] = table([entry[key]], 1, len(grid_1), f"{where} {key}")[0]
+        pin_power.append(found)
+
+    result = {"cell": name, "area": area, "index_1": index_1, "index_2": index_2, "pins": checked_pins,
+              "timing": timing, "internal_power": power, "leakage": leakage, "cell_leakage_power": cell_leakage}
+    for key, value in (("ff", ff), ("constraints", constraints), ("pin_power", pin_power)):
+        if value:
+            result[key] = value
+    return result
+
+
+def checked_ff(ff, pins, name):
+    """A flip-flop group: two state names that no pin has, clocked_on over the pins, next_state over the pins and
+    the state."""
+    if ff is None:
+        return {}
+    where = f"{name} ff"
+    if not isinstance(ff, dict) or set(ff) != set(FF_KEYS):
+        raise ValueError(f"{where}: expected {', '.join(FF_KEYS)}, found {ff!r}")
+    state = ff["state"]
+    if not isinstance(state, (list, tuple)) or len(state) != 2 or len(set(state)) != 2 \
+            or not all(isinstance(item, str) and IDENTIFIER.fullmatch(item) for item in state):
+        raise ValueError(f"{where}: state must be two different identifiers, found {state!r}")
+    pin_names = list(pins) if isinstance(pins, dict) else []
+    if set(state) & set(pin_names):
+        raise ValueError(f"{where}: state {state!r} names a pin")
+    for key, names in (("clocked_on", pin_names), ("next_state", pin_names + list(state))):
+        if not isinstance(ff[key], str) or not ff[key].strip():
+            raise ValueError(f"{where}: {key} must be a non-empty string")
+        names_in(ff[key], names, f"{where} {key}")
+    return {"state": list(state), "clocked_on": ff["clocked_on"], "next_state": ff["next_state"]}
 
 
 # WRITING
@@ -344,9 +435,11 @@ class Lines:
         self.add("}")
 
     def table(self, name, template, index_1, index_2, values, scale):
+        """A table on its template; a one-dimensional one has no index_2 and one row of values."""
         self.open(name, f'"{template}"')
         self.add(f"index_1 ({quoted(index_1)});")
-        self.add(f"index_2 ({quoted(index_2)});")
+        if index_2 is not None:
+            self.add(f"index_2 ({quoted(index_2)});")
         rows = [quoted(value * scale for value in row) for row in values]
         if len(rows) == 1:
             self.add(f"values ({rows[0]});")
@@ -386,10 +479,17 @@ def write_cell(out, cell, scale):
         out.string("pg_type", kind)
         out.string("voltage_name", rail)
         out.close()
+    if "ff" in cell:
+        out.open("ff", ",".join(f'"{name}"' for name in cell["ff"]["state"]))
+        out.string("clocked_on", cell["ff"]["clocked_on"])
+        out.string("next_state", cell["ff"]["next_state"])
+        out.close()
 
     for pin, entry in cell["pins"].items():
         out.open("pin", f'"{pin}"')
         out.string("direction", entry["direction"])
+        if entry.get("clock"):
+            out.string("clock", "true")
         out.string("related_power_pin", "VPWR")
         out.string("related_ground_pin", "VGND")
         if "rise_capacitance" in entry:
@@ -409,7 +509,8 @@ def write_cell(out, cell, scale):
         for arc in without_when_first(arc for arc in cell["timing"] if arc["pin"] == pin):
             out.open("timing")
             out.string("related_pin", arc["related_pin"])
-            out.string("timing_sense", arc["timing_sense"])
+            if arc["timing_sense"] is not None:
+                out.string("timing_sense", arc["timing_sense"])
             out.string("timing_type", arc["timing_type"])
             if arc["when"] is not None:
                 out.string("when", arc["when"])
@@ -433,16 +534,44 @@ def write_cell(out, cell, scale):
                 if key in arc:
                     out.table(key, power_template, index_1, index_2, arc[key], scale.energy)
             out.close()
+
+        for arc in without_when_first(arc for arc in cell.get("constraints", ()) if arc["pin"] == pin):
+            out.open("timing")
+            out.string("related_pin", arc["related_pin"])
+            out.string("timing_type", arc["timing_type"])
+            if arc["when"] is not None:
+                out.string("when", arc["when"])
+            if arc["sdf_cond"] is not None:
+                out.string("sdf_cond", arc["sdf_cond"])
+            grid_1 = [value * scale.time for value in arc["index_1"]]
+            grid_2 = [value * scale.time for value in arc["index_2"]] if "index_2" in arc else None
+            for key in CONSTRAINT_TABLES:
+                out.table(key, constraint_template_name(len(grid_1), grid_2 and len(grid_2)), grid_1, grid_2,
+                          arc[key] if grid_2 else [arc[key]], scale.time)
+            out.close()
+
+        for arc in without_when_first(arc for arc in cell.get("pin_power", ()) if arc["pin"] == pin):
+            out.open("internal_power")
+            if arc["when"] is not None:
+                out.string("when", arc["when"])
+            grid_1 = [value * scale.time for value in arc["index_1"]]
+            for key in POWER_TABLES:
+                out.table(key, f"power_template_{len(grid_1)}", grid_1, None, [arc[key]], scale.energy)
+            out.close()
         out.close()
     out.close()
 
 
+def constraint_template_name(rows, columns=None):
+    return f"constraint_template_{rows}x{columns}" if columns else f"constraint_template_{rows}"
+
+
 def write_template(out, group, name, variables, shape):
     out.open(group, f'"{name}"')
-    out.string("variable_1", variables[0])
-    out.string("variable_2", variables[1])
-    out.add(f"index_1 ({quoted(range(1, shape[0] + 1))});")
-    out.add(f"index_2 ({quoted(range(1, shape[1] + 1))});")
+    for number, variable in enumerate(variables, 1):
+        out.string(f"variable_{number}", variable)
+    for number, size in enumerate(shape, 1):
+        out.add(f"index_{number} ({quoted(range(1, size + 1))});")
     out.close()
 
 
@@ -500,6 +629,17 @@ def write_library(path, name, corner, header, cells, comment_lines=()):
     for shape in power_shapes:
         write_template(out, "power_lut_template", template_names(shape)[1],
                        ("input_transition_time", "total_output_net_capacitance"), shape)
+    constraint_shapes = sorted({(len(arc["index_1"]), len(arc.get("index_2", ()))) for c in cells
+                                for arc in c.get("constraints", ())})
+    for rows, columns in constraint_shapes:
+        if columns:
+            write_template(out, "lu_table_template", constraint_template_name(rows, columns),
+                           ("related_pin_transition", "constrained_pin_transition"), (rows, columns))
+        else:
+            write_template(out, "lu_table_template", constraint_template_name(rows), ("related_pin_transition",),
+                           (rows,))
+    for rows in sorted({len(arc["index_1"]) for c in cells for arc in c.get("pin_power", ())}):
+        write_template(out, "power_lut_template", f"power_template_{rows}", ("input_transition_time",), (rows,))
 
     for cell in cells:
         write_cell(out, cell, scale)
@@ -520,17 +660,20 @@ LIBRARY_CONTENT = (
      "nom_temperature", "nom_voltage", "voltage_map", "default_operating_conditions"},
     {"operating_conditions", "lu_table_template", "power_lut_template", "cell"},
 )
-CELL_CONTENT = ({"area", "cell_leakage_power"}, {"leakage_power", "pg_pin", "pin"})
+CELL_CONTENT = ({"area", "cell_leakage_power"}, {"leakage_power", "pg_pin", "pin", "ff"})
+FF_CONTENT = ({"clocked_on", "next_state"}, set())
 RAIL_CONTENT = ({"pg_type", "voltage_name"}, set())
 LEAKAGE_CONTENT = ({"when", "value"}, set())
 PIN_CONTENT = (
     {"direction", "related_power_pin", "related_ground_pin", "capacitance", "rise_capacitance", "fall_capacitance",
-     "function", "three_state", "max_capacitance", "max_transition"},
+     "function", "three_state", "max_capacitance", "max_transition", "clock"},
     {"timing", "internal_power"},
 )
-TIMING_CONTENT = ({"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"}, set(DELAY_TABLES))
+TIMING_CONTENT = ({"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
+                  set(DELAY_TABLES) | set(CONSTRAINT_TABLES))
 POWER_CONTENT = ({"related_pin", "when"}, set(POWER_TABLES))
 TABLE_CONTENT = ({"index_1", "index_2", "values"}, set())
+LINE_CONTENT = ({"index_1", "values"}, set())
 SCALAR_CONTENT = ({"values"}, set())
 
 
@@ -597,6 +740,20 @@ def rows(group, key, where):
     return numbers(value, f"{where} {key}")
 
 
+def read_line(owner, key, factor, where):
+    """A one-dimensional table: its index and its row of values."""
+    found = owner.get_groups(key)
+    if len(found) != 1:
+        raise ValueError(f"{where}: {key} given {len(found)} times")
+    at = f"{where} {key}"
+    known(found[0], LINE_CONTENT, at)
+    points = rows(found[0], "index_1", at)
+    values = rows(found[0], "values", at)
+    if len(points) != 1 or len(values) != 1 or len(values[0]) != len(points[0]):
+        raise ValueError(f"{at}: a one-dimensional table needs one index and one row of as many values")
+    return list(points[0]), [value / factor for value in values[0]]
+
+
 def read_table(owner, key, factor, grid, where):
     found = owner.get_groups(key)
     if not found:
@@ -632,6 +789,10 @@ def read_pin(pin_group, scale, where):
         if string(pin_group, key, where) != rail:
             raise ValueError(f"{where}: {key} is not {rail}, the only rail that the writer gives")
     entry = {"direction": string(pin_group, "direction", where)}
+    if pin_group.get_attributes("clock"):
+        if string(pin_group, "clock", where) != "true":
+            raise ValueError(f"{where}: clock is written only as true")
+        entry["clock"] = True
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
         if pin_group.get_attributes(key):
             entry[key] = number(pin_group, key, where) / scale.capacitance
@@ -656,7 +817,7 @@ def read_cell(group, scale, where):
     if rails != [(rail, kind, rail) for rail, kind, _ in RAILS]:
         raise ValueError(f"{at}: pg_pin groups {rails} are not the ones that the writer gives every cell")
 
-    grid, pins, timing, power = {}, {}, [], []
+    grid, pins, timing, power, constraints, pin_power = {}, {}, [], [], [], []
     for pin_group in group.get_groups("pin"):
         pin = group_name(pin_group, f"{at} pin")
         where_pin = f"{at} pin {pin}"
@@ -665,9 +826,14 @@ def read_cell(group, scale, where):
         pins[pin] = read_pin(pin_group, scale, where_pin)
         for arc_group in pin_group.get_groups("timing"):
             known(arc_group, TIMING_CONTENT, f"{where_pin} timing")
+            kind = string(arc_group, "timing_type", where_pin)
+            if kind in CONSTRAINT_TYPES:
+                constraints.append(read_constraint(arc_group, pin, kind, scale, where_pin))
+                continue
             arc = {"pin": pin, "related_pin": string(arc_group, "related_pin", where_pin),
-                   "timing_sense": string(arc_group, "timing_sense", where_pin),
-                   "timing_type": string(arc_group, "timing_type", where_pin),
+                   "timing_sense": optional(arc_group, "timing_sense", where_pin) if kind in EDGE_TYPES
+                   else string(arc_group, "timing_sense", where_pin),
+                   "timing_type": kind,
                    "when": optional(arc_group, "when", where_pin),
                    "sdf_cond": optional(arc_group, "sdf_cond", where_pin)}
             for key in DELAY_TABLES:
@@ -677,6 +843,14 @@ def read_cell(group, scale, where):
             timing.append(arc)
         for arc_group in pin_group.get_groups("internal_power"):
             known(arc_group, POWER_CONTENT, f"{where_pin} internal_power")
+            if pins[pin]["direction"] == "input":
+                # an input pin's own energy, against its input transition
+                entry = {"pin": pin, "when": optional(arc_group, "when", where_pin)}
+                for key in POWER_TABLES:
+                    entry["index_1"], entry[key] = read_line(arc_group, key, scale.energy, f"{where_pin} power")
+                entry["index_1"] = [value / scale.time for value in entry["index_1"]]
+                pin_power.append(entry)
+                continue
             arc = {"pin": pin, "related_pin": string(arc_group, "related_pin", where_pin),
                    "when": optional(arc_group, "when", where_pin)}
             for key in POWER_TABLES:
@@ -691,7 +865,7 @@ def read_cell(group, scale, where):
     for leak in group.get_groups("leakage_power"):
         known(leak, LEAKAGE_CONTENT, f"{at} leakage_power")
         leakage.append({"when": string(leak, "when", at), "value": number(leak, "value", at) / scale.leakage})
-    return {
+    result = {
         "cell": name,
         "area": number(group, "area", at),
         "index_1": [value / scale.time for value in grid["index"][0]],
@@ -702,6 +876,39 @@ def read_cell(group, scale, where):
         "leakage": leakage,
         "cell_leakage_power": number(group, "cell_leakage_power", at) / scale.leakage,
     }
+    ff = group.get_groups("ff")
+    if len(ff) > 1:
+        raise ValueError(f"{at}: ff given {len(ff)} times")
+    if ff:
+        known(ff[0], FF_CONTENT, f"{at} ff")
+        result["ff"] = {"state": [plain(item) for item in ff[0].args],
+                        "clocked_on": string(ff[0], "clocked_on", f"{at} ff"),
+                        "next_state": string(ff[0], "next_state", f"{at} ff")}
+    if constraints:
+        result["constraints"] = constraints
+    if pin_power:
+        result["pin_power"] = pin_power
+    return result
+
+
+def read_constraint(group, pin, kind, scale, where):
+    """A constraint group on its own grid: one-dimensional for min_pulse_width, else two."""
+    entry = {"pin": pin, "related_pin": string(group, "related_pin", where), "timing_type": kind,
+             "when": optional(group, "when", where), "sdf_cond": optional(group, "sdf_cond", where)}
+    if group.get_attributes("timing_sense"):
+        raise ValueError(f"{where}: a {kind} group takes no timing_sense")
+    for key in CONSTRAINT_TABLES:
+        if kind == "min_pulse_width":
+            index_1, entry[key] = read_line(group, key, scale.time, where)
+            entry["index_1"] = [value / scale.time for value in index_1]
+            continue
+        own = {}
+        entry[key] = read_table(group, key, scale.time, own, where)
+        if entry[key] is None:
+            raise ValueError(f"{where}: no {key}")
+        entry["index_1"] = [value / scale.time for value in own["index"][0]]
+        entry["index_2"] = [value / scale.time for value in own["index"][1]]
+    return entry
 
 
 def read_back(path):

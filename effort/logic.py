@@ -8,7 +8,8 @@ CELLS_FILE = Path(__file__).with_name("cells.toml")
 PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 SENSES = ("positive_unate", "negative_unate")
 EDGES = ("rise", "fall")
-CELL_KEYS = ("inputs", "outputs", "three_state")
+CELL_KEYS = ("inputs", "outputs", "three_state", "ff")
+FF_KEYS = ("state", "clocked_on", "next_state")  # a flip-flop group in Liberty's own names
 BUILD_TABLE = "build"  # not a cell: the cells of the full build and of each corner's CI sample
 BUILD_KEYS = ("library", "sample")
 
@@ -200,23 +201,52 @@ class Cell:
     outputs: dict  # pin -> function text
     three_state: dict = field(default_factory=dict)  # pin -> text that is true when the pin is off
     source: str | None = field(default=None, compare=False)
+    ff: dict = field(default_factory=dict)  # state (the two variables), clocked_on and next_state texts
 
     def __post_init__(self):
         object.__setattr__(self, "inputs", tuple(self.inputs))
         object.__setattr__(self, "outputs", dict(self.outputs))
         object.__setattr__(self, "three_state", dict(self.three_state))
+        object.__setattr__(self, "ff", dict(self.ff))
         self._check()
 
     def __hash__(self):
-        return hash((self.name, self.inputs, tuple(self.outputs.items()), tuple(self.three_state.items())))
+        return hash((self.name, self.inputs, tuple(self.outputs.items()), tuple(self.three_state.items()),
+                     tuple((key, tuple(value) if isinstance(value, list) else value) for key, value in self.ff.items())))
 
     def place(self, pin=None):
         return _place(self.source, self.name, pin)
 
+    @property
+    def state_names(self):
+        """The flip-flop's state variable and its complement, as Liberty's ff group names them."""
+        return tuple(self.ff.get("state", ()))
+
     def function(self, pin):
         if pin not in self.outputs:
             _fail(self.place(), f"no output {pin}")
-        return parse(self.outputs[pin], self.inputs, self.place(pin))
+        return parse(self.outputs[pin], self.inputs + self.state_names, self.place(pin))
+
+    def ff_expression(self, key):
+        """clocked_on over the inputs, or next_state over the inputs and the state (an enable flop keeps IQ)."""
+        if key not in ("clocked_on", "next_state") or not self.ff:
+            _fail(self.place(), f"no flip-flop {key}")
+        names = self.inputs + (self.state_names if key == "next_state" else ())
+        return parse(self.ff[key], names, self.place(key))
+
+    def is_sequential(self, pin):
+        """Whether an output follows the flip-flop's state rather than the inputs alone."""
+        function = self.function(pin)
+        names = self.inputs + self.state_names
+        return any(depends_on(function, names, name) for name in self.state_names)
+
+    def state_assignment(self, level):
+        """The state variables at one level of the first."""
+        first, second = self.state_names
+        return {first: level, second: 1 - level}
+
+    def _check_ff(self, pins):
+        _check_ff_group(self, pins)
 
     def off_expression(self, pin):
         if pin not in self.three_state:
@@ -233,11 +263,19 @@ class Cell:
             seen.add(pin)
         if not self.outputs:
             _fail(self.place(), "cell has no outputs")
+        if self.ff:
+            self._check_ff(seen)
 
         used = set()
+        for key in ("clocked_on", "next_state") if self.ff else ():
+            names = self.inputs + (self.state_names if key == "next_state" else ())
+            used.update(name for name in self.inputs if depends_on(self.ff_expression(key), names, name))
         for pin in self.outputs:
             function = self.function(pin)
-            used.update(name for name in self.inputs if depends_on(function, self.inputs, name))
+            names = self.inputs + self.state_names
+            if self.ff and any(depends_on(function, names, name) for name in self.inputs):
+                _fail(self.place(pin), "an output of a flip-flop follows its state only")
+            used.update(name for name in self.inputs if depends_on(function, names, name))
         for pin in self.three_state:
             if pin not in self.outputs:
                 _fail(self.place(pin), "three_state names a pin that is not an output")
@@ -249,6 +287,29 @@ class Cell:
         for pin in self.inputs:
             if pin not in used:
                 _fail(self.place(pin), "input drives no output")
+
+
+def _check_ff_group(cell, pins):
+    """The ff group: two state variables that no pin is named, a clock and a next state over the inputs."""
+    unknown = set(cell.ff) - set(FF_KEYS)
+    if unknown:
+        _fail(cell.place(), f"ff has unknown keys {sorted(unknown)}")
+    missing = [key for key in FF_KEYS if key not in cell.ff]
+    if missing:
+        _fail(cell.place(), f"ff has no {', '.join(missing)}")
+    names = cell.ff["state"]
+    if not isinstance(names, (list, tuple)) or len(names) != 2 or len(set(names)) != 2 \
+            or not all(isinstance(name, str) and PIN_NAME.match(name) for name in names):
+        _fail(cell.place(), f"ff state must be two different names, found {names!r}")
+    for name in names:
+        if name in pins:
+            _fail(cell.place(), f"ff state {name} is also a pin")
+    for key in ("clocked_on", "next_state"):
+        if not isinstance(cell.ff[key], str):
+            _fail(cell.place(), f"ff {key} {cell.ff[key]!r} is not a string")
+        cell.ff_expression(key)
+    if not any(cell.is_sequential(pin) for pin in cell.outputs):
+        _fail(cell.place(), "no output follows the ff state")
 
 
 def _cell_at_line(text, line):
@@ -300,7 +361,10 @@ def load_cells(path=None):
             for pin, function in pins.items():
                 if not isinstance(function, str):
                     _fail(_place(path, name, pin), f"{key} entry {function!r} is not a string")
-        cells[name] = Cell(name, tuple(inputs), table.get("outputs", {}), table.get("three_state", {}), str(path))
+        ff = table.get("ff", {})
+        if not isinstance(ff, dict):
+            _fail(place, "ff must be a table of state, clocked_on and next_state")
+        cells[name] = Cell(name, tuple(inputs), table.get("outputs", {}), table.get("three_state", {}), str(path), ff)
     return cells
 
 
@@ -422,6 +486,9 @@ def arc_states(cell):
     """One state per output, input and side assignment in which the output follows or inverts the input."""
     states = []
     for pin in cell.outputs:
+        if cell.ff and cell.is_sequential(pin):
+            # a flip-flop's output changes on the clock edge: its arcs are not combinational
+            continue
         function = cell.function(pin)
         off = cell.off_expression(pin)
         for related_pin in cell.inputs:
@@ -481,22 +548,33 @@ def pin_sense(states):
 
 
 def input_states(cell):
-    """Every input assignment with its when text and output levels, for leakage."""
+    """Every input assignment with its when text and output levels, for leakage.
+
+    A flip-flop's states also cover both levels of its state variable, and their when texts name the outputs that
+    follow it, as Liberty's leakage groups do ("CLK&D&!Q")."""
     states = []
     offs = {pin: cell.off_expression(pin) for pin in cell.outputs}
     functions = {pin: cell.function(pin) for pin in cell.outputs}
+    held = [{}] if not cell.ff else [cell.state_assignment(level) for level in (0, 1)]
     for assignment in _assignments(cell.inputs):
-        side = tuple(assignment.items())
-        outputs = {}
-        for pin, function in functions.items():
-            off = offs[pin]
-            outputs[pin] = None if off is not None and evaluate(off, assignment) else evaluate(function, assignment)
-        states.append({
-            "assignment": assignment,
-            "when": when_text(side),
-            "sdf_cond": sdf_cond_text(side),
-            "outputs": outputs,  # None where a three-state output is off
-        })
+        for state in held:
+            levels = {**assignment, **state}
+            outputs = {}
+            for pin, function in functions.items():
+                off = offs[pin]
+                outputs[pin] = None if off is not None and evaluate(off, assignment) else evaluate(function, levels)
+            side = tuple(assignment.items())
+            if state:
+                side += tuple((pin, outputs[pin]) for pin in cell.outputs if cell.is_sequential(pin))
+            entry = {
+                "assignment": assignment,
+                "when": when_text(side),
+                "sdf_cond": sdf_cond_text(side),
+                "outputs": outputs,  # None where a three-state output is off
+            }
+            if state:
+                entry["state"] = state
+            states.append(entry)
     return states
 
 

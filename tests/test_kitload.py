@@ -1,6 +1,7 @@
 import pytest
 
 from effort import kitload
+from effort.header import HeaderError, cell_text
 from effort.kitload import KitLoadError
 
 # A kit-like cell: Z's capacitance 0.005 pF; delay = 0.1 + 2 * external load (pF), independent of slew
@@ -58,16 +59,18 @@ def ours(own):
 
 
 def test_cell_group_is_found_by_its_braces():
-    text = kitload.cell_text(kit_text(), "sky130_fd_sc_hd__ebufn_4")
+    text = cell_text(kit_text(), "sky130_fd_sc_hd__ebufn_4")
     assert text.startswith('    cell ("sky130_fd_sc_hd__ebufn_4")') and text.endswith("}")
     assert "inv_2" not in text
 
 
 def test_missing_or_unclosed_cell_fails():
+    with pytest.raises(HeaderError, match="no cell"):
+        cell_text(kit_text(), "sky130_fd_sc_hd__nokit_1")
+    with pytest.raises(HeaderError, match="never closed"):
+        cell_text(kit_text()[:-8], "sky130_fd_sc_hd__ebufn_4")
     with pytest.raises(KitLoadError, match="no cell"):
-        kitload.cell_text(kit_text(), "sky130_fd_sc_hd__nokit_1")
-    with pytest.raises(KitLoadError, match="never closed"):
-        kitload.cell_text(kit_text()[:-8], "sky130_fd_sc_hd__ebufn_4")
+        kitload.read_cell(kit_text(), "sky130_fd_sc_hd__nokit_1", "Z")
 
 
 def test_groups_without_when_and_the_capacitance_are_read():

@@ -461,7 +461,8 @@ def test_kept_capacitance_must_be_the_mean(tmp_path, header):
 @pytest.mark.parametrize("old, new, message", [
     ('cell ("sky130_fd_sc_hd__inv_1") {\n', 'cell ("sky130_fd_sc_hd__inv_1") {\n        dont_use : true;\n',
      "dont_use"),
-    ('direction : "input";\n', 'direction : "input";\n            clock : true;\n', "clock"),
+    ('direction : "input";\n', 'direction : "input";\n            clock : "false";\n', "clock is written only as true"),
+    ('direction : "input";\n', 'direction : "input";\n            is_pad : true;\n', "is_pad"),
     ('timing_type : "combinational";\n', 'timing_type : "combinational";\n                fpga_arc : "x";\n',
      "fpga_arc"),
     ('related_power_pin : "VPWR";', 'related_power_pin : "VPB";', "related_power_pin is not VPWR"),
@@ -659,3 +660,94 @@ def test_scalar_table_with_two_values_is_refused(tmp_path, header):
     path.write_text(path.read_text().replace('values ("0");', 'values ("0, 0");'))
     with pytest.raises(ValueError, match="one value"):
         read_back(path)
+
+
+# A FLIP-FLOP
+FLOP_T = [0.01, 0.1, 1.5]
+FLOP_C = [0.0005, 0.01, 0.16]
+CONSTRAINT_CLK = [0.01, 0.5, 1.5]
+CONSTRAINT_D = [0.01, 0.3, 1.5]
+
+
+def flop():
+    t, c = FLOP_T, FLOP_C
+    constraint = lambda base, per_clk, per_d: [[round(base + per_clk * a + per_d * b + 0.01 * a * b, 7)
+                                                for b in CONSTRAINT_D] for a in CONSTRAINT_CLK]
+    return {
+        "cell": "sky130_fd_sc_hd__dfxtp_1",
+        "area": 20.0192,
+        "index_1": t,
+        "index_2": c,
+        "ff": {"state": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"},
+        "pins": {
+            "CLK": {"direction": "input", "clock": True, "rise_capacitance": 0.00187, "fall_capacitance": 0.00171},
+            "D": {"direction": "input", "rise_capacitance": 0.00167, "fall_capacitance": 0.00168},
+            "Q": {"direction": "output", "function": "IQ", "max_capacitance": 0.162, "max_transition": 1.5},
+        },
+        "timing": [
+            {"pin": "Q", "related_pin": "CLK", "timing_sense": None, "timing_type": "rising_edge",
+             "when": None, "sdf_cond": None,
+             "cell_rise": plane(t, c, 0.28, 0.21, 5.1, 0.7), "rise_transition": plane(t, c, 0.03, 0.02, 9.8, 1.1),
+             "cell_fall": plane(t, c, 0.31, 0.24, 3.9, 0.4), "fall_transition": plane(t, c, 0.025, 0.018, 6.1, 0.9)},
+        ],
+        "constraints": [
+            {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "when": None, "sdf_cond": None,
+             "index_1": CONSTRAINT_CLK, "index_2": CONSTRAINT_D,
+             "rise_constraint": constraint(0.08, -0.02, 0.21), "fall_constraint": constraint(0.15, -0.03, 0.27)},
+            {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "when": None, "sdf_cond": None,
+             "index_1": CONSTRAINT_CLK, "index_2": CONSTRAINT_D,
+             "rise_constraint": constraint(-0.04, 0.05, -0.11), "fall_constraint": constraint(-0.07, 0.09, -0.16)},
+            {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "when": None, "sdf_cond": None,
+             "index_1": CONSTRAINT_CLK, "rise_constraint": [0.21, 0.33, 0.61], "fall_constraint": [0.19, 0.3, 0.57]},
+        ],
+        "internal_power": [{"pin": "Q", "related_pin": "CLK", "when": None,
+                            "rise_power": plane(t, c, 0.0091, 0.0011, 0.011, 0.002),
+                            "fall_power": plane(t, c, 0.0087, 0.0013, 0.008, 0.001)}],
+        "pin_power": [{"pin": "CLK", "when": None, "index_1": FLOP_T,
+                       "rise_power": [0.0021, 0.0023, 0.0031], "fall_power": [0.0033, 0.0035, 0.0042]},
+                      {"pin": "D", "when": None, "index_1": FLOP_T,
+                       "rise_power": [0.0011, 0.0012, 0.0017], "fall_power": [0.0009, 0.001, 0.0016]}],
+        "leakage": [{"when": "!CLK&!D&!Q", "value": 0.0081}, {"when": "CLK&D&Q", "value": 0.0084}],
+        "cell_leakage_power": 0.00825,
+    }
+
+
+def test_flop_round_trip_and_tools_read_it(tmp_path, header):
+    path = tmp_path / "flop.lib"
+    write_library(path, LIBRARY, CORNER, header, [flop()])
+    text = path.read_text()
+    assert 'ff ("IQ","IQ_N") {' in text and 'clock : "true";' in text
+    assert "constraint_template_3x3" in text and "constraint_template_3" in text and "power_template_3" in text
+    cell = flop()
+    expected = dict(cell, pins=with_mean(cell["pins"]), constraints=expected_order(cell, "constraints"))
+    same(read_back(path)[0], expected, cell["cell"])
+    output = run_sta(path, tmp_path, [f"report_lib_cell {LIBRARY}/sky130_fd_sc_hd__dfxtp_1"])
+    assert "sky130_fd_sc_hd__dfxtp_1" in output
+    result = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0 and not complaints(result.stdout + result.stderr), result.stdout + result.stderr
+
+
+def broken_flop(change):
+    cell = flop()
+    change(cell)
+    return cell
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell["timing"][0].update(timing_sense="positive_unate"), "takes no timing_sense"),
+    (lambda cell: cell["constraints"][0].update(pin="Q"), "pin 'Q' is not an input"),
+    (lambda cell: cell["constraints"][2].update(index_2=CONSTRAINT_D), "one-dimensional"),
+    (lambda cell: cell["constraints"][0].pop("index_2"), "two-dimensional"),
+    (lambda cell: cell["constraints"][0].update(related_pin="D"), "relates D to D"),
+    (lambda cell: cell["constraints"][0].update(timing_type="recovery_rising"), "is not one of"),
+    (lambda cell: cell["constraints"][2].update(rise_constraint=[0.2, 0.3]), "values for index_2"),
+    (lambda cell: cell["ff"].update(state=["IQ", "D"]), "names a pin"),
+    (lambda cell: cell["ff"].update(next_state="E"), "names E"),
+    (lambda cell: cell["pins"]["Q"].update(function="IQX"), "names IQX"),
+    (lambda cell: cell["pins"]["Q"].update(clock=True), "clock must be True on an input"),
+    (lambda cell: cell["pin_power"][0].update(pin="Q"), "on an input pin"),
+])
+def test_garbled_flop_is_refused(tmp_path, header, change, message):
+    with pytest.raises(ValueError, match=message):
+        write_library(tmp_path / "flop.lib", LIBRARY, CORNER, header, [broken_flop(change)])

@@ -54,8 +54,8 @@ REFERENCE = {
 }
 
 
-def test_cell_file_lists_the_five_cells(cells):
-    assert sorted(cells) == sorted(PREFIX + short for short in REFERENCE)
+def test_cell_file_lists_the_cells(cells):
+    assert sorted(cells) == sorted(PREFIX + short for short in (*REFERENCE, "dfxtp_1"))
     assert cell(cells, "a2bb2oi_1").inputs == ("A1_N", "A2_N", "B1", "B2")
     assert list(cell(cells, "fa_1").outputs) == ["COUT", "SUM"]
     assert cell(cells, "ebufn_4").three_state == {"Z": "TE_B"}
@@ -423,6 +423,12 @@ def test_liberty_function_is_canonical():
     ("constant_enable.toml", r"cell case_ebuf pin Z: three_state 'TE & !TE' is constant"),
     ("enable_not_output.toml", r"cell case_ebuf pin X: three_state names a pin that is not an output"),
     ("unused_input.toml", r"cell case_and2 pin C: input drives no output"),
+    ("ff_without_next_state.toml", r"cell case_dff: ff has no next_state"),
+    ("ff_state_named_as_pin.toml", r"cell case_dff: ff state D is also a pin"),
+    ("ff_unknown_key.toml", r"cell case_dff: ff has unknown keys \['clear'\]"),
+    ("ff_output_reads_an_input.toml", r"cell case_dff pin Q: an output of a flip-flop follows its state only"),
+    ("ff_output_without_state.toml", r"cell case_dff: no output follows the ff state"),
+    ("ff_one_state_name.toml", r"cell case_dff: ff state must be two different names, found 'IQ'"),
 ])
 def test_bad_cell_files(name, message):
     with pytest.raises(LogicError, match=rf"^{re.escape(str(CASES / name))}: {message}"):
@@ -490,3 +496,35 @@ def test_builds_keep_the_file_order():
 def test_bad_builds(name, message):
     with pytest.raises(LogicError, match=rf"^{re.escape(str(BUILDS / name))}: {message}"):
         load_builds(BUILDS / name)
+
+
+# FLIP-FLOPS
+def test_plain_flop_has_no_combinational_arcs(cells):
+    flop = cell(cells, "dfxtp_1")
+    assert flop.state_names == ("IQ", "IQ_N") and flop.is_sequential("Q")
+    assert arc_states(flop) == [] and enable_states(flop) == []
+    assert evaluate(flop.ff_expression("next_state"), {"CLK": 0, "D": 1}) == 1
+    assert evaluate(flop.function("Q"), {"CLK": 0, "D": 0, **flop.state_assignment(1)}) == 1
+
+
+def test_flop_leakage_states_name_q(cells):
+    states = input_states(cell(cells, "dfxtp_1"))
+    assert [state["when"] for state in states] == [
+        "!CLK&!D&!Q", "!CLK&!D&Q", "!CLK&D&!Q", "!CLK&D&Q", "CLK&!D&!Q", "CLK&!D&Q", "CLK&D&!Q", "CLK&D&Q"]
+    assert states[1]["state"] == {"IQ": 1, "IQ_N": 0} and states[1]["outputs"] == {"Q": 1}
+    assert states[1]["assignment"] == {"CLK": 0, "D": 0}
+
+
+def test_enable_flop_keeps_its_state_in_next_state():
+    from effort.logic import Cell
+    flop = Cell("case_edff", ("CLK", "D", "DE"), {"Q": "IQ"}, {}, None,
+                {"state": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"})
+    keep = flop.ff_expression("next_state")
+    assert evaluate(keep, {"CLK": 1, "D": 0, "DE": 0, "IQ": 1, "IQ_N": 0}) == 1
+    assert evaluate(keep, {"CLK": 1, "D": 0, "DE": 1, "IQ": 1, "IQ_N": 0}) == 0
+
+
+def test_flops_compare_and_hash_by_content(cells):
+    again = load_cells()
+    assert cell(cells, "dfxtp_1") == again[PREFIX + "dfxtp_1"]
+    assert hash(cell(cells, "dfxtp_1")) == hash(again[PREFIX + "dfxtp_1"])

@@ -1,0 +1,5 @@
+[case_dff]
+inputs = ["CLK", "D"]
+ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }
+[case_dff.outputs]
+Q = "!D"
