@@ -19,12 +19,12 @@ First review
      - ``violation_delay_degrade_pct`` is only declared in the tt header. Its value (10) sits in each sequential cell's constraint groups, so reading it from the header stops every constraint job.
      - high
      - Read it from the constraint groups of the cell being characterised. Absent or disagreeing values are an error.
-     - Part not built yet (flops).
+     - ``effort.sequential.degrade_pct`` with its tests on the kit's text (dfxtp_1 gives 10) and on edited copies (a garbled, an absent, a disagreeing and a zero value, a cell with no constraint group, a cell not in the library).
    * - R2
      - A setup bisection probes inside the window, Q never switches, the failed measure raises and the job fails.
      - high
      - In the constraint, pulse-width and D-to-Q decks a missing output edge is the answer "violated" for that probe. Arc decks still extend the window twice and then fail.
-     - Arc side built: ``tests/test_measure.py`` (a run that cannot settle raises). Constraint decks not built yet.
+     - Arc side built: ``tests/test_measure.py`` (a run that cannot settle raises). Capture probes: ``effort.sequential.capture_violated`` answers "violated" for a probe with no Q edge or one still moving at its end, with tests just inside and past the push-out and on garbled figures; the bisection's tests cover both bracket orders, a bracket just past the resolution, the step count reached and a garbled verdict.
    * - R3
      - The fanout-copies check played the fit back at h = N·Cin(input edge), while the copies present the pin's capacitance for the output edge. mux2i_2 A0 fall was 6.2% apart and ebufn_4 TE_B enable 10%, so a correct build would fail.
      - high

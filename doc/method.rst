@@ -85,6 +85,19 @@ Internal energy of the enable edge is the supply's energy over the edge less lea
 
 The history study runs the arc states only. After a disable edge Z stays where it was driven, so the enable edge that follows has no swing to compare.
 
+Flip-flops
+----------
+
+cells.toml gives a flip-flop in Liberty's own terms: ``ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }`` and Q's function ``IQ``. The written cell carries the ``ff`` group, ``clock : "true"`` on CLK, a ``rising_edge`` group from CLK to Q, ``setup_rising`` and ``hold_rising`` on D and ``min_pulse_width`` on CLK.
+
+A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the node that drives that one. ``effort.sequential.storage_nodes`` reads them from the netlist (``a_1059_315#`` and ``a_891_413#`` in both netlists of dfxtp_1). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
+
+* Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with D held from the start. The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
+* Setup and hold of D: rise and fall constraint tables on 3 by 3 grids of clock transition by data transition (10 ps, 122.5 ps, 1.5 ns), by bisection on the offset between the data's and the clock's 50% crossings, from 2 ns either side, in twelve halvings to 1 ps. A setup probe moves D to the level that the edge loads; a hold probe holds D at that level from the start and moves it away after the clock. A probe is violated when clock-to-Q passes its value with D held from the start by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. rise_constraint is the data rising: for a setup the capture of 1, for a hold the capture of 0 that a rising D then leaves. Q carries four times CLK's rise capacitance.
+* ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. A probe is violated unless Q takes the data and settles; the written width is the larger over both data levels.
+* Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (D at Q's level, the mean over both levels) and the data's own energy with the clock low, each against the input transition, less leakage over the edge.
+* Second simulations (``tests/flow/test_flop_constraints.py``): at the middle of each table, one ngspice run with one flop per probe sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other data edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
+
 Tables
 ------
 

@@ -33,6 +33,7 @@ def initial_param(pin):
 
 
 COPIES_INITIAL = "ic_copies"  # fanout bench: level that .ic sets on the copies' loaded output
+STATE_INITIAL = "ic_state"  # flip-flop bench: level of the output before the edge, set on the storage nodes by .ic
 
 
 def pull_param(pin):
@@ -73,12 +74,14 @@ class Session:
     copy_output: str = ""         # fanout bench: the copies' output that carries the load parameter
     held: tuple = ()              # outputs whose level at the DC operating point is set by .ic
     pulled: tuple = ()            # outputs pulled through PULL_RESISTANCE to a level
+    state_nodes: tuple = ()       # flip-flop: internal nodes at the output's level and its complement, set by .ic
     options: str = OPTIONS
 
     @property
     def key(self):
         return (f"{self.template}:{self.cell}:{self.kind}:{self.corner.name}:{','.join(self.outputs)}:{self.pin}:"
-                f"{self.copies}:{self.copy_output}:{','.join(self.held)}:{','.join(self.pulled)}:{self.options}")
+                f"{self.copies}:{self.copy_output}:{','.join(self.held)}:{','.join(self.pulled)}:{','.join(self.state_nodes)}:"
+                f"{self.options}")
 
     def param_names(self):
         names = []
@@ -86,7 +89,9 @@ class Session:
             names += pin_params(pin)
         names += [load_param(pin) for pin in self.outputs]
         names += [initial_param(pin) for pin in self.held]
-        if self.template == "fanout" and self.held:
+        if self.state_nodes:
+            names.append(STATE_INITIAL)
+        if self.template == "fanout" and (self.held or self.state_nodes):
             names.append(COPIES_INITIAL)
         names += [pull_param(pin) for pin in self.pulled]
         return names
@@ -113,6 +118,7 @@ class Session:
             if pin not in self.outputs:
                 raise ValueError(f"{self.cell}: {pin} is held or pulled but is not an output of this bench")
         initial = [f".ic v({node(pin)})={{{initial_param(pin)}}}" for pin in self.held]
+        initial += state_lines("xdut", self.state_nodes, STATE_INITIAL, self.corner.vdd)
         pulls = [f"rpull_{node(pin)} {node(pin)} pull_{node(pin)} {PULL_RESISTANCE:g}\n"
                  f"vpull_{node(pin)} pull_{node(pin)} 0 {{{pull_param(pin)}}}" for pin in self.pulled]
         if self.template == "fanout":
@@ -147,6 +153,8 @@ class Session:
                 if self.held:
                     # a three-state copy that starts off stands at a set level, as the DUT's own output does
                     initial.append(f".ic v(copy{index}_{node(copy_output)})={{{COPIES_INITIAL}}}")
+                # a flip-flop copy holds a set state, as the DUT does
+                initial += state_lines(f"xcopy{index}", self.state_nodes, COPIES_INITIAL, self.corner.vdd)
             # the cell's outputs that do not drive the copies are loaded as in the general bench
             idle = [f"c{node(port)} {node(port)} 0 {IDLE_LOAD:g}" for port in cell_outputs if port != output]
             loads = "\n".join(["* the copies are the load"] + idle)
@@ -162,6 +170,17 @@ class Session:
             loads=loads, connections=connections, initial="\n".join(initial) or "* no output set by .ic",
             pulls="\n".join(pulls), **extra)
 
+
+
+def state_lines(instance, nodes, param, vdd):
+    """.ic lines that set a flip-flop instance's storage: the first node at the output's level, the second at its
+    complement."""
+    if not nodes:
+        return []
+    if len(nodes) != 2:
+        raise ValueError(f"a flip-flop's state takes two storage nodes, got {nodes!r}")
+    output, complement = nodes
+    return [f".ic v({instance}.{output})={{{param}}}", f".ic v({instance}.{complement})={{{vdd:g}-{param}}}"]
 
 
 @dataclass

@@ -6,7 +6,7 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
-from . import bench, fit, logic, table
+from . import bench, fit, logic, sequential, table
 from .bench import Corner, Point, Session
 from .cache import Cache
 from .header import read_header
@@ -38,6 +38,7 @@ EDGES = (True, False)  # input rising, input falling
 DISABLE_EXCURSION = 0.1  # a disabled output has left its driven level once it moves by this share of the supply
 SETTLED_SLEW = 30e-12
 SLOPE_GUESS = 20e3  # output slew per load (s/F) used to size windows before max_capacitance is known
+FLOP_QUIET = 1e-9  # a flip-flop's leakage is the mean supply current over this long, after as long again
 
 
 class CharacteriseError(RuntimeError):
@@ -72,6 +73,7 @@ class Characteriser:
         self.out = self.build / "char" / self.corner.name
         self.out.mkdir(parents=True, exist_ok=True)
         self.netlists = {}
+        self.storage_nodes = {}
 
     def close(self):
         self.pool.close()
@@ -102,19 +104,43 @@ class Characteriser:
             pulled = tuple(spec.three_state)
         if template in ("enable", "disable") and not spec.three_state:
             raise CharacteriseError(f"{cell} has no three-state output for the {template} bench")
+        if template == "flop" and not spec.ff:
+            raise CharacteriseError(f"{cell} has no flip-flop for the flip-flop bench")
+        state_nodes = self.storage(cell, kind) if spec.ff and template in ("flop", "fanout") else ()
         return Session(template, cell, kind, self.corner, self.netlist(cell, kind), str(self.kit.models),
                        tuple(self.kit.ports(cell)), tuple(spec.inputs), outputs, pin, copies, tuple(copy_side),
-                       copy_output, held, pulled)
+                       copy_output, held, pulled, state_nodes)
+
+    def storage(self, cell, kind):
+        """The flip-flop's two storage nodes behind its sequential output, read from the netlist."""
+        spec = self.specs[cell]
+        output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
+        key = (cell, kind)
+        if key not in self.storage_nodes:
+            text = Path(self.netlist(cell, kind)).read_text()
+            try:
+                self.storage_nodes[key] = sequential.storage_nodes(text, cell, output)
+            except sequential.SequentialError as error:
+                raise CharacteriseError(f"{kind} netlist: {error}") from None
+        return self.storage_nodes[key]
 
     def timing_states(self, cell):
-        """Arc states of every output and, for a three-state output, the states of its enable pin."""
+        """Arc states of every output and, for a three-state output, the states of its enable pin; a flip-flop's
+        clock states."""
         spec = self.specs[cell]
-        return logic.arc_states(spec) + logic.enable_states(spec)
+        return logic.arc_states(spec) + logic.enable_states(spec) + logic.clock_states(spec)
+
+    def pin_states(self, cell):
+        """The states whose edges give the pin capacitance: the timing states and a flip-flop's data states."""
+        return self.timing_states(cell) + logic.data_states(self.specs[cell])
 
     def state_session(self, cell, state, kind="extracted"):
-        """An arc state runs in the general bench and an enable state in the enable bench."""
+        """An arc state runs in the general bench, an enable state in the enable bench, a flip-flop's state in the
+        flip-flop bench."""
         if isinstance(state, logic.EnableState):
             return self.session(cell, kind, template="enable")
+        if isinstance(state, logic.FlopState):
+            return self.session(cell, kind, template="flop")
         return self.session(cell, kind)
 
     def off_capacitance_session(self, cell, pin, kind="extracted"):
@@ -150,7 +176,16 @@ class Characteriser:
             driven = dc_output_level(spec, pin, state.levels, state.related_pin, input_rising)
             values[bench.pull_param(pin)] = (1 - driven) * self.corner.vdd
         edge = "rise" if input_rising else "fall"
-        final = final_output_level(spec, state.pin, state.levels, state.related_pin, input_rising)
+        if isinstance(state, logic.FlopState):
+            # the clock's rising edge loads the state; a falling clock and a data edge leave Q where it was
+            final = logic.final_level(spec, state) if input_rising else None
+            values[bench.STATE_INITIAL] = logic.previous_level(spec, state) * self.corner.vdd
+            if session.template == "fanout":
+                # the copies hold the first clock state of their pin, so that their own Q moves on a rising clock
+                held = next(item for item in logic.clock_states(spec) if item.side == tuple(session.copy_side))
+                values[bench.COPIES_INITIAL] = logic.previous_level(spec, held) * self.corner.vdd
+        else:
+            final = final_output_level(spec, state.pin, state.levels, state.related_pin, input_rising)
         if final is None and not session.pulled:
             # an output turned off floats wherever the edge leaves it, so it has no level to settle to and only the
             # charges of the edge are taken
@@ -169,6 +204,8 @@ class Characteriser:
         """Input edges measured for a state: both for an arc state, the enabling one for an enable state."""
         if isinstance(state, logic.EnableState):
             return (bool(state.enable_level),)
+        if isinstance(state, logic.FlopState) and state.kind == "clock":
+            return (True,)
         return EDGES
 
     def edge_points(self, session, state, slew, load, slope, label, history=False, edges=EDGES):
@@ -215,7 +252,7 @@ class Characteriser:
     def pin_charge(self, cells, slew, load, figure, kind):
         points, owners = [], []
         for cell in cells:
-            for state in self.timing_states(cell):
+            for state in self.pin_states(cell):
                 # an enable pin is measured on both edges: one turns the output on from the opposite rail, the other
                 # turns it off where it was driven
                 points += self.edge_points(self.state_session(cell, state, kind), state, slew, load(cell, state),
@@ -312,6 +349,7 @@ class Characteriser:
         against the pull, and the disabling edge without the pull, whose supply charge is the disable energy."""
         spec = self.specs[cell]
         jobs = [("arc", state, self.session(cell), EDGES) for state in logic.arc_states(spec)]
+        jobs += [("clock", state, self.session(cell, template="flop"), (True,)) for state in logic.clock_states(spec)]
         for state in logic.enable_states(spec):
             enabling = bool(state.enable_level)
             jobs.append(("enable", state, self.session(cell, template="enable"), (enabling,)))
@@ -479,6 +517,11 @@ class Characteriser:
     def leakage(self, cells):
         points, owners = [], []
         for cell in cells:
+            if self.specs[cell].ff:
+                flop_points, flop_owners = self.flop_leakage_points(cell)
+                points += flop_points
+                owners += flop_owners
+                continue
             session = self.session(cell)
             for state in logic.input_states(self.specs[cell]):
                 values = {}
@@ -498,6 +541,30 @@ class Characteriser:
                 raise CharacteriseError(f"{cell} leakage state {when}: supply delivers no current ({power:.3e} W)")
             leakage.setdefault(cell, []).append({"when": when, "value": power * 1e9})
         return leakage
+
+    def flop_leakage_points(self, cell):
+        """A flip-flop's leakage states: the inputs held and the storage set by .ic, the supply current taken as its
+        mean over the second half of a short quiet transient, since an operating point alone could settle the latch
+        either way."""
+        spec = self.specs[cell]
+        session = self.session(cell, template="flop")
+        points, owners = [], []
+        for state in logic.input_states(spec):
+            values = {}
+            for pin in session.inputs:
+                level = state["assignment"][pin] * self.corner.vdd
+                v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
+                values.update({v0: level, v1: level, v2: level, t1: bench.NEVER, t2: 2 * bench.NEVER, tr: 1e-11})
+            for pin in session.outputs:
+                values[bench.load_param(pin)] = bench.IDLE_LOAD
+            output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
+            values[bench.STATE_INITIAL] = state["outputs"][output] * self.corner.vdd
+            stop = 2 * FLOP_QUIET
+            points.append(Point(session, values, f"tran {FLOP_QUIET / 100:.4e} {stop:.4e} 0 {FLOP_QUIET / 100:.4e}", {
+                "related": spec.ff["clocked_on"], "outputs": [], "edges": [], "quiet": [FLOP_QUIET, stop],
+                "label": f"leakage {state['when']}"}))
+            owners.append((cell, state["when"]))
+        return points, owners
 
     # STAGE: EFFORT
     def effort_cin(self, cell, state, input_rising, capacitance):
@@ -636,7 +703,7 @@ class Characteriser:
         return entries
 
     # RECORDS
-    def cell_record(self, cell, capacitance, max_caps, grids, leakage, off_caps):
+    def cell_record(self, cell, capacitance, max_caps, grids, leakage, off_caps, flop=None):
         spec = self.specs[cell]
         record = grids[cell]
         rows, columns = record["final_1"], record["final_2"]
@@ -646,8 +713,11 @@ class Characteriser:
             item = capacitance[cell][pin]
             pins[pin] = {"direction": "input", "rise_capacitance": item["rise"] * 1e12,
                          "fall_capacitance": item["fall"] * 1e12}
+            if spec.ff and pin == spec.ff["clocked_on"]:
+                pins[pin]["clock"] = True
         for pin in spec.outputs:
-            pins[pin] = {"direction": "output", "function": logic.liberty_function(spec.outputs[pin], spec.inputs),
+            names = spec.inputs + (spec.state_names if spec.ff and spec.is_sequential(pin) else ())
+            pins[pin] = {"direction": "output", "function": logic.liberty_function(spec.outputs[pin], names),
                          "max_capacitance": self.max_capacitance_index(cell, pin, max_caps, off_caps) * 1e12,
                          "max_transition": self.max_transition * 1e9}
             if pin in spec.three_state:
@@ -668,7 +738,7 @@ class Characteriser:
             for edge in ("rise", "fall"):
                 if values[f"{edge}_energy"][0][0] is None:
                     continue
-                charged = edge == "rise" and group_name in ("arc", "enable")
+                charged = edge == "rise" and group_name in ("arc", "enable", "clock")
                 energies.setdefault(state.key, {})[f"{edge}_power"] = [[
                     (values[f"{edge}_energy"][i][j]
                      - mean_leakage * 1e-9 * self.edge_duration(rows[i], columns[j], record["slope"],
@@ -679,12 +749,17 @@ class Characteriser:
                 continue
             timing_type, sense = {"arc": ("combinational", getattr(state, "sense", None)),
                                   "enable": ("three_state_enable", getattr(state, "enable_sense", None)),
-                                  "disable": ("three_state_disable", getattr(state, "disable_sense", None))}[group_name]
+                                  "disable": ("three_state_disable", getattr(state, "disable_sense", None)),
+                                  "clock": ("rising_edge", None)}[group_name]
             group = {"pin": state.pin, "related_pin": state.related_pin, "timing_sense": sense,
                      "timing_type": timing_type, "when": state.when, "sdf_cond": state.sdf_cond}
             timing.append({**group, **{name: values[name] for name in
                                       ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
                                       if values[name][0][0] is not None}})
+            if group_name == "clock":
+                # each clock state gives one edge of Q; the group that holds both is made below
+                by_sense.setdefault((state.pin, state.related_pin, sense, timing_type), []).append(timing.pop())
+                continue
             if group_name == "disable":
                 # the output is left undriven: its transition is the scalar zero of the Liberty writer
                 for edge in ("rise", "fall"):
@@ -692,6 +767,16 @@ class Characteriser:
                         timing[-1][f"{edge}_transition"] = 0.0
             by_sense.setdefault((state.pin, state.related_pin, sense, timing_type), []).append(timing[-1])
         for state in self.timing_states(cell):
+            if isinstance(state, logic.FlopState):
+                # the clock states give the two edges of one group without when
+                merged = next((item for item in power if item["related_pin"] == state.related_pin
+                               and item["pin"] == state.pin), None)
+                if merged is None:
+                    power.append({"pin": state.pin, "related_pin": state.related_pin, "when": None,
+                                  **energies[state.key]})
+                else:
+                    merged.update(energies[state.key])
+                continue
             power.append({"pin": state.pin, "related_pin": state.related_pin, "when": state.when,
                           **energies[state.key]})
 
@@ -721,7 +806,17 @@ class Characteriser:
             "internal_power": power, "leakage": leakage[cell], "cell_leakage_power": mean_leakage,
             "senses": {f"{key[0]}>{key[1]}": sense for key, sense in senses.items()},
             "centre_misses": record["centre_misses"], "slew_gaps": gaps,
+            **(self.flop_record(cell, flop) if spec.ff else {}),
         }
+
+    def flop_record(self, cell, flop):
+        """A flip-flop's ff group, constraint groups and input pin power, from the sequential stages."""
+        spec = self.specs[cell]
+        if flop is None:
+            raise CharacteriseError(f"{cell} is a flip-flop and its constraints were not characterised")
+        return {"ff": {"state": list(spec.state_names), "clocked_on": spec.ff["clocked_on"],
+                       "next_state": spec.ff["next_state"]},
+                "constraints": flop["constraints"], "pin_power": flop["pin_power"]}
 
 
 def off_capacitance(off_caps, cell, pin):
@@ -737,6 +832,9 @@ def output_rises(state, group, input_rising):
         return input_rising == (state.sense == "positive_unate")
     if group == "enable":
         return bool(state.output_level)
+    if group == "clock":
+        # the output follows the state (Q), which moves away from its previous level
+        return not state.previous
     if group in ("disable", "disable_energy"):
         return not state.output_level
     raise CharacteriseError(f"unknown table group {group!r}")
@@ -925,12 +1023,23 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1):
         leakage = runner.leakage(cells)
         log("tables")
         grids = runner.tables(cells, max_caps, leakage, off_caps)
-        records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage, off_caps) for cell in cells]
+        flops = {}
+        if any(runner.specs[cell].ff for cell in cells):
+            log("flip-flop constraints")
+            kit_text = Path(runner.kit.liberty(runner.corner.name)).read_text()
+            try:
+                flops = sequential.characterise(runner, cells, capacitance, grids, leakage, kit_text)
+            except sequential.SequentialError as error:
+                raise CharacteriseError(str(error)) from None
+        records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage, off_caps, flops.get(cell))
+                   for cell in cells]
         summary = {
             "cells": list(cells), "tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": history,
             "capacitance": capacitance, "plain_capacitance": plain_capacitance,
             "off_capacitance": {cell: {pin: item for (owner, pin), item in off_caps.items() if owner == cell}
                                 for cell in dict.fromkeys(cell for cell, _ in off_caps)},
+            "flops": {cell: {key: value for key, value in item.items() if key != "pin_power"}
+                      for cell, item in flops.items()},
             "arcs": arc_entries(fits, runs, "extracted") + arc_entries(plain_fits, plain_runs, "plain"),
             "fanout": fanout_checks, "history": history_entries,
             "slew_gaps": [gap for record in records for gap in record["slew_gaps"]], "per_slew": slew_entries(slew_fits, slew_runs),

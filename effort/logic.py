@@ -530,6 +530,84 @@ def enable_states(cell):
     return states
 
 
+@dataclass(frozen=True)
+class FlopState:
+    """An edge of a flip-flop's input with Q held at a previous level.
+
+    kind "clock": the clock's active edge loads next_state into the state, and Q moves from the opposite level.
+    kind "data": the data pin moves while the clock holds the master open and Q steady, for its capacitance."""
+    cell: str
+    related_pin: str
+    pin: str
+    side: tuple
+    previous: int  # level of the state variable before the edge
+    kind: str
+    when = None
+    sdf_cond = None
+
+    @property
+    def key(self):
+        return _side_key(self.related_pin, self.pin, self.side)
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+
+def clock_states(cell):
+    """One state per sequential output and next_state assignment: the clock's rising edge loads next_state, with the
+    state at the opposite level before."""
+    if not cell.ff:
+        return []
+    clock = cell.ff["clocked_on"]
+    if clock not in cell.inputs:
+        _fail(cell.place(), f"clocked_on '{clock}' is not one input, the only clock that is characterised")
+    others = [name for name in cell.inputs if name != clock]
+    next_state = cell.ff_expression("next_state")
+    states = []
+    for pin in cell.outputs:
+        if not cell.is_sequential(pin):
+            continue
+        for assignment in _assignments(others):
+            for previous in (0, 1):
+                levels = {**assignment, clock: 1, **cell.state_assignment(previous)}
+                if evaluate(next_state, levels) == previous:
+                    continue
+                # the side lists only the pins that next_state reads
+                side = tuple((name, level) for name, level in assignment.items()
+                             if depends_on(next_state, cell.inputs + cell.state_names, name))
+                state = FlopState(cell.name, clock, pin, side, previous, "clock")
+                if state not in states:
+                    states.append(state)
+    return states
+
+
+def data_states(cell):
+    """One state per data input of a flip-flop, with the clock low so that the master follows it and Q holds."""
+    if not cell.ff:
+        return []
+    clock = cell.ff["clocked_on"]
+    pin = next(name for name in cell.outputs if cell.is_sequential(name))
+    return [FlopState(cell.name, name, pin, ((clock, 0),), 0, "data") for name in cell.inputs if name != clock]
+
+
+def final_level(cell, state):
+    """Level of a flip-flop's output after the edge of a state, or None where it holds."""
+    if state.kind != "clock":
+        return None
+    levels = {**state.levels, state.related_pin: 1, **cell.state_assignment(state.previous)}
+    for name in cell.inputs:
+        levels.setdefault(name, 0)
+    after = cell.state_assignment(evaluate(cell.ff_expression("next_state"), levels))
+    return evaluate(cell.function(state.pin), {**levels, **after})
+
+
+def previous_level(cell, state):
+    """Level of a flip-flop's output before the edge."""
+    levels = {name: 0 for name in cell.inputs}
+    return evaluate(cell.function(state.pin), {**levels, **cell.state_assignment(state.previous)})
+
+
 def pin_sense(states):
     """Timing sense of each (related_pin, pin) arc over the states given."""
     senses = {}

@@ -72,6 +72,13 @@ def excursion_figures(time, out, vdd, input_cross, edge_start, window_end, fract
     return {"switched": True, "rising": rising, "delay": cross - input_cross, "settled": True, "from": before}
 
 
+def mean_current(time, current, start, stop):
+    """Mean current that a supply delivers between start and stop (ngspice gives source current into its + node)."""
+    if not stop > start or time[-1] < stop:
+        raise MeasureError(f"no run over the quiet window {start!r} to {stop!r} s")
+    return charge(time, current, start, stop) / (stop - start)
+
+
 def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window_end, rising, history=False,
                  excursion=None, expect=None):
     """Delay, slew and charges of one input edge; outputs that do not switch are reported as such.

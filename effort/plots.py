@@ -572,9 +572,57 @@ def effort_against_slew(build, corner, out_dir):
     return [target]
 
 
+def setup_curves(build, corner, out_dir):
+    """A flip-flop's clock-to-Q against the data-to-clock offset for each data edge, with the bisected setup and
+    hold and the push-out criterion marked: the second page of its datasheet."""
+    path = effort_path(build, corner)
+    data = read_json(path, "figures file")
+    flops = entry(data, "flops", path)
+    plt = pyplot()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell, flop in flops.items():
+        curves = records(flop, "setup_curve", f"{path} flops {cell}")
+        with plt.rc_context({"font.size": FONT_SIZE}):
+            figure, axes = plt.subplots(1, len(curves), figsize=(PANEL_WIDTH * len(curves), 3.6), squeeze=False)
+            for axis, curve in zip(axes[0], curves):
+                where = f"{path} flops {cell} {curve.get('state')}"
+                offsets = [number({"x": value}, "x", where) * 1e12 for value in curve["offsets"]]
+                delays = [None if value is None else number({"y": value}, "y", where) * 1e12
+                          for value in curve["delays"]]
+                if len(offsets) != len(delays):
+                    raise PlotError(f"{where}: {len(offsets)} offsets and {len(delays)} delays")
+                shown = [(x, y) for x, y in zip(offsets, delays) if y is not None]
+                axis.plot([x for x, _ in shown], [y for _, y in shown], "o-", markersize=3, label="clock-to-Q")
+                missing = [x for x, y in zip(offsets, delays) if y is None]
+                if missing:
+                    axis.plot(missing, [0.0] * len(missing), "x", color="tab:red", label="no Q edge")
+                axis.axhline(number(curve, "criterion", where) * 1e12, color="tab:gray", linestyle="--",
+                             label="criterion")
+                axis.axvline(number(curve, "setup", where) * 1e12, color="tab:green", label="setup")
+                axis.axvline(-number(curve, "hold", where) * 1e12, color="tab:purple", linestyle=":",
+                             label="hold (negated)")
+                edge = "rise" if curve.get("final") == 1 else "fall"
+                axis.set_title(f"{curve['state']}  D {edge}, CLK {curve['clock_slew'] * 1e12:.0f} ps, "
+                               f"D {curve['data_slew'] * 1e12:.0f} ps")
+                axis.set_xlabel("D-to-CLK offset (ps)")
+                axis.set_ylabel("clock-to-Q (ps)")
+                axis.grid(True, alpha=0.3)
+                axis.legend(fontsize=FONT_SIZE - 1)
+            figure.suptitle(f"{cell}: setup curve", fontweight="bold")
+            figure.tight_layout()
+            target = out_dir / f"{cell}_setup.png"
+            figure.savefig(target, dpi=DPI)
+            plt.close(figure)
+            paths.append(target)
+    return paths
+
+
 def write_all(build, corner, out_root):
     config_folder()
     out_root = Path(out_root)
     return (datasheets(build, corner, out_root / "datasheet")
+            + setup_curves(build, corner, out_root / "datasheet")
             + effort_against_slew(build, corner, out_root / "datasheet")
             + histograms(build, corner, out_root / "histograms"))

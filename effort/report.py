@@ -101,6 +101,57 @@ def three_state_against_kit(build, corner, off, kit_liberty):
     return rows, note
 
 
+SPLIT_H = 4
+
+
+def flop_section(effort, cell, flop):
+    """Clock-to-Q split into effort, plain parasitic and wiring parts at h = 4, and the constraints at the middle of
+    their tables."""
+    tau = effort["tau"]
+    heading = f"Flip-flop {short(cell)}"
+    lines = [heading, "-" * len(heading), ""]
+    fits = {}
+    for arc in effort["arcs"]:
+        if arc["cell"] == cell:
+            fits.setdefault(arc["state"], {})[arc["netlist"]] = arc
+    rows = []
+    for state, item in fits.items():
+        if set(item) != {"extracted", "plain"}:
+            raise ReportError(f"{cell} {state}: fits of both netlists are needed, got {sorted(item)}")
+        extracted, plain = item["extracted"], item["plain"]
+        effort_part = tau * extracted["g"] * SPLIT_H
+        parasitic = tau * plain["p"]
+        wiring = tau * (extracted["p"] - plain["p"])
+        whole = effort_part + parasitic + wiring
+        rows.append([state, extracted["output_edge"], f"{whole * 1e12:.2f}",
+                     f"{effort_part * 1e12:.2f} ({100 * effort_part / whole:.1f}%)",
+                     f"{parasitic * 1e12:.2f} ({100 * parasitic / whole:.1f}%)",
+                     f"{wiring * 1e12:+.2f} ({100 * wiring / whole:+.1f}%)",
+                     f"{extracted['worst_playback_pct']:+.2f}", f"{plain['worst_playback_pct']:+.2f}"])
+    lines += [f"Clock-to-Q at h = {SPLIT_H} with h = Cout/C(CLK, rise), from the fits on both netlists: the effort part "
+              f"τ·g·h (g of the extraction), the parasitic part of the plain netlist τ·p(plain) and the wiring share "
+              "τ·(p(extracted) − p(plain)), in ps and as a share of the whole, with the worst playback error of each "
+              "fit.", "",
+              table(["state", "Q", "whole (ps)", "effort", "plain parasitic", "wiring", "playback ext. (%)",
+                     "playback plain (%)"], rows), ""]
+    rows = []
+    for group in flop["constraints"]:
+        middle = len(group["index_1"]) // 2
+        for key in ("rise_constraint", "fall_constraint"):
+            values = group[key]
+            value = values[middle][middle] if "index_2" in group else values[middle]
+            at = (f"{group['index_1'][middle] * 1e3:.1f} ps" + (f", {group['index_2'][middle] * 1e3:.1f} ps"
+                                                                 if "index_2" in group else ""))
+            rows.append([group["pin"], group["timing_type"], key, at, f"{value * 1e3:.2f}"])
+    lines += [f"Constraints at the middle of their tables (clock transition, then data transition), found by bisection "
+              f"to 1 ps. A capture probe is violated when clock-to-Q passes its relaxed value by "
+              f"{flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own groups in the kit's tt Liberty) "
+              "or when Q has no edge; a pulse probe when Q does not take the data. Q carries four times CLK's rise "
+              f"capacitance ({flop['constraint_load'] * 1e15:.2f} fF).", "",
+              table(["pin", "group", "table", "at", "value (ps)"], rows), ""]
+    return lines
+
+
 def write(build, corner, output=None, kit_liberty=None):
     build = Path(build)
     path = assemble.figures_path(build / "lib", corner)
@@ -226,6 +277,13 @@ def write(build, corner, output=None, kit_liberty=None):
               f"{effort['bound']['pct']:g}% or {effort['bound']['ps']:g} ps. The worst is {short(worst['cell'])} "
               f"{worst['state']} with N = {worst['copies']}: fit {worst['predicted'] * 1e12:.2f} ps against "
               f"{worst['measured'] * 1e12:.2f} ps ({worst['error_pct']:+.2f}%).", ""]
+
+    # FLIP-FLOPS
+    flops = effort.get("flops")
+    if flops is None:
+        raise ReportError(f"figures file {path} has no flops section")
+    for cell, flop in flops.items():
+        lines += flop_section(effort, cell, flop)
 
     # HISTORY STUDY
     history = effort.get("history")

@@ -10,13 +10,15 @@ import re
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
+from . import bench, logic, table
+from .bench import Point
 from .header import cell_text
 
 # The constraint groups that carry the push-out criterion in the kit's libraries
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising",
                     "removal_rising", "recovery_falling", "removal_falling", "min_pulse_width")
 DEGRADE = "violation_delay_degrade_pct"
-PROBES = 12  # probes of one bisection, the two ends of the bracket included
+STEPS = 12  # halvings of one bisection's bracket, after the probes of its two ends
 RESOLUTION = 1e-12
 
 
@@ -73,40 +75,406 @@ def capture_violated(figures, reference, pct):
         raise SequentialError(f"probe figures {figures!r} hold no verdict on Q")
     if not figures["switched"]:
         return True
+    if "delay" not in figures and figures.get("settled") is False:
+        # Q was still moving when the probe ended: a late, slow edge is a violation as well
+        return True
     delay = figures.get("delay")
     if not isinstance(delay, (int, float)) or not math.isfinite(delay) or delay <= 0:
         raise SequentialError(f"probe clock-to-Q of {delay!r} s is not a delay")
     return delay > reference * (1 + pct / 100)
 
 
-def bisect(violated, passing, failing, resolution=RESOLUTION, probes=PROBES):
-    """The offset where a probe turns from passing to violated, as the passing end of a bracket of at most resolution.
+class Bisection:
+    """The offset where a probe turns from passing to violated, found one probe at a time, so that many bisections
+    can run side by side in the worker pool.
 
-    violated(offset) runs one probe. passing and failing are the two ends of the bracket in either order; both are
-    probed first and must give the verdicts their names say. More probes than the count allows fail, so an undecided
-    bracket is never a result."""
-    if not (resolution > 0 and probes >= 2):
-        raise SequentialError(f"a bisection needs a resolution above zero and two probes, got {resolution!r}, {probes!r}")
-    trail = []
+    The two ends of the bracket, given in either order, are probed first and must give the verdicts their names say.
+    Each further probe halves the bracket until it is at most resolution wide. More than steps halvings fail, so an
+    undecided bracket is never a result."""
 
-    def probe(offset):
-        if len(trail) == probes:
-            raise SequentialError(f"bracket {passing!r} to {failing!r} still wider than {resolution!r} after "
-                                  f"{probes} probes: {trail}")
-        verdict = violated(offset)
+    def __init__(self, passing, failing, resolution=RESOLUTION, steps=STEPS):
+        if not (resolution > 0 and steps >= 1) or passing == failing:
+            raise SequentialError(f"a bisection needs two ends, a resolution above zero and a step, got {passing!r}, "
+                                  f"{failing!r}, {resolution!r}, {steps!r}")
+        self.passing, self.failing = passing, failing
+        self.resolution, self.steps = resolution, steps
+        self.trail = []
+
+    @property
+    def done(self):
+        return len(self.trail) >= 2 and abs(self.passing - self.failing) <= self.resolution
+
+    def next_offset(self):
+        """The offset of the next probe, or None once the bracket is narrow enough."""
+        if len(self.trail) == 0:
+            return self.passing
+        if len(self.trail) == 1:
+            return self.failing
+        if self.done:
+            return None
+        if len(self.trail) == self.steps + 2:
+            raise SequentialError(f"bracket {self.passing!r} to {self.failing!r} still wider than {self.resolution!r} "
+                                  f"after {self.steps} halvings: {self.trail}")
+        return (self.passing + self.failing) / 2
+
+    def record(self, offset, verdict):
         if not isinstance(verdict, bool):
             raise SequentialError(f"probe at {offset!r} gave {verdict!r}, not a verdict")
-        trail.append((offset, verdict))
-        return verdict
-
-    if probe(passing):
-        raise SequentialError(f"the passing end {passing!r} of the bracket is violated")
-    if not probe(failing):
-        raise SequentialError(f"the failing end {failing!r} of the bracket passes")
-    while abs(passing - failing) > resolution:
-        middle = (passing + failing) / 2
-        if probe(middle):
-            failing = middle
+        if offset != self.next_offset():
+            raise SequentialError(f"probe at {offset!r} was not the one asked for")
+        self.trail.append((offset, verdict))
+        if len(self.trail) == 1:
+            if verdict:
+                raise SequentialError(f"the passing end {offset!r} of the bracket is violated")
+        elif len(self.trail) == 2:
+            if not verdict:
+                raise SequentialError(f"the failing end {offset!r} of the bracket passes")
+        elif verdict:
+            self.failing = offset
         else:
-            passing = middle
-    return passing, trail
+            self.passing = offset
+
+    @property
+    def result(self):
+        if not self.done:
+            raise SequentialError("the bisection is not finished")
+        return self.passing
+
+
+def bisect(violated, passing, failing, resolution=RESOLUTION, steps=STEPS):
+    """One bisection run probe by probe: the passing end of the final bracket, and the probes in order."""
+    search = Bisection(passing, failing, resolution, steps)
+    while (offset := search.next_offset()) is not None:
+        search.record(offset, violated(offset))
+    return search.result, search.trail
+
+
+# STORAGE NODES
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def devices(text, cell):
+    """(drain, gate, source) of every transistor of a cell's subcircuit in a SPICE netlist."""
+    found, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "XxMm" and len(words) >= 6:
+            found.append(tuple(words[1:4]))
+    if not found:
+        raise SequentialError(f"no transistor of {cell} in the netlist")
+    return found
+
+
+def driver_gate(found, net, cell):
+    """The one node that drives net as an inverter's input: the gate of every device whose drain or source is net."""
+    gates = {gate for drain, gate, source in found if net in (drain, source) and gate != net}
+    gates -= set(SUPPLIES)
+    if len(gates) != 1:
+        raise SequentialError(f"{cell}: {net} is driven from {sorted(gates) or 'no gate'}, not from one inverter input")
+    return gates.pop()
+
+
+def storage_nodes(text, cell, output):
+    """The two storage nodes behind a flip-flop's output: the inverter input that drives it (the output's
+    complement) and the node that drives that one (at the output's level), as (output level, complement)."""
+    found = devices(text, cell)
+    complement = driver_gate(found, output, cell)
+    level = driver_gate(found, complement, cell)
+    return level, complement
+
+
+# THE FLIP-FLOP'S OWN STAGES
+CONSTRAINT_POINTS = 3  # points of each constraint axis, from the least to the greatest transition
+OFFSET_SPAN = 2.0e-9  # bracket of setup and hold: the data edge this far either side of the clock edge
+PULSE_WIDEST = 3.0e-9  # a pulse this wide passes; the narrowest probed is PULSE_NARROWEST
+PULSE_NARROWEST = 1e-12
+PROBE_TAIL = 2.0e-9  # a probe runs this long after the clock edge that should move Q, besides its clock-to-Q
+CURVE_OFFSETS = 40  # points of the setup curve of the datasheet
+
+
+
+def data_pin(state):
+    """The data input that a clock state holds at its side level."""
+    if len(state.side) != 1:
+        raise SequentialError(f"{state.cell} {state.key}: one data input is characterised, found {state.side!r}")
+    return state.side[0][0]
+
+
+def clock_edge_start(clock_ramp, data_ramp):
+    """Start of a probe's clock edge: late enough for a data edge OFFSET_SPAN before it to start after the first
+    0.1 ns, where ngspice holds the operating point."""
+    return bench.SETTLE_START + OFFSET_SPAN + data_ramp + clock_ramp
+
+
+def flat(session, values, pin, level):
+    v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
+    values.update({v0: level, v1: level, v2: level, t1: bench.NEVER, t2: 2 * bench.NEVER, tr: 1e-11})
+
+
+def probe_point(runner, state, kind, clock_slew, data_slew, offset, load, reference, label, netlist="extracted"):
+    """One transient of a clock state: the reference with the data held from the start ("reference"), or the data
+    edge offset before ("setup") or after ("hold") the clock edge, 50% to 50%. Q starts at the opposite level."""
+    spec = runner.specs[state.cell]
+    session = runner.session(state.cell, netlist, template="flop")
+    vdd = runner.corner.vdd
+    clock, data = state.related_pin, data_pin(state)
+    level = state.levels[data]
+    clock_ramp, data_ramp = clock_slew / 0.6, data_slew / 0.6
+    start = clock_edge_start(clock_ramp, data_ramp)
+    clock_cross = start + clock_ramp / 2
+    values = {}
+    for pin in session.inputs:
+        v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
+        if pin == clock:
+            values.update({v0: 0.0, v1: vdd, v2: vdd, t1: start, t2: bench.NEVER, tr: clock_ramp})
+        elif pin == data and kind == "setup":
+            values.update({v0: (1 - level) * vdd, v1: level * vdd, v2: level * vdd,
+                           t1: clock_cross - offset - data_ramp / 2, t2: bench.NEVER, tr: data_ramp})
+        elif pin == data and kind == "hold":
+            values.update({v0: level * vdd, v1: (1 - level) * vdd, v2: (1 - level) * vdd,
+                           t1: clock_cross + offset - data_ramp / 2, t2: bench.NEVER, tr: data_ramp})
+        elif pin == data and kind == "reference":
+            flat(session, values, pin, level * vdd)
+        elif pin == data:
+            raise SequentialError(f"unknown probe {kind!r}")
+        else:
+            flat(session, values, pin, state.levels.get(pin, 0) * vdd)
+    values[bench.load_param(state.pin)] = load
+    values[bench.STATE_INITIAL] = logic.previous_level(spec, state) * vdd
+    stop = start + clock_ramp + 3 * reference + PROBE_TAIL
+    analysis = bench.tran_command(clock_ramp, stop, 0.0)
+    edges = [{"start": start, "ramp": clock_ramp, "end": stop, "rising": True}]
+    return Point(session, values, analysis, {"related": clock, "outputs": [state.pin], "edges": edges,
+                                             "ramp": clock_ramp, "label": label})
+
+
+def pulse_shape(width, ramp, vdd):
+    """A clock pulse whose 50% crossings are width apart with edges of the given ramp: (peak, edge time, hold).
+
+    A pulse narrower than the ramp does not reach the far rail: its peak lies where the two edges meet."""
+    if not width > 0:
+        raise SequentialError(f"a pulse of {width!r} s has no width")
+    if width >= ramp:
+        return vdd, ramp, width
+    fraction = (ramp + width) / (2 * ramp)
+    return fraction * vdd, fraction * ramp, fraction * ramp
+
+
+def pulse_point(runner, state, high, clock_slew, width, load, reference, label, netlist="extracted"):
+    """A high (or low) clock pulse of the given width with the data held; Q starts at the opposite level and must
+    take the data."""
+    spec = runner.specs[state.cell]
+    session = runner.session(state.cell, netlist, template="flop")
+    vdd = runner.corner.vdd
+    clock, data = state.related_pin, data_pin(state)
+    clock_ramp = clock_slew / 0.6
+    peak, edge, hold = pulse_shape(width, clock_ramp, vdd)
+    start = bench.SETTLE_START + clock_ramp
+    values = {}
+    for pin in session.inputs:
+        v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
+        if pin == clock:
+            rest, top = (0.0, peak) if high else (vdd, vdd - peak)
+            values.update({v0: rest, v1: top, v2: rest, t1: start, t2: start + hold, tr: edge})
+        else:
+            flat(session, values, pin, state.levels.get(pin, 0) * vdd)
+    values[bench.load_param(state.pin)] = load
+    values[bench.STATE_INITIAL] = logic.previous_level(spec, state) * vdd
+    stop = start + hold + edge + 3 * reference + PROBE_TAIL
+    analysis = bench.tran_command(clock_ramp, stop, 0.0)
+    edges = [{"start": start, "ramp": clock_ramp, "end": stop, "rising": high}]
+    return Point(session, values, analysis, {"related": clock, "outputs": [state.pin], "edges": edges,
+                                             "ramp": clock_ramp, "label": label})
+
+
+def takes_data_violated(figures, final):
+    """Verdict of a pulse probe: violated unless Q has moved to the data's level and settled there."""
+    if not isinstance(figures, dict) or "switched" not in figures or final not in (0, 1):
+        raise SequentialError(f"probe figures {figures!r} or level {final!r} hold no verdict on Q")
+    return not (figures["switched"] and figures.get("rising") == bool(final) and figures.get("settled"))
+
+
+def run_searches(runner, searches, label):
+    """Run bisections side by side: each round sends one probe of every unfinished search to the pool."""
+    while True:
+        pending = [(search, search["bisection"].next_offset()) for search in searches]
+        pending = [(search, offset) for search, offset in pending if offset is not None]
+        if not pending:
+            return
+        results = runner.pool.run([search["point"](offset) for search, offset in pending], label)
+        for (search, offset), figures in zip(pending, results):
+            search["bisection"].record(offset, search["verdict"](figures["edges"][0][search["pin"]]))
+
+
+def constraint_grid(runner):
+    from .characterise import SLEW_MIN
+    return table.geometric(SLEW_MIN, runner.max_transition, CONSTRAINT_POINTS)
+
+
+def characterise(runner, cells, capacitance, grids, leakage, kit_text):
+    """Setup, hold and pulse width by bisection, the input pins' own energy and the setup curve of every flip-flop
+    among cells."""
+    from .characterise import FO4_COPIES
+    found = {}
+    for cell in cells:
+        spec = runner.specs[cell]
+        if not spec.ff:
+            continue
+        pct = degrade_pct(kit_text, cell)
+        grid = constraint_grid(runner)
+        states = logic.clock_states(spec)
+        clock = spec.ff["clocked_on"]
+        # Q is loaded as the fanout copies load it: four of the cell's own clock pin
+        load = FO4_COPIES * capacitance[cell][clock]["rise"]
+
+        # RELAXED CLOCK-TO-Q AT EACH CLOCK TRANSITION
+        points, owners = [], []
+        for i, slew in enumerate(grid):
+            for state in states:
+                points.append(probe_point(runner, state, "reference", slew, grid[0], 0.0, load, 1e-9,
+                                          f"reference {state.key} {i}"))
+                owners.append((i, state.key))
+        references = {}
+        for owner, figures in zip(owners, runner.pool.run(points, f"{cell} relaxed clock-to-Q")):
+            result = figures["edges"][0][states[0].pin]
+            if not result.get("switched") or "delay" not in result:
+                raise SequentialError(f"{cell} {owner}: Q did not take the data with the data held from the start")
+            references[owner] = result["delay"]
+
+        # SETUP AND HOLD
+        searches = []
+        for kind in ("setup", "hold"):
+            for i, clock_slew in enumerate(grid):
+                for j, data_slew in enumerate(grid):
+                    for state in states:
+                        reference = references[(i, state.key)]
+
+                        def point(offset, state=state, kind=kind, clock_slew=clock_slew, data_slew=data_slew,
+                                  reference=reference, i=i, j=j):
+                            return probe_point(runner, state, kind, clock_slew, data_slew, offset, load, reference,
+                                               f"{kind} {state.key} {i},{j} at {offset * 1e12:.1f} ps")
+
+                        searches.append({"kind": kind, "i": i, "j": j, "state": state, "pin": state.pin,
+                                         "point": point, "bisection": Bisection(OFFSET_SPAN, -OFFSET_SPAN),
+                                         "verdict": lambda figures, reference=reference: capture_violated(
+                                             figures, reference, pct)})
+
+        # PULSE WIDTH, HIGH AND LOW
+        for high in (True, False):
+            for i, clock_slew in enumerate(grid):
+                for state in states:
+                    reference = references[(i, state.key)]
+                    final = logic.final_level(spec, state)
+
+                    def point(width, state=state, high=high, clock_slew=clock_slew, reference=reference, i=i):
+                        return pulse_point(runner, state, high, clock_slew, width, load, reference,
+                                           f"{'high' if high else 'low'} pulse {state.key} {i} of {width * 1e12:.1f} ps")
+
+                    searches.append({"kind": "high" if high else "low", "i": i, "state": state, "pin": state.pin,
+                                     "point": point, "bisection": Bisection(PULSE_WIDEST, PULSE_NARROWEST),
+                                     "verdict": lambda figures, final=final: takes_data_violated(figures, final)})
+        run_searches(runner, searches, f"{cell} setup, hold and pulse width")
+
+        # LIBERTY GROUPS: a constraint's rise table is the data rising, which a setup captures as 1 and a hold
+        # leaves after capturing 0
+        def table_of(kind, data_rises):
+            values = [[None] * len(grid) for _ in grid]
+            for search in searches:
+                if search["kind"] == kind and (logic.final_level(spec, search["state"]) == 1) == (
+                        data_rises if kind == "setup" else not data_rises):
+                    values[search["i"]][search["j"]] = search["bisection"].result * 1e9
+            return values
+
+        index = [value * 1e9 for value in grid]
+        constraints = []
+        for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            constraints.append({"pin": data_pin(states[0]), "related_pin": clock, "timing_type": timing_type,
+                                "when": None, "sdf_cond": None, "index_1": index, "index_2": index,
+                                "rise_constraint": table_of(kind, True), "fall_constraint": table_of(kind, False)})
+        widths = {}
+        for search in searches:
+            if search["kind"] in ("high", "low"):
+                key = (search["kind"], search["i"])
+                widths[key] = max(widths.get(key, 0.0), search["bisection"].result * 1e9)
+        constraints.append({"pin": clock, "related_pin": clock, "timing_type": "min_pulse_width", "when": None,
+                            "sdf_cond": None, "index_1": index,
+                            "rise_constraint": [widths[("high", i)] for i in range(len(grid))],
+                            "fall_constraint": [widths[("low", i)] for i in range(len(grid))]})
+        searched = [{"kind": search["kind"], "state": search["state"].key, "i": search["i"], "j": search.get("j"),
+                     "value": search["bisection"].result, "probes": len(search["bisection"].trail)}
+                    for search in searches]
+        found[cell] = {"constraints": constraints, "degrade_pct": pct, "searches": searched,
+                       "references": {f"{key} {i}": value for (i, key), value in references.items()},
+                       "constraint_load": load,
+                       "pin_power": pin_power(runner, cell, grids[cell], leakage),
+                       "setup_curve": setup_curve(runner, cell, states, grid, load, references, searches, pct)}
+    return found
+
+
+def pin_power(runner, cell, record, leakage):
+    """Energy of each input's own edges with Q steady, less leakage over the edge, at each of the cell's input
+    transitions: the clock with the data at Q's level (the mean over both levels), the data with the clock low."""
+    from .characterise import LOAD_MIN, SLOPE_GUESS
+    spec = runner.specs[cell]
+    clock = spec.ff["clocked_on"]
+    output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
+    mean_leakage = sum(item["value"] for item in leakage[cell]) / len(leakage[cell]) * 1e-9
+    rows = record["final_1"]
+    states = {clock: [logic.FlopState(cell, clock, output, ((data, level),), level, "steady")
+                      for data in spec.inputs if data != clock for level in (0, 1)],
+              **{state.related_pin: [state] for state in logic.data_states(spec)}}
+    points, owners = [], []
+    for pin, pin_states in states.items():
+        for i, slew in enumerate(rows):
+            for state in pin_states:
+                session = runner.state_session(cell, state)
+                for rising in (True, False):
+                    points.append(runner.arc_point(session, state, slew, LOAD_MIN, SLOPE_GUESS,
+                                                   f"own energy {state.key} {i}", rising))
+                    owners.append((pin, i, rising, slew))
+    energies = {}
+    for (pin, i, rising, slew), figures in zip(owners, runner.pool.run(points, f"{cell} input energy")):
+        duration = runner.edge_duration(slew, LOAD_MIN, SLOPE_GUESS, figures.get("attempts", 1))
+        energy = figures["edges"][0]["supply_charge"] * runner.corner.vdd - mean_leakage * duration
+        energies.setdefault((pin, rising), {}).setdefault(i, []).append(energy)
+    groups = []
+    for pin in states:
+        groups.append({"pin": pin, "when": None, "index_1": [value * 1e9 for value in rows],
+                       **{f"{'rise' if rising else 'fall'}_power":
+                          [sum(energies[(pin, rising)][i]) / len(energies[(pin, rising)][i]) * 1e12
+                           for i in range(len(rows))] for rising in (True, False)}})
+    return groups
+
+
+def setup_curve(runner, cell, states, grid, load, references, searches, pct):
+    """Clock-to-Q against the data-to-clock offset at the middle of the constraint grid, for each data edge, from
+    just inside the bisected setup to well outside it, with the setup and hold found there."""
+    middle = len(grid) // 2
+    curves, points, owners = [], [], []
+    for state in states:
+        setup = next(search["bisection"].result for search in searches if search["kind"] == "setup"
+                     and search["state"] == state and search["i"] == middle and search["j"] == middle)
+        hold = next(search["bisection"].result for search in searches if search["kind"] == "hold"
+                    and search["state"] == state and search["i"] == middle and search["j"] == middle)
+        reference = references[(middle, state.key)]
+        offsets = [setup - 50e-12 + k * (3 * reference) / (CURVE_OFFSETS - 1) for k in range(CURVE_OFFSETS)]
+        for offset in offsets:
+            points.append(probe_point(runner, state, "setup", grid[middle], grid[middle], offset, load, reference,
+                                      f"setup curve {state.key} at {offset * 1e12:.1f} ps"))
+            owners.append(len(curves))
+        curves.append({"state": state.key, "final": logic.final_level(runner.specs[cell], state),
+                       "clock_slew": grid[middle], "data_slew": grid[middle], "reference": reference,
+                       "criterion": reference * (1 + pct / 100), "setup": setup, "hold": hold, "offsets": offsets,
+                       "delays": []})
+    for index, figures in zip(owners, runner.pool.run(points, f"{cell} setup curve")):
+        result = figures["edges"][0][states[0].pin]
+        curves[index]["delays"].append(result.get("delay") if result.get("switched") else None)
+    return curves

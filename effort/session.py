@@ -82,7 +82,10 @@ class Session:
         names = ["time", "i(vvpwr)", f"i(v{spec['related'].lower()})"]
         names += [pin.lower() for pin in self.spec.inputs] + [pin.lower() for pin in self.spec.outputs]
         vectors = {name: self.spice.vector(name) for name in names}
-        return measure.tran_figures(vectors, thresholds, spec)
+        figures = measure.tran_figures(vectors, thresholds, spec)
+        if spec.get("quiet"):
+            figures["supply_current"] = measure.mean_current(vectors["time"], vectors["i(vvpwr)"], *spec["quiet"])
+        return figures
 
 
 def worker_main(connection, run_dir):

@@ -472,8 +472,8 @@ BUILDS = Path(__file__).parent / "cases" / "builds"
 def test_builds_of_the_package():
     builds = load_builds()
     assert builds.library == (PREFIX + "inv_1", PREFIX + "a2bb2oi_1", PREFIX + "mux2i_2", PREFIX + "fa_1",
-                              PREFIX + "ebufn_4")
-    assert builds.sample == {"tt_025C_1v80": (PREFIX + "inv_1", PREFIX + "mux2i_2")}
+                              PREFIX + "ebufn_4", PREFIX + "dfxtp_1")
+    assert builds.sample == {"tt_025C_1v80": (PREFIX + "inv_1", PREFIX + "mux2i_2", PREFIX + "dfxtp_1")}
     # the build table is no cell
     assert "build" not in load_cells()
 
@@ -528,3 +528,15 @@ def test_flops_compare_and_hash_by_content(cells):
     again = load_cells()
     assert cell(cells, "dfxtp_1") == again[PREFIX + "dfxtp_1"]
     assert hash(cell(cells, "dfxtp_1")) == hash(again[PREFIX + "dfxtp_1"])
+
+
+def test_clock_states_of_the_plain_flop(cells):
+    from effort.logic import clock_states, data_states, final_level, previous_level
+    flop = cell(cells, "dfxtp_1")
+    states = clock_states(flop)
+    assert [(state.key, state.previous) for state in states] == [("CLK>Q:D=0", 1), ("CLK>Q:D=1", 0)]
+    assert [final_level(flop, state) for state in states] == [0, 1]
+    assert [previous_level(flop, state) for state in states] == [1, 0]
+    data = data_states(flop)
+    assert [(state.key, final_level(flop, state)) for state in data] == [("D>Q:CLK=0", None)]
+    assert clock_states(cell(cells, "inv_1")) == [] and data_states(cell(cells, "inv_1")) == []

@@ -298,3 +298,17 @@ def test_history_output_already_at_its_final_level_has_not_switched():
 def test_garbled_expected_level_fails(final):
     with pytest.raises(MeasureError, match="expected to end"):
         expecting(numpy.zeros_like(TIME), final)
+
+
+# MEAN SUPPLY CURRENT
+def test_mean_current_over_a_quiet_window():
+    time = numpy.arange(101) * 1e-11
+    current = numpy.full_like(time, -2e-9)  # ngspice gives the current into the source's + node
+    assert measure.mean_current(time, current, 2e-10, 8e-10) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(5e-10, 5e-10), (6e-10, 4e-10), (2e-10, 2e-9)])
+def test_mean_current_over_a_garbled_window_fails(start, stop):
+    time = numpy.arange(101) * 1e-11
+    with pytest.raises(MeasureError, match="quiet window"):
+        measure.mean_current(time, numpy.zeros_like(time), start, stop)

@@ -76,7 +76,7 @@ def effort_results():
     history = [{"cell": CELL, "state": STATES[0], "delay_spread_pct": delay, "slew_spread_pct": slew}
                for delay, slew in ((0.4, -8.5), (-1.2, 2.0), (None, None))]
     return {"tau": TAU, "tau_edges": {"rise": 12e-12, "fall": 8e-12}, "fo4_slew": 75e-12,
-            "bound": {"pct": 5.0, "ps": 2.0}, "arcs": arcs, "fanout": checks, "per_slew": per_slew,
+            "bound": {"pct": 5.0, "ps": 2.0}, "arcs": arcs, "fanout": checks, "per_slew": per_slew, "flops": {},
             "history": history}
 
 

@@ -22,7 +22,7 @@ def effort_results():
                 for slew in (10e-12, 1.5e-9) for edge in ("rise", "fall")]
     return {"tau": 11e-12, "tau_edges": {"rise": 14e-12, "fall": 8e-12}, "fo4_slew": 78e-12, "fo4_history": [1, 2, 3],
             "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": arcs, "fanout": [check],
-            "per_slew": per_slew, "history": HISTORY, "slew_gaps": SLEW_GAPS, "off_capacitance": {},
+            "per_slew": per_slew, "history": HISTORY, "slew_gaps": SLEW_GAPS, "off_capacitance": {}, "flops": {},
             "bound": {"pct": 5.0, "ps": 2.0},
             "stats": {"jobs": 8, "transients": 10, "cache_hits": 0, "model_loads": 1, "seconds": 5.0},
             "tree": "0123abc", "cells": [CELL]}

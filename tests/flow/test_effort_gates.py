@@ -22,6 +22,9 @@ def test_every_arc_state_and_edge_fitted_on_both_netlists(effort_results):
     # an enable state is fitted on the edge that turns its output on; disable arcs are not fitted
     expected |= {(cell, state.key, "rise" if state.enable_level else "fall", netlist) for cell in built
                  for state in logic.enable_states(cells[cell]) for netlist in ("extracted", "plain")}
+    # a flip-flop's clock-to-Q is fitted on the clock's rising edge
+    expected |= {(cell, state.key, "rise", netlist) for cell in built for state in logic.clock_states(cells[cell])
+                 for netlist in ("extracted", "plain")}
     fitted = [(arc["cell"], arc["state"], arc["input_edge"], arc["netlist"]) for arc in effort_results["arcs"]]
     assert set(fitted) == expected and len(fitted) == len(expected)
 

@@ -1,0 +1,167 @@
+"""dfxtp_1's setup, hold and pulse width, which signoff compares only roughly, against a sweep of their own at the
+middle of each table: one run with one flop per probe."""
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from effort import liberty, sequential
+from effort.kit import Kit
+from effort.measure import crossing as crossing_time
+from effort.standalone import SPICEINIT, read_vectors, run_batch
+
+CORNER = "tt_025C_1v80"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+DECK = Path(__file__).parent.parent / "cases" / "flop" / "dfxtp_1_sweep.sp"
+VDD = 1.8
+STEP = 0.25e-12  # sweep step, a quarter of the bisection's resolution
+SPAN = 8  # sweep points either side of the written value
+START = 1.0e-9  # clock edge of the sweep
+TAIL = 1.5e-9  # run time after the clock edge
+MAX_STEP = 1e-12
+
+
+@pytest.fixture(scope="module")
+def flop(build):
+    path = build / "lib" / CORNER / f"effort_{CORNER}.lib"
+    cells = {cell["cell"]: cell for cell in liberty.read_back(path)}
+    if CELL not in cells:
+        pytest.fail(f"{CELL} is not in {path}")
+    return cells[CELL]
+
+
+@pytest.fixture(scope="module")
+def netlist(build):
+    path = (build / "extracted" / f"{CELL}.spice").resolve()
+    return path, sequential.storage_nodes(path.read_text(), CELL, "Q")
+
+
+def group(flop, timing_type):
+    found = [item for item in flop["constraints"] if item["timing_type"] == timing_type]
+    assert len(found) == 1, timing_type
+    return found[0]
+
+
+def ramp_source(name, node, points):
+    return f"v{name} {node} 0 PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def run_sweep(tmp_path, netlist, previous, sources, probes, load, stop):
+    """probes: (name, clock node, data node). Returns each probe's clock-to-Q, from its clock's first rising 50%
+    crossing to Q's 50% crossing, or None where Q did not cross; and whether Q ended within 2% of the far rail."""
+    path, (level_node, complement_node) = netlist
+    lines = []
+    for name, clock, data in probes:
+        lines.append(f"x{name} {clock} {data} vgnd vgnd vpwr vpwr q{name} {CELL}")
+        lines.append(f"c{name} q{name} 0 {load:.6e}")
+        lines.append(f".ic v(x{name}.{level_node})={previous:g} v(x{name}.{complement_node})={VDD - previous:g}")
+    clocks = list(dict.fromkeys(clock for _, clock, _ in probes))
+    names = clocks + [f"q{name}" for name, _, _ in probes]
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    text = Template(DECK.read_text()).substitute(
+        models=Kit().models, netlist=path, previous=f"{previous:g}", sources="\n".join(sources),
+        instances="\n".join(lines), vectors=" ".join(names), step=f"{MAX_STEP:.4e}", stop=f"{stop:.6e}")
+    run_batch(text, tmp_path)
+    vectors = read_vectors(tmp_path / "sweep.txt", names)
+    time = vectors["time"]
+    rising = previous == 0
+    delays, taken = {}, {}
+    for name, clock, _ in probes:
+        start = crossing_time(time, vectors[clock], VDD / 2, True, 0.0, time[-1])
+        assert start is not None, f"clock {clock} never rises"
+        end = crossing_time(time, vectors[f"q{name}"], VDD / 2, rising, start, time[-1])
+        delays[name] = None if end is None else end - start
+        taken[name] = abs(vectors[f"q{name}"][-1] - (VDD if rising else 0.0)) <= 0.02 * VDD
+    return delays, taken
+
+
+def crossing(offsets, delays, criterion):
+    """The least offset from which every probe passes: clock-to-Q at most the criterion."""
+    passing = [offset for offset, delay in zip(offsets, delays) if delay is not None and delay <= criterion]
+    assert passing, "no probe of the sweep passes"
+    least = min(passing)
+    assert all(delay is not None and delay <= criterion for offset, delay in zip(offsets, delays) if offset >= least)
+    return least
+
+
+def test_setup_of_the_rising_data_against_a_sweep(flop, netlist, tmp_path):
+    setup = group(flop, "setup_rising")
+    middle = len(setup["index_1"]) // 2
+    clock_ramp, data_ramp = setup["index_1"][middle] * 1e-9 / 0.6, setup["index_2"][middle] * 1e-9 / 0.6
+    written = setup["rise_constraint"][middle][middle] * 1e-9
+    other = setup["fall_constraint"][middle][middle] * 1e-9
+    clock_cross = START + clock_ramp / 2
+    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    sources = [ramp_source("clk", "clk", [(0, 0), (START, 0), (START + clock_ramp, VDD)]), "vref dref 0 1.8"]
+    probes = [("ref", "clk", "dref")]
+    for k, offset in enumerate(offsets):
+        begin = clock_cross - offset - data_ramp / 2
+        sources.append(ramp_source(f"d{k}", f"d{k}", [(0, 0), (begin, 0), (begin + data_ramp, VDD)]))
+        probes.append((str(k), "clk", f"d{k}"))
+    delays, _ = run_sweep(tmp_path, netlist, 0, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
+                          START + clock_ramp + TAIL)
+    criterion = delays["ref"] * 1.1
+    found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], criterion)
+    print(f"setup, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
+          f"(reference {delays['ref'] * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")
+    assert abs(found - written) <= 1e-12
+    # the two data edges differ by more than the sweep's reach, so a swapped edge would fail
+    assert abs(other - written) > 2e-12
+
+
+def test_hold_of_the_rising_data_against_a_sweep(flop, netlist, tmp_path):
+    hold = group(flop, "hold_rising")
+    middle = len(hold["index_1"]) // 2
+    clock_ramp, data_ramp = hold["index_1"][middle] * 1e-9 / 0.6, hold["index_2"][middle] * 1e-9 / 0.6
+    written = hold["rise_constraint"][middle][middle] * 1e-9
+    other = hold["fall_constraint"][middle][middle] * 1e-9
+    clock_cross = START + clock_ramp / 2
+    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    # the data is low from the start, Q starts high and must fall to 0; the data rises offset after the clock
+    sources = [ramp_source("clk", "clk", [(0, 0), (START, 0), (START + clock_ramp, VDD)]), "vref dref 0 0"]
+    probes = [("ref", "clk", "dref")]
+    for k, offset in enumerate(offsets):
+        begin = clock_cross + offset - data_ramp / 2
+        sources.append(ramp_source(f"d{k}", f"d{k}", [(0, 0), (begin, 0), (begin + data_ramp, VDD)]))
+        probes.append((str(k), "clk", f"d{k}"))
+    delays, _ = run_sweep(tmp_path, netlist, VDD, sources, probes,
+                          4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, START + clock_ramp + TAIL)
+    criterion = delays["ref"] * 1.1
+    found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], criterion)
+    print(f"hold, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
+          f"(reference {delays['ref'] * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")
+    assert abs(found - written) <= 1e-12
+    assert abs(other - written) > 2e-12
+
+
+def test_high_pulse_width_against_a_sweep(flop, netlist, tmp_path):
+    pulse = group(flop, "min_pulse_width")
+    middle = len(pulse["index_1"]) // 2
+    clock_ramp = pulse["index_1"][middle] * 1e-9 / 0.6
+    written = pulse["rise_constraint"][middle] * 1e-9
+    low = pulse["fall_constraint"][middle] * 1e-9
+    widths = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    results = {}
+    for data, previous in ((VDD, 0), (0, VDD)):
+        sources = [f"vdata data 0 {data:g}"]
+        probes = []
+        for k, width in enumerate(widths):
+            peak, edge, hold = sequential.pulse_shape(width, clock_ramp, VDD)
+            sources.append(ramp_source(f"c{k}", f"c{k}", [(0, 0), (START, 0), (START + edge, peak),
+                                                          (START + hold, peak), (START + hold + edge, 0)]
+                                       if hold > edge else [(0, 0), (START, 0), (START + edge, peak),
+                                                            (START + 2 * edge, 0)]))
+            probes.append((str(k), f"c{k}", "data"))
+        work = tmp_path / f"data{int(data > 0)}"
+        work.mkdir()
+        results[data] = run_sweep(work, netlist, previous, sources, probes,
+                                  4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, START + 2 * clock_ramp + TAIL)[1]
+    # a width passes when Q takes the data for both data levels; the written width is the worse of the two
+    passing = [width for k, width in enumerate(widths) if all(results[data][str(k)] for data in results)]
+    assert passing, "no width of the sweep passes"
+    found = min(passing)
+    print(f"high pulse: written {written * 1e12:.2f} ps, sweep passes from {found * 1e12:.2f} ps; "
+          f"low pulse written {low * 1e12:.2f} ps")
+    assert abs(found - written) <= 1e-12
+    # the high and the low pulse differ by more than the sweep's reach, so the two written the other way would fail
+    assert abs(low - written) > 2e-12
