@@ -116,7 +116,13 @@ def run_standalone(point, thresholds, work_dir):
 
     def simulate(analysis, measure_spec):
         run_batch(batch_deck(spec.render(values), control_block(analysis, names)), work_dir)
-        return measure.tran_figures(read_vectors(work_dir / DATA_NAME, names), thresholds, measure_spec)
+        vectors = read_vectors(work_dir / DATA_NAME, names)
+        figures = measure.tran_figures(vectors, thresholds, measure_spec)
+        if measure_spec.get("quiet"):
+            # a flip-flop's leakage, as session.Session takes it
+            figures["supply_current"] = measure.mean_current(vectors["time"], vectors["i(vvpwr)"],
+                                                             *measure_spec["quiet"])
+        return figures
 
     try:
         return run_transient(simulate, analysis, measure_spec)

@@ -88,8 +88,10 @@ def test_fit_against_liberty_tables(effort_results, build):
         record = json.loads((build / "char" / "tt_025C_1v80" / f"{arc['cell']}.json").read_text())
         pin, output = arc["state"].split(":")[0].split(">")
         # a cell with two outputs (fa_1) has groups of the same pin and side state on each
+        # a flip-flop's clock states share one rising_edge group without when
         group = next(item for item in record["timing"] if item["related_pin"] == pin and item["pin"] == output
-                     and item["timing_type"] != "three_state_disable" and state_matches(item, arc["state"]))
+                     and item["timing_type"] != "three_state_disable"
+                     and (item["timing_type"] == "rising_edge" or state_matches(item, arc["state"])))
         cin = effort_results["capacitance"][arc["cell"]][pin][arc["input_edge"]]
         name = f"cell_{arc['output_edge']}"
         # a three-state output's index is the total net capacitance: the external load plus the output's own
