@@ -296,3 +296,43 @@ def test_faults_stop_the_histograms(tmp_path, inputs, message):
     with pytest.raises(PlotError, match=message):
         plots.histograms(build, CORNER, tmp_path / "histograms")
     assert not list(tmp_path.glob("histograms/*.png"))
+
+
+# SETUP CURVE OF A FLIP-FLOP
+def curve(state, final):
+    offsets = [k * 20e-12 for k in range(-2, 8)]
+    delays = [None, None] + [400e-12 - k * 5e-12 for k in range(8)]
+    return {"state": state, "final": final, "clock_slew": 122.5e-12, "data_slew": 122.5e-12, "reference": 360e-12,
+            "criterion": 396e-12, "setup": 10e-12, "hold": -40e-12, "offsets": offsets, "delays": delays}
+
+
+def test_setup_curve_page_of_a_flop(tmp_path):
+    effort = effort_results()
+    effort["flops"] = {"sky130_fd_sc_hd__dfxtp_1": {"setup_curve": [curve("CLK>Q:D=0", 0), curve("CLK>Q:D=1", 1)]}}
+    build = make_build(tmp_path, effort)
+    paths = plots.setup_curves(build, CORNER, tmp_path / "out")
+    assert [path.name for path in paths] == ["sky130_fd_sc_hd__dfxtp_1_setup.png"]
+    assert paths[0].stat().st_size > 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda item: item.update(delays=item["delays"][:-1]), "offsets and"),
+    (lambda item: item.update(setup="soon"), "setup is not a number"),
+    (lambda item: item.pop("criterion"), "criterion"),
+])
+def test_garbled_setup_curve_fails(tmp_path, change, message):
+    effort = effort_results()
+    broken = curve("CLK>Q:D=0", 0)
+    change(broken)
+    effort["flops"] = {"sky130_fd_sc_hd__dfxtp_1": {"setup_curve": [broken]}}
+    build = make_build(tmp_path, effort)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.setup_curves(build, CORNER, tmp_path / "out")
+
+
+def test_setup_curves_need_the_flops_section(tmp_path):
+    effort = effort_results()
+    del effort["flops"]
+    build = make_build(tmp_path, effort)
+    with pytest.raises(plots.PlotError, match="flops"):
+        plots.setup_curves(build, CORNER, tmp_path / "out")

@@ -262,3 +262,31 @@ def test_report_needs_the_off_state_section(tmp_path):
     path.write_text(json.dumps(results))
     with pytest.raises(report.ReportError, match="off_capacitance"):
         report.write(build, CORNER, tmp_path / "out.rst")
+
+
+# FLIP-FLOP SECTION
+def flop_arc(netlist, state, edge, g, p):
+    return {"cell": "sky130_fd_sc_hd__dfxtp_1", "state": state, "input_edge": "rise", "output_edge": edge,
+            "netlist": netlist, "g": g, "g_stderr": 0.01, "p": p, "p_stderr": 0.1, "r2": 0.9999,
+            "worst_playback_pct": -0.2}
+
+
+def test_flop_section_splits_clock_to_q():
+    effort = {"tau": 10e-12, "arcs": [flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0),
+                                      flop_arc("plain", "CLK>Q:D=1", "rise", 0.8, 20.0)]}
+    flop = {"degrade_pct": 10.0, "constraint_load": 6.75e-15, "constraints": [
+        {"pin": "D", "timing_type": "setup_rising", "index_1": [0.01, 0.1225, 1.5], "index_2": [0.01, 0.1225, 1.5],
+         "rise_constraint": [[0.0] * 3, [0.0, 0.0703, 0.0], [0.0] * 3], "fall_constraint": [[0.0] * 3] * 3},
+        {"pin": "CLK", "timing_type": "min_pulse_width", "index_1": [0.01, 0.1225, 1.5],
+         "rise_constraint": [0.15, 0.179, 0.35], "fall_constraint": [0.22, 0.26, 0.92]}]}
+    text = "\n".join(report.flop_section(effort, "sky130_fd_sc_hd__dfxtp_1", flop))
+    # at h = 4: effort 10 ps * 1.0 * 4 = 40 ps, plain parasitic 10 ps * 20 = 200 ps, wiring 10 ps * 10 = 100 ps
+    row = next(line for line in text.splitlines() if line.startswith("CLK>Q:D=1"))
+    assert "340.00" in row and "40.00 (11.8%)" in row and "200.00 (58.8%)" in row and "+100.00 (+29.4%)" in row
+    assert "70.30" in text and "179.00" in text and "6.75 fF" in text
+
+
+def test_flop_section_needs_both_netlists():
+    effort = {"tau": 10e-12, "arcs": [flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0)]}
+    with pytest.raises(report.ReportError, match="both netlists"):
+        report.flop_section(effort, "sky130_fd_sc_hd__dfxtp_1", {"constraints": []})
