@@ -84,53 +84,38 @@ def crossing(offsets, delays, criterion):
     return least
 
 
-def test_setup_of_the_rising_data_against_a_sweep(flop, netlist, tmp_path):
-    setup = group(flop, "setup_rising")
-    middle = len(setup["index_1"]) // 2
-    clock_ramp, data_ramp = setup["index_1"][middle] * 1e-9 / 0.6, setup["index_2"][middle] * 1e-9 / 0.6
-    written = setup["rise_constraint"][middle][middle] * 1e-9
-    other = setup["fall_constraint"][middle][middle] * 1e-9
+@pytest.fixture(scope="module")
+def degrade():
+    return 1 + sequential.degrade_pct(Kit().liberty(CORNER).read_text(), CELL) / 100
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade, timing_type):
+    """A setup moves D up offset before the clock and Q must rise to 1; a hold holds D low and moves it up offset
+    after the clock, and Q must fall to 0."""
+    constraint = group(flop, timing_type)
+    middle = len(constraint["index_1"]) // 2
+    clock_ramp = constraint["index_1"][middle] * 1e-9 / 0.6
+    data_ramp = constraint["index_2"][middle] * 1e-9 / 0.6
+    written = constraint["rise_constraint"][middle][middle] * 1e-9
+    other = constraint["fall_constraint"][middle][middle] * 1e-9
+    setup = timing_type == "setup_rising"
     clock_cross = START + clock_ramp / 2
     offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
-    sources = [ramp_source("clk", "clk", [(0, 0), (START, 0), (START + clock_ramp, VDD)]), "vref dref 0 1.8"]
+    sources = [ramp_source("clk", "clk", [(0, 0), (START, 0), (START + clock_ramp, VDD)]),
+               f"vref dref 0 {VDD if setup else 0:g}"]
     probes = [("ref", "clk", "dref")]
     for k, offset in enumerate(offsets):
-        begin = clock_cross - offset - data_ramp / 2
+        begin = clock_cross - offset - data_ramp / 2 if setup else clock_cross + offset - data_ramp / 2
         sources.append(ramp_source(f"d{k}", f"d{k}", [(0, 0), (begin, 0), (begin + data_ramp, VDD)]))
         probes.append((str(k), "clk", f"d{k}"))
-    delays, _ = run_sweep(tmp_path, netlist, 0, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
-                          START + clock_ramp + TAIL)
-    criterion = delays["ref"] * 1.1
-    found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], criterion)
-    print(f"setup, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
+    delays, _ = run_sweep(tmp_path, netlist, 0 if setup else VDD, sources, probes,
+                          4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, START + clock_ramp + TAIL)
+    found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], delays["ref"] * degrade)
+    print(f"{timing_type}, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
           f"(reference {delays['ref'] * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")
     assert abs(found - written) <= 1e-12
     # the two data edges differ by more than the sweep's reach, so a swapped edge would fail
-    assert abs(other - written) > 2e-12
-
-
-def test_hold_of_the_rising_data_against_a_sweep(flop, netlist, tmp_path):
-    hold = group(flop, "hold_rising")
-    middle = len(hold["index_1"]) // 2
-    clock_ramp, data_ramp = hold["index_1"][middle] * 1e-9 / 0.6, hold["index_2"][middle] * 1e-9 / 0.6
-    written = hold["rise_constraint"][middle][middle] * 1e-9
-    other = hold["fall_constraint"][middle][middle] * 1e-9
-    clock_cross = START + clock_ramp / 2
-    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
-    # the data is low from the start, Q starts high and must fall to 0; the data rises offset after the clock
-    sources = [ramp_source("clk", "clk", [(0, 0), (START, 0), (START + clock_ramp, VDD)]), "vref dref 0 0"]
-    probes = [("ref", "clk", "dref")]
-    for k, offset in enumerate(offsets):
-        begin = clock_cross + offset - data_ramp / 2
-        sources.append(ramp_source(f"d{k}", f"d{k}", [(0, 0), (begin, 0), (begin + data_ramp, VDD)]))
-        probes.append((str(k), "clk", f"d{k}"))
-    delays, _ = run_sweep(tmp_path, netlist, VDD, sources, probes,
-                          4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, START + clock_ramp + TAIL)
-    criterion = delays["ref"] * 1.1
-    found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], criterion)
-    print(f"hold, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
-          f"(reference {delays['ref'] * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")
-    assert abs(found - written) <= 1e-12
     assert abs(other - written) > 2e-12
 
 
