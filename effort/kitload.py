@@ -8,20 +8,16 @@ the output edge of the table. The kit's tables are read for the comparison only.
 import statistics
 
 from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
 
 from . import table
 from .header import HeaderError, cell_text
+from .liberty import plain
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class KitLoadError(ValueError):
     pass
-
-
-def plain(value):
-    return value.value if isinstance(value, EscapedString) else value
 
 
 def numbers(group, key, where):

@@ -18,3 +18,24 @@ def effort_results(build):
     if not path.exists():
         pytest.fail(f"{path} is missing: run 'make library' first")
     return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="session")
+def library_path(build):
+    path = build / "lib" / CORNER / f"effort_{CORNER}.lib"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run a build first")
+    return path
+
+
+@pytest.fixture(scope="session")
+def library_cells(library_path):
+    """Every cell of the built library, as the strict reader gives it, by name."""
+    from effort import liberty
+    return {cell["cell"]: cell for cell in liberty.read_back(library_path)}
+
+
+def library_cell(cells, path, name):
+    if name not in cells:
+        pytest.fail(f"{name} is not in {path}")
+    return cells[name]

@@ -6,26 +6,21 @@ from string import Template
 
 import pytest
 
-from effort import liberty
 from effort.bench import PULL_RESISTANCE
 from effort.characterise import DISABLE_EXCURSION
 from effort.kit import Kit
 from effort.standalone import SPICEINIT, run_batch
+from conftest import library_cell
 from ngspice_output import measured
 
-CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__ebufn_4"
 DECK = Path(__file__).parent.parent / "cases" / "disable" / "ebufn_4_disable.sp"
 VDD = 1.8
 
 
 @pytest.fixture(scope="module")
-def written(build):
-    path = build / "lib" / CORNER / f"effort_{CORNER}.lib"
-    cells = {cell["cell"]: cell for cell in liberty.read_back(path)}
-    if CELL not in cells:
-        pytest.fail(f"{CELL} is not in {path}")
-    return cells[CELL]
+def written(library_cells, library_path):
+    return library_cell(library_cells, library_path, CELL)
 
 
 def disable_table(cell, when, key):

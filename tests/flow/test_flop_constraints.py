@@ -5,10 +5,11 @@ from string import Template
 
 import pytest
 
-from effort import liberty, sequential
+from effort import sequential
 from effort.kit import Kit
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
+from conftest import library_cell
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -22,12 +23,8 @@ MAX_STEP = 1e-12
 
 
 @pytest.fixture(scope="module")
-def flop(build):
-    path = build / "lib" / CORNER / f"effort_{CORNER}.lib"
-    cells = {cell["cell"]: cell for cell in liberty.read_back(path)}
-    if CELL not in cells:
-        pytest.fail(f"{CELL} is not in {path}")
-    return cells[CELL]
+def flop(library_cells, library_path):
+    return library_cell(library_cells, library_path, CELL)
 
 
 @pytest.fixture(scope="module")

@@ -6,24 +6,17 @@ from pathlib import Path
 
 import pytest
 
-from effort import liberty
 from effort.characterise import LOAD_MIN
+from conftest import library_cell
 
-CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__ebufn_4"
 CASE = Path(__file__).parent.parent / "cases" / "load_index"
 LOAD_PF = 0.010
 
 
 @pytest.fixture(scope="module")
-def written(build):
-    path = build / "lib" / CORNER / f"effort_{CORNER}.lib"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run a build first")
-    cells = {cell["cell"]: cell for cell in liberty.read_back(path)}
-    if CELL not in cells:
-        pytest.fail(f"{CELL} is not in {path}")
-    return path, cells[CELL]
+def written(library_cells, library_path):
+    return library_path, library_cell(library_cells, library_path, CELL)
 
 
 @pytest.fixture(scope="module")
