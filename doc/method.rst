@@ -14,7 +14,7 @@ Every bench that measures an edge (tables, pin capacitance, FO4 slew, ``max_capa
 
 * Delay runs from the input's 50% crossing to the output's 50% crossing.
 * Slew runs between the 20% and 80% crossings of the output, divided by the slew derate.
-* Each edge has a window sized from the ramp and the expected output slew. An output that has not settled within 2% of its rail by the end of the window is run again with the window doubled, at most twice, and then the build fails. The measured output of the arc state must also end at the level that the cell's function gives after the edge: one that has not left its rail by the end of the window has not started yet, and widens the window in the same way. fa_1's SUM needs this, because its 50% delay (about 0.55 ns at h = 1) is longer than the window of a small load; without it the first build with fa_1 stopped with "output did not switch" on B>SUM:A=1,CIN=0 at the least transition of the history study. A three-state output that the edge turns off is not measured at all on that run, because it floats wherever the edge leaves it.
+* Each edge has a window sized from the ramp and the expected output slew. An output that has not settled within 2% of its rail by the end of the window is run again with the window doubled, at most twice, and then the build fails. The measured output of the arc state must also end at the level that the cell's function gives after the edge: one that has not left its rail by the end of the window has not started yet, and widens the window in the same way. fa_1's SUM needs this, because its 50% delay (164 to 639 ps over its states at h = 1 in the effort runs of the full build of 8780923) can be longer than the window of a small load; without it the first build with fa_1 stopped with "output did not switch" on B>SUM:A=1,CIN=0 at the least transition of the history study. A three-state output that the edge turns off is not measured at all on that run, because it floats wherever the edge leaves it.
 * The largest time step of a transient is a sixtieth of the output edge expected at the point, which is the table's slope (``default_max_transition`` over ``max_capacitance``) times the load or a tenth of the input ramp, whichever is larger, kept between 0.5 ps and 50 ps. ngspice holds one largest step for a whole run, and the measured output edge is what it must resolve. The estimate is often high, for states faster than the slowest and for cells whose last stage is faster than the load suggests, so it is divided finely. Where a measured output edge spans fewer than twenty steps all the same, the point is run once more with a step of a twentieth of that edge.
 * ngspice runs with one OpenMP thread per instance (``set num_threads=1``). With its default of two, eight workers on eight cores ran about sixty times slower.
 
