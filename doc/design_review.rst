@@ -84,7 +84,7 @@ These cases were found by reading the plan and the specification.
      - Where the correct result is that Q keeps its value (removal on sdfbbp_1, a falling DE setup or a rising DE hold on edfxtp_1), the push-out criterion has no reference clock-to-Q, so every good probe is called violated and the bisection settles on the wrong boundary.
      - high
      - Each constraint carries its expected result. Where Q must keep its value, a probe is violated when Q switches or moves past a stated level. Push-out stays for the others.
-     - Part not built yet (flops); the rule is part of the constraint deck's description and the case stands on ``signoff/pending``.
+     - ``effort.logic.constraint_states`` gives each probe of a setup or hold its expected result from next_state: capture where a met edge moves Q, keep where it never does (edfxtp_1's DE falling before the clock and rising after it), and ``effort.sequential`` judges a keep probe by Q's largest excursion past 10% of the supply. ``tests/test_logic.py`` lists the probes of both flops; ``tests/test_probe_waveforms.py`` applies both rules to recorded edfxtp_1 runs, with a case just past the 10% level; ``tests/flow/test_enable_flop_constraints.py`` sweeps the keep-Q setup of DE around its written value. Removal on sdfbbp_1 waits for that cell, which stands on ``signoff/pending``.
    * - S2
      - ebufn_4's load index starts at 0.5 fF while the simulated capacitor is the index less the off-state Z capacitance, so the low columns need a negative capacitor. The case holds: with TE_B high, our extraction of ebufn_4 draws 14.87 fC into Z over a 0 to 1.8 V ramp, which is 8.26 fF (``tests/cases/review/ebufn_4_off_cap.sp`` run with ``ngspice -b`` on ``effort extract sky130_fd_sc_hd__ebufn_4``), so every column of the index below 8.26 fF would need a negative capacitor.
      - high
@@ -129,4 +129,4 @@ These cases come from the review of the split of the full build from a fixed CI 
      - The constraint decks called any probe without an output edge violated, while a probe where Q must keep its value passes exactly when Q has no edge.
      - medium
      - The no-edge rule applies only to probes that expect a capture. A keep-Q probe measures the largest excursion of Q and fails past 10% of the supply. One keep-Q point of edfxtp_1 runs in CI.
-     - Part not built yet (flops); the case stands on ``signoff/pending``.
+     - ``effort.measure.keep_figures`` and ``effort.sequential.keep_violated``, with unit tests on synthetic and recorded waveforms (``tests/test_measure.py``, ``tests/test_sequential.py``, ``tests/test_probe_waveforms.py``). In CI, ``tests/flow/test_enable_flop_constraints.py`` searches edfxtp_1's DE falling setup at the middle of its table afresh with the build's own bisection and holds it to the committed entry within 1 ps.

@@ -88,15 +88,21 @@ The history study runs the arc states only. After a disable edge Z stays where i
 Flip-flops
 ----------
 
-cells.toml gives a flip-flop in Liberty's own terms: ``ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }`` and Q's function ``IQ``. The written cell carries the ``ff`` group, ``clock : "true"`` on CLK, a ``rising_edge`` group from CLK to Q, ``setup_rising`` and ``hold_rising`` on D and ``min_pulse_width`` on CLK.
+cells.toml gives a flip-flop in Liberty's own terms: ``ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }`` and Q's function ``IQ``; the enable flop edfxtp_1 has ``next_state = "(D&DE) | (IQ&!DE)"``. The written cell carries the ``ff`` group, ``clock : "true"`` on CLK, a ``rising_edge`` group from CLK to Q, ``setup_rising`` and ``hold_rising`` on each data input that next_state reads (D, and DE on edfxtp_1) and ``min_pulse_width`` on CLK.
 
-A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the node that drives that one. ``effort.sequential.storage_nodes`` reads them from the netlist (``a_1059_315#`` and ``a_891_413#`` in both netlists of dfxtp_1). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
+A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
 
-* Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with D held from the start. The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
-* Setup and hold of D: rise and fall constraint tables on 3 by 3 grids of clock transition by data transition (10 ps, 122.5 ps, 1.5 ns), by bisection on the offset between the data's and the clock's 50% crossings, from 2 ns either side, in twelve halvings to 1 ps. A setup probe moves D to the level that the edge loads; a hold probe holds D at that level from the start and moves it away after the clock. A probe is violated when clock-to-Q passes its value with D held from the start by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. rise_constraint is the data rising: for a setup the capture of 1, for a hold the capture of 0 that a rising D then leaves. Q carries four times CLK's rise capacitance.
+* Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with the data inputs held from the start, in each state that moves Q (on edfxtp_1 DE high, with D at either level; with DE low the clock loads IQ back). The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
+* Setup and hold: rise and fall constraint tables on 3 by 3 grids of clock transition by constrained transition (10 ps, 122.5 ps, 1.5 ns), by bisection on the offset between the constrained pin's and the clock's 50% crossings, from 2 ns either side, in twelve halvings to 1 ps. rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe holds the pin at that level from the start and moves it away after the clock. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
+
+  * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its value with the data held from the start by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on both flops (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``), a rising DE before the clock and a falling DE after it.
+  * Keep: an edge that, met, never moves Q (a falling DE before the clock, a rising DE after it) is probed with D opposite to Q, where a miss would load D. Such a probe waits for no edge: ``effort.measure.keep_figures`` takes the largest excursion of Q from its held level over the whole run, and ``effort.sequential.keep_violated`` calls it violated past 10% of the supply (design review C5). Its run is as long as the slowest relaxed clock-to-Q of the cell allows a capture to show.
+
+  Where probes of different side levels share a table (DE with D high and Q low, and with D low and Q high: a select pin storing either level), the table holds the larger. Q carries four times CLK's rise capacitance.
 * ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. A probe is violated unless Q takes the data and settles; the written width is the larger over both data levels.
-* Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (D at Q's level, the mean over both levels) and the data's own energy with the clock low, each against the input transition, less leakage over the edge.
-* Second simulations (``tests/flow/test_flop_constraints.py``): at the middle of each table, one ngspice run with one flop per probe sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other data edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
+* Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
+* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling): at the middle of each table, one ngspice run with one flop per probe sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
+* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh with the build's own bisection, in a cache of its own, and holds it to the written entry within 1 ps.
 
 Tables
 ------

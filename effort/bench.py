@@ -34,6 +34,10 @@ def initial_param(pin):
 
 COPIES_INITIAL = "ic_copies"  # fanout bench: level that .ic sets on the copies' loaded output
 STATE_INITIAL = "ic_state"  # flip-flop bench: level of the output before the edge, set on the storage nodes by .ic
+# flip-flop whose slave is fed through a clocked inverter: level that .ic sets on the master's output node, the level
+# that a clock edge would carry to the output (logic.master_level)
+MASTER_INITIAL = "ic_master"
+COPIES_MASTER = "ic_copies_master"  # the same for the fanout copies
 
 
 def pull_param(pin):
@@ -74,7 +78,8 @@ class Session:
     copy_output: str = ""         # fanout bench: the copies' output that carries the load parameter
     held: tuple = ()              # outputs whose level at the DC operating point is set by .ic
     pulled: tuple = ()            # outputs pulled through PULL_RESISTANCE to a level
-    state_nodes: tuple = ()       # flip-flop: internal nodes at the output's level and its complement, set by .ic
+    state_nodes: tuple = ()       # flip-flop: internal nodes at the output's level and its complement, set by .ic,
+    #                               and where a clocked inverter feeds the slave, the master's output and complement
     options: str = OPTIONS
 
     @property
@@ -91,8 +96,12 @@ class Session:
         names += [initial_param(pin) for pin in self.held]
         if self.state_nodes:
             names.append(STATE_INITIAL)
+        if len(self.state_nodes) == 4:
+            names.append(MASTER_INITIAL)
         if self.template == "fanout" and (self.held or self.state_nodes):
             names.append(COPIES_INITIAL)
+        if self.template == "fanout" and len(self.state_nodes) == 4:
+            names.append(COPIES_MASTER)
         names += [pull_param(pin) for pin in self.pulled]
         return names
 
@@ -118,7 +127,7 @@ class Session:
             if pin not in self.outputs:
                 raise ValueError(f"{self.cell}: {pin} is held or pulled but is not an output of this bench")
         initial = [f".ic v({node(pin)})={{{initial_param(pin)}}}" for pin in self.held]
-        initial += state_lines("xdut", self.state_nodes, STATE_INITIAL, self.corner.vdd)
+        initial += state_lines("xdut", self.state_nodes, STATE_INITIAL, self.corner.vdd, MASTER_INITIAL)
         pulls = [f"rpull_{node(pin)} {node(pin)} pull_{node(pin)} {PULL_RESISTANCE:g}\n"
                  f"vpull_{node(pin)} pull_{node(pin)} 0 {{{pull_param(pin)}}}" for pin in self.pulled]
         if self.template == "fanout":
@@ -154,7 +163,8 @@ class Session:
                     # a three-state copy that starts off stands at a set level, as the DUT's own output does
                     initial.append(f".ic v(copy{index}_{node(copy_output)})={{{COPIES_INITIAL}}}")
                 # a flip-flop copy holds a set state, as the DUT does
-                initial += state_lines(f"xcopy{index}", self.state_nodes, COPIES_INITIAL, self.corner.vdd)
+                initial += state_lines(f"xcopy{index}", self.state_nodes, COPIES_INITIAL, self.corner.vdd,
+                                       COPIES_MASTER)
             # the cell's outputs that do not drive the copies are loaded as in the general bench
             idle = [f"c{node(port)} {node(port)} 0 {IDLE_LOAD:g}" for port in cell_outputs if port != output]
             loads = "\n".join(["* the copies are the load"] + idle)
@@ -172,15 +182,28 @@ class Session:
 
 
 
-def state_lines(instance, nodes, param, vdd):
+def state_values(session, output_level, master_level, copies=False):
+    """Values of a flip-flop bench's state parameters, in volts: the output's level before the edge, and where the
+    session sets the master too, the master's level (logic.master_level)."""
+    values = {COPIES_INITIAL if copies else STATE_INITIAL: output_level}
+    if len(session.state_nodes) == 4:
+        values[COPIES_MASTER if copies else MASTER_INITIAL] = master_level
+    return values
+
+
+def state_lines(instance, nodes, param, vdd, master_param=None):
     """.ic lines that set a flip-flop instance's storage: the first node at the output's level, the second at its
+    complement, and where four are given, the third (the master's output) at master_param and the fourth at its
     complement."""
     if not nodes:
         return []
-    if len(nodes) != 2:
-        raise ValueError(f"a flip-flop's state takes two storage nodes, got {nodes!r}")
-    output, complement = nodes
-    return [f".ic v({instance}.{output})={{{param}}}", f".ic v({instance}.{complement})={{{vdd:g}-{param}}}"]
+    if len(nodes) not in (2, 4) or (len(nodes) == 4 and master_param is None):
+        raise ValueError(f"a flip-flop's state takes two storage nodes, or four with a master level, got {nodes!r}")
+    lines = [f".ic v({instance}.{nodes[0]})={{{param}}}", f".ic v({instance}.{nodes[1]})={{{vdd:g}-{param}}}"]
+    if len(nodes) == 4:
+        lines += [f".ic v({instance}.{nodes[2]})={{{master_param}}}",
+                  f".ic v({instance}.{nodes[3]})={{{vdd:g}-{master_param}}}"]
+    return lines
 
 
 @dataclass

@@ -179,11 +179,17 @@ class Characteriser:
         if isinstance(state, logic.FlopState):
             # the clock's rising edge loads the state; a falling clock and a data edge leave Q where it was
             final = logic.final_level(spec, state) if input_rising else None
-            values[bench.STATE_INITIAL] = logic.previous_level(spec, state) * self.corner.vdd
+            vdd = self.corner.vdd
+            before = logic.previous_level(spec, state)
+            start = {**state.levels, state.related_pin: int(not input_rising)}
+            values.update(bench.state_values(session, before * vdd,
+                                             logic.master_level(spec, start, state.previous) * vdd))
             if session.template == "fanout":
                 # the copies hold the first clock state of their pin, so that their own Q moves on a rising clock
                 held = next(item for item in logic.clock_states(spec) if item.side == tuple(session.copy_side))
-                values[bench.COPIES_INITIAL] = logic.previous_level(spec, held) * self.corner.vdd
+                copies_start = {**held.levels, session.pin: before}
+                values.update(bench.state_values(session, logic.previous_level(spec, held) * vdd,
+                                                 logic.master_level(spec, copies_start, held.previous) * vdd, True))
         else:
             final = final_output_level(spec, state.pin, state.levels, state.related_pin, input_rising)
         if final is None and not session.pulled:
@@ -552,13 +558,14 @@ class Characteriser:
         for state in logic.input_states(spec):
             values = {}
             for pin in session.inputs:
-                level = state["assignment"][pin] * self.corner.vdd
-                v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
-                values.update({v0: level, v1: level, v2: level, t1: bench.NEVER, t2: 2 * bench.NEVER, tr: 1e-11})
+                sequential.flat(values, pin, state["assignment"][pin] * self.corner.vdd)
             for pin in session.outputs:
                 values[bench.load_param(pin)] = bench.IDLE_LOAD
             output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
-            values[bench.STATE_INITIAL] = state["outputs"][output] * self.corner.vdd
+            previous = state["state"][spec.state_names[0]]
+            values.update(bench.state_values(
+                session, state["outputs"][output] * self.corner.vdd,
+                logic.master_level(spec, state["assignment"], previous) * self.corner.vdd))
             stop = 2 * FLOP_QUIET
             points.append(Point(session, values, f"tran {FLOP_QUIET / 100:.4e} {stop:.4e} 0 {FLOP_QUIET / 100:.4e}", {
                 "related": spec.ff["clocked_on"], "outputs": [], "edges": [], "quiet": [FLOP_QUIET, stop],

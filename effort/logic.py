@@ -185,6 +185,11 @@ def _assignments(pins):
         yield dict(zip(pins, levels))
 
 
+def level_assignments(pins):
+    """Every assignment of levels to pins, the last pin changing fastest."""
+    return list(_assignments(pins))
+
+
 def depends_on(expr, pins, pin):
     others = [name for name in pins if name != pin]
     return any(
@@ -583,12 +588,110 @@ def clock_states(cell):
 
 
 def data_states(cell):
-    """One state per data input of a flip-flop, with the clock low so that the master follows it and Q holds."""
+    """One state per data input of a flip-flop, with the clock low so that the master follows it and Q holds.
+
+    The other data inputs take the first levels, with the state low, under which next_state follows the pin, so that
+    its edge moves the master (an enable flop's D with DE high, its DE with D high)."""
     if not cell.ff:
         return []
     clock = cell.ff["clocked_on"]
     pin = next(name for name in cell.outputs if cell.is_sequential(name))
-    return [FlopState(cell.name, name, pin, ((clock, 0),), 0, "data") for name in cell.inputs if name != clock]
+    next_state = cell.ff_expression("next_state")
+    names = cell.inputs + cell.state_names
+    states = []
+    for name in cell.inputs:
+        if name == clock:
+            continue
+        others = [other for other in cell.inputs if other not in (clock, name)
+                  and depends_on(next_state, names, other)]
+        base = {clock: 1, **cell.state_assignment(0)}
+        side = next((assignment for assignment in _assignments(others)
+                     if evaluate(next_state, {**base, **assignment, name: 0})
+                     != evaluate(next_state, {**base, **assignment, name: 1})), None)
+        if side is None:
+            _fail(cell.place(name), "next_state never follows it with the state low")
+        levels = {clock: 0, **side}
+        states.append(FlopState(cell.name, name, pin, tuple((other, levels[other]) for other in cell.inputs
+                                                            if other in levels), 0, "data"))
+    return states
+
+
+@dataclass(frozen=True)
+class ConstraintState:
+    """One probe of a setup or hold: the constrained pin's edge before (setup) or after (hold) the clock's active edge,
+    the other data inputs held, and the state at a previous level.
+
+    A capture probe must move the output to final; a keep probe must leave it at final, where it was (design review
+    S1 and C5)."""
+    cell: str
+    related_pin: str  # the clock
+    pin: str  # the constrained input
+    output: str
+    kind: str  # setup or hold
+    rising: bool  # the constrained pin's edge
+    side: tuple  # (pin, level) of the other data inputs, in input order
+    previous: int  # level of the state variable before the clock edge
+    final: int  # level of the output after the clock edge when the constraint is met
+    keep: bool
+
+    @property
+    def key(self):
+        edge = "rise" if self.rising else "fall"
+        side = "".join(f",{name}={level}" for name, level in self.side)
+        return f"{self.pin}>{self.output}:{self.kind} {edge}{side},IQ={self.previous}"
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+    @property
+    def at_clock(self):
+        """Level of the constrained pin at the clock edge when the constraint is met."""
+        return int(self.rising) if self.kind == "setup" else int(not self.rising)
+
+
+def constraint_states(cell):
+    """The probes of every setup and hold of a flip-flop's data inputs, for each edge of the constrained pin.
+
+    A probe is kept where the constrained pin's level at the clock edge decides the next state. Where some of them
+    move the output (the met level is loaded and differs from the state), only those are kept, with the data opposite
+    to Q. An edge that, met, never moves the output (an enable flop's DE falling before the clock or rising after it)
+    keeps the probes where Q must stay while a miss would load the data."""
+    if not cell.ff:
+        return []
+    clock = cell.ff["clocked_on"]
+    names = cell.inputs + cell.state_names
+    next_state = cell.ff_expression("next_state")
+    output = next(name for name in cell.outputs if cell.is_sequential(name))
+    data = [name for name in cell.inputs if name != clock and depends_on(next_state, names, name)]
+    states = []
+    for pin in data:
+        others = [name for name in data if name != pin]
+        for kind in ("setup", "hold"):
+            for rising in (True, False):
+                captures, keeps = [], []
+                for assignment in _assignments(others):
+                    for previous in (0, 1):
+                        levels = {name: 0 for name in cell.inputs}
+                        levels.update({**assignment, clock: 1, **cell.state_assignment(previous)})
+                        at_clock = int(rising) if kind == "setup" else int(not rising)
+                        met = evaluate(next_state, {**levels, pin: at_clock})
+                        if met == evaluate(next_state, {**levels, pin: 1 - at_clock}):
+                            continue
+                        final = evaluate(cell.function(output), {**levels, **cell.state_assignment(met)})
+                        state = ConstraintState(cell.name, clock, pin, output, kind, rising,
+                                                tuple(assignment.items()), previous, final, met == previous)
+                        (keeps if state.keep else captures).append(state)
+                states += captures or keeps
+    return states
+
+
+def constraint_when(states):
+    """The side levels that every probe of a constrained pin holds, as the when and sdf_cond texts of its groups."""
+    if not states:
+        raise LogicError("no constraint probe to take a when from")
+    common = [item for item in states[0].side if all(item in state.side for state in states)]
+    return when_text(common), sdf_cond_text(common)
 
 
 def final_level(cell, state):
@@ -600,6 +703,18 @@ def final_level(cell, state):
         levels.setdefault(name, 0)
     after = cell.state_assignment(evaluate(cell.ff_expression("next_state"), levels))
     return evaluate(cell.function(state.pin), {**levels, **after})
+
+
+def master_level(cell, levels, previous):
+    """Level that a flip-flop's master holds at the operating point, as the output would take it on a clock edge:
+    with the clock high the master holds the state (and the open slave shows it at the output); with the clock low
+    it follows next_state of the inputs' levels and the state."""
+    clock = cell.ff["clocked_on"]
+    inputs = {name: levels.get(name, 0) for name in cell.inputs}
+    loaded = previous if inputs[clock] else evaluate(cell.ff_expression("next_state"),
+                                                     {**inputs, **cell.state_assignment(previous)})
+    output = next(pin for pin in cell.outputs if cell.is_sequential(pin))
+    return evaluate(cell.function(output), {**inputs, **cell.state_assignment(loaded)})
 
 
 def previous_level(cell, state):

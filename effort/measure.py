@@ -1,6 +1,7 @@
 import numpy
 
 SETTLE_FRACTION = 0.02
+STOP_ROUNDING = 1e-6  # relative rounding of a transient's stop time in the analysis line
 
 
 class MeasureError(RuntimeError):
@@ -72,6 +73,22 @@ def excursion_figures(time, out, vdd, input_cross, edge_start, window_end, fract
     return {"switched": True, "rising": rising, "delay": cross - input_cross, "settled": True, "from": before}
 
 
+def keep_figures(time, out, held, stop):
+    """Largest excursion of an output that must keep its level, from that level, over the run up to stop.
+
+    A probe that expects Q to keep its value waits for no edge, so this figure always exists (design review C5)."""
+    if not numpy.isfinite(held):
+        raise MeasureError(f"held level {held!r} V is not a level")
+    inside = time <= stop
+    # the transient's stop is written with seven digits, so its last sample may fall short of stop by that rounding
+    if not inside.any() or time[-1] < stop * (1 - STOP_ROUNDING):
+        raise MeasureError(f"no run up to {stop!r} s to measure an excursion over")
+    deviation = numpy.abs(out[inside] - held)
+    index = int(numpy.argmax(deviation))
+    return {"switched": False, "keep": True, "held": float(held), "excursion": float(deviation[index]),
+            "at": float(time[inside][index]), "settled": True}
+
+
 def mean_current(time, current, start, stop):
     """Mean current that a supply delivers between start and stop (ngspice gives source current into its + node)."""
     if not stop > start or time[-1] < stop:
@@ -80,7 +97,7 @@ def mean_current(time, current, start, stop):
 
 
 def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window_end, rising, history=False,
-                 excursion=None, expect=None):
+                 excursion=None, expect=None, keep=None):
     """Delay, slew and charges of one input edge; outputs that do not switch are reported as such.
 
     expect gives the level (0 or 1) where an output must end after the edge. Such an output that has not switched
@@ -88,7 +105,9 @@ def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window
     to move yet. One that already stood there, as after an opposite edge that never moved it, has not switched.
 
     In a history run an output may not have reached its rail when the edge starts, and then only its level is
-    reported, because neither a delay nor a 20% to 80% slew of a partial swing is the figure that the study compares."""
+    reported, because neither a delay nor a 20% to 80% slew of a partial swing is the figure that the study compares.
+
+    keep gives the level (0 or 1) that an output must keep; only its largest excursion from that level is reported."""
     vdd = thresholds.vdd
     time = vectors["time"]
     level = (thresholds.input_rise if rising else thresholds.input_fall) * vdd
@@ -99,6 +118,11 @@ def edge_figures(vectors, thresholds, related, outputs, edge_start, ramp, window
     figures = {"input_cross": input_cross}
     for pin in outputs:
         out = vectors[pin.lower()]
+        if keep is not None:
+            if keep.get(pin) not in (0, 1):
+                raise MeasureError(f"output {pin} is to keep level {keep.get(pin)!r}, not 0 or 1")
+            figures[pin] = keep_figures(time, out, keep[pin] * vdd, window_end)
+            continue
         if excursion is not None:
             figures[pin] = excursion_figures(time, out, vdd, input_cross, edge_start, window_end, excursion)
             continue
@@ -153,7 +177,7 @@ def tran_figures(vectors, thresholds, spec):
     for edge in spec["edges"]:
         edges.append(edge_figures(vectors, thresholds, spec["related"], spec["outputs"], edge["start"],
                                   edge["ramp"], edge["end"], edge["rising"], spec.get("history", False),
-                                  spec.get("excursion"), spec.get("expect")))
+                                  spec.get("excursion"), spec.get("expect"), spec.get("keep")))
     return {"edges": edges}
 
 

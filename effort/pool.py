@@ -24,6 +24,27 @@ class SimulationError(RuntimeError):
     pass
 
 
+def chunks(costs, size, floor):
+    """Runs of consecutive indices into costs, each worth about a size-th of the whole and at least floor.
+
+    The floor is a model load's worth for a session that no worker holds yet, so that a load is spread over enough
+    points; for a session that a worker already holds it is one point's overhead, so a round of a few long points (the
+    probes of side-by-side bisections) still goes to every worker."""
+    if size < 1 or floor <= 0:
+        raise ValueError(f"{size!r} workers and a floor of {floor!r} steps cannot split a job")
+    target = max(sum(costs) / size, floor)
+    found, chunk, accumulated = [], [], 0.0
+    for index, steps in enumerate(costs):
+        chunk.append(index)
+        accumulated += steps
+        if accumulated >= target:
+            found.append(chunk)
+            chunk, accumulated = [], 0.0
+    if chunk:
+        found.append(chunk)
+    return found
+
+
 class Worker:
     def __init__(self, context, index, run_root):
         self.index = index
@@ -101,17 +122,10 @@ class Pool:
         # JOBS, LONGEST SESSION FIRST
         jobs = []
         for session_key, indices in sorted(pending.items(), key=lambda item: -sum(cost(points[i]) for i in item[1])):
-            costs = [cost(points[i]) for i in indices]
-            target = max(sum(costs) / self.size, LOAD_STEPS)
-            chunk, accumulated = [], 0.0
-            for index, steps in zip(indices, costs):
-                chunk.append(index)
-                accumulated += steps
-                if accumulated >= target:
-                    jobs.append({"session": points[index].session, "indices": chunk, "tries": 0})
-                    chunk, accumulated = [], 0.0
-            if chunk:
-                jobs.append({"session": points[chunk[0]].session, "indices": chunk, "tries": 0})
+            held = any(worker.session_key == session_key for worker in self.workers)
+            for chunk in chunks([cost(points[i]) for i in indices], self.size, POINT_STEPS if held else LOAD_STEPS):
+                jobs.append({"session": points[indices[0]].session, "indices": [indices[i] for i in chunk],
+                             "tries": 0})
         while len(self.workers) < min(self.size, len(jobs)):
             self.workers.append(self._spawn())
 

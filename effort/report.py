@@ -102,38 +102,76 @@ def three_state_against_kit(build, corner, off, kit_liberty):
 
 
 SPLIT_H = 4
+REFERENCE_FLOP = "sky130_fd_sc_hd__dfxtp_1"  # the plain flop that the scan and enable flops are compared with
 
 
-def flop_section(effort, cell, flop):
-    """Clock-to-Q split into effort, plain parasitic and wiring parts at h = 4, and the constraints at the middle of
-    their tables."""
+def clock_to_q_split(effort, cell):
+    """Clock-to-Q at h = SPLIT_H of each clock state of a flip-flop, split into the effort part τ·g·h (g of the
+    extraction), the plain parasitic τ·p(plain) and the wiring share τ·(p(extracted) − p(plain)), by state."""
     tau = effort["tau"]
-    heading = f"Flip-flop {short(cell)}"
-    lines = [heading, "-" * len(heading), ""]
     fits = {}
     for arc in effort["arcs"]:
         if arc["cell"] == cell:
             fits.setdefault(arc["state"], {})[arc["netlist"]] = arc
-    rows = []
+    if not fits:
+        raise ReportError(f"{cell}: no clock-to-Q fit")
+    split = {}
     for state, item in fits.items():
         if set(item) != {"extracted", "plain"}:
             raise ReportError(f"{cell} {state}: fits of both netlists are needed, got {sorted(item)}")
         extracted, plain = item["extracted"], item["plain"]
-        effort_part = tau * extracted["g"] * SPLIT_H
-        parasitic = tau * plain["p"]
-        wiring = tau * (extracted["p"] - plain["p"])
-        whole = effort_part + parasitic + wiring
-        rows.append([state, extracted["output_edge"], f"{whole * 1e12:.2f}",
-                     f"{effort_part * 1e12:.2f} ({100 * effort_part / whole:.1f}%)",
-                     f"{parasitic * 1e12:.2f} ({100 * parasitic / whole:.1f}%)",
-                     f"{wiring * 1e12:+.2f} ({100 * wiring / whole:+.1f}%)",
-                     f"{extracted['worst_playback_pct']:+.2f}", f"{plain['worst_playback_pct']:+.2f}"])
+        parts = {"effort": tau * extracted["g"] * SPLIT_H, "parasitic": tau * plain["p"],
+                 "wiring": tau * (extracted["p"] - plain["p"])}
+        split[state] = {"edge": extracted["output_edge"], "whole": sum(parts.values()), **parts,
+                        "playback_extracted": extracted["worst_playback_pct"],
+                        "playback_plain": plain["worst_playback_pct"]}
+    return split
+
+
+def by_edge(split, cell):
+    """The split of each Q edge; two states with the same edge are an error, since neither would be the edge's."""
+    found = {}
+    for state, item in split.items():
+        if item["edge"] in found:
+            raise ReportError(f"{cell}: two clock states give Q's {item['edge']} edge")
+        found[item["edge"]] = item
+    return found
+
+
+def flop_section(effort, cell, flop, reference=None):
+    """Clock-to-Q split into effort, plain parasitic and wiring parts at h = 4, its difference per Q edge from the
+    reference flip-flop's (given as its cell name, where this is another), and the constraints at the middle of
+    their tables."""
+    heading = f"Flip-flop {short(cell)}"
+    lines = [heading, "-" * len(heading), ""]
+    split = clock_to_q_split(effort, cell)
+    rows = []
+    for state, item in split.items():
+        whole = item["whole"]
+        rows.append([state, item["edge"], f"{whole * 1e12:.2f}",
+                     f"{item['effort'] * 1e12:.2f} ({100 * item['effort'] / whole:.1f}%)",
+                     f"{item['parasitic'] * 1e12:.2f} ({100 * item['parasitic'] / whole:.1f}%)",
+                     f"{item['wiring'] * 1e12:+.2f} ({100 * item['wiring'] / whole:+.1f}%)",
+                     f"{item['playback_extracted']:+.2f}", f"{item['playback_plain']:+.2f}"])
     lines += [f"Clock-to-Q at h = {SPLIT_H} with h = Cout/C(CLK, rise), from the fits on both netlists: the effort part "
               f"τ·g·h (g of the extraction), the parasitic part of the plain netlist τ·p(plain) and the wiring share "
               "τ·(p(extracted) − p(plain)), in ps and as a share of the whole, with the worst playback error of each "
               "fit.", "",
               table(["state", "Q", "whole (ps)", "effort", "plain parasitic", "wiring", "playback ext. (%)",
                      "playback plain (%)"], rows), ""]
+    if reference is not None and reference != cell:
+        ours, theirs = by_edge(split, cell), by_edge(clock_to_q_split(effort, reference), reference)
+        rows = []
+        for edge in ("rise", "fall"):
+            if edge not in ours or edge not in theirs:
+                raise ReportError(f"{cell} or {reference} has no clock-to-Q for Q's {edge} edge")
+            rows.append([edge] + [f"{(ours[edge][part] - theirs[edge][part]) * 1e12:+.2f}"
+                                  for part in ("whole", "effort", "parasitic", "wiring")]
+                        + [f"{100 * (ours[edge]['whole'] / theirs[edge]['whole'] - 1):+.1f}"])
+        lines += [f"Difference from {short(reference)} at h = {SPLIT_H} for each Q edge ({short(cell)} less "
+                  f"{short(reference)}), in ps, each h taken against the cell's own C(CLK, rise), and the whole as a "
+                  "share of the reference's.", "",
+                  table(["Q", "whole", "effort", "plain parasitic", "wiring", "whole (%)"], rows), ""]
     rows = []
     for group in flop["constraints"]:
         middle = len(group["index_1"]) // 2
@@ -142,13 +180,18 @@ def flop_section(effort, cell, flop):
             value = values[middle][middle] if "index_2" in group else values[middle]
             at = (f"{group['index_1'][middle] * 1e3:.1f} ps" + (f", {group['index_2'][middle] * 1e3:.1f} ps"
                                                                  if "index_2" in group else ""))
-            rows.append([group["pin"], group["timing_type"], key, at, f"{value * 1e3:.2f}"])
+            rows.append([group["pin"], group["timing_type"], group.get("when") or "", key, at, f"{value * 1e3:.2f}"])
+    keep = flop.get("keep_fraction")
+    keep_text = (f" A keep probe, where Q must keep its value (the constrained edge, met, never moves Q), is violated "
+                 f"when Q's largest excursion from its held level passes {100 * keep:g}% of the supply."
+                 if keep is not None else "")
     lines += [f"Constraints at the middle of their tables (clock transition, then data transition), found by bisection "
               f"to 1 ps. A capture probe is violated when clock-to-Q passes its relaxed value by "
               f"{flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own groups in the kit's tt Liberty) "
-              "or when Q has no edge; a pulse probe when Q does not take the data. Q carries four times CLK's rise "
+              f"or when Q has no edge; a pulse probe when Q does not take the data.{keep_text} Where probes of "
+              "different side levels share a table, it holds the largest. Q carries four times CLK's rise "
               f"capacitance ({flop['constraint_load'] * 1e15:.2f} fF).", "",
-              table(["pin", "group", "table", "at", "value (ps)"], rows), ""]
+              table(["pin", "group", "when", "table", "at", "value (ps)"], rows), ""]
     return lines
 
 
@@ -283,7 +326,7 @@ def write(build, corner, output=None, kit_liberty=None):
     if flops is None:
         raise ReportError(f"figures file {path} has no flops section")
     for cell, flop in flops.items():
-        lines += flop_section(effort, cell, flop)
+        lines += flop_section(effort, cell, flop, REFERENCE_FLOP if REFERENCE_FLOP in flops else None)
 
     # HISTORY STUDY
     history = effort.get("history")

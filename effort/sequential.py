@@ -3,16 +3,16 @@
 A constraint is found by bisection on the offset between the constrained edge and the clock edge. Each probe is one
 transient, and its verdict comes from the decks' measures: a probe that expects a capture is violated when
 clock-to-Q is pushed out by more than the cell's violation_delay_degrade_pct over its value with a relaxed edge, or
-when Q has no edge at all (design review R2 and C5)."""
+when Q has no edge at all (design review R2). A probe that expects Q to keep its value is violated when Q's largest
+excursion from its held level passes KEEP_FRACTION of the supply (design review S1 and C5)."""
 import math
-import re
 
 from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
 
 from . import bench, logic, table
 from .bench import Point
 from .header import cell_text
+from .liberty import plain
 
 # The constraint groups that carry the push-out criterion in the kit's libraries
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising",
@@ -22,12 +22,11 @@ STEPS = 12  # halvings of one bisection's bracket, after the probes of its two e
 RESOLUTION = 1e-12
 
 
+KEEP_FRACTION = 0.1  # a keep probe is violated when Q moves further than this share of the supply from its level
+
+
 class SequentialError(ValueError):
     pass
-
-
-def plain(value):
-    return value.value if isinstance(value, EscapedString) else value
 
 
 def degrade_pct(text, cell):
@@ -182,13 +181,56 @@ def driver_gate(found, net, cell):
     return gates.pop()
 
 
+def fed_from(found, net, output, cell):
+    """The one node besides the output that net drives as an inverter's input: the far end of every device gated by
+    net that starts at a supply. It is the other side of the latch that holds net."""
+    nodes = {far for drain, gate, source in found if gate == net
+             for near, far in ((drain, source), (source, drain)) if near in SUPPLIES}
+    nodes -= set(SUPPLIES) | {output, net}
+    if len(nodes) != 1:
+        raise SequentialError(f"{cell}: {net} drives {sorted(nodes) or 'no node'} besides {output}, "
+                              "not one latch node")
+    return nodes.pop()
+
+
+def stack_input(found, net, level, cell):
+    """The master's output that clocked inverters carry onto net: the gate of each device that joins a stack device
+    on net to a supply, besides the latch's own level node."""
+    gates = set()
+    for drain, gate, source in found:
+        if net not in (drain, source) or gate == net:
+            continue
+        far = source if drain == net else drain
+        gates |= {inner_gate for inner_drain, inner_gate, inner_source in found
+                  if far in (inner_drain, inner_source) and {inner_drain, inner_source} - {far} <= set(SUPPLIES)
+                  and (inner_drain, inner_gate, inner_source) != (drain, gate, source)}
+    gates -= set(SUPPLIES) | {level, net}
+    if len(gates) != 1:
+        raise SequentialError(f"{cell}: clocked inverters carry {sorted(gates) or 'nothing'} onto {net}, "
+                              "not one master output")
+    return gates.pop()
+
+
 def storage_nodes(text, cell, output):
-    """The two storage nodes behind a flip-flop's output: the inverter input that drives it (the output's
-    complement) and the node that drives that one (at the output's level), as (output level, complement)."""
+    """The storage nodes behind a flip-flop's output: the inverter input that drives it (the output's complement)
+    and the other side of the latch that holds it, at the output's level, as (output level, complement).
+
+    That side drives the complement through a plain inverter (dfxtp_1), or, where clocked inverters drive the
+    complement (edfxtp_1), it is the node that the complement drives through a plain inverter besides the output;
+    then the master's output, which those inverters carry onto the complement, and its complement follow, as (output
+    level, complement, master output, master complement)."""
     found = devices(text, cell)
     complement = driver_gate(found, output, cell)
-    level = driver_gate(found, complement, cell)
-    return level, complement
+    try:
+        # a plain inverter drives the complement (dfxtp_1)
+        return driver_gate(found, complement, cell), complement
+    except SequentialError:
+        # clocked inverters drive the complement, and a plain one takes it back to the other side (edfxtp_1). The
+        # inverter from the master passes nothing back, so with the clock high the master keeps a level of its own,
+        # and its output and complement are set as well
+        level = fed_from(found, complement, output, cell)
+        master = stack_input(found, complement, level, cell)
+        return level, complement, master, driver_gate(found, master, cell)
 
 
 # THE FLIP-FLOP'S OWN STAGES
@@ -200,33 +242,35 @@ PROBE_TAIL = 2.0e-9  # a probe runs this long after the clock edge that should m
 CURVE_OFFSETS = 40  # points of the setup curve of the datasheet
 
 
-
-def data_pin(state):
-    """The data input that a clock state holds at its side level."""
-    if len(state.side) != 1:
-        raise SequentialError(f"{state.cell} {state.key}: one data input is characterised, found {state.side!r}")
-    return state.side[0][0]
-
-
 def clock_edge_start(clock_ramp, data_ramp):
     """Start of a probe's clock edge: late enough for a data edge OFFSET_SPAN before it to start after the first
     0.1 ns, where ngspice holds the operating point."""
     return bench.SETTLE_START + OFFSET_SPAN + data_ramp + clock_ramp
 
 
-def flat(session, values, pin, level):
+def flat(values, pin, level):
+    """A pin held at one level for the whole run."""
     v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
     values.update({v0: level, v1: level, v2: level, t1: bench.NEVER, t2: 2 * bench.NEVER, tr: 1e-11})
 
 
-def probe_point(runner, state, kind, clock_slew, data_slew, offset, load, reference, label, netlist="extracted"):
-    """One transient of a clock state: the reference with the data held from the start ("reference"), or the data
-    edge offset before ("setup") or after ("hold") the clock edge, 50% to 50%. Q starts at the opposite level."""
-    spec = runner.specs[state.cell]
-    session = runner.session(state.cell, netlist, template="flop")
+def output_before(spec, state):
+    """Level of the sequential output before the clock edge of a clock state or a constraint probe."""
+    output = state.output if isinstance(state, logic.ConstraintState) else state.pin
+    levels = {name: 0 for name in spec.inputs}
+    return logic.evaluate(spec.function(output), {**levels, **spec.state_assignment(state.previous)})
+
+
+def probe_point(runner, probe, clock_slew, data_slew, offset, load, reference, label):
+    """One transient on the extraction: a clock state's reference with every data input held from the start (probe
+    a FlopState), or a constraint probe whose pin moves offset before (setup) or after (hold) the clock edge, 50% to
+    50%, with the other data inputs held. Q starts at the level before the edge, set on the storage nodes."""
+    spec = runner.specs[probe.cell]
+    session = runner.session(probe.cell, template="flop")
     vdd = runner.corner.vdd
-    clock, data = state.related_pin, data_pin(state)
-    level = state.levels[data]
+    clock = probe.related_pin
+    constraint = isinstance(probe, logic.ConstraintState)
+    output = probe.output if constraint else probe.pin
     clock_ramp, data_ramp = clock_slew / 0.6, data_slew / 0.6
     start = clock_edge_start(clock_ramp, data_ramp)
     clock_cross = start + clock_ramp / 2
@@ -235,25 +279,29 @@ def probe_point(runner, state, kind, clock_slew, data_slew, offset, load, refere
         v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
         if pin == clock:
             values.update({v0: 0.0, v1: vdd, v2: vdd, t1: start, t2: bench.NEVER, tr: clock_ramp})
-        elif pin == data and kind == "setup":
-            values.update({v0: (1 - level) * vdd, v1: level * vdd, v2: level * vdd,
-                           t1: clock_cross - offset - data_ramp / 2, t2: bench.NEVER, tr: data_ramp})
-        elif pin == data and kind == "hold":
-            values.update({v0: level * vdd, v1: (1 - level) * vdd, v2: (1 - level) * vdd,
-                           t1: clock_cross + offset - data_ramp / 2, t2: bench.NEVER, tr: data_ramp})
-        elif pin == data and kind == "reference":
-            flat(session, values, pin, level * vdd)
-        elif pin == data:
-            raise SequentialError(f"unknown probe {kind!r}")
+        elif constraint and pin == probe.pin:
+            if probe.kind not in ("setup", "hold"):
+                raise SequentialError(f"unknown probe {probe.kind!r}")
+            middle = clock_cross - offset if probe.kind == "setup" else clock_cross + offset
+            after = float(probe.rising) * vdd
+            values.update({v0: vdd - after, v1: after, v2: after, t1: middle - data_ramp / 2, t2: bench.NEVER,
+                           tr: data_ramp})
         else:
-            flat(session, values, pin, state.levels.get(pin, 0) * vdd)
-    values[bench.load_param(state.pin)] = load
-    values[bench.STATE_INITIAL] = logic.previous_level(spec, state) * vdd
+            flat(values, pin, probe.levels.get(pin, 0) * vdd)
+    values[bench.load_param(output)] = load
+    # at the start the clock is low, the constrained pin at its first level and the others held
+    levels = {**probe.levels, clock: 0}
+    if constraint:
+        levels[probe.pin] = int(not probe.rising)
+    values.update(bench.state_values(session, output_before(spec, probe) * vdd,
+                                     logic.master_level(spec, levels, probe.previous) * vdd))
     stop = start + clock_ramp + 3 * reference + PROBE_TAIL
     analysis = bench.tran_command(clock_ramp, stop, 0.0)
     edges = [{"start": start, "ramp": clock_ramp, "end": stop, "rising": True}]
-    return Point(session, values, analysis, {"related": clock, "outputs": [state.pin], "edges": edges,
-                                             "ramp": clock_ramp, "label": label})
+    measure = {"related": clock, "outputs": [output], "edges": edges, "ramp": clock_ramp, "label": label}
+    if constraint and probe.keep:
+        measure["keep"] = {output: probe.final}
+    return Point(session, values, analysis, measure)
 
 
 def pulse_shape(width, ramp, vdd):
@@ -268,13 +316,13 @@ def pulse_shape(width, ramp, vdd):
     return fraction * vdd, fraction * ramp, fraction * ramp
 
 
-def pulse_point(runner, state, high, clock_slew, width, load, reference, label, netlist="extracted"):
-    """A high (or low) clock pulse of the given width with the data held; Q starts at the opposite level and must
-    take the data."""
+def pulse_point(runner, state, high, clock_slew, width, load, reference, label):
+    """A high (or low) clock pulse of the given width on the extraction with the data held; Q starts at the opposite
+    level and must take the data."""
     spec = runner.specs[state.cell]
-    session = runner.session(state.cell, netlist, template="flop")
+    session = runner.session(state.cell, template="flop")
     vdd = runner.corner.vdd
-    clock, data = state.related_pin, data_pin(state)
+    clock = state.related_pin
     clock_ramp = clock_slew / 0.6
     peak, edge, hold = pulse_shape(width, clock_ramp, vdd)
     start = bench.SETTLE_START + clock_ramp
@@ -285,14 +333,30 @@ def pulse_point(runner, state, high, clock_slew, width, load, reference, label, 
             rest, top = (0.0, peak) if high else (vdd, vdd - peak)
             values.update({v0: rest, v1: top, v2: rest, t1: start, t2: start + hold, tr: edge})
         else:
-            flat(session, values, pin, state.levels.get(pin, 0) * vdd)
+            flat(values, pin, state.levels.get(pin, 0) * vdd)
     values[bench.load_param(state.pin)] = load
-    values[bench.STATE_INITIAL] = logic.previous_level(spec, state) * vdd
+    # a low pulse starts with the clock high, where the master holds the state
+    values.update(bench.state_values(session, output_before(spec, state) * vdd,
+                                     logic.master_level(spec, {**state.levels, clock: int(not high)},
+                                                        state.previous) * vdd))
     stop = start + hold + edge + 3 * reference + PROBE_TAIL
     analysis = bench.tran_command(clock_ramp, stop, 0.0)
     edges = [{"start": start, "ramp": clock_ramp, "end": stop, "rising": high}]
     return Point(session, values, analysis, {"related": clock, "outputs": [state.pin], "edges": edges,
                                              "ramp": clock_ramp, "label": label})
+
+
+def keep_violated(figures, vdd, fraction=KEEP_FRACTION):
+    """Verdict of a probe that expects Q to keep its value: violated when Q's largest excursion from its held level
+    passes fraction of the supply. It waits for no edge."""
+    if not isinstance(figures, dict) or not figures.get("keep") or "excursion" not in figures:
+        raise SequentialError(f"probe figures {figures!r} hold no excursion of Q")
+    excursion = figures["excursion"]
+    if not isinstance(excursion, (int, float)) or not math.isfinite(excursion) or excursion < 0:
+        raise SequentialError(f"an excursion of {excursion!r} V is not a distance from a level")
+    if not (vdd > 0 and 0 < fraction < 0.5):
+        raise SequentialError(f"a supply of {vdd!r} V and a share of {fraction!r} set no limit")
+    return excursion > fraction * vdd
 
 
 def takes_data_violated(figures, final):
@@ -319,6 +383,79 @@ def constraint_grid(runner):
     return table.geometric(SLEW_MIN, runner.max_transition, CONSTRAINT_POINTS)
 
 
+def capturing_state(states, probe):
+    """The clock state whose held data a met capture probe leaves at the clock edge: its relaxed clock-to-Q is the
+    probe's reference."""
+    levels = {**probe.levels, probe.pin: probe.at_clock}
+    found = [state for state in states if state.previous == probe.previous
+             and all(levels.get(name) == level for name, level in state.side)]
+    if len(found) != 1:
+        raise SequentialError(f"{probe.cell} {probe.key}: {len(found)} clock states load the same data")
+    return found[0]
+
+
+def relaxed_clock_to_q(runner, cell, states, grid, load):
+    """Clock-to-Q of each clock state at each clock transition of grid with the data held from the start, by
+    (index, state key)."""
+    points, owners = [], []
+    for i, slew in enumerate(grid):
+        for state in states:
+            points.append(probe_point(runner, state, slew, grid[0], 0.0, load, 1e-9, f"reference {state.key} {i}"))
+            owners.append((i, state.key))
+    references = {}
+    for owner, figures in zip(owners, runner.pool.run(points, f"{cell} relaxed clock-to-Q")):
+        result = figures["edges"][0][states[0].pin]
+        if not result.get("switched") or "delay" not in result:
+            raise SequentialError(f"{cell} {owner}: Q did not take the data with the data held from the start")
+        references[owner] = result["delay"]
+    return references
+
+
+def probe_search(runner, spec, states, probe, i, clock_slew, j, data_slew, references, load, pct):
+    """The bisection of one constraint probe at one point of its table: a capture probe against the relaxed
+    clock-to-Q of the state it loads, a keep probe against Q's excursion, with a window as long as the slowest relaxed
+    clock-to-Q allows."""
+    vdd = runner.corner.vdd
+    if probe.keep:
+        reference = max(references[(i, state.key)] for state in states)
+
+        def verdict(figures):
+            return keep_violated(figures, vdd)
+    else:
+        state = capturing_state(states, probe)
+        if logic.final_level(spec, state) != probe.final:
+            raise SequentialError(f"{spec.name} {probe.key}: {state.key} loads another level")
+        reference = references[(i, state.key)]
+
+        def verdict(figures):
+            return capture_violated(figures, reference, pct)
+
+    def point(offset):
+        return probe_point(runner, probe, clock_slew, data_slew, offset, load, reference,
+                           f"{probe.key} {i},{j} at {offset * 1e12:.1f} ps")
+
+    return {"kind": probe.kind, "probe": probe, "i": i, "j": j, "pin": probe.output, "point": point,
+            "bisection": Bisection(OFFSET_SPAN, -OFFSET_SPAN), "verdict": verdict}
+
+
+def table_entry(runner, cell, pin, kind, rising, i, j, load, pct):
+    """One entry of a setup or hold table searched afresh: the largest over the probes of that pin, group and edge,
+    with each probe's own result."""
+    spec = runner.specs[cell]
+    grid = constraint_grid(runner)
+    states = logic.clock_states(spec)
+    probes = [probe for probe in logic.constraint_states(spec)
+              if probe.pin == pin and probe.kind == kind and probe.rising == rising]
+    if not probes:
+        raise SequentialError(f"{cell} has no {kind} probe of {pin} {'rising' if rising else 'falling'}")
+    references = relaxed_clock_to_q(runner, cell, states, [grid[i]], load)
+    searches = [probe_search(runner, spec, states, probe, 0, grid[i], j, grid[j], references, load, pct)
+                for probe in probes]
+    run_searches(runner, searches, f"{cell} {pin} {kind} at {i},{j}")
+    found = {search["probe"].key: search["bisection"].result for search in searches}
+    return max(found.values()), found
+
+
 def characterise(runner, cells, capacitance, grids, leakage, kit_text):
     """Setup, hold and pulse width by bisection, the input pins' own energy and the setup curve of every flip-flop
     among cells."""
@@ -331,41 +468,16 @@ def characterise(runner, cells, capacitance, grids, leakage, kit_text):
         pct = degrade_pct(kit_text, cell)
         grid = constraint_grid(runner)
         states = logic.clock_states(spec)
+        probes = logic.constraint_states(spec)
         clock = spec.ff["clocked_on"]
+        output = states[0].pin
         # Q is loaded as the fanout copies load it: four of the cell's own clock pin
         load = FO4_COPIES * capacitance[cell][clock]["rise"]
-
-        # RELAXED CLOCK-TO-Q AT EACH CLOCK TRANSITION
-        points, owners = [], []
-        for i, slew in enumerate(grid):
-            for state in states:
-                points.append(probe_point(runner, state, "reference", slew, grid[0], 0.0, load, 1e-9,
-                                          f"reference {state.key} {i}"))
-                owners.append((i, state.key))
-        references = {}
-        for owner, figures in zip(owners, runner.pool.run(points, f"{cell} relaxed clock-to-Q")):
-            result = figures["edges"][0][states[0].pin]
-            if not result.get("switched") or "delay" not in result:
-                raise SequentialError(f"{cell} {owner}: Q did not take the data with the data held from the start")
-            references[owner] = result["delay"]
+        references = relaxed_clock_to_q(runner, cell, states, grid, load)
 
         # SETUP AND HOLD
-        searches = []
-        for kind in ("setup", "hold"):
-            for i, clock_slew in enumerate(grid):
-                for j, data_slew in enumerate(grid):
-                    for state in states:
-                        reference = references[(i, state.key)]
-
-                        def point(offset, state=state, kind=kind, clock_slew=clock_slew, data_slew=data_slew,
-                                  reference=reference, i=i, j=j):
-                            return probe_point(runner, state, kind, clock_slew, data_slew, offset, load, reference,
-                                               f"{kind} {state.key} {i},{j} at {offset * 1e12:.1f} ps")
-
-                        searches.append({"kind": kind, "i": i, "j": j, "state": state, "pin": state.pin,
-                                         "point": point, "bisection": Bisection(OFFSET_SPAN, -OFFSET_SPAN),
-                                         "verdict": lambda figures, reference=reference: capture_violated(
-                                             figures, reference, pct)})
+        searches = [probe_search(runner, spec, states, probe, i, clock_slew, j, data_slew, references, load, pct)
+                    for probe in probes for i, clock_slew in enumerate(grid) for j, data_slew in enumerate(grid)]
 
         # PULSE WIDTH, HIGH AND LOW
         for high in (True, False):
@@ -378,27 +490,31 @@ def characterise(runner, cells, capacitance, grids, leakage, kit_text):
                         return pulse_point(runner, state, high, clock_slew, width, load, reference,
                                            f"{'high' if high else 'low'} pulse {state.key} {i} of {width * 1e12:.1f} ps")
 
-                    searches.append({"kind": "high" if high else "low", "i": i, "state": state, "pin": state.pin,
+                    searches.append({"kind": "high" if high else "low", "state": state, "i": i, "pin": output,
                                      "point": point, "bisection": Bisection(PULSE_WIDEST, PULSE_NARROWEST),
                                      "verdict": lambda figures, final=final: takes_data_violated(figures, final)})
         run_searches(runner, searches, f"{cell} setup, hold and pulse width")
 
-        # LIBERTY GROUPS: a constraint's rise table is the data rising, which a setup captures as 1 and a hold
-        # leaves after capturing 0
-        def table_of(kind, data_rises):
-            values = [[None] * len(grid) for _ in grid]
-            for search in searches:
-                if search["kind"] == kind and (logic.final_level(spec, search["state"]) == 1) == (
-                        data_rises if kind == "setup" else not data_rises):
-                    values[search["i"]][search["j"]] = search["bisection"].result * 1e9
-            return values
-
+        # LIBERTY GROUPS: a constraint's rise table is the constrained pin rising, and where probes with other side
+        # levels share an edge (an enable flop's DE storing either level) the table holds the largest
         index = [value * 1e9 for value in grid]
         constraints = []
-        for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
-            constraints.append({"pin": data_pin(states[0]), "related_pin": clock, "timing_type": timing_type,
-                                "when": None, "sdf_cond": None, "index_1": index, "index_2": index,
-                                "rise_constraint": table_of(kind, True), "fall_constraint": table_of(kind, False)})
+        for pin in dict.fromkeys(probe.pin for probe in probes):
+            for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+                chosen = [probe for probe in probes if probe.pin == pin and probe.kind == kind]
+                when, sdf_cond = logic.constraint_when(chosen)
+                tables = {}
+                for rising in (True, False):
+                    values = [[None] * len(grid) for _ in grid]
+                    for search in searches:
+                        probe = search.get("probe")
+                        if probe in chosen and probe.rising == rising:
+                            value = search["bisection"].result * 1e9
+                            i, j = search["i"], search["j"]
+                            values[i][j] = value if values[i][j] is None else max(values[i][j], value)
+                    tables["rise_constraint" if rising else "fall_constraint"] = values
+                constraints.append({"pin": pin, "related_pin": clock, "timing_type": timing_type, "when": when,
+                                    "sdf_cond": sdf_cond, "index_1": index, "index_2": index, **tables})
         widths = {}
         for search in searches:
             if search["kind"] in ("high", "low"):
@@ -408,29 +524,46 @@ def characterise(runner, cells, capacitance, grids, leakage, kit_text):
                             "sdf_cond": None, "index_1": index,
                             "rise_constraint": [widths[("high", i)] for i in range(len(grid))],
                             "fall_constraint": [widths[("low", i)] for i in range(len(grid))]})
-        searched = [{"kind": search["kind"], "state": search["state"].key, "i": search["i"], "j": search.get("j"),
+        searched = [{"kind": search["kind"],
+                     "state": (search["probe"] if "probe" in search else search["state"]).key,
+                     "keep": bool("probe" in search and search["probe"].keep),
+                     "i": search["i"], "j": search.get("j"),
                      "value": search["bisection"].result, "probes": len(search["bisection"].trail)}
                     for search in searches]
-        found[cell] = {"constraints": constraints, "degrade_pct": pct, "searches": searched,
+        found[cell] = {"constraints": constraints, "degrade_pct": pct, "keep_fraction": KEEP_FRACTION,
+                       "searches": searched,
                        "references": {f"{key} {i}": value for (i, key), value in references.items()},
                        "constraint_load": load,
                        "pin_power": pin_power(runner, cell, grids[cell], leakage),
-                       "setup_curve": setup_curve(runner, cell, states, grid, load, references, searches, pct)}
+                       "setup_curve": setup_curve(runner, cell, states, probes, grid, load, references, searches,
+                                                  pct)}
     return found
+
+
+def steady_states(spec):
+    """Clock states in which the clock's edges leave the state where it is: every level of the data inputs and of the
+    state that next_state keeps."""
+    clock = spec.ff["clocked_on"]
+    output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
+    data = [name for name in spec.inputs if name != clock]
+    next_state = spec.ff_expression("next_state")
+    states = []
+    for levels in logic.level_assignments(data):
+        for previous in (0, 1):
+            if logic.evaluate(next_state, {**levels, clock: 1, **spec.state_assignment(previous)}) == previous:
+                states.append(logic.FlopState(spec.name, clock, output, tuple(levels.items()), previous, "steady"))
+    return states
 
 
 def pin_power(runner, cell, record, leakage):
     """Energy of each input's own edges with Q steady, less leakage over the edge, at each of the cell's input
-    transitions: the clock with the data at Q's level (the mean over both levels), the data with the clock low."""
+    transitions: the clock's as the mean over the data levels that keep the state, the data's with the clock low."""
     from .characterise import LOAD_MIN, SLOPE_GUESS
     spec = runner.specs[cell]
     clock = spec.ff["clocked_on"]
-    output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
     mean_leakage = sum(item["value"] for item in leakage[cell]) / len(leakage[cell]) * 1e-9
     rows = record["final_1"]
-    states = {clock: [logic.FlopState(cell, clock, output, ((data, level),), level, "steady")
-                      for data in spec.inputs if data != clock for level in (0, 1)],
-              **{state.related_pin: [state] for state in logic.data_states(spec)}}
+    states = {clock: steady_states(spec), **{state.related_pin: [state] for state in logic.data_states(spec)}}
     points, owners = [], []
     for pin, pin_states in states.items():
         for i, slew in enumerate(rows):
@@ -454,26 +587,34 @@ def pin_power(runner, cell, record, leakage):
     return groups
 
 
-def setup_curve(runner, cell, states, grid, load, references, searches, pct):
-    """Clock-to-Q against the data-to-clock offset at the middle of the constraint grid, for each data edge, from
-    just inside the bisected setup to well outside it, with the setup and hold found there."""
+def setup_curve(runner, cell, states, probes, grid, load, references, searches, pct):
+    """Clock-to-Q against the data-to-clock offset at the middle of the constraint grid, for each edge of the first
+    constrained pin, from just inside the bisected setup to well outside it, with the setup and hold found there."""
     middle = len(grid) // 2
+    first = probes[0].pin
+
+    def found(probe):
+        return next(search["bisection"].result for search in searches if search.get("probe") == probe
+                    and search["i"] == middle and search["j"] == middle)
+
     curves, points, owners = [], [], []
-    for state in states:
-        setup = next(search["bisection"].result for search in searches if search["kind"] == "setup"
-                     and search["state"] == state and search["i"] == middle and search["j"] == middle)
-        hold = next(search["bisection"].result for search in searches if search["kind"] == "hold"
-                    and search["state"] == state and search["i"] == middle and search["j"] == middle)
+    for probe in probes:
+        if probe.pin != first or probe.kind != "setup" or probe.keep:
+            continue
+        hold = next(item for item in probes if item.pin == first and item.kind == "hold" and not item.keep
+                    and item.final == probe.final and item.previous == probe.previous and item.side == probe.side)
+        state = capturing_state(states, probe)
+        setup = found(probe)
         reference = references[(middle, state.key)]
         offsets = [setup - 50e-12 + k * (3 * reference) / (CURVE_OFFSETS - 1) for k in range(CURVE_OFFSETS)]
         for offset in offsets:
-            points.append(probe_point(runner, state, "setup", grid[middle], grid[middle], offset, load, reference,
-                                      f"setup curve {state.key} at {offset * 1e12:.1f} ps"))
+            points.append(probe_point(runner, probe, grid[middle], grid[middle], offset, load, reference,
+                                      f"setup curve {probe.key} at {offset * 1e12:.1f} ps"))
             owners.append(len(curves))
-        curves.append({"state": state.key, "final": logic.final_level(runner.specs[cell], state),
+        curves.append({"state": state.key, "pin": first, "final": probe.final,
                        "clock_slew": grid[middle], "data_slew": grid[middle], "reference": reference,
-                       "criterion": reference * (1 + pct / 100), "setup": setup, "hold": hold, "offsets": offsets,
-                       "delays": []})
+                       "criterion": reference * (1 + pct / 100), "setup": setup, "hold": found(hold),
+                       "offsets": offsets, "delays": []})
     for index, figures in zip(owners, runner.pool.run(points, f"{cell} setup curve")):
         result = figures["edges"][0][states[0].pin]
         curves[index]["delays"].append(result.get("delay") if result.get("switched") else None)

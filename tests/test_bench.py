@@ -289,3 +289,38 @@ def test_off_state_bench_drives_the_output_as_an_input():
                       "nokit/extracted/ebufn_4.spice", "nokit/models.spice", BUFFER_PORTS, ("A", "TE_B", "Z"), ())
     deck = session.render()
     assert "vz z 0 PWL(" in deck and "\ncz " not in deck
+
+
+# FLIP-FLOP STATE
+def flop_session(nodes, template="flop"):
+    return Session(template, "sky130_fd_sc_hd__edfxtp_1", "extracted", Corner("tt_025C_1v80", "tt", VDD, 25.0),
+                   "nokit/extracted/edfxtp_1.spice", "nokit/models.spice",
+                   ("CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D", "DE"), ("Q",),
+                   state_nodes=nodes)
+
+
+def test_two_storage_nodes_set_the_output_and_its_complement():
+    lines = bench.state_lines("xdut", ("s", "qb"), bench.STATE_INITIAL, VDD)
+    assert lines == [".ic v(xdut.s)={ic_state}", ".ic v(xdut.qb)={1.8-ic_state}"]
+
+
+def test_four_storage_nodes_set_the_master_too():
+    lines = bench.state_lines("xdut", ("s", "qb", "m", "mb"), bench.STATE_INITIAL, VDD, bench.MASTER_INITIAL)
+    assert lines[2:] == [".ic v(xdut.m)={ic_master}", ".ic v(xdut.mb)={1.8-ic_master}"]
+    deck = flop_session(("s", "qb", "m", "mb")).render({bench.STATE_INITIAL: 0.0, bench.MASTER_INITIAL: VDD})
+    assert ".param ic_master=1.8" in deck and ".ic v(xdut.m)={ic_master}" in deck
+
+
+@pytest.mark.parametrize("nodes, master", [(("s",), None), (("s", "qb", "m"), "ic_master"),
+                                           (("s", "qb", "m", "mb"), None)])
+def test_storage_nodes_of_another_count_fail(nodes, master):
+    with pytest.raises(ValueError, match="storage nodes"):
+        bench.state_lines("xdut", nodes, bench.STATE_INITIAL, VDD, master)
+
+
+def test_state_values_give_the_master_only_where_it_is_set():
+    assert bench.state_values(flop_session(("s", "qb")), 1.8, 0.0) == {bench.STATE_INITIAL: 1.8}
+    assert bench.state_values(flop_session(("s", "qb", "m", "mb")), 1.8, 0.0) == {
+        bench.STATE_INITIAL: 1.8, bench.MASTER_INITIAL: 0.0}
+    assert bench.state_values(flop_session(("s", "qb", "m", "mb"), "fanout"), 0.0, 1.8, copies=True) == {
+        bench.COPIES_INITIAL: 0.0, bench.COPIES_MASTER: 1.8}

@@ -55,7 +55,7 @@ REFERENCE = {
 
 
 def test_cell_file_lists_the_cells(cells):
-    assert sorted(cells) == sorted(PREFIX + short for short in (*REFERENCE, "dfxtp_1"))
+    assert sorted(cells) == sorted(PREFIX + short for short in (*REFERENCE, "dfxtp_1", "edfxtp_1"))
     assert cell(cells, "a2bb2oi_1").inputs == ("A1_N", "A2_N", "B1", "B2")
     assert list(cell(cells, "fa_1").outputs) == ["COUT", "SUM"]
     assert cell(cells, "ebufn_4").three_state == {"Z": "TE_B"}
@@ -472,7 +472,7 @@ BUILDS = Path(__file__).parent / "cases" / "builds"
 def test_builds_of_the_package():
     builds = load_builds()
     assert builds.library == (PREFIX + "inv_1", PREFIX + "a2bb2oi_1", PREFIX + "mux2i_2", PREFIX + "fa_1",
-                              PREFIX + "ebufn_4", PREFIX + "dfxtp_1")
+                              PREFIX + "ebufn_4", PREFIX + "dfxtp_1", PREFIX + "edfxtp_1")
     assert builds.sample == {"tt_025C_1v80": (PREFIX + "inv_1", PREFIX + "mux2i_2", PREFIX + "dfxtp_1")}
     # the build table is no cell
     assert "build" not in load_cells()
@@ -540,3 +540,58 @@ def test_clock_states_of_the_plain_flop(cells):
     data = data_states(flop)
     assert [(state.key, final_level(flop, state)) for state in data] == [("D>Q:CLK=0", None)]
     assert clock_states(cell(cells, "inv_1")) == [] and data_states(cell(cells, "inv_1")) == []
+
+
+def test_clock_and_data_states_of_the_enable_flop(cells):
+    from effort.logic import clock_states, data_states, final_level
+    flop = cell(cells, "edfxtp_1")
+    # DE low loads IQ back, so only DE high moves Q on the clock
+    states = clock_states(flop)
+    assert [(state.key, state.previous, final_level(flop, state)) for state in states] == [
+        ("CLK>Q:D=0,DE=1", 1, 0), ("CLK>Q:D=1,DE=1", 0, 1)]
+    # each data pin moves the master: D with DE high, DE with D high while the state is low
+    assert [state.key for state in data_states(flop)] == ["D>Q:CLK=0,DE=1", "DE>Q:CLK=0,D=1"]
+
+
+def test_constraint_probes_of_the_plain_flop_all_capture(cells):
+    from effort.logic import constraint_states, constraint_when
+    probes = constraint_states(cell(cells, "dfxtp_1"))
+    # D opposite to Q in every probe: a setup loads the edge's new level, a hold the level that the edge leaves
+    assert [(probe.kind, probe.rising, probe.previous, probe.final, probe.keep) for probe in probes] == [
+        ("setup", True, 0, 1, False), ("setup", False, 1, 0, False),
+        ("hold", True, 1, 0, False), ("hold", False, 0, 1, False)]
+    assert constraint_when(probes) == (None, None)
+
+
+def test_constraint_probes_of_the_enable_flop(cells):
+    from effort.logic import constraint_states, constraint_when
+    probes = constraint_states(cell(cells, "edfxtp_1"))
+    found = {(probe.pin, probe.kind, probe.rising): [] for probe in probes}
+    for probe in probes:
+        found[(probe.pin, probe.kind, probe.rising)].append((probe.side, probe.previous, probe.final, probe.keep))
+    # D captures with DE high only
+    assert found[("D", "setup", True)] == [((("DE", 1),), 0, 1, False)]
+    assert found[("D", "hold", False)] == [((("DE", 1),), 0, 1, False)]
+    assert constraint_when([probe for probe in probes if probe.pin == "D" and probe.kind == "setup"]) == (
+        "DE", "DE == 1'b1")
+    # DE rising before the clock and falling after it capture D; falling before and rising after keep Q, with D
+    # opposite to Q in each, storing either level
+    assert found[("DE", "setup", True)] == [((("D", 0),), 1, 0, False), ((("D", 1),), 0, 1, False)]
+    assert found[("DE", "hold", False)] == [((("D", 0),), 1, 0, False), ((("D", 1),), 0, 1, False)]
+    assert found[("DE", "setup", False)] == [((("D", 0),), 1, 1, True), ((("D", 1),), 0, 0, True)]
+    assert found[("DE", "hold", True)] == [((("D", 0),), 1, 1, True), ((("D", 1),), 0, 0, True)]
+    assert constraint_when([probe for probe in probes if probe.pin == "DE" and probe.kind == "hold"]) == (None, None)
+    assert len(probes) == 12
+    keep = next(probe for probe in probes if probe.keep)
+    assert keep.key == "DE>Q:setup fall,D=0,IQ=1" and keep.at_clock == 0
+
+
+def test_constraint_when_needs_probes():
+    from effort.logic import constraint_when
+    with pytest.raises(LogicError, match="no constraint probe"):
+        constraint_when([])
+
+
+def test_combinational_cell_has_no_constraint_probes(cells):
+    from effort.logic import constraint_states
+    assert constraint_states(cell(cells, "mux2i_2")) == []

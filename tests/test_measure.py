@@ -301,6 +301,59 @@ def test_garbled_expected_level_fails(final):
 
 
 # MEAN SUPPLY CURRENT
+# AN OUTPUT THAT MUST KEEP ITS LEVEL
+def keeping(output, held, window_end=WINDOW_END):
+    return edge_figures(bench_vectors(output), Thresholds(header(), VDD), "A", ["Y"], EDGE, INPUT_RAMP, window_end,
+                        True, keep={"Y": held})["Y"]
+
+
+@pytest.mark.parametrize("held, dip", [(1, -0.4), (0, 0.3)])
+def test_keep_gives_the_largest_excursion_from_the_held_level(held, dip):
+    # a glitch towards the other rail at 700 ps, and a smaller one at 300 ps
+    level = held * VDD
+    output = ramp(TIME, [(200 * PS, level), (300 * PS, level + dip / 4), (400 * PS, level), (600 * PS, level),
+                         (700 * PS, level + dip), (800 * PS, level)])
+    result = keeping(output, held)
+    assert result["excursion"] == pytest.approx(abs(dip)) and result["at"] == pytest.approx(700 * PS)
+    assert result["keep"] is True and result["held"] == level and result["switched"] is False
+
+
+def test_keep_excursion_stops_at_the_window():
+    # the output leaves its level only after the window
+    output = ramp(TIME, [(1600 * PS, VDD), (1700 * PS, 0.0)])
+    assert keeping(output, 1)["excursion"] == pytest.approx(0.0, abs=1e-12)
+    assert keeping(output, 1, window_end=1650 * PS)["excursion"] == pytest.approx(0.9)
+
+
+def test_keep_excursion_needs_a_run_up_to_the_window():
+    with pytest.raises(MeasureError, match="no run up to"):
+        keeping(numpy.zeros_like(TIME), 0, window_end=2500 * PS)
+
+
+@pytest.mark.parametrize("short, fails", [(5e-7, False), (1e-5, True)])
+def test_keep_run_may_stop_short_of_the_window_by_the_rounding_of_its_stop(short, fails):
+    # the analysis line writes the stop with seven digits, so the last sample may fall short of the window by that
+    end = TIME[-1] * (1 - short)
+    time = numpy.concatenate((TIME[TIME < end], [end]))
+    vectors = {"time": time, "a": ramp(time, [(EDGE, 0.0), (EDGE + INPUT_RAMP, VDD)]), "y": numpy.zeros_like(time),
+               "i(vvpwr)": numpy.zeros_like(time), "i(va)": numpy.zeros_like(time)}
+
+    def run():
+        return edge_figures(vectors, Thresholds(header(), VDD), "A", ["Y"], EDGE, INPUT_RAMP, TIME[-1], True,
+                            keep={"Y": 0})["Y"]
+    if fails:
+        with pytest.raises(MeasureError, match="no run up to"):
+            run()
+    else:
+        assert run()["excursion"] == 0.0
+
+
+@pytest.mark.parametrize("held", [2, -1, 0.5, None])
+def test_garbled_kept_level_fails(held):
+    with pytest.raises(MeasureError, match="is to keep level"):
+        keeping(numpy.zeros_like(TIME), held)
+
+
 def test_mean_current_over_a_quiet_window():
     time = numpy.arange(101) * 1e-11
     current = numpy.full_like(time, -2e-9)  # ngspice gives the current into the source's + node

@@ -65,3 +65,33 @@ def test_worker_dying_twice_fails_the_job(bench):
         killer.join()
     finally:
         pool.close()
+
+
+def test_chunks_of_a_fresh_session_carry_a_model_load_each():
+    from effort.pool import LOAD_STEPS, chunks
+    # 12 points of 7,000 steps: 84,000 in all, under one load's worth, so one job
+    assert chunks([7000.0] * 12, 7, LOAD_STEPS) == [list(range(12))]
+
+
+def test_chunks_of_a_held_session_go_to_every_worker():
+    from effort.pool import POINT_STEPS, chunks
+    found = chunks([7000.0] * 14, 7, POINT_STEPS)
+    assert found == [[2 * k, 2 * k + 1] for k in range(7)]
+
+
+def test_chunks_keep_order_and_cover_every_point_of_unequal_costs():
+    from effort.pool import chunks
+    costs = [5.0, 1.0, 1.0, 9.0, 2.0, 2.0, 8.0]
+    found = chunks(costs, 3, 1.0)
+    assert [index for chunk in found for index in chunk] == list(range(len(costs)))
+    # each chunk but the last reaches a third of the whole, 28/3
+    assert all(sum(costs[i] for i in chunk) >= 28 / 3 for chunk in found[:-1])
+    assert found == [[0, 1, 2, 3], [4, 5, 6]]
+    assert chunks(list(reversed(costs)), 3, 1.0) == [[0, 1], [2, 3], [4, 5, 6]]
+
+
+@pytest.mark.parametrize("size, floor", [(0, 1.0), (2, 0.0)])
+def test_chunks_need_workers_and_a_floor(size, floor):
+    from effort.pool import chunks
+    with pytest.raises(ValueError):
+        chunks([1.0], size, floor)

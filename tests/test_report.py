@@ -290,3 +290,47 @@ def test_flop_section_needs_both_netlists():
     effort = {"tau": 10e-12, "arcs": [flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0)]}
     with pytest.raises(report.ReportError, match="both netlists"):
         report.flop_section(effort, "sky130_fd_sc_hd__dfxtp_1", {"constraints": []})
+
+
+def enable_arc(netlist, state, edge, g, p):
+    return {**flop_arc(netlist, state, edge, g, p), "cell": "sky130_fd_sc_hd__edfxtp_1"}
+
+
+def test_enable_flop_section_gives_its_difference_from_the_plain_flop():
+    effort = {"tau": 10e-12, "arcs": [
+        flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0), flop_arc("plain", "CLK>Q:D=1", "rise", 0.8, 20.0),
+        flop_arc("extracted", "CLK>Q:D=0", "fall", 0.5, 28.0), flop_arc("plain", "CLK>Q:D=0", "fall", 0.4, 16.0),
+        enable_arc("extracted", "CLK>Q:D=1,DE=1", "rise", 1.2, 33.0),
+        enable_arc("plain", "CLK>Q:D=1,DE=1", "rise", 0.9, 21.0),
+        enable_arc("extracted", "CLK>Q:D=0,DE=1", "fall", 0.5, 27.0),
+        enable_arc("plain", "CLK>Q:D=0,DE=1", "fall", 0.4, 17.0)]}
+    flop = {"degrade_pct": 10.0, "constraint_load": 7.0e-15, "keep_fraction": 0.1, "constraints": [
+        {"pin": "DE", "timing_type": "setup_rising", "when": None, "index_1": [0.01, 0.1225, 1.5],
+         "index_2": [0.01, 0.1225, 1.5], "rise_constraint": [[0.0] * 3, [0.0, 0.1502, 0.0], [0.0] * 3],
+         "fall_constraint": [[0.0] * 3, [0.0, 0.0904, 0.0], [0.0] * 3]}]}
+    text = "\n".join(report.flop_section(effort, "sky130_fd_sc_hd__edfxtp_1", flop, "sky130_fd_sc_hd__dfxtp_1"))
+    # Q rise: edfxtp_1 40*1.2 + 210 + 120 = 378 ps against dfxtp_1's 340 ps: +38 ps whole (+11.2%), effort
+    # +8 ps, plain parasitic +10 ps, wiring +20 ps
+    rise = next(line for line in text.splitlines() if line.startswith("rise "))
+    assert rise.split() == ["rise", "+38.00", "+8.00", "+10.00", "+20.00", "+11.2"]
+    # Q fall: 20 + 170 + 100 = 290 ps against 20 + 160 + 120 = 300 ps: -10 ps whole (-3.3%)
+    fall = next(line for line in text.splitlines() if line.startswith("fall "))
+    assert fall.split() == ["fall", "-10.00", "+0.00", "+10.00", "-20.00", "-3.3"]
+    assert "150.20" in text and "90.40" in text and "passes 10% of the supply" in text
+
+
+def test_flop_difference_needs_both_edges_of_the_reference():
+    effort = {"tau": 10e-12, "arcs": [
+        flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0), flop_arc("plain", "CLK>Q:D=1", "rise", 0.8, 20.0),
+        enable_arc("extracted", "CLK>Q:D=1,DE=1", "rise", 1.2, 33.0),
+        enable_arc("plain", "CLK>Q:D=1,DE=1", "rise", 0.9, 21.0),
+        enable_arc("extracted", "CLK>Q:D=0,DE=1", "fall", 0.5, 27.0),
+        enable_arc("plain", "CLK>Q:D=0,DE=1", "fall", 0.4, 17.0)]}
+    with pytest.raises(report.ReportError, match="fall edge"):
+        report.flop_section(effort, "sky130_fd_sc_hd__edfxtp_1", {"constraints": []}, "sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_two_states_of_one_q_edge_fail():
+    split = {"a": {"edge": "rise"}, "b": {"edge": "rise"}}
+    with pytest.raises(report.ReportError, match="two clock states"):
+        report.by_edge(split, "sky130_fd_sc_hd__edfxtp_1")

@@ -211,3 +211,128 @@ def test_output_driven_from_two_gates_fails():
 def test_netlist_without_the_cell_fails():
     with pytest.raises(SequentialError, match="no transistor"):
         sequential.storage_nodes(LATCH, "sky130_fd_sc_hd__nokit_1", "Q")
+
+
+# KEEP PROBES
+@pytest.mark.parametrize("excursion, violated", [(0.1799, False), (0.1801, True), (0.0, False), (1.8, True)])
+def test_keep_probe_is_violated_just_past_a_tenth_of_the_supply(excursion, violated):
+    figures = {"switched": False, "keep": True, "held": 1.8, "excursion": excursion, "at": 1e-9, "settled": True}
+    assert sequential.keep_violated(figures, 1.8) is violated
+
+
+@pytest.mark.parametrize("figures", [{"switched": True, "rising": True, "delay": 1e-10, "settled": True},
+                                     {"keep": True}, {"keep": True, "excursion": -0.1},
+                                     {"keep": True, "excursion": float("nan")}, {"keep": True, "excursion": "0.1"},
+                                     None])
+def test_keep_probe_without_an_excursion_fails(figures):
+    with pytest.raises(SequentialError):
+        sequential.keep_violated(figures, 1.8)
+
+
+@pytest.mark.parametrize("vdd, fraction", [(0.0, 0.1), (1.8, 0.0), (1.8, 0.5)])
+def test_keep_probe_needs_a_limit(vdd, fraction):
+    with pytest.raises(SequentialError, match="set no limit"):
+        sequential.keep_violated({"keep": True, "excursion": 0.01}, vdd, fraction)
+
+
+def test_capture_verdict_refuses_keep_figures():
+    # a keep probe's figures carry no edge of Q, so the capture rule cannot read them
+    with pytest.raises(SequentialError):
+        sequential.capture_violated({"keep": True, "excursion": 0.5}, REFERENCE, 10.0)
+
+
+def enable_flop():
+    from effort.logic import load_cells
+    return load_cells()["sky130_fd_sc_hd__edfxtp_1"]
+
+
+def test_capture_probe_takes_the_reference_of_the_state_it_loads():
+    from effort.logic import clock_states, constraint_states
+    flop = enable_flop()
+    states = clock_states(flop)
+    for probe in constraint_states(flop):
+        if probe.keep:
+            continue
+        state = sequential.capturing_state(states, probe)
+        assert state.previous == probe.previous
+        # DE rising before the clock loads D; a hold of D loads the level that D leaves
+        assert dict(state.side)["DE"] == 1 and dict(state.side)["D"] == 1 - probe.previous
+
+
+def test_keep_probe_has_no_capturing_state():
+    from effort.logic import clock_states, constraint_states
+    flop = enable_flop()
+    keep = next(probe for probe in constraint_states(flop) if probe.keep)
+    with pytest.raises(SequentialError, match="0 clock states"):
+        sequential.capturing_state(clock_states(flop), keep)
+
+
+def test_output_before_the_edge():
+    from effort.logic import clock_states, constraint_states
+    flop = enable_flop()
+    assert [sequential.output_before(flop, state) for state in clock_states(flop)] == [1, 0]
+    assert {(probe.previous, sequential.output_before(flop, probe)) for probe in constraint_states(flop)} == {
+        (0, 0), (1, 1)}
+
+
+def test_steady_clock_states_leave_the_state_where_it_is():
+    from effort.logic import load_cells
+    plain = sequential.steady_states(load_cells()["sky130_fd_sc_hd__dfxtp_1"])
+    assert [(state.side, state.previous) for state in plain] == [((("D", 0),), 0), ((("D", 1),), 1)]
+    steady = sequential.steady_states(enable_flop())
+    # DE low keeps either level; DE high keeps only the level of D
+    assert [(state.side, state.previous) for state in steady] == [
+        ((("D", 0), ("DE", 0)), 0), ((("D", 0), ("DE", 0)), 1), ((("D", 0), ("DE", 1)), 0),
+        ((("D", 1), ("DE", 0)), 0), ((("D", 1), ("DE", 0)), 1), ((("D", 1), ("DE", 1)), 1)]
+
+
+# A LATCH WHOSE COMPLEMENT IS DRIVEN BY CLOCKED INVERTERS, AS IN edfxtp_1
+CLOCKED = """* a made-up slave latch: qb is driven from the master's m and from s through clocked stacks, s from qb, and m
+* from mb by a plain inverter
+.subckt case_clocked CLK CLKB MB VGND VNB VPB VPWR Q
+X0 Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 VPWR qb Q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 VGND qb s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 VPWR qb s VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X4 qb CLK n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 n1 m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X6 qb CLKB n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X7 n2 s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X8 m MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X9 VPWR MB m VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+"""
+
+
+def test_storage_nodes_behind_clocked_inverters():
+    assert sequential.storage_nodes(CLOCKED, "case_clocked", "Q") == ("s", "qb", "m", "MB")
+
+
+def test_clocked_latch_without_its_feedback_inverter_fails():
+    text = CLOCKED.replace("X2 VGND qb s", "X2 VGND m s").replace("X3 VPWR qb s", "X3 VPWR m s")
+    with pytest.raises(SequentialError, match="drives no node besides Q"):
+        sequential.storage_nodes(text, "case_clocked", "Q")
+
+
+def test_clocked_latch_with_two_master_outputs_fails():
+    text = CLOCKED.replace("X5 n1 m VGND", "X5 n1 MB VGND").replace(".ends", "X10 n1 m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends")
+    with pytest.raises(SequentialError, match="not one master output"):
+        sequential.storage_nodes(text, "case_clocked", "Q")
+
+
+def test_enable_flop_netlist_of_the_kit():
+    text = Kit().plain_netlist("sky130_fd_sc_hd__edfxtp_1")
+    assert sequential.storage_nodes(text, "sky130_fd_sc_hd__edfxtp_1", "Q") == (
+        "a_791_264#", "a_1591_413#", "a_1150_159#", "a_986_413#")
+
+
+def test_master_level_holds_the_state_with_the_clock_high_and_follows_next_state_with_it_low():
+    from effort.logic import master_level
+    flop = enable_flop()
+    # clock high: the state, whatever D and DE say
+    assert master_level(flop, {"CLK": 1, "D": 1, "DE": 1}, 0) == 0
+    assert master_level(flop, {"CLK": 1, "D": 0, "DE": 1}, 1) == 1
+    # clock low: D with DE high, the state with DE low
+    assert master_level(flop, {"CLK": 0, "D": 1, "DE": 1}, 0) == 1
+    assert master_level(flop, {"CLK": 0, "D": 1, "DE": 0}, 0) == 0
+    assert master_level(flop, {"CLK": 0, "D": 0, "DE": 0}, 1) == 1

@@ -1,0 +1,210 @@
+"""edfxtp_1's constraints against runs of their own at the middle of each table.
+
+- The keep-Q point of design review C5: DE falling before the clock, searched afresh by the project's own bisection
+  with a cache of its own, against the written entry. edfxtp_1's tables are carried from the committed library, so
+  this is the run in CI of the probe that measures Q's excursion.
+- Second simulations of one setup (D rising, with DE high), one hold (DE falling after the clock, which must capture
+  D) and one keep-Q constraint (DE falling before the clock, which must keep Q), each a sweep in one ngspice run with
+  one flop per probe, in quarter-picosecond steps: a table value twice the true one, or the other edge's value, lies
+  outside the sweep's reach."""
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from effort import sequential
+from effort.characterise import Characteriser
+from effort.kit import Kit
+from effort.measure import crossing as crossing_time
+from effort.standalone import SPICEINIT, read_vectors, run_batch
+from conftest import CORNER, library_cell
+
+CELL = "sky130_fd_sc_hd__edfxtp_1"
+DECK = Path(__file__).parent.parent / "cases" / "flop" / "edfxtp_1_sweep.sp"
+VDD = 1.8
+STEP = 0.25e-12  # sweep step, a quarter of the bisection's resolution
+SPAN = 8  # sweep points either side of the written value
+START = 1.0e-9  # clock edge of the sweep
+TAIL = 1.5e-9  # run time after the clock edge
+MAX_STEP = 1e-12
+RESOLUTION = 1e-12  # the bisection's, and the bound of the fresh search against the written entry
+
+
+@pytest.fixture(scope="module")
+def flop(library_cells, library_path):
+    return library_cell(library_cells, library_path, CELL)
+
+
+@pytest.fixture(scope="module")
+def netlist(build):
+    path = (build / "extracted" / f"{CELL}.spice").resolve()
+    if not path.exists():
+        pytest.fail(f"{path} is missing: the build extracts every library cell")
+    return path, sequential.storage_nodes(path.read_text(), CELL, "Q")
+
+
+@pytest.fixture(scope="module")
+def degrade():
+    return 1 + sequential.degrade_pct(Kit().liberty(CORNER).read_text(), CELL) / 100
+
+
+def group(flop, pin, timing_type):
+    found = [item for item in flop["constraints"] if item["pin"] == pin and item["timing_type"] == timing_type]
+    assert len(found) == 1, (pin, timing_type)
+    return found[0]
+
+
+def middle_of(constraint, key):
+    middle = len(constraint["index_1"]) // 2
+    return (middle, constraint["index_1"][middle] * 1e-9 / 0.6, constraint["index_2"][middle] * 1e-9 / 0.6,
+            constraint[key][middle][middle] * 1e-9)
+
+
+def ramp_source(name, points):
+    return f"v{name} {name} 0 PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def edge(begin, ramp, rising):
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    return [(0, low), (begin, low), (begin + ramp, high)]
+
+
+def run_sweep(tmp_path, netlist, sources, probes, load, stop):
+    """probes: (name, CLK node, D node, DE node, Q level before). Returns the vectors of every clock and Q."""
+    path, (level_node, complement_node) = netlist
+    lines = []
+    for name, clock, data, enable, previous in probes:
+        lines.append(f"x{name} {clock} {data} {enable} vgnd vgnd vpwr vpwr q{name} {CELL}")
+        lines.append(f"c{name} q{name} 0 {load:.6e}")
+        lines.append(f".ic v(x{name}.{level_node})={previous * VDD:g} "
+                     f"v(x{name}.{complement_node})={(1 - previous) * VDD:g}")
+    names = list(dict.fromkeys(clock for _, clock, _, _, _ in probes)) + [f"q{name}" for name, *_ in probes]
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    text = Template(DECK.read_text()).substitute(
+        models=Kit().models, netlist=path, sources="\n".join(sources), instances="\n".join(lines),
+        vectors=" ".join(names), step=f"{MAX_STEP:.4e}", stop=f"{stop:.6e}")
+    run_batch(text, tmp_path)
+    return read_vectors(tmp_path / "sweep.txt", names)
+
+
+def clock_to_q(vectors, name, previous):
+    """From the clock's rising 50% crossing to Q's 50% crossing towards the other rail, or None."""
+    time = vectors["time"]
+    start = crossing_time(time, vectors["clk"], VDD / 2, True, 0.0, time[-1])
+    assert start is not None, "the clock never rises"
+    end = crossing_time(time, vectors[f"q{name}"], VDD / 2, previous == 0, start, time[-1])
+    return None if end is None else end - start
+
+
+def excursion(vectors, name, previous):
+    return float(abs(vectors[f"q{name}"] - previous * VDD).max())
+
+
+def least_passing(offsets, passes):
+    """The least offset from which every probe passes."""
+    passing = [offset for offset, ok in zip(offsets, passes) if ok]
+    assert passing, "no probe of the sweep passes"
+    least = min(passing)
+    assert all(ok for offset, ok in zip(offsets, passes) if offset >= least), "the sweep passes, fails and passes"
+    return least
+
+
+def test_keep_q_point_searched_afresh_against_the_written_entry(flop, build, tmp_path, degrade):
+    """DE falling before the clock at the middle of its table, by the bisection of the build, in a cache of its own."""
+    constraint = group(flop, "DE", "setup_rising")
+    middle, _, _, written = middle_of(constraint, "fall_constraint")
+    load = 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12
+    runner = Characteriser(Kit(), build, [CELL], CORNER, 2, cache_dir=tmp_path / "cache", progress=False)
+    try:
+        found, each = sequential.table_entry(runner, CELL, "DE", "setup", False, middle, middle, load,
+                                             (degrade - 1) * 100)
+    finally:
+        runner.close()
+    print(f"DE setup falling (keep Q) at the middle: written {written * 1e12:.2f} ps, searched afresh "
+          f"{found * 1e12:.2f} ps ({', '.join(f'{key} {value * 1e12:.2f} ps' for key, value in each.items())})")
+    assert len(each) == 2 and abs(found - written) <= RESOLUTION
+
+
+def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
+    """DE falls offset before the clock with D opposite to Q, for Q at either level: Q must stay within a tenth of
+    the supply of its level. The written value is the larger of the two."""
+    constraint = group(flop, "DE", "setup_rising")
+    _, clock_ramp, data_ramp, written = middle_of(constraint, "fall_constraint")
+    other = middle_of(constraint, "rise_constraint")[3]
+    clock_cross = START + clock_ramp / 2
+    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    sources = [ramp_source("clk", edge(START, clock_ramp, True)), f"vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
+    probes = []
+    for k, offset in enumerate(offsets):
+        sources.append(ramp_source(f"de{k}", edge(clock_cross - offset - data_ramp / 2, data_ramp, False)))
+        for data in (0, 1):
+            probes.append((f"{data}_{k}", "clk", f"d{data}", f"de{k}", 1 - data))
+    vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
+                        START + clock_ramp + TAIL)
+    limit = sequential.KEEP_FRACTION * VDD
+    found = {}
+    for data in (0, 1):
+        passes = [excursion(vectors, f"{data}_{k}", 1 - data) <= limit for k in range(len(offsets))]
+        found[data] = least_passing(offsets, passes)
+    print(f"DE setup falling (keep Q): written {written * 1e12:.2f} ps, sweep keeps Q from "
+          f"{found[0] * 1e12:.2f} ps (D=0, Q=1) and {found[1] * 1e12:.2f} ps (D=1, Q=0); "
+          f"DE rising written {other * 1e12:.2f} ps")
+    assert abs(max(found.values()) - written) <= RESOLUTION
+    # the capture edge's value differs by more than the sweep's reach, so a swapped table fails
+    assert abs(other - written) > 2e-12
+
+
+def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, side, previous):
+    """Q must take the data: clock-to-Q at most the relaxed one (data and enable held from the start) times the
+    cell's push-out. pin moves offset before (setup) or after (hold) the clock; side holds the other input."""
+    _, clock_ramp, data_ramp, written = middle_of(constraint, key)
+    clock_cross = START + clock_ramp / 2
+    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    other = "DE" if pin == "D" else "D"
+    at_clock = int(rising) if setup else int(not rising)
+    levels = {pin: at_clock, other: side}
+    sources = [ramp_source("clk", edge(START, clock_ramp, True)),
+               f"vhd hd 0 {levels['D'] * VDD:g}", f"vhe he 0 {levels['DE'] * VDD:g}", f"vside side 0 {side * VDD:g}"]
+    probes = [("ref", "clk", "hd", "he", previous)]
+    for k, offset in enumerate(offsets):
+        begin = (clock_cross - offset if setup else clock_cross + offset) - data_ramp / 2
+        sources.append(ramp_source(f"p{k}", edge(begin, data_ramp, rising)))
+        nodes = {pin: f"p{k}", other: "side"}
+        probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous))
+    vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
+                        START + clock_ramp + TAIL)
+    reference = clock_to_q(vectors, "ref", previous)
+    assert reference is not None, "Q does not take the data held from the start"
+    return offsets, written, reference, [clock_to_q(vectors, str(k), previous) for k in range(len(offsets))]
+
+
+def test_setup_of_d_with_de_high_against_a_sweep(flop, netlist, tmp_path, degrade):
+    constraint = group(flop, "D", "setup_rising")
+    assert constraint["when"] == "DE"
+    offsets, written, reference, delays = capture_sweep(flop, netlist, tmp_path, constraint, "rise_constraint",
+                                                        "D", True, True, 1, 0)
+    found = least_passing(offsets, [delay is not None and delay <= reference * degrade for delay in delays])
+    other = middle_of(constraint, "fall_constraint")[3]
+    print(f"D setup rising when DE: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
+          f"(reference {reference * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")
+    assert abs(found - written) <= RESOLUTION
+    assert abs(other - written) > 2e-12
+
+
+def test_hold_of_de_falling_against_a_sweep(flop, netlist, tmp_path, degrade):
+    """DE high at the clock edge and falling offset after it must capture D, for Q at either level; the written value
+    is the larger of the two."""
+    constraint = group(flop, "DE", "hold_rising")
+    found, written = {}, None
+    for data in (0, 1):
+        work = tmp_path / f"d{data}"
+        work.mkdir()
+        offsets, written, reference, delays = capture_sweep(flop, netlist, work, constraint, "fall_constraint", "DE",
+                                                            False, False, data, 1 - data)
+        found[data] = least_passing(offsets, [delay is not None and delay <= reference * degrade
+                                              for delay in delays])
+    other = middle_of(constraint, "rise_constraint")[3]
+    print(f"DE hold falling (capture): written {written * 1e12:.2f} ps, sweep crosses at {found[0] * 1e12:.2f} ps "
+          f"(D=0) and {found[1] * 1e12:.2f} ps (D=1); DE rising (keep Q) written {other * 1e12:.2f} ps")
+    assert abs(max(found.values()) - written) <= RESOLUTION
+    assert abs(other - written) > 2e-12

@@ -1,0 +1,113 @@
+"""The two probe kinds of the flip-flop constraints on recorded waveforms of edfxtp_1 (tests/cases/keep_q, written by
+its record.py from runs of the project's own probe deck): a keep probe by Q's largest excursion, a capture probe by
+clock-to-Q against the relaxed one, each through the measure and verdict code of the build."""
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from effort import sequential
+from effort.measure import MeasureError, Thresholds, edge_figures
+
+CASES = Path(__file__).parent / "cases" / "keep_q"
+VDD = 1.8
+PCT = 10.0  # edfxtp_1's violation_delay_degrade_pct in the kit's tt Liberty
+HEADER = SimpleNamespace(input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0, output_threshold_pct_rise=50.0,
+                         output_threshold_pct_fall=50.0, slew_lower_threshold_pct_rise=20.0,
+                         slew_upper_threshold_pct_rise=80.0, slew_lower_threshold_pct_fall=20.0,
+                         slew_upper_threshold_pct_fall=80.0, slew_derate_from_library=1.0)
+
+
+def recorded(name):
+    """Vectors and the clock edge (start, ramp, end of run) of one recorded probe."""
+    path = CASES / f"{name}.txt"
+    lines = path.read_text().splitlines()
+    words = lines[0].split()
+    start, ramp, end = (float(words[words.index(key) + 1]) for key in ("from", "over", "to"))
+    header = lines[1].split()
+    table = numpy.array([[float(item) for item in line.split()] for line in lines[2:]])
+    vectors = {name: table[:, index] for index, name in enumerate(header)}
+    zeros = numpy.zeros_like(vectors["time"])
+    vectors.update({"i(vvpwr)": zeros, "i(vclk)": zeros})
+    return vectors, start, ramp, end
+
+
+def figures(vectors, start, ramp, end, keep=None, expect=None):
+    return edge_figures(vectors, Thresholds(HEADER, VDD), "CLK", ["Q"], start, ramp, end, True,
+                        keep=keep, expect=expect)["Q"]
+
+
+def keep_verdict(name, scale=None):
+    vectors, start, ramp, end = recorded(name)
+    if scale is not None:
+        # the run's excursion scaled about Q's held level, so that its peak lies where the case puts it
+        vectors["q"] = vectors["q"] * scale
+    result = figures(vectors, start, ramp, end, keep={"Q": 0})
+    return result, sequential.keep_violated(result, VDD)
+
+
+def reference_delay():
+    vectors, start, ramp, end = recorded("reference")
+    result = figures(vectors, start, ramp, end, expect={"Q": 1})
+    assert result["switched"] and result["rising"]
+    return result["delay"]
+
+
+def test_keep_probe_well_before_the_clock_passes():
+    result, violated = keep_verdict("keep_passes")
+    assert not violated and result["excursion"] < 0.02 * VDD
+
+
+def test_keep_probe_past_the_boundary_is_violated():
+    result, violated = keep_verdict("keep_violated")
+    # Q took D: it ended at the far rail
+    assert violated and result["excursion"] > 0.9 * VDD
+
+
+def test_keep_probe_just_short_of_the_written_setup_is_violated():
+    # one picosecond short of the bisected boundary, the bisection's last violated probe
+    result, violated = keep_verdict("keep_near_limit")
+    assert violated
+
+
+@pytest.mark.parametrize("peak, violated", [(0.1001, True), (0.0999, False)])
+def test_keep_probe_just_past_and_short_of_a_tenth_of_the_supply(peak, violated):
+    vectors, start, ramp, end = recorded("keep_violated")
+    largest = float(numpy.abs(vectors["q"]).max())
+    result, found = keep_verdict("keep_violated", scale=peak * VDD / largest)
+    assert result["excursion"] == pytest.approx(peak * VDD) and found is violated
+
+
+def test_keep_probe_with_q_cut_short_fails():
+    vectors, start, ramp, end = recorded("keep_passes")
+    cut = vectors["time"] < end / 2
+    short = {name: values[cut] for name, values in vectors.items()}
+    with pytest.raises(MeasureError, match="no run up to"):
+        figures(short, start, ramp, end, keep={"Q": 0})
+
+
+def test_capture_probe_well_before_the_clock_passes():
+    vectors, start, ramp, end = recorded("capture_passes")
+    result = figures(vectors, start, ramp, end, expect={"Q": 1})
+    assert result["switched"] and not sequential.capture_violated(result, reference_delay(), PCT)
+    assert result["delay"] == pytest.approx(reference_delay(), rel=0.05)
+
+
+def test_capture_probe_just_short_of_the_setup_is_pushed_out():
+    vectors, start, ramp, end = recorded("capture_pushed_out")
+    result = figures(vectors, start, ramp, end, expect={"Q": 1})
+    assert sequential.capture_violated(result, reference_delay(), PCT)
+
+
+def test_capture_probe_after_the_clock_has_no_edge():
+    vectors, start, ramp, end = recorded("capture_no_edge")
+    result = figures(vectors, start, ramp, end, expect={"Q": 1})
+    assert result["switched"] is False and sequential.capture_violated(result, reference_delay(), PCT)
+
+
+def test_capture_rule_refuses_a_keep_run():
+    # the keep probe's figures hold no verdict on an edge, so the two rules cannot be mixed up
+    result, _ = keep_verdict("keep_passes")
+    with pytest.raises(sequential.SequentialError):
+        sequential.capture_violated(result, reference_delay(), PCT)
