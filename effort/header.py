@@ -225,3 +225,12 @@ def cell_text(text, cell):
             if depth == 0:
                 return text[match.start():position + 1]
     raise HeaderError(f"cell {cell} is never closed in the library")
+
+
+def cell_group(text, cell):
+    """One cell of a Liberty text, parsed on its own: the cell group of the liberty parser."""
+    try:
+        library = parse_liberty("library (kit) {\n" + cell_text(text, cell) + "\n}\n")
+    except LibertyParserError as error:
+        raise HeaderError(f"{cell} does not parse: {error}") from None
+    return library.get_groups("cell")[0]

@@ -7,10 +7,8 @@ them where the external load is the same: our index is the kit's index less the 
 the output edge of the table. The kit's tables are read for the comparison only."""
 import statistics
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 from . import table
-from .header import HeaderError, cell_text
+from .header import HeaderError, cell_group
 from .liberty import plain
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -38,12 +36,9 @@ def numbers(group, key, where):
 def read_cell(text, cell, pin):
     """Tables of the timing groups without when of one output, and the pin's capacitance, in ns and pF."""
     try:
-        library = parse_liberty("library (kit) {\n" + cell_text(text, cell) + "\n}\n")
-    except LibertyParserError as error:
-        raise KitLoadError(f"{cell} in the kit's library does not parse: {error}") from None
+        group = cell_group(text, cell)
     except HeaderError as error:
-        raise KitLoadError(str(error)) from None
-    group = library.get_groups("cell")[0]
+        raise KitLoadError(f"in the kit's library: {error}") from None
     pins = [item for item in group.get_groups("pin") if plain(item.args[0]) == pin]
     if len(pins) != 1:
         raise KitLoadError(f"{cell} has {len(pins)} pins named {pin}")

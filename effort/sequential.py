@@ -7,11 +7,9 @@ when Q has no edge at all (design review R2). A probe that expects Q to keep its
 excursion from its held level passes KEEP_FRACTION of the supply (design review S1 and C5)."""
 import math
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 from . import bench, logic, table
 from .bench import Point
-from .header import cell_text
+from .header import HeaderError, cell_group
 from .liberty import plain
 
 # The constraint groups that carry the push-out criterion in the kit's libraries
@@ -35,13 +33,11 @@ def degrade_pct(text, cell):
     The kit's header only declares the attribute, so its value is taken from the groups of the cell being
     characterised. A cell with no such group, or whose groups disagree, is an error (design review R1)."""
     try:
-        library = parse_liberty("library (kit) {\n" + cell_text(text, cell) + "\n}\n")
-    except LibertyParserError as error:
-        raise SequentialError(f"{cell} does not parse: {error}") from None
-    except ValueError as error:
+        group = cell_group(text, cell)
+    except HeaderError as error:
         raise SequentialError(str(error)) from None
     values = {}
-    for pin in library.get_groups("cell")[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             kinds = timing.get_attributes("timing_type")
             if len(kinds) != 1 or plain(kinds[0]) not in CONSTRAINT_TYPES:
