@@ -235,6 +235,7 @@ OFFSET_SPAN = 2.0e-9  # bracket of setup and hold: the data edge this far either
 PULSE_WIDEST = 3.0e-9  # a pulse this wide passes; the narrowest probed is PULSE_NARROWEST
 PULSE_NARROWEST = 1e-12
 PROBE_TAIL = 2.0e-9  # a probe runs this long after the clock edge that should move Q, besides its clock-to-Q
+PULSE_DATA_LEAD = 2.0e-9  # a pulse probe's data edge comes this long before the pulse
 CURVE_OFFSETS = 40  # points of the setup curve of the datasheet
 
 
@@ -312,28 +313,52 @@ def pulse_shape(width, ramp, vdd):
     return fraction * vdd, fraction * ramp, fraction * ramp
 
 
+def moved_pin(spec, state):
+    """The data input that a pulse probe moves before its pulse: the first side pin of the clock state that, at its
+    other level, would have the clock keep the state."""
+    clock = spec.ff["clocked_on"]
+    next_state = spec.ff_expression("next_state")
+    base = {name: 0 for name in spec.inputs}
+    for pin, level in state.side:
+        levels = {**base, **state.levels, pin: 1 - level, clock: 1, **spec.state_assignment(state.previous)}
+        if logic.evaluate(next_state, levels) == state.previous:
+            return pin
+    raise SequentialError(f"{state.cell} {state.key}: no data input keeps the state at its other level")
+
+
 def pulse_point(runner, state, high, clock_slew, width, load, reference, label):
-    """A high (or low) clock pulse of the given width on the extraction with the data held; Q starts at the opposite
-    level and must take the data."""
+    """A high (or low) clock pulse of the given width on the extraction; Q starts at the opposite level and must take
+    the data.
+
+    The data moves to the level that the pulse loads PULSE_DATA_LEAD before the pulse, from the level that Q holds, as
+    it does in use, where Q changes only after the data has. A data level held against Q from the operating point
+    leaves the stack nodes of the clocked inverters charged as after a long idle time, where the pulse needs less
+    width (edfxtp_1, 10 ps clock, 6.76 fF on Q: 288.0 ps from the operating point, between 290 and 293 ps with the
+    data edge 2 ns before)."""
     spec = runner.specs[state.cell]
     session = runner.session(state.cell, template="flop")
     vdd = runner.corner.vdd
     clock = state.related_pin
     clock_ramp = clock_slew / 0.6
     peak, edge, hold = pulse_shape(width, clock_ramp, vdd)
-    start = bench.SETTLE_START + clock_ramp
+    moved = moved_pin(spec, state)
+    start = bench.SETTLE_START + PULSE_DATA_LEAD + 2 * clock_ramp
+    before = {**state.levels, moved: 1 - state.levels[moved]}
     values = {}
     for pin in session.inputs:
         v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
         if pin == clock:
             rest, top = (0.0, peak) if high else (vdd, vdd - peak)
             values.update({v0: rest, v1: top, v2: rest, t1: start, t2: start + hold, tr: edge})
+        elif pin == moved:
+            values.update({v0: before[pin] * vdd, v1: state.levels[pin] * vdd, v2: state.levels[pin] * vdd,
+                           t1: start - PULSE_DATA_LEAD, t2: bench.NEVER, tr: clock_ramp})
         else:
             flat(values, pin, state.levels.get(pin, 0) * vdd)
     values[bench.load_param(state.pin)] = load
-    # a low pulse starts with the clock high, where the master holds the state
+    # the data starts at Q's level, so the master holds Q's level whether the clock starts low or high
     values.update(bench.state_values(session, output_before(spec, state) * vdd,
-                                     logic.master_level(spec, {**state.levels, clock: int(not high)},
+                                     logic.master_level(spec, {**before, clock: int(not high)},
                                                         state.previous) * vdd))
     stop = start + hold + edge + 3 * reference + PROBE_TAIL
     analysis = bench.tran_command(clock_ramp, stop, 0.0)
@@ -455,7 +480,7 @@ def table_entry(runner, cell, pin, kind, rising, i, j, load, pct):
 def characterise(runner, cells, capacitance, grids, leakage, kit_text):
     """Setup, hold and pulse width by bisection, the input pins' own energy and the setup curve of every flip-flop
     among cells."""
-    from .characterise import FO4_COPIES
+    from .characterise import FO4_COPIES, LOAD_MIN
     found = {}
     for cell in cells:
         spec = runner.specs[cell]
@@ -475,20 +500,27 @@ def characterise(runner, cells, capacitance, grids, leakage, kit_text):
         searches = [probe_search(runner, spec, states, probe, i, clock_slew, j, data_slew, references, load, pct)
                     for probe in probes for i, clock_slew in enumerate(grid) for j, data_slew in enumerate(grid)]
 
-        # PULSE WIDTH, HIGH AND LOW
+        # PULSE WIDTH, HIGH AND LOW: the table has no load axis, and a light load on Q needs the wider pulse
+        # (edfxtp_1, 10 ps clock, data edge 2 ns before: 302.4 ps fails at 0.5 fF and 310 ps passes, while at 6.76 fF
+        # 293 ps passes), so each
+        # pulse is probed at the least load of the tables and at the constraint load
         for high in (True, False):
             for i, clock_slew in enumerate(grid):
                 for state in states:
-                    reference = references[(i, state.key)]
-                    final = logic.final_level(spec, state)
+                    for pulse_load in (LOAD_MIN, load):
+                        reference = references[(i, state.key)]
+                        final = logic.final_level(spec, state)
 
-                    def point(width, state=state, high=high, clock_slew=clock_slew, reference=reference, i=i):
-                        return pulse_point(runner, state, high, clock_slew, width, load, reference,
-                                           f"{'high' if high else 'low'} pulse {state.key} {i} of {width * 1e12:.1f} ps")
+                        def point(width, state=state, high=high, clock_slew=clock_slew, reference=reference, i=i,
+                                  pulse_load=pulse_load):
+                            return pulse_point(runner, state, high, clock_slew, width, pulse_load, reference,
+                                               f"{'high' if high else 'low'} pulse {state.key} {i} of "
+                                               f"{width * 1e12:.1f} ps at {pulse_load * 1e15:.2f} fF")
 
-                    searches.append({"kind": "high" if high else "low", "state": state, "i": i, "pin": output,
-                                     "point": point, "bisection": Bisection(PULSE_WIDEST, PULSE_NARROWEST),
-                                     "verdict": lambda figures, final=final: takes_data_violated(figures, final)})
+                        searches.append({"kind": "high" if high else "low", "state": state, "i": i, "pin": output,
+                                         "load": pulse_load, "point": point,
+                                         "bisection": Bisection(PULSE_WIDEST, PULSE_NARROWEST),
+                                         "verdict": lambda figures, final=final: takes_data_violated(figures, final)})
         run_searches(runner, searches, f"{cell} setup, hold and pulse width")
 
         # LIBERTY GROUPS: a constraint's rise table is the constrained pin rising, and where probes with other side
@@ -523,7 +555,7 @@ def characterise(runner, cells, capacitance, grids, leakage, kit_text):
         searched = [{"kind": search["kind"],
                      "state": (search["probe"] if "probe" in search else search["state"]).key,
                      "keep": bool("probe" in search and search["probe"].keep),
-                     "i": search["i"], "j": search.get("j"),
+                     "i": search["i"], "j": search.get("j"), "load": search.get("load", load),
                      "value": search["bisection"].result, "probes": len(search["bisection"].trail)}
                     for search in searches]
         found[cell] = {"constraints": constraints, "degrade_pct": pct, "keep_fraction": KEEP_FRACTION,

@@ -1,6 +1,7 @@
 """The two probe kinds of the flip-flop constraints on recorded waveforms of edfxtp_1 (tests/cases/keep_q, written by
 its record.py from runs of the project's own probe deck): a keep probe by Q's largest excursion, a capture probe by
 clock-to-Q against the relaxed one, each through the measure and verdict code of the build."""
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -11,6 +12,8 @@ from effort import sequential
 from effort.measure import MeasureError, Thresholds, edge_figures
 
 CASES = Path(__file__).parent / "cases" / "keep_q"
+HEADER_LINE = re.compile(r"Q from (?P<before>[01]) to (?P<after>[01])\).* clock edge from (?P<start>\S+) s over "
+                         r"(?P<ramp>\S+) s, run to (?P<end>\S+) s")
 VDD = 1.8
 PCT = 10.0  # edfxtp_1's violation_delay_degrade_pct in the kit's tt Liberty
 HEADER = SimpleNamespace(input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0, output_threshold_pct_rise=50.0,
@@ -20,17 +23,19 @@ HEADER = SimpleNamespace(input_threshold_pct_rise=50.0, input_threshold_pct_fall
 
 
 def recorded(name):
-    """Vectors and the clock edge (start, ramp, end of run) of one recorded probe."""
+    """Vectors, the clock edge (start, ramp, end of run) and Q's level before and after of one recorded probe."""
     path = CASES / f"{name}.txt"
     lines = path.read_text().splitlines()
-    words = lines[0].split()
-    start, ramp, end = (float(words[words.index(key) + 1]) for key in ("from", "over", "to"))
+    match = HEADER_LINE.search(lines[0])
+    assert match, f"{path}: first line {lines[0]!r} names no levels or clock edge"
+    before, after = int(match["before"]), int(match["after"])
+    start, ramp, end = float(match["start"]), float(match["ramp"]), float(match["end"])
     header = lines[1].split()
     table = numpy.array([[float(item) for item in line.split()] for line in lines[2:]])
     vectors = {name: table[:, index] for index, name in enumerate(header)}
     zeros = numpy.zeros_like(vectors["time"])
     vectors.update({"i(vvpwr)": zeros, "i(vclk)": zeros})
-    return vectors, start, ramp, end
+    return vectors, start, ramp, end, before, after
 
 
 def figures(vectors, start, ramp, end, keep=None, expect=None):
@@ -39,18 +44,24 @@ def figures(vectors, start, ramp, end, keep=None, expect=None):
 
 
 def keep_verdict(name, scale=None):
-    vectors, start, ramp, end = recorded(name)
+    vectors, start, ramp, end, before, after = recorded(name)
+    assert before == after, f"{name} is not a keep probe"
     if scale is not None:
         # the run's excursion scaled about Q's held level, so that its peak lies where the case puts it
-        vectors["q"] = vectors["q"] * scale
-    result = figures(vectors, start, ramp, end, keep={"Q": 0})
+        vectors["q"] = before * VDD + (vectors["q"] - before * VDD) * scale
+    result = figures(vectors, start, ramp, end, keep={"Q": before})
     return result, sequential.keep_violated(result, VDD)
 
 
+def capture_figures(name):
+    vectors, start, ramp, end, before, after = recorded(name)
+    assert before != after, f"{name} is not a capture probe"
+    return figures(vectors, start, ramp, end, expect={"Q": after}), after
+
+
 def reference_delay():
-    vectors, start, ramp, end = recorded("reference")
-    result = figures(vectors, start, ramp, end, expect={"Q": 1})
-    assert result["switched"] and result["rising"]
+    result, after = capture_figures("reference")
+    assert result["switched"] and result["rising"] is bool(after)
     return result["delay"]
 
 
@@ -61,53 +72,60 @@ def test_keep_probe_well_before_the_clock_passes():
 
 def test_keep_probe_past_the_boundary_is_violated():
     result, violated = keep_verdict("keep_violated")
-    # Q took D: it ended at the far rail
+    # Q took D: it reached the far rail
     assert violated and result["excursion"] > 0.9 * VDD
 
 
 def test_keep_probe_just_short_of_the_written_setup_is_violated():
-    # one picosecond short of the bisected boundary, the bisection's last violated probe
+    # one picosecond short of the written entry, past the bisection's last violated probe
     result, violated = keep_verdict("keep_near_limit")
     assert violated
 
 
 @pytest.mark.parametrize("peak, violated", [(0.1001, True), (0.0999, False)])
 def test_keep_probe_just_past_and_short_of_a_tenth_of_the_supply(peak, violated):
-    vectors, start, ramp, end = recorded("keep_violated")
-    largest = float(numpy.abs(vectors["q"]).max())
+    vectors, start, ramp, end, before, after = recorded("keep_violated")
+    largest = float(numpy.abs(vectors["q"] - before * VDD).max())
     result, found = keep_verdict("keep_violated", scale=peak * VDD / largest)
     assert result["excursion"] == pytest.approx(peak * VDD) and found is violated
 
 
 def test_keep_probe_with_q_cut_short_fails():
-    vectors, start, ramp, end = recorded("keep_passes")
+    vectors, start, ramp, end, before, after = recorded("keep_passes")
     cut = vectors["time"] < end / 2
     short = {name: values[cut] for name, values in vectors.items()}
     with pytest.raises(MeasureError, match="no run up to"):
-        figures(short, start, ramp, end, keep={"Q": 0})
+        figures(short, start, ramp, end, keep={"Q": before})
 
 
 def test_capture_probe_well_before_the_clock_passes():
-    vectors, start, ramp, end = recorded("capture_passes")
-    result = figures(vectors, start, ramp, end, expect={"Q": 1})
-    assert result["switched"] and not sequential.capture_violated(result, reference_delay(), PCT)
+    result, after = capture_figures("capture_passes")
+    assert result["switched"] and result["rising"] is bool(after)
+    assert not sequential.capture_violated(result, reference_delay(), PCT)
     assert result["delay"] == pytest.approx(reference_delay(), rel=0.05)
 
 
 def test_capture_probe_just_short_of_the_setup_is_pushed_out():
-    vectors, start, ramp, end = recorded("capture_pushed_out")
-    result = figures(vectors, start, ramp, end, expect={"Q": 1})
+    result, after = capture_figures("capture_pushed_out")
+    assert result["switched"] and result["delay"] > reference_delay() * (1 + PCT / 100)
     assert sequential.capture_violated(result, reference_delay(), PCT)
 
 
 def test_capture_probe_after_the_clock_has_no_edge():
-    vectors, start, ramp, end = recorded("capture_no_edge")
-    result = figures(vectors, start, ramp, end, expect={"Q": 1})
+    result, after = capture_figures("capture_no_edge")
     assert result["switched"] is False and sequential.capture_violated(result, reference_delay(), PCT)
 
 
-def test_capture_rule_refuses_a_keep_run():
-    # the keep probe's figures hold no verdict on an edge, so the two rules cannot be mixed up
+def test_capture_rule_on_a_keep_run_stops_the_bisection():
+    # a keep run has no edge of Q, so the capture rule calls even the passing end violated, and a bisection that
+    # mixed the two rules up stops at its first probe
     result, _ = keep_verdict("keep_passes")
+    assert sequential.capture_violated(result, reference_delay(), PCT) is True
+    with pytest.raises(sequential.SequentialError, match="passing end"):
+        sequential.bisect(lambda offset: sequential.capture_violated(result, reference_delay(), PCT), 2e-9, -2e-9)
+
+
+def test_keep_rule_refuses_a_capture_run():
+    result, _ = capture_figures("capture_passes")
     with pytest.raises(sequential.SequentialError):
-        sequential.capture_violated(result, reference_delay(), PCT)
+        sequential.keep_violated(result, VDD)

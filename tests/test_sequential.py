@@ -336,3 +336,22 @@ def test_master_level_holds_the_state_with_the_clock_high_and_follows_next_state
     assert master_level(flop, {"CLK": 0, "D": 1, "DE": 1}, 0) == 1
     assert master_level(flop, {"CLK": 0, "D": 1, "DE": 0}, 0) == 0
     assert master_level(flop, {"CLK": 0, "D": 0, "DE": 0}, 1) == 1
+
+
+def test_pulse_probe_moves_the_data_pin_that_decides_the_capture():
+    from effort.logic import clock_states, load_cells
+    flop = enable_flop()
+    # D, not DE: at its other level D would have the clock keep the state, and comes first
+    assert [sequential.moved_pin(flop, state) for state in clock_states(flop)] == ["D", "D"]
+    plain = load_cells()["sky130_fd_sc_hd__dfxtp_1"]
+    assert [sequential.moved_pin(plain, state) for state in clock_states(plain)] == ["D", "D"]
+
+
+def test_pulse_probe_without_a_deciding_pin_fails():
+    from effort.logic import FlopState
+    # with only DE on the side, DE decides; with no side pin nothing does
+    state = FlopState("sky130_fd_sc_hd__edfxtp_1", "CLK", "Q", (("DE", 1),), 0, "clock")
+    flop = enable_flop()
+    assert sequential.moved_pin(flop, state) == "DE"
+    with pytest.raises(SequentialError, match="no data input keeps the state"):
+        sequential.moved_pin(flop, FlopState("sky130_fd_sc_hd__edfxtp_1", "CLK", "Q", (), 0, "clock"))

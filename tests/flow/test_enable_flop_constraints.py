@@ -18,16 +18,10 @@ from effort.kit import Kit
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell
+from sweep import MAX_STEP, RESOLUTION, START, TAIL, VDD, least_passing, offsets_around, ramp_source
 
 CELL = "sky130_fd_sc_hd__edfxtp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "edfxtp_1_sweep.sp"
-VDD = 1.8
-STEP = 0.25e-12  # sweep step, a quarter of the bisection's resolution
-SPAN = 8  # sweep points either side of the written value
-START = 1.0e-9  # clock edge of the sweep
-TAIL = 1.5e-9  # run time after the clock edge
-MAX_STEP = 1e-12
-RESOLUTION = 1e-12  # the bisection's, and the bound of the fresh search against the written entry
 
 
 @pytest.fixture(scope="module")
@@ -58,10 +52,6 @@ def middle_of(constraint, key):
     middle = len(constraint["index_1"]) // 2
     return (middle, constraint["index_1"][middle] * 1e-9 / 0.6, constraint["index_2"][middle] * 1e-9 / 0.6,
             constraint[key][middle][middle] * 1e-9)
-
-
-def ramp_source(name, points):
-    return f"v{name} {name} 0 PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
 def edge(begin, ramp, rising):
@@ -100,15 +90,6 @@ def excursion(vectors, name, previous):
     return float(abs(vectors[f"q{name}"] - previous * VDD).max())
 
 
-def least_passing(offsets, passes):
-    """The least offset from which every probe passes."""
-    passing = [offset for offset, ok in zip(offsets, passes) if ok]
-    assert passing, "no probe of the sweep passes"
-    least = min(passing)
-    assert all(ok for offset, ok in zip(offsets, passes) if offset >= least), "the sweep passes, fails and passes"
-    return least
-
-
 def test_keep_q_point_searched_afresh_against_the_written_entry(flop, build, tmp_path, degrade):
     """DE falling before the clock at the middle of its table, by the bisection of the build, in a cache of its own."""
     constraint = group(flop, "DE", "setup_rising")
@@ -132,11 +113,12 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
     _, clock_ramp, data_ramp, written = middle_of(constraint, "fall_constraint")
     other = middle_of(constraint, "rise_constraint")[3]
     clock_cross = START + clock_ramp / 2
-    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
-    sources = [ramp_source("clk", edge(START, clock_ramp, True)), f"vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
+    offsets = offsets_around(written)
+    sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)), f"vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
     probes = []
     for k, offset in enumerate(offsets):
-        sources.append(ramp_source(f"de{k}", edge(clock_cross - offset - data_ramp / 2, data_ramp, False)))
+        sources.append(ramp_source(f"de{k}", f"de{k}",
+                                   edge(clock_cross - offset - data_ramp / 2, data_ramp, False)))
         for data in (0, 1):
             probes.append((f"{data}_{k}", "clk", f"d{data}", f"de{k}", 1 - data))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
@@ -159,16 +141,16 @@ def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, 
     cell's push-out. pin moves offset before (setup) or after (hold) the clock; side holds the other input."""
     _, clock_ramp, data_ramp, written = middle_of(constraint, key)
     clock_cross = START + clock_ramp / 2
-    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    offsets = offsets_around(written)
     other = "DE" if pin == "D" else "D"
     at_clock = int(rising) if setup else int(not rising)
     levels = {pin: at_clock, other: side}
-    sources = [ramp_source("clk", edge(START, clock_ramp, True)),
+    sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)),
                f"vhd hd 0 {levels['D'] * VDD:g}", f"vhe he 0 {levels['DE'] * VDD:g}", f"vside side 0 {side * VDD:g}"]
     probes = [("ref", "clk", "hd", "he", previous)]
     for k, offset in enumerate(offsets):
         begin = (clock_cross - offset if setup else clock_cross + offset) - data_ramp / 2
-        sources.append(ramp_source(f"p{k}", edge(begin, data_ramp, rising)))
+        sources.append(ramp_source(f"p{k}", f"p{k}", edge(begin, data_ramp, rising)))
         nodes = {pin: f"p{k}", other: "side"}
         probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,

@@ -6,20 +6,16 @@ from string import Template
 import pytest
 
 from effort import sequential
+from effort.characterise import LOAD_MIN
 from effort.kit import Kit
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import library_cell
+from sweep import MAX_STEP, RESOLUTION, START, TAIL, VDD, least_passing, offsets_around, ramp_source
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "dfxtp_1_sweep.sp"
-VDD = 1.8
-STEP = 0.25e-12  # sweep step, a quarter of the bisection's resolution
-SPAN = 8  # sweep points either side of the written value
-START = 1.0e-9  # clock edge of the sweep
-TAIL = 1.5e-9  # run time after the clock edge
-MAX_STEP = 1e-12
 
 
 @pytest.fixture(scope="module")
@@ -37,10 +33,6 @@ def group(flop, timing_type):
     found = [item for item in flop["constraints"] if item["timing_type"] == timing_type]
     assert len(found) == 1, timing_type
     return found[0]
-
-
-def ramp_source(name, node, points):
-    return f"v{name} {node} 0 PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
 def run_sweep(tmp_path, netlist, previous, sources, probes, load, stop):
@@ -74,11 +66,7 @@ def run_sweep(tmp_path, netlist, previous, sources, probes, load, stop):
 
 def crossing(offsets, delays, criterion):
     """The least offset from which every probe passes: clock-to-Q at most the criterion."""
-    passing = [offset for offset, delay in zip(offsets, delays) if delay is not None and delay <= criterion]
-    assert passing, "no probe of the sweep passes"
-    least = min(passing)
-    assert all(delay is not None and delay <= criterion for offset, delay in zip(offsets, delays) if offset >= least)
-    return least
+    return least_passing(offsets, [delay is not None and delay <= criterion for delay in delays])
 
 
 @pytest.fixture(scope="module")
@@ -98,7 +86,7 @@ def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade
     other = constraint["fall_constraint"][middle][middle] * 1e-9
     setup = timing_type == "setup_rising"
     clock_cross = START + clock_ramp / 2
-    offsets = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    offsets = offsets_around(written)
     sources = [ramp_source("clk", "clk", [(0, 0), (START, 0), (START + clock_ramp, VDD)]),
                f"vref dref 0 {VDD if setup else 0:g}"]
     probes = [("ref", "clk", "dref")]
@@ -111,39 +99,44 @@ def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade
     found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], delays["ref"] * degrade)
     print(f"{timing_type}, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
           f"(reference {delays['ref'] * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")
-    assert abs(found - written) <= 1e-12
+    assert abs(found - written) <= RESOLUTION
     # the two data edges differ by more than the sweep's reach, so a swapped edge would fail
     assert abs(other - written) > 2e-12
 
 
 def test_high_pulse_width_against_a_sweep(flop, netlist, tmp_path):
+    """The data moves from Q's level to the other PULSE_DATA_LEAD before the pulse; a width passes when Q takes the
+    data for both data levels at the least load of the tables and at four times CLK's rise capacitance, and the
+    written width is the worst of the four."""
     pulse = group(flop, "min_pulse_width")
     middle = len(pulse["index_1"]) // 2
     clock_ramp = pulse["index_1"][middle] * 1e-9 / 0.6
     written = pulse["rise_constraint"][middle] * 1e-9
     low = pulse["fall_constraint"][middle] * 1e-9
-    widths = [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+    widths = offsets_around(written)
+    start = START + sequential.PULSE_DATA_LEAD
     results = {}
     for data, previous in ((VDD, 0), (0, VDD)):
-        sources = [f"vdata data 0 {data:g}"]
-        probes = []
-        for k, width in enumerate(widths):
-            peak, edge, hold = sequential.pulse_shape(width, clock_ramp, VDD)
-            sources.append(ramp_source(f"c{k}", f"c{k}", [(0, 0), (START, 0), (START + edge, peak),
-                                                          (START + hold, peak), (START + hold + edge, 0)]
-                                       if hold > edge else [(0, 0), (START, 0), (START + edge, peak),
-                                                            (START + 2 * edge, 0)]))
-            probes.append((str(k), f"c{k}", "data"))
-        work = tmp_path / f"data{int(data > 0)}"
-        work.mkdir()
-        results[data] = run_sweep(work, netlist, previous, sources, probes,
-                                  4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, START + 2 * clock_ramp + TAIL)[1]
-    # a width passes when Q takes the data for both data levels; the written width is the worse of the two
-    passing = [width for k, width in enumerate(widths) if all(results[data][str(k)] for data in results)]
+        for load in (LOAD_MIN, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12):
+            begin = start - sequential.PULSE_DATA_LEAD
+            sources = [ramp_source("data", "data", [(0, previous), (begin, previous), (begin + clock_ramp, data)])]
+            probes = []
+            for k, width in enumerate(widths):
+                peak, edge, hold = sequential.pulse_shape(width, clock_ramp, VDD)
+                sources.append(ramp_source(f"c{k}", f"c{k}", [(0, 0), (start, 0), (start + edge, peak),
+                                                              (start + hold, peak), (start + hold + edge, 0)]
+                                           if hold > edge else [(0, 0), (start, 0), (start + edge, peak),
+                                                                (start + 2 * edge, 0)]))
+                probes.append((str(k), f"c{k}", "data"))
+            work = tmp_path / f"data{int(data > 0)}_{load * 1e15:.2f}fF"
+            work.mkdir()
+            results[(data, load)] = run_sweep(work, netlist, previous, sources, probes, load,
+                                              start + 2 * clock_ramp + TAIL)[1]
+    passing = [width for k, width in enumerate(widths) if all(taken[str(k)] for taken in results.values())]
     assert passing, "no width of the sweep passes"
     found = min(passing)
     print(f"high pulse: written {written * 1e12:.2f} ps, sweep passes from {found * 1e12:.2f} ps; "
           f"low pulse written {low * 1e12:.2f} ps")
-    assert abs(found - written) <= 1e-12
+    assert abs(found - written) <= RESOLUTION
     # the high and the low pulse differ by more than the sweep's reach, so the two written the other way would fail
     assert abs(low - written) > 2e-12
