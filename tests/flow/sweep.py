@@ -1,5 +1,11 @@
 """What the second simulations of flip-flop constraints share: one ngspice run with one flop per probe, stepped in a
 quarter of the bisection's resolution either side of the written value."""
+from pathlib import Path
+
+import pytest
+
+from effort import sequential
+
 VDD = 1.8
 STEP = 0.25e-12  # sweep step, a quarter of the bisection's resolution
 SPAN = 8  # sweep points either side of the written value
@@ -24,3 +30,26 @@ def least_passing(offsets, passes):
     least = min(passing)
     assert all(ok for offset, ok in zip(offsets, passes) if offset >= least), "the sweep passes, fails and passes"
     return least
+
+
+def flop_netlist(build, cell):
+    """The extracted netlist of a flip-flop in the build and its storage nodes (effort.sequential.storage_nodes)."""
+    path = (Path(build) / "extracted" / f"{cell}.spice").resolve()
+    if not path.exists():
+        pytest.fail(f"{path} is missing: the build extracts every library cell")
+    return path, sequential.storage_nodes(path.read_text(), cell, "Q")
+
+
+def state_lines(name, nodes, previous, master=None):
+    """.ic of one swept instance: Q's latch at previous (0 or 1), and where the netlist names the master too, the
+    master at its level."""
+    lines = [f".ic v(x{name}.{nodes[0]})={previous * VDD:g} v(x{name}.{nodes[1]})={(1 - previous) * VDD:g}"]
+    if len(nodes) == 4:
+        assert master in (0, 1), f"{name}: the master's level is needed"
+        lines.append(f".ic v(x{name}.{nodes[2]})={master * VDD:g} v(x{name}.{nodes[3]})={(1 - master) * VDD:g}")
+    return lines
+
+
+def crossing_text(offsets, found):
+    """How a sweep's least passing offset reads: a crossing, or a pass over the whole sweep."""
+    return "passes over the whole sweep" if found == min(offsets) else f"crosses at {found * 1e12:.2f} ps"

@@ -15,10 +15,12 @@ import pytest
 from effort import sequential
 from effort.characterise import Characteriser
 from effort.kit import Kit
+from effort.logic import load_cells, master_level
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell
-from sweep import MAX_STEP, RESOLUTION, START, TAIL, VDD, least_passing, offsets_around, ramp_source
+from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, crossing_text, flop_netlist, least_passing, offsets_around,
+                   ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__edfxtp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "edfxtp_1_sweep.sp"
@@ -31,10 +33,7 @@ def flop(library_cells, library_path):
 
 @pytest.fixture(scope="module")
 def netlist(build):
-    path = (build / "extracted" / f"{CELL}.spice").resolve()
-    if not path.exists():
-        pytest.fail(f"{path} is missing: the build extracts every library cell")
-    return path, sequential.storage_nodes(path.read_text(), CELL, "Q")
+    return flop_netlist(build, CELL)
 
 
 @pytest.fixture(scope="module")
@@ -60,15 +59,16 @@ def edge(begin, ramp, rising):
 
 
 def run_sweep(tmp_path, netlist, sources, probes, load, stop):
-    """probes: (name, CLK node, D node, DE node, Q level before). Returns the vectors of every clock and Q."""
-    path, (level_node, complement_node) = netlist
+    """probes: (name, CLK node, D node, DE node, Q level before, D and DE at the start). The clock starts low, so
+    the master follows next_state of the starting levels. Returns the vectors of every clock and Q."""
+    path, nodes = netlist
+    spec = load_cells()[CELL]
     lines = []
-    for name, clock, data, enable, previous in probes:
+    for name, clock, data, enable, previous, (d0, de0) in probes:
         lines.append(f"x{name} {clock} {data} {enable} vgnd vgnd vpwr vpwr q{name} {CELL}")
         lines.append(f"c{name} q{name} 0 {load:.6e}")
-        lines.append(f".ic v(x{name}.{level_node})={previous * VDD:g} "
-                     f"v(x{name}.{complement_node})={(1 - previous) * VDD:g}")
-    names = list(dict.fromkeys(clock for _, clock, _, _, _ in probes)) + [f"q{name}" for name, *_ in probes]
+        lines += state_lines(name, nodes, previous, master_level(spec, {"CLK": 0, "D": d0, "DE": de0}, previous))
+    names = list(dict.fromkeys(probe[1] for probe in probes)) + [f"q{probe[0]}" for probe in probes]
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     text = Template(DECK.read_text()).substitute(
         models=Kit().models, netlist=path, sources="\n".join(sources), instances="\n".join(lines),
@@ -120,7 +120,7 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
         sources.append(ramp_source(f"de{k}", f"de{k}",
                                    edge(clock_cross - offset - data_ramp / 2, data_ramp, False)))
         for data in (0, 1):
-            probes.append((f"{data}_{k}", "clk", f"d{data}", f"de{k}", 1 - data))
+            probes.append((f"{data}_{k}", "clk", f"d{data}", f"de{k}", 1 - data, (data, 1)))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
                         START + clock_ramp + TAIL)
     limit = sequential.KEEP_FRACTION * VDD
@@ -128,9 +128,9 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
     for data in (0, 1):
         passes = [excursion(vectors, f"{data}_{k}", 1 - data) <= limit for k in range(len(offsets))]
         found[data] = least_passing(offsets, passes)
-    print(f"DE setup falling (keep Q): written {written * 1e12:.2f} ps, sweep keeps Q from "
-          f"{found[0] * 1e12:.2f} ps (D=0, Q=1) and {found[1] * 1e12:.2f} ps (D=1, Q=0); "
-          f"DE rising written {other * 1e12:.2f} ps")
+    print(f"DE setup falling (keep Q): written {written * 1e12:.2f} ps; the sweep {crossing_text(offsets, found[0])} "
+          f"with D=0, Q=1 and {crossing_text(offsets, found[1])} with D=1, Q=0; DE rising written "
+          f"{other * 1e12:.2f} ps")
     assert abs(max(found.values()) - written) <= RESOLUTION
     # the capture edge's value differs by more than the sweep's reach, so a swapped table fails
     assert abs(other - written) > 2e-12
@@ -147,12 +147,13 @@ def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, 
     levels = {pin: at_clock, other: side}
     sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)),
                f"vhd hd 0 {levels['D'] * VDD:g}", f"vhe he 0 {levels['DE'] * VDD:g}", f"vside side 0 {side * VDD:g}"]
-    probes = [("ref", "clk", "hd", "he", previous)]
+    probes = [("ref", "clk", "hd", "he", previous, (levels["D"], levels["DE"]))]
+    start = {pin: int(not rising), other: side}
     for k, offset in enumerate(offsets):
         begin = (clock_cross - offset if setup else clock_cross + offset) - data_ramp / 2
         sources.append(ramp_source(f"p{k}", f"p{k}", edge(begin, data_ramp, rising)))
         nodes = {pin: f"p{k}", other: "side"}
-        probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous))
+        probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous, (start["D"], start["DE"])))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
                         START + clock_ramp + TAIL)
     reference = clock_to_q(vectors, "ref", previous)
@@ -186,7 +187,8 @@ def test_hold_of_de_falling_against_a_sweep(flop, netlist, tmp_path, degrade):
         found[data] = least_passing(offsets, [delay is not None and delay <= reference * degrade
                                               for delay in delays])
     other = middle_of(constraint, "rise_constraint")[3]
-    print(f"DE hold falling (capture): written {written * 1e12:.2f} ps, sweep crosses at {found[0] * 1e12:.2f} ps "
-          f"(D=0) and {found[1] * 1e12:.2f} ps (D=1); DE rising (keep Q) written {other * 1e12:.2f} ps")
+    print(f"DE hold falling (capture): written {written * 1e12:.2f} ps; the sweep {crossing_text(offsets, found[0])} "
+          f"with D=0 and {crossing_text(offsets, found[1])} with D=1; DE rising (keep Q) written "
+          f"{other * 1e12:.2f} ps")
     assert abs(max(found.values()) - written) <= RESOLUTION
     assert abs(other - written) > 2e-12

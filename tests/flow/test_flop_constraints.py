@@ -11,7 +11,8 @@ from effort.kit import Kit
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import library_cell
-from sweep import MAX_STEP, RESOLUTION, START, TAIL, VDD, least_passing, offsets_around, ramp_source
+from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, flop_netlist, least_passing, offsets_around, ramp_source,
+                   state_lines)
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -25,8 +26,7 @@ def flop(library_cells, library_path):
 
 @pytest.fixture(scope="module")
 def netlist(build):
-    path = (build / "extracted" / f"{CELL}.spice").resolve()
-    return path, sequential.storage_nodes(path.read_text(), CELL, "Q")
+    return flop_netlist(build, CELL)
 
 
 def group(flop, timing_type):
@@ -38,12 +38,12 @@ def group(flop, timing_type):
 def run_sweep(tmp_path, netlist, previous, sources, probes, load, stop):
     """probes: (name, clock node, data node). Returns each probe's clock-to-Q, from its clock's first rising 50%
     crossing to Q's 50% crossing, or None where Q did not cross; and whether Q ended within 2% of the far rail."""
-    path, (level_node, complement_node) = netlist
+    path, nodes = netlist
     lines = []
     for name, clock, data in probes:
         lines.append(f"x{name} {clock} {data} vgnd vgnd vpwr vpwr q{name} {CELL}")
         lines.append(f"c{name} q{name} 0 {load:.6e}")
-        lines.append(f".ic v(x{name}.{level_node})={previous:g} v(x{name}.{complement_node})={VDD - previous:g}")
+        lines += state_lines(name, nodes, int(previous > 0))
     clocks = list(dict.fromkeys(clock for _, clock, _ in probes))
     names = clocks + [f"q{name}" for name, _, _ in probes]
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
