@@ -52,4 +52,4 @@ def state_lines(name, nodes, previous, master=None):
 
 def crossing_text(offsets, found):
     """How a sweep's least passing offset reads: a crossing, or a pass over the whole sweep."""
-    return "passes over the whole sweep" if found == min(offsets) else f"crosses at {found * 1e12:.2f} ps"
+    return "passes at every offset" if found == min(offsets) else f"crosses at {found * 1e12:.2f} ps"
