@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import assemble, characterise
+from . import assemble, characterise, sequential
 
 SIGNOFF_REPORT = Path("build/signoff/effort/report.json")
 
@@ -188,7 +188,8 @@ def flop_section(effort, cell, flop, reference=None):
     lines += [f"Constraints at the middle of their tables (clock transition, then data transition), found by bisection "
               f"to 1 ps. A capture probe is violated when clock-to-Q passes its relaxed value by "
               f"{flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own groups in the kit's tt Liberty) "
-              f"or when Q has no edge; a pulse probe, run with the data moved 2 ns before the pulse and at the least "
+              f"or when Q has no edge; a pulse probe, run with the data moved {sequential.PULSE_DATA_LEAD * 1e9:g} ns "
+              f"before the pulse and at the least "
               f"load and the constraint load, when Q does not take the data.{keep_text} Where probes of "
               "different side levels share a table, it holds the largest. Q carries four times CLK's rise "
               f"capacitance ({flop['constraint_load'] * 1e15:.2f} fF).", "",
