@@ -33,11 +33,12 @@ constraints:
 
 check: sample unit flow signoff standin report-check plots pending
 
+# TESTS SIDE BY SIDE, ONE PROCESS PER CORE THE RUN MAY USE
 unit: $(VENV)/installed
-	$(BIN)/python -m pytest -q tests --ignore=tests/flow
+	$(BIN)/python -m pytest -q -n $(JOBS) tests --ignore=tests/flow
 
 flow: $(VENV)/installed
-	$(BIN)/python -m pytest -q tests/flow
+	$(BIN)/python -m pytest -q -n $(JOBS) tests/flow
 
 report: $(VENV)/installed
 	$(BIN)/effort report

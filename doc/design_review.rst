@@ -24,7 +24,7 @@ First review
      - A setup bisection probes inside the window, Q never switches, the failed measure raises and the job fails.
      - high
      - In the constraint, pulse-width and D-to-Q decks a missing output edge is the answer "violated" for that probe. Arc decks still extend the window twice and then fail.
-     - Arc side built: ``tests/test_measure.py`` (a run that cannot settle raises). Capture probes: ``effort.sequential.capture_violated`` answers "violated" for a probe with no Q edge or one still moving at its end, with tests just inside and past the push-out and on garbled figures; the bisection's tests cover both bracket orders, a bracket just past the resolution, the step count reached and a garbled verdict.
+     - Arc side built: ``tests/test_measure.py`` (a run that cannot settle raises). Capture probes: ``effort.sequential.capture_violated`` answers "violated" for a probe with no Q edge or one still moving at its end, with tests just inside and past the push-out and on garbled figures; the search's tests (``tests/test_search.py``) cover both bracket orders, an end with no edge, a search that needs 17 probes and a garbled verdict.
    * - R3
      - The fanout-copies check played the fit back at h = N·Cin(input edge), while the copies present the pin's capacitance for the output edge. mux2i_2 A0 fall was 6.2% apart and ebufn_4 TE_B enable 10%, so a correct build would fail.
      - high
@@ -129,4 +129,4 @@ These cases come from the review of the split of the full build from a fixed CI 
      - The constraint decks called any probe without an output edge violated, while a probe where Q must keep its value passes exactly when Q has no edge.
      - medium
      - The no-edge rule applies only to probes that expect a capture. A keep-Q probe measures the largest excursion of Q and fails past 10% of the supply. One keep-Q point of edfxtp_1 runs in CI.
-     - ``effort.measure.keep_figures`` and ``effort.sequential.keep_violated``, with unit tests on synthetic and recorded waveforms (``tests/test_measure.py``, ``tests/test_sequential.py``, ``tests/test_probe_waveforms.py``). In CI, ``tests/flow/test_enable_flop_constraints.py`` searches edfxtp_1's DE falling setup at the middle of its table afresh with the build's own bisection and holds it to the committed entry within 1 ps.
+     - ``effort.measure.keep_figures`` and ``effort.sequential.keep_violated``, with unit tests on synthetic and recorded waveforms (``tests/test_measure.py``, ``tests/test_sequential.py``, ``tests/test_probe_waveforms.py``). In CI, ``tests/flow/test_enable_flop_constraints.py`` searches edfxtp_1's DE falling setup at the middle of its table afresh from the whole span with the build's own search and holds it to the committed entry within 0.25 ps.

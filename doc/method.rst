@@ -93,16 +93,32 @@ cells.toml gives a flip-flop in Liberty's own terms: ``ff = { state = ["IQ", "IQ
 A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
 
 * Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with the data inputs held from the start, in each state that moves Q (on edfxtp_1 DE high, with D at either level; with DE low the clock loads IQ back). The tables do not take the history of a recent data edge: with D moved 2 ns before the clock instead, edfxtp_1's clock-to-Q is 0.19 to 0.25% slower for a rising Q and 1.26 to 1.68% slower for a falling Q (runs of the setup probe at 2 ns on the extraction of b15574f, at 10 and 122.5 ps clock transitions and 0.5 and 6.76 fF). The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
-* Setup and hold: rise and fall constraint tables on 3 by 3 grids of clock transition by constrained transition (10 ps, 122.5 ps, 1.5 ns), by bisection on the offset between the constrained pin's and the clock's 50% crossings, from 2 ns either side, in twelve halvings to 1 ps. rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe holds the pin at that level from the start and moves it away after the clock. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
+* Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe holds the pin at that level from the start and moves it away after the clock. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
 
   * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its value with the data held from the start by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on both flops (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``), a rising DE before the clock and a falling DE after it.
-  * Keep: an edge that, met, never moves Q (a falling DE before the clock, a rising DE after it) is probed with D opposite to Q, where a miss would load D. Such a probe waits for no edge: ``effort.measure.keep_figures`` takes the largest excursion of Q from its held level over the whole run, and ``effort.sequential.keep_violated`` calls it violated past 10% of the supply (design review C5). Its run is as long as the slowest relaxed clock-to-Q of the cell allows a capture to show.
+  * Keep: an edge that, met, never moves Q (a falling DE before the clock, a rising DE after it) is probed with D opposite to Q, where a miss would load D. Such a probe waits for no edge: ``effort.measure.keep_figures`` takes the largest excursion of Q from its held level over the whole run, and ``effort.sequential.keep_violated`` calls it violated past 10% of the supply (design review C5).
 
   Where probes of different side levels share a table (DE with D high and Q low, and with D low and Q high: a select pin storing either level), the table holds the larger. Q carries four times CLK's rise capacitance.
 * ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. The data moves from Q's level to the level that the pulse loads 2 ns before the pulse, as in use, where Q changes only after the data has: held against Q from the operating point, it leaves the stack nodes of edfxtp_1's clocked inverters charged as after a long idle time, and the pulse passes narrower (10 ps clock, 6.76 fF on Q: 288.0 ps against 290 to 293 ps; runs of the pulse probe on the extraction of the partial build of b15574f). The table has no load axis, and a light load needs the wider pulse (the same pulse: 302.4 ps fails at 0.5 fF, which signoff's arcs check found on that partial build, and 310 ps passes, in runs of the same probe), so every pulse is probed at the least load of the tables (0.5 fF) and at four times CLK's rise capacitance. A probe is violated unless Q takes the data and settles; the written width is the largest over both data levels and both loads.
 * Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
-* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling): at the middle of each table, one ngspice run with one flop per probe sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
-* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh with the build's own bisection, in a cache of its own, and holds it to the written entry within 1 ps.
+* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
+* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps.
+
+Constraint search
+-----------------
+
+Every constraint and pulse-width entry is the passing end of a search whose last bracket is at most 0.25 ps wide (``effort.search.Search``). A search probes both ends of its first bracket side by side. An end with the wrong verdict moves outwards, by the bracket's width and then three times as far each time, up to the span (the data 2 ns before or after the clock, a pulse of 1 ps to 3 ns). The bracket then narrows. A capture probe has a figure, the logarithm of its push-out over the allowed push-out, which falls nearly linearly with the offset (dfxtp_1's setup curve at the middle of its table: 35.5, 25.4, 6.3 and 0.9 ps of push-out at 70, 76, 104 and 132 ps). Once both ends have a figure, the bracket narrows by false position on it with the Illinois rule, and otherwise by halving: a probe with no Q edge has no figure, and keep and pulse probes are halved to the end. A step that would land within 0.25 ps of an end is placed 0.25 ps from it, so that a good estimate closes the bracket at once. A search that has not closed within 16 probes stops the build and names its entry, and a wide bracket is never written. Sixteen probes take a bisection of the whole ±2 ns span to 0.244 ps.
+
+The first entry of each table is searched from the whole span. Every later entry of the first grid starts from ±20 ps around the value that the entries before it give: the plane through the three entries behind it, or a straight line through the two before it along its row or column (one gives its own value). An entry that a refinement inserts starts from ±20 ps around the table's interpolation there. Every search's own value is kept in the figures file with its probes, not only the largest that a table entry takes.
+
+Each probe's largest time step is a twentieth of Q's 20% to 80% edge in the relaxed run (data held from the start) at the same clock transition and the constraint load, and that relaxed run, which a capture is held to, runs at the same step. The run ends when its verdict is known: the clock-to-Q that the criterion allows (twice the relaxed one for a pulse) and 0.2 ns after the probe's last edge. A capture later than that is violated, as one with no edge is. The earlier of the clock and data edges starts 0.1 ns after the operating point. With the data 0.07 to 0.5 ns before a 10 ps clock, moving both edges from 2.1 ns to 0.1 ns after the operating point changed dfxtp_1's clock-to-Q by less than 0.001 fs, and a 3 ps step against a 0.125 ps one by 0.06 ps (runs of the probe on the extraction of bdf64bd, not kept). A pulse probe's verdict reads only where Q ends, so its run is not made finer for Q's edge.
+
+The CI sample does not search dfxtp_1's tables afresh. Each committed search value is confirmed by two probes side by side, at the value, which must pass, and 0.25 ps short of it, which must be violated: these are the last bracket of a search that writes the value, so the confirmation reproduces the entry to the search's resolution. A value whose verdicts differ is searched again from the whole span. One point of every table, the second along each axis, which the full build searched from the entries before it, is also searched from the whole span in CI and must agree with the committed value within 0.5 ps, so a result does not depend on where its search started (design review D2, E2, E3).
+
+Grids of the constraint tables
+------------------------------
+
+Each constraint group (setup or hold of a pin, the clock's pulse width) starts from five geometric points per axis, 10 ps to 1.5 ns, and its rise and fall tables share one grid. A check point is the midpoint of every interval along every grid line, axis by axis, and the centre of every cell: setup and hold bend in opposite directions along the two axes, so their errors can cancel at a centre (design review E1). A table holds at a check point when every search of the table passes at its interpolation plus half the bound (2.5% or 1 ps) and one of them is violated at the interpolation less half the bound. A capture probe whose clock-to-Q lies within 0.25 ps of its criterion is a tie, and its point is settled by searching it. A row goes through every failing midpoint along index_1, a column through every failing midpoint along index_2, and a failing centre takes both only where neither passes through it already. Every new grid point is searched. After at most three rounds, a grid that the last round changed is checked once more, every point that still fails is searched, and a table with a searched point outside the whole bound of 5% or 2 ps is left out of the library and listed with its error. Half the bound only triggers insertion.
 
 Tables
 ------

@@ -309,6 +309,14 @@ def tran_command(ramp, stop, output_load_edge):
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
 
 
+def tran_with_step(step, stop):
+    """A transient whose largest step is given, kept between STEP_MIN and STEP_MAX."""
+    if not (step > 0 and stop > 0):
+        raise ValueError(f"a step of {step!r} s and a stop of {stop!r} s make no transient")
+    step = min(max(step, STEP_MIN), STEP_MAX)
+    return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+
+
 def step_of(analysis):
     words = analysis.split()
     if len(words) != 5 or words[0] != "tran":

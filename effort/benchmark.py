@@ -1,6 +1,7 @@
 import json
 import os
 import platform
+import re
 import shutil
 import subprocess
 import sys
@@ -41,8 +42,14 @@ def cold_build(folder, jobs, cores=None):
             "limit": stats["solve_seconds"] / jobs}
 
 
+# the first line of each stage of make check in its log, in order
+STAGES = (("sample build", r"build --sample"), ("unit tests", r"pytest .*--ignore=tests/flow"),
+          ("flow tests", r"pytest .* tests/flow$"), ("signoff", r"^signoff run"), ("the rest", r"effort .*standin$"))
+
+
 def ci_run(folder, cores=None):
-    """Time .ci/run on a fresh clone of HEAD with an empty HOME, as CI runs it; cores pins it with taskset."""
+    """Time .ci/run on a fresh clone of HEAD with an empty HOME, as CI runs it, and each stage of it; cores pins it
+    with taskset."""
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
@@ -67,13 +74,78 @@ def ci_run(folder, cores=None):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("VIRTUAL_ENV")}
     environment.update(HOME=str(home), CI="true")
     started = time.perf_counter()
-    result = subprocess.run(command, cwd=clone, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+    lines = []
+    with subprocess.Popen(command, cwd=clone, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append((time.perf_counter() - started, line.rstrip("\n")))
     wall = time.perf_counter() - started
-    (folder / "ci.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchmarkError(f"CI run in {clone} failed (status {result.returncode}); see {folder / 'ci.log'}")
-    return {"cores": cores or "all", "wall": wall, "tree": tree, "verdict": verdict(result.stdout)}
+    (folder / "ci.log").write_text("".join(f"{at:9.1f} {line}\n" for at, line in lines))
+    if process.returncode != 0:
+        raise BenchmarkError(f"CI run in {clone} failed (status {process.returncode}); see {folder / 'ci.log'}")
+    log = "\n".join(line for _, line in lines)
+    figures = json.loads((clone / "build" / "lib" / "tt_025C_1v80" / "effort_tt_025C_1v80.json").read_text())
+    return {"cores": cores or "all", "wall": wall, "tree": tree, "verdict": verdict(log),
+            "stages": stage_times(lines, wall), "confirmation": confirmation(figures)}
+
+
+def stage_times(lines, wall):
+    """Seconds of each stage of make check, from the first line of one stage to the first line of the next, each
+    stage looked for after the one before."""
+    starts, index = [], 0
+    for name, marker in STAGES:
+        pattern = re.compile(marker)
+        found = next((k for k in range(index, len(lines)) if pattern.search(lines[k][1].strip())), None)
+        if found is None:
+            raise BenchmarkError(f"the CI log has no line matching {marker!r} after the stage before, where the "
+                                 f"stage '{name}' starts")
+        starts.append((name, lines[found][0]))
+        index = found + 1
+    ends = [at for _, at in starts[1:]] + [wall]
+    return {name: end - at for (name, at), end in zip(starts, ends)} | {"set-up": starts[0][1]}
+
+
+def confirmation(figures):
+    """What the sample's confirmation of each flip-flop's committed constraint searches cost."""
+    found = {}
+    for cell, flop in figures.get("flops", {}).items():
+        if "confirmation" not in flop:
+            continue
+        starts = flop.get("start_checks", [])
+        found[cell] = {"searches": flop["confirmation"]["searches"], "probes": flop["confirmation"]["probes"],
+                       "searched_again": len(flop["confirmation"]["searched_again"]),
+                       "start_checks": len(starts), "start_probes": sum(item["probes"] for item in starts),
+                       "largest_start_difference": max((abs(item["searched"] - item["committed"]) for item in starts),
+                                                       default=None)}
+    if not found:
+        raise BenchmarkError("the CI run's figures hold no confirmation of a flip-flop's constraint searches")
+    return found
+
+
+def full_build(revision):
+    """The figures of the full build committed at a revision: its time, transients, model loads and workers."""
+    text = subprocess.run(["git", "show", f"{revision}:lib/tt_025C_1v80/effort_tt_025C_1v80.json"],
+                          capture_output=True, text=True)
+    if text.returncode != 0:
+        raise BenchmarkError(f"no committed figures at {revision}: {text.stderr.strip()}")
+    figures = json.loads(text.stdout)
+    stats = figures["stats"]
+    return {"tree": figures["tree"], "wall": stats["seconds"], "transients": stats["transients"],
+            "loads": stats["model_loads"], "jobs": stats["jobs"], "constraints": grid_figures(figures)}
+
+
+def grid_figures(figures):
+    """Per flip-flop and constraint group: the grid written and the probes of its searches."""
+    rows = []
+    for cell, flop in figures.get("flops", {}).items():
+        for item in flop.get("grids", []):
+            searches = [entry for entry in flop["searches"] if entry["group"] == item["group"]]
+            near = sorted(entry["probes"] for entry in searches if entry["start"] == "near")
+            shape = f"{len(item['index_1'])}" + (f" by {len(item['index_2'])}" if item["index_2"] else "")
+            rows.append({"cell": cell, "group": item["group"], "grid": shape, "searches": len(searches),
+                         "median": near[len(near) // 2] if near else None, "largest": max(near, default=None),
+                         "left_out": item["left_out"]})
+    return rows
 
 
 def verdict(log):
@@ -141,7 +213,8 @@ def point_timing(folder, repeats=5):
             "analysis": point.analysis}
 
 
-def write(builds, points, runs, output):
+def write(builds, points, runs, history, output):
+    """The benchmark's tables from the results at hand; a part that was not run says so."""
     machine = f"{os.cpu_count()} cores, {platform.machine()}, Python {platform.python_version()}"
     rule = "==========  =====  ========  ==========  ===========  =====  =============  =========  ====="
     lines = ["Build benchmark", "===============", "",
@@ -149,56 +222,106 @@ def write(builds, points, runs, output):
              f"{machine}. Each build starts from an empty build folder, so every point is simulated and no cache "
              "entry is used. The simulator-bound limit is the summed transient solve time over the number of workers, "
              "which is the wall time the build would take with no model loads, no job control and no idle worker.", "",
-             "Full build", "----------", "",
-             rule, "cores       jobs   tree      wall (s)    transients   loads  solve sum (s)  limit (s)  ratio", rule]
-    for item in builds:
-        lines.append(f"{str(item['cores']):<10}  {item['jobs']:<5}  {item['tree']:<8}  {item['wall']:<10.0f}  "
-                     f"{item['transients']:<11}  {item['loads']:<5}  {item['solve']:<13.0f}  {item['limit']:<9.0f}  "
-                     f"{item['wall'] / item['limit']:.2f}")
-    lines.append(rule)
-    beside = [item["cores"] for item in builds if item["cores"] not in ("all", "0,1")]
-    if beside:
-        lines += ["", f"The build pinned to cores {', '.join(beside)} ran beside the pinned CI run, which takes cores 0,1, "
-                  "so the two shared the memory bandwidth of the machine."]
+             "Full build", "----------", ""]
+    if builds:
+        lines += [rule, "cores       jobs   tree      wall (s)    transients   loads  solve sum (s)  limit (s)  ratio",
+                  rule]
+        for item in builds:
+            lines.append(f"{str(item['cores']):<10}  {item['jobs']:<5}  {item['tree']:<8}  {item['wall']:<10.0f}  "
+                         f"{item['transients']:<11}  {item['loads']:<5}  {item['solve']:<13.0f}  "
+                         f"{item['limit']:<9.0f}  {item['wall'] / item['limit']:.2f}")
+        lines.append(rule)
+        beside = [item["cores"] for item in builds if item["cores"] not in ("all", "0,1")]
+        if beside:
+            lines += ["", f"The build pinned to cores {', '.join(beside)} ran beside the pinned CI run, which takes "
+                      "cores 0,1, so the two shared the memory bandwidth of the machine."]
+    else:
+        lines.append("The cold builds of this benchmark (steps all and two) were not run this time.")
+    if history:
+        lines += ["", "The full builds committed with the library (``make library``, from the figures file of each, "
+                  "whose stats the build wrote), each on all cores:", "",
+                  "========  ====  ==========  ===========  =====",
+                  "tree      jobs  wall (s)    transients   loads",
+                  "========  ====  ==========  ===========  ====="]
+        for item in history:
+            lines.append(f"{item['tree'][:8]:<8}  {item['jobs']:<4}  {item['wall']:<10.0f}  {item['transients']:<11}  "
+                         f"{item['loads']}")
+        lines += ["========  ====  ==========  ===========  =====", ""]
+        newest = history[-1]
+        lines += [f"Constraint grids of the full build of {newest['tree'][:8]}, and the probes of their searches that "
+                  "started from the value of the points next to them (the first point of each grid starts from the "
+                  "whole span):", "",
+                  "=========  ====================  ========  ========  ======  =======  ========",
+                  "cell       group                 grid      searches  median  largest  left out",
+                  "=========  ====================  ========  ========  ======  =======  ========"]
+        for row in newest["constraints"]:
+            lines.append(f"{row['cell'].replace('sky130_fd_sc_hd__', ''):<9}  {row['group']:<20}  {row['grid']:<8}  "
+                         f"{row['searches']:<8}  {str(row['median']):<6}  {str(row['largest']):<7}  "
+                         f"{'yes' if row['left_out'] else 'no'}")
+        lines += ["=========  ====================  ========  ========  ======  =======  ========"]
     lines += ["", "CI", "--", "",
               "``.ci/run`` on a fresh clone of the tree, with an empty HOME and the shared folder beside the clone, "
               "as CI runs it. It rebuilds the sample of each corner from an empty build folder and carries the other "
-              "cells from the committed library.", "",
-              "==========  ========  ========  ========  ===============",
-              "cores       tree      wall (s)  wall (m)  signoff",
-              "==========  ========  ========  ========  ==============="]
-    for item in runs:
-        lines.append(f"{str(item['cores']):<10}  {item['tree']:<8}  {item['wall']:<8.0f}  {item['wall'] / 60:<8.1f}  "
-                     f"{item['verdict']}")
-    lines += ["==========  ========  ========  ========  ===============", "", "Cost of a point", "---------------", "",
-              "One point (inv_1, 78 ps input transition, 10 fF load, rising input from DC, "
-              f"``{points['analysis']}``) was run {points['repeats']} times in a loaded session and as its own "
-              "ngspice process, which loads the models each time. The commands around the transient were then "
-              "timed one by one in the loaded session.", "",
-              "================================  ========",
-              "way                               time (s)",
-              "================================  ========",
-              f"model load of a session           {points['load']:.2f}",
-              f"point in a loaded session         {points['in_session']:.4f}",
-              f"point as its own process          {points['standalone']:.3f}",
-              f"alterparam of every parameter     {points['parts']['alterparam']:.4f}",
-              f"reset                             {points['parts']['reset']:.4f}",
-              f"transient                         {points['parts']['transient']:.4f}",
-              f"reading vectors and measuring     {points['parts']['measures']:.4f}",
-              "================================  ========", "",
-              f"A point as its own process took {points['standalone'] / points['in_session']:.0f} times as long as "
-              "the same point in a loaded session.", ""]
+              "cells from the committed library. Each stage runs from its first line in the log to the first line "
+              "of the next.", ""]
+    if runs:
+        names = ["set-up"] + [name for name, _ in STAGES]
+        lines += ["==========  ========  ========  ========  " + "  ".join("=" * 12 for _ in names) + "  ============",
+                  "cores       tree      wall (s)  wall (m)  " + "  ".join(f"{name:<12}" for name in names)
+                  + "  signoff",
+                  "==========  ========  ========  ========  " + "  ".join("=" * 12 for _ in names) + "  ============"]
+        for item in runs:
+            lines.append(f"{str(item['cores']):<10}  {item['tree']:<8}  {item['wall']:<8.0f}  "
+                         f"{item['wall'] / 60:<8.1f}  "
+                         + "  ".join(f"{item['stages'][name]:<12.0f}" for name in names) + f"  {item['verdict']}")
+        lines += ["==========  ========  ========  ========  " + "  ".join("=" * 12 for _ in names)
+                  + "  ============", ""]
+        for item in runs:
+            for cell, found in item["confirmation"].items():
+                largest = found["largest_start_difference"]
+                lines.append(f"On cores {item['cores']}, the sample confirmed {found['searches']} committed "
+                             f"constraint searches of {cell.replace('sky130_fd_sc_hd__', '')} with "
+                             f"{found['probes']} probes, searched {found['searched_again']} again, and searched "
+                             f"{found['start_checks']} points from the whole span with {found['start_probes']} probes"
+                             + ("" if largest is None else f" (largest difference from the committed value "
+                                                            f"{largest * 1e12:.3f} ps)") + ".")
+        lines.append("")
+    else:
+        lines += ["The CI runs of this benchmark (steps ci-all and ci-two) were not run this time.", ""]
+    lines += ["Cost of a point", "---------------", ""]
+    if points:
+        lines += ["One point (inv_1, 78 ps input transition, 10 fF load, rising input from DC, "
+                  f"``{points['analysis']}``) was run {points['repeats']} times in a loaded session and as its own "
+                  "ngspice process, which loads the models each time. The commands around the transient were then "
+                  "timed one by one in the loaded session.", "",
+                  "================================  ========",
+                  "way                               time (s)",
+                  "================================  ========",
+                  f"model load of a session           {points['load']:.2f}",
+                  f"point in a loaded session         {points['in_session']:.4f}",
+                  f"point as its own process          {points['standalone']:.3f}",
+                  f"alterparam of every parameter     {points['parts']['alterparam']:.4f}",
+                  f"reset                             {points['parts']['reset']:.4f}",
+                  f"transient                         {points['parts']['transient']:.4f}",
+                  f"reading vectors and measuring     {points['parts']['measures']:.4f}",
+                  "================================  ========", "",
+                  f"A point as its own process took {points['standalone'] / points['in_session']:.0f} times as long "
+                  "as the same point in a loaded session.", ""]
+    else:
+        lines += ["The timing of one point (step points) was not run this time.", ""]
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text("\n".join(lines))
 
 
-STEPS = ("all", "two", "points", "ci-all", "ci-two")
+STEPS = ("all", "two", "points", "ci-all", "ci-two", "history")
 
 
 def main(argv=None):
     """Run the benchmark steps named on the command line (default: all of them) and write the tables.
 
-    The step "table" runs nothing and writes the tables from the results of earlier steps."""
+    The step "table" runs nothing and writes the tables from the results of earlier steps; a step never run is left
+    out of them, and the text says so. The step "history" reads the full builds committed at the revisions of
+    EFFORT_BENCH_HISTORY (comma-separated, default HEAD)."""
     steps = (argv if argv is not None else sys.argv[1:]) or list(STEPS)
     root = Path(os.environ.get("EFFORT_BENCH_DIR", "build/bench")).resolve()
     root.mkdir(parents=True, exist_ok=True)
@@ -211,23 +334,25 @@ def main(argv=None):
         elif step == "points":
             result = point_timing(root / "points")
         elif step == "ci-all":
-            result = ci_run(root / "ci-all")
+            result = ci_run(root / "ci-all", os.environ.get("EFFORT_BENCH_ALL_CORES"))
         elif step == "ci-two":
             result = ci_run(root / "ci-two", "0,1")
+        elif step == "history":
+            result = [full_build(revision) for revision in
+                      os.environ.get("EFFORT_BENCH_HISTORY", "HEAD").split(",")]
         elif step == "table":
             continue
         else:
             raise BenchmarkError(f"unknown benchmark step {step!r} ({', '.join(STEPS)})")
         (root / f"{step}.json").write_text(json.dumps(result))
-    parts = {}
-    for step in STEPS:
-        path = root / f"{step}.json"
-        if not path.exists():
-            raise BenchmarkError(f"{path} missing: run the '{step}' step")
-        parts[step] = json.loads(path.read_text())
-    write([parts["all"], parts["two"]], parts["points"], [parts["ci-all"], parts["ci-two"]],
+    parts = {step: json.loads((root / f"{step}.json").read_text()) for step in STEPS
+             if (root / f"{step}.json").exists()}
+    if not parts:
+        raise BenchmarkError(f"no benchmark results in {root}: run a step first ({', '.join(STEPS)})")
+    write([parts[step] for step in ("all", "two") if step in parts], parts.get("points"),
+          [parts[step] for step in ("ci-all", "ci-two") if step in parts], parts.get("history", []),
           "doc/results/benchmark.rst")
-    print("wrote doc/results/benchmark.rst")
+    print("wrote doc/results/benchmark.rst (from " + ", ".join(parts) + ")")
 
 
 if __name__ == "__main__":

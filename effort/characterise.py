@@ -1000,7 +1000,7 @@ def slew_entries(fits, runs):
     return entries
 
 
-def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1):
+def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=None):
     started = time.time()
     runner = Characteriser(kit, build_dir, cells, corner, jobs)
     try:
@@ -1035,7 +1035,8 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1):
             log("flip-flop constraints")
             kit_text = Path(runner.kit.liberty(runner.corner.name)).read_text()
             try:
-                flops = sequential.characterise(runner, cells, capacitance, grids, leakage, kit_text)
+                flops = sequential.characterise(runner, cells, capacitance, grids, leakage, kit_text,
+                                                committed_flops)
             except sequential.SequentialError as error:
                 raise CharacteriseError(str(error)) from None
         records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage, off_caps, flops.get(cell))

@@ -73,7 +73,12 @@ def command_build(arguments, kit):
 
     # Every library cell is extracted, because signoff simulates the carried cells from the same netlists
     extract.extract_all(library if arguments.sample else cells, root, kit)
-    records, summary, header, corner = characterise.build(kit, root, cells, corner_name, arguments.jobs)
+    # the sample confirms the committed constraint searches instead of searching afresh
+    committed_flops = None
+    if arguments.sample:
+        committed_flops = assemble.read_figures(figures_path(COMMITTED, corner_name)).get("flops", {})
+    records, summary, header, corner = characterise.build(kit, root, cells, corner_name, arguments.jobs,
+                                                          committed_flops)
     out = root / "lib"
     path = library_path(out, corner_name)
     corner_text = {"name": corner.name, "process": 1.0, "voltage": corner.vdd, "temperature": corner.temp}
@@ -137,6 +142,38 @@ def command_check_fanout(arguments, kit):
     return 0
 
 
+def command_bisection(arguments, kit):
+    """A flip-flop's committed constraint searches against a bisection from the whole span to the same resolution."""
+    from . import bisection, sequential
+    figures = assemble.read_figures(figures_path(Path(arguments.build) / "lib", arguments.corner))
+    record = figures.get("flops", {}).get(arguments.cell)
+    if record is None:
+        raise UsageError(f"the figures of {arguments.build} have no constraint searches of {arguments.cell}")
+    chosen = None
+    if arguments.table:
+        chosen = set()
+        for text in arguments.table:
+            group, _, table_name = text.partition("/")
+            if not table_name:
+                raise UsageError(f"--table {text!r} is not GROUP/TABLE, as 'DE setup_rising/fall_constraint'")
+            chosen.add((group, table_name))
+    runner = characterise.Characteriser(kit, arguments.build, [arguments.cell], arguments.corner, arguments.jobs)
+    try:
+        flop = sequential.Flop(runner, arguments.cell, record["constraint_load"], record["degrade_pct"])
+        groups = sequential.committed_groups(flop, record["grids"])
+        rows, result = bisection.compare(flop, groups, record["searches"], chosen)
+    except (sequential.SequentialError, bisection.BisectionError) as error:
+        raise UsageError(str(error)) from None
+    finally:
+        runner.close()
+    lines = bisection.format_rows(rows, result)
+    output = Path(arguments.build) / "reports" / f"bisection_{arguments.cell}.txt"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if result["within"] else 1
+
+
 def command_standin(arguments, kit):
     """Re-simulate the three-state cells at the points of signoff's arcs check; exits 1 on any miss."""
     from . import standin
@@ -181,6 +218,11 @@ def command_report(arguments, kit):
     report.write(arguments.build, arguments.corner, arguments.output, kit.liberty(arguments.corner))
 
 
+def usable_cores():
+    """The cores that this process may run on, which taskset and CI limits narrow, unlike os.cpu_count()."""
+    return len(os.sched_getaffinity(0))
+
+
 def worker_count(text):
     try:
         value = int(text)
@@ -208,11 +250,31 @@ def check_arguments(arguments):
 
 
 def main(argv=None):
+    parser = build_parser()
+    arguments = parser.parse_args(argv)
+    try:
+        check_arguments(arguments)
+        kit = Kit() if getattr(arguments, "needs_kit", True) else None
+        status = arguments.handler(arguments, kit)
+    except (UsageError, KitError, characterise.CharacteriseError, extract.ExtractError) as error:
+        print(f"effort: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        name = type(error).__name__
+        if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError", "ReportError",
+                    "PlotError", "DigestError", "AssemblyError", "StandInError", "KitLoadError"):
+            print(f"effort: {error}", file=sys.stderr)
+            return 2
+        raise
+    return status or 0
+
+
+def build_parser():
     parser = argparse.ArgumentParser(prog="effort", description="Logical-effort characterisation of sky130_fd_sc_hd cells")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
     parser.add_argument("--corner", default="tt_025C_1v80", help=f"corner (one of {', '.join(characterise.CORNERS)})")
-    parser.add_argument("--jobs", type=worker_count, default=os.cpu_count() or 1,
-                        help="ngspice workers, at least one (default: one per core)")
+    parser.add_argument("--jobs", type=worker_count, default=usable_cores(),
+                        help="ngspice workers, at least one (default: one per core that the process may use)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("extract", help="extract cells and compare them with the kit netlists")
@@ -230,6 +292,13 @@ def main(argv=None):
     step.add_argument("--pin", default="")
     step.set_defaults(handler=command_check_fanout)
 
+    step = commands.add_parser("bisection", help="a flip-flop's constraint searches against a bisection from the "
+                                                 "whole span to the same resolution")
+    step.add_argument("cell")
+    step.add_argument("--table", action="append", help="GROUP/TABLE, as 'DE setup_rising/fall_constraint' "
+                                                        "(default: every table)")
+    step.set_defaults(handler=command_bisection)
+
     step = commands.add_parser("pending", help="print the open items and fail if an accuracy gate stands among them")
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(handler=command_pending, needs_kit=False)
@@ -245,23 +314,7 @@ def main(argv=None):
     step = commands.add_parser("report", help="write the results report")
     step.add_argument("--output", default=None)
     step.set_defaults(handler=command_report)
-
-    arguments = parser.parse_args(argv)
-    try:
-        check_arguments(arguments)
-        kit = Kit() if getattr(arguments, "needs_kit", True) else None
-        status = arguments.handler(arguments, kit)
-    except (UsageError, KitError, characterise.CharacteriseError, extract.ExtractError) as error:
-        print(f"effort: {error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        name = type(error).__name__
-        if name in ("SimulationError", "HeaderError", "LogicError", "SpiceError", "PendingError", "ReportError",
-                    "PlotError", "DigestError", "AssemblyError", "StandInError", "KitLoadError"):
-            print(f"effort: {error}", file=sys.stderr)
-            return 2
-        raise
-    return status or 0
+    return parser
 
 
 if __name__ == "__main__":

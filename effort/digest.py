@@ -20,6 +20,7 @@ EXCLUDED = (  # modules that only read results or drive commands
     "digest.py",
     "assemble.py",
     "kitload.py",
+    "bisection.py",
 )
 KIT_CORNER = "tt_025C_1v80"
 

@@ -76,7 +76,8 @@ class Pool:
         os.environ["OPENBLAS_NUM_THREADS"] = "1"
         self.context = multiprocessing.get_context("spawn")
         self.size = max(1, jobs)
-        self.run_root = Path(run_root)
+        # a run root of the process's own, so that two processes in one build folder never share a worker's folder
+        self.run_root = Path(run_root) / str(os.getpid())
         self.cache = cache
         self.environment = environment
         self.thresholds = thresholds

@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import assemble, characterise, sequential
+from . import assemble, characterise, refine, search, sequential
 
 SIGNOFF_REPORT = Path("build/signoff/effort/report.json")
 
@@ -185,16 +185,49 @@ def flop_section(effort, cell, flop, reference=None):
     keep_text = (f" A keep probe, where Q must keep its value (the constrained edge, met, never moves Q), is violated "
                  f"when Q's largest excursion from its held level passes {100 * keep:g}% of the supply."
                  if keep is not None else "")
-    lines += [f"Constraints at the middle of their tables (clock transition, then data transition), found by bisection "
-              f"to 1 ps. A capture probe is violated when clock-to-Q passes its relaxed value by "
-              f"{flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own groups in the kit's tt Liberty) "
-              f"or when Q has no edge; a pulse probe, run with the data moved {sequential.PULSE_DATA_LEAD * 1e9:g} ns "
-              f"before the pulse and at the least "
-              f"load and the constraint load, when Q does not take the data.{keep_text} Where probes of "
-              "different side levels share a table, it holds the largest. Q carries four times CLK's rise "
-              f"capacitance ({flop['constraint_load'] * 1e15:.2f} fF).", "",
+    lines += [f"Constraints at the middle of their tables (clock transition, then data transition), each the passing "
+              f"end of a search closed to {search.RESOLUTION * 1e12:g} ps. A capture probe is violated when clock-to-Q "
+              f"passes its relaxed value by {flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own "
+              f"groups in the kit's tt Liberty) or when Q has no edge; a pulse probe, run with the data moved "
+              f"{sequential.PULSE_DATA_LEAD * 1e9:g} ns before the pulse and at the least load and the constraint "
+              f"load, when Q does not take the data.{keep_text} Where probes of different side levels share a table, "
+              "it holds the largest. Q carries four times CLK's rise capacitance "
+              f"({flop['constraint_load'] * 1e15:.2f} fF).", "",
               table(["pin", "group", "when", "table", "at", "value (ps)"], rows), ""]
+    lines += grid_lines(cell, flop)
     return lines
+
+
+def grid_lines(cell, flop):
+    """The refinement of each constraint grid and the probes that its searches took."""
+    for key in ("grids", "searches", "checks"):
+        if key not in flop:
+            raise ReportError(f"{cell} has no {key} in its flip-flop figures")
+    rows = []
+    for item in flop["grids"]:
+        shape = str(len(item["index_1"])) + (f" by {len(item['index_2'])}" if item["index_2"] is not None else "")
+        failed = ", ".join(str(entry["failed"]) for entry in item["rounds"])
+        closing = "" if item["closing"] is None else str(item["closing"]["failed"])
+        worst = max(item["misses"], key=lambda miss: abs(miss["error_s"]), default=None)
+        rows.append([item["group"], shape, failed, closing,
+                     "" if worst is None else f"left out: {worst['table']} {worst['error_s'] * 1e12:+.2f} ps "
+                                              f"({worst['error_pct']:+.1f}%)"])
+    probes = [entry["probes"] for entry in flop["searches"] if entry["probes"] is not None]
+    near = sorted(entry["probes"] for entry in flop["searches"] if entry["start"] == "near")
+    spans = sorted(entry["probes"] for entry in flop["searches"] if entry["start"] == "span")
+    checks = ", ".join(f"{entry['check']}: {entry['checked']} points, {entry['probes']} probes, {entry['ties']} ties"
+                       for entry in flop["checks"])
+    return [f"Each table starts from {sequential.CONSTRAINT_POINTS} points per axis and is checked at the midpoint of "
+            "every interval along every grid line and at the centre of every cell, with two probes at its "
+            f"interpolation less and more half the bound ({sequential.HALF_PCT:g}% or {sequential.HALF_PS:g} ps). A "
+            "row or column goes through every point that does not hold, for at most "
+            f"{refine.ROUNDS} rounds. The table lists the grid written, the points that failed in each round and in "
+            "the closing check, and any table left out with its worst searched error.", "",
+            table(["group", "grid", "failed by round", "closing", "left out"], rows), "",
+            f"{len(probes)} searches of grid points: {len(spans)} from the whole span "
+            f"({min(spans, default=0)} to {max(spans, default=0)} probes), {len(near)} from the value that the points "
+            f"next to them give (median {statistics.median(near) if near else 0:g}, largest {max(near, default=0)} probes). Checks: {checks}.",
+            ""]
 
 
 def write(build, corner, output=None, kit_liberty=None):

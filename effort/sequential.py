@@ -1,23 +1,16 @@
-"""Flip-flop characterisation: the parts that the constraint, pulse-width and clock-to-Q decks share.
-
-A constraint is found by bisection on the offset between the constrained edge and the clock edge. Each probe is one
-transient, and its verdict comes from the decks' measures: a probe that expects a capture is violated when
-clock-to-Q is pushed out by more than the cell's violation_delay_degrade_pct over its value with a relaxed edge, or
-when Q has no edge at all (design review R2). A probe that expects Q to keep its value is violated when Q's largest
-excursion from its held level passes KEEP_FRACTION of the supply (design review S1 and C5)."""
 import math
+from dataclasses import dataclass
 
-from . import bench, logic, table
+from . import bench, logic, refine, search, table
 from .bench import Point
 from .header import HeaderError, cell_group
 from .liberty import plain
+from .search import SPAN, Search, SearchError, Verdict
 
 # The constraint groups that carry the push-out criterion in the kit's libraries
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising",
                     "removal_rising", "recovery_falling", "removal_falling", "min_pulse_width")
 DEGRADE = "violation_delay_degrade_pct"
-STEPS = 12  # halvings of one bisection's bracket, after the probes of its two ends
-RESOLUTION = 1e-12
 
 
 KEEP_FRACTION = 0.1  # a keep probe is violated when Q moves further than this share of the supply from its level
@@ -61,87 +54,24 @@ def degrade_pct(text, cell):
     return next(iter(values.values()))
 
 
-def capture_violated(figures, reference, pct):
-    """Verdict of a probe that expects Q to take the data: violated when Q has no edge, or when clock-to-Q exceeds the
-    relaxed clock-to-Q by more than pct."""
-    if not isinstance(reference, (int, float)) or not math.isfinite(reference) or reference <= 0:
-        raise SequentialError(f"relaxed clock-to-Q of {reference!r} s cannot set a criterion")
+def capture_verdict(figures, reference, pct):
+    """Verdict of a probe that expects Q to take the data: violated when Q has no edge, is still moving when the probe
+    ends, or passes the relaxed clock-to-Q by more than pct; its figure is the logarithm of the push-out."""
     if not isinstance(figures, dict) or "switched" not in figures:
         raise SequentialError(f"probe figures {figures!r} hold no verdict on Q")
-    if not figures["switched"]:
-        return True
-    if "delay" not in figures and figures.get("settled") is False:
-        # Q was still moving when the probe ended: a late, slow edge is a violation as well
-        return True
-    delay = figures.get("delay")
-    if not isinstance(delay, (int, float)) or not math.isfinite(delay) or delay <= 0:
-        raise SequentialError(f"probe clock-to-Q of {delay!r} s is not a delay")
-    return delay > reference * (1 + pct / 100)
+    delay = None
+    if figures["switched"] and not ("delay" not in figures and figures.get("settled") is False):
+        delay = figures.get("delay")
+        if delay is None:
+            raise SequentialError(f"probe clock-to-Q of {delay!r} s is not a delay")
+    try:
+        return search.push_out_verdict(delay, reference, pct)
+    except SearchError as error:
+        raise SequentialError(str(error)) from None
 
 
-class Bisection:
-    """The offset where a probe turns from passing to violated, found one probe at a time, so that many bisections
-    can run side by side in the worker pool.
-
-    The two ends of the bracket, given in either order, are probed first and must give the verdicts their names say.
-    Each further probe halves the bracket until it is at most resolution wide. More than steps halvings fail, so an
-    undecided bracket is never a result."""
-
-    def __init__(self, passing, failing, resolution=RESOLUTION, steps=STEPS):
-        if not (resolution > 0 and steps >= 1) or passing == failing:
-            raise SequentialError(f"a bisection needs two ends, a resolution above zero and a step, got {passing!r}, "
-                                  f"{failing!r}, {resolution!r}, {steps!r}")
-        self.passing, self.failing = passing, failing
-        self.resolution, self.steps = resolution, steps
-        self.trail = []
-
-    @property
-    def done(self):
-        return len(self.trail) >= 2 and abs(self.passing - self.failing) <= self.resolution
-
-    def next_offset(self):
-        """The offset of the next probe, or None once the bracket is narrow enough."""
-        if len(self.trail) == 0:
-            return self.passing
-        if len(self.trail) == 1:
-            return self.failing
-        if self.done:
-            return None
-        if len(self.trail) == self.steps + 2:
-            raise SequentialError(f"bracket {self.passing!r} to {self.failing!r} still wider than {self.resolution!r} "
-                                  f"after {self.steps} halvings: {self.trail}")
-        return (self.passing + self.failing) / 2
-
-    def record(self, offset, verdict):
-        if not isinstance(verdict, bool):
-            raise SequentialError(f"probe at {offset!r} gave {verdict!r}, not a verdict")
-        if offset != self.next_offset():
-            raise SequentialError(f"probe at {offset!r} was not the one asked for")
-        self.trail.append((offset, verdict))
-        if len(self.trail) == 1:
-            if verdict:
-                raise SequentialError(f"the passing end {offset!r} of the bracket is violated")
-        elif len(self.trail) == 2:
-            if not verdict:
-                raise SequentialError(f"the failing end {offset!r} of the bracket passes")
-        elif verdict:
-            self.failing = offset
-        else:
-            self.passing = offset
-
-    @property
-    def result(self):
-        if not self.done:
-            raise SequentialError("the bisection is not finished")
-        return self.passing
-
-
-def bisect(violated, passing, failing, resolution=RESOLUTION, steps=STEPS):
-    """One bisection run probe by probe: the passing end of the final bracket, and the probes in order."""
-    search = Bisection(passing, failing, resolution, steps)
-    while (offset := search.next_offset()) is not None:
-        search.record(offset, violated(offset))
-    return search.result, search.trail
+def capture_violated(figures, reference, pct):
+    return capture_verdict(figures, reference, pct).violated
 
 
 # STORAGE NODES
@@ -230,19 +160,24 @@ def storage_nodes(text, cell, output):
 
 
 # THE FLIP-FLOP'S OWN STAGES
-CONSTRAINT_POINTS = 3  # points of each constraint axis, from the least to the greatest transition
-OFFSET_SPAN = 2.0e-9  # bracket of setup and hold: the data edge this far either side of the clock edge
+CONSTRAINT_POINTS = 5  # points of each constraint axis of the first grid, from the least to the greatest transition
 PULSE_WIDEST = 3.0e-9  # a pulse this wide passes; the narrowest probed is PULSE_NARROWEST
 PULSE_NARROWEST = 1e-12
-PROBE_TAIL = 2.0e-9  # a probe runs this long after the clock edge that should move Q, besides its clock-to-Q
+PROBE_TAIL = 0.2e-9  # a probe runs this long after its last edge, besides the clock-to-Q that its verdict allows
+PROBE_STEPS_PER_EDGE = 20  # steps over Q's edge in the relaxed run at the probe's clock transition and the constraint load
+REFERENCE_WINDOW = 3e-9  # a relaxed run's time after its clock edge
 PULSE_DATA_LEAD = 2.0e-9  # a pulse probe's data edge comes this long before the pulse
+PULSE_TOP = 0.1e-12  # least time a pulse stays at its peak
 CURVE_OFFSETS = 40  # points of the setup curve of the datasheet
+START_CHECK = 0.5e-12  # CI: a search from the whole span against the committed value
+HALF_PCT, HALF_PS = 2.5, 1.0  # a check point holds within half the bound of 5% or 2 ps
+BOUND_PCT, BOUND_PS = 5.0, 2.0
 
 
-def clock_edge_start(clock_ramp, data_ramp):
-    """Start of a probe's clock edge: late enough for a data edge OFFSET_SPAN before it to start after the first
-    0.1 ns, where ngspice holds the operating point."""
-    return bench.SETTLE_START + OFFSET_SPAN + data_ramp + clock_ramp
+def clock_edge_start(clock_ramp, data_ramp, lag):
+    """Start of a probe's clock edge, where the data crosses 50% lag after the clock does: the earlier of the two
+    edges starts at SETTLE_START, where ngspice has held the operating point, whatever the offset."""
+    return bench.SETTLE_START + max(0.0, data_ramp / 2 - lag - clock_ramp / 2)
 
 
 def flat(values, pin, level):
@@ -258,10 +193,13 @@ def output_before(spec, state):
     return logic.evaluate(spec.function(output), {**levels, **spec.state_assignment(state.previous)})
 
 
-def probe_point(runner, probe, clock_slew, data_slew, offset, load, reference, label):
+def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step, label):
     """One transient on the extraction: a clock state's reference with every data input held from the start (probe
     a FlopState), or a constraint probe whose pin moves offset before (setup) or after (hold) the clock edge, 50% to
-    50%, with the other data inputs held. Q starts at the level before the edge, set on the storage nodes."""
+    50%, with the other data inputs held. Q starts at the level before the edge, set on the storage nodes.
+
+    The run ends window after its last edge, and step is its largest time step (None: the bench's rule from the
+    clock's ramp)."""
     spec = runner.specs[probe.cell]
     session = runner.session(probe.cell, template="flop")
     vdd = runner.corner.vdd
@@ -269,17 +207,20 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, reference, l
     constraint = isinstance(probe, logic.ConstraintState)
     output = probe.output if constraint else probe.pin
     clock_ramp, data_ramp = clock_slew / 0.6, data_slew / 0.6
-    start = clock_edge_start(clock_ramp, data_ramp)
+    if constraint and probe.kind not in ("setup", "hold"):
+        raise SequentialError(f"unknown probe {probe.kind!r}")
+    lag = (-offset if probe.kind == "setup" else offset) if constraint else math.inf
+    start = clock_edge_start(clock_ramp, data_ramp, lag)
     clock_cross = start + clock_ramp / 2
+    last = start + clock_ramp
     values = {}
     for pin in session.inputs:
         v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
         if pin == clock:
             values.update({v0: 0.0, v1: vdd, v2: vdd, t1: start, t2: bench.NEVER, tr: clock_ramp})
         elif constraint and pin == probe.pin:
-            if probe.kind not in ("setup", "hold"):
-                raise SequentialError(f"unknown probe {probe.kind!r}")
-            middle = clock_cross - offset if probe.kind == "setup" else clock_cross + offset
+            middle = clock_cross + lag
+            last = max(last, middle + data_ramp / 2)
             after = float(probe.rising) * vdd
             values.update({v0: vdd - after, v1: after, v2: after, t1: middle - data_ramp / 2, t2: bench.NEVER,
                            tr: data_ramp})
@@ -292,8 +233,8 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, reference, l
         levels[probe.pin] = int(not probe.rising)
     values.update(bench.state_values(session, output_before(spec, probe) * vdd,
                                      logic.master_level(spec, levels, probe.previous) * vdd))
-    stop = start + clock_ramp + 3 * reference + PROBE_TAIL
-    analysis = bench.tran_command(clock_ramp, stop, 0.0)
+    stop = last + window
+    analysis = bench.tran_command(clock_ramp, stop, 0.0) if step is None else bench.tran_with_step(step, stop)
     edges = [{"start": start, "ramp": clock_ramp, "end": stop, "rising": True}]
     measure = {"related": clock, "outputs": [output], "edges": edges, "ramp": clock_ramp, "label": label}
     if constraint and probe.keep:
@@ -304,13 +245,15 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, reference, l
 def pulse_shape(width, ramp, vdd):
     """A clock pulse whose 50% crossings are width apart with edges of the given ramp: (peak, edge time, hold).
 
-    A pulse narrower than the ramp does not reach the far rail: its peak lies where the two edges meet."""
+    A pulse narrower than the ramp and PULSE_TOP does not reach the far rail: it stays at its peak for PULSE_TOP.
+    Without that top the PWL's two corners at the peak fall within rounding of each other, and ngspice stopped with
+    "timestep too small" there (edfxtp_1's low pulse of 608.58 ps at a 665.3 ps clock, at 2.95871 ns)."""
     if not width > 0:
         raise SequentialError(f"a pulse of {width!r} s has no width")
-    if width >= ramp:
+    if width >= ramp + PULSE_TOP:
         return vdd, ramp, width
-    fraction = (ramp + width) / (2 * ramp)
-    return fraction * vdd, fraction * ramp, fraction * ramp
+    fraction = (ramp + width - PULSE_TOP) / (2 * ramp)
+    return fraction * vdd, fraction * ramp, fraction * ramp + PULSE_TOP
 
 
 def moved_pin(spec, state):
@@ -326,7 +269,7 @@ def moved_pin(spec, state):
     raise SequentialError(f"{state.cell} {state.key}: no data input keeps the state at its other level")
 
 
-def pulse_point(runner, state, high, clock_slew, width, load, reference, label):
+def pulse_point(runner, state, high, clock_slew, width, load, window, step, label):
     """A high (or low) clock pulse of the given width on the extraction; Q starts at the opposite level and must take
     the data.
 
@@ -342,7 +285,7 @@ def pulse_point(runner, state, high, clock_slew, width, load, reference, label):
     clock_ramp = clock_slew / 0.6
     peak, edge, hold = pulse_shape(width, clock_ramp, vdd)
     moved = moved_pin(spec, state)
-    start = bench.SETTLE_START + PULSE_DATA_LEAD + 2 * clock_ramp
+    start = bench.SETTLE_START + PULSE_DATA_LEAD
     before = {**state.levels, moved: 1 - state.levels[moved]}
     values = {}
     for pin in session.inputs:
@@ -360,11 +303,12 @@ def pulse_point(runner, state, high, clock_slew, width, load, reference, label):
     values.update(bench.state_values(session, output_before(spec, state) * vdd,
                                      logic.master_level(spec, {**before, clock: int(not high)},
                                                         state.previous) * vdd))
-    stop = start + hold + edge + 3 * reference + PROBE_TAIL
-    analysis = bench.tran_command(clock_ramp, stop, 0.0)
+    stop = start + hold + edge + window
+    analysis = bench.tran_command(clock_ramp, stop, 0.0) if step is None else bench.tran_with_step(step, stop)
     edges = [{"start": start, "ramp": clock_ramp, "end": stop, "rising": high}]
+    # the verdict reads only where Q ends, so Q's edge needs no finer step
     return Point(session, values, analysis, {"related": clock, "outputs": [state.pin], "edges": edges,
-                                             "ramp": clock_ramp, "label": label})
+                                             "ramp": clock_ramp, "label": label, "levels_only": True})
 
 
 def keep_violated(figures, vdd, fraction=KEEP_FRACTION):
@@ -387,23 +331,6 @@ def takes_data_violated(figures, final):
     return not (figures["switched"] and figures.get("rising") == bool(final) and figures.get("settled"))
 
 
-def run_searches(runner, searches, label):
-    """Run bisections side by side: each round sends one probe of every unfinished search to the pool."""
-    while True:
-        pending = [(search, search["bisection"].next_offset()) for search in searches]
-        pending = [(search, offset) for search, offset in pending if offset is not None]
-        if not pending:
-            return
-        results = runner.pool.run([search["point"](offset) for search, offset in pending], label)
-        for (search, offset), figures in zip(pending, results):
-            search["bisection"].record(offset, search["verdict"](figures["edges"][0][search["pin"]]))
-
-
-def constraint_grid(runner):
-    from .characterise import SLEW_MIN
-    return table.geometric(SLEW_MIN, runner.max_transition, CONSTRAINT_POINTS)
-
-
 def capturing_state(states, probe):
     """The clock state whose held data a met capture probe leaves at the clock edge: its relaxed clock-to-Q is the
     probe's reference."""
@@ -415,156 +342,520 @@ def capturing_state(states, probe):
     return found[0]
 
 
-def relaxed_clock_to_q(runner, cell, states, grid, load):
-    """Clock-to-Q of each clock state at each clock transition of grid with the data held from the start, by
-    (index, state key)."""
-    points, owners = [], []
-    for i, slew in enumerate(grid):
-        for state in states:
-            points.append(probe_point(runner, state, slew, grid[0], 0.0, load, 1e-9, f"reference {state.key} {i}"))
-            owners.append((i, state.key))
-    references = {}
-    for owner, figures in zip(owners, runner.pool.run(points, f"{cell} relaxed clock-to-Q")):
-        result = figures["edges"][0][states[0].pin]
-        if not result.get("switched") or "delay" not in result:
-            raise SequentialError(f"{cell} {owner}: Q did not take the data with the data held from the start")
-        references[owner] = result["delay"]
-    return references
+# CONSTRAINT SEARCHES
+@dataclass(frozen=True)
+class Subject:
+    """What one search probes at any point of its table: a setup or hold probe, or a clock pulse of one level in one
+    clock state at the least load or the constraint load."""
+
+    group: str  # the constraint group: pin and timing_type
+    table: str  # rise_constraint or fall_constraint
+    probe: object  # logic.ConstraintState, or the logic.FlopState of a pulse
+    high: object = None  # a pulse's level; None for setup and hold
+    least_load: bool = False  # a pulse at the least load of the tables rather than the constraint load
+
+    @property
+    def pulse(self):
+        return self.high is not None
+
+    @property
+    def key(self):
+        if self.pulse:
+            return f"{'high' if self.high else 'low'} {self.probe.key} at the {'least' if self.least_load else 'constraint'} load"
+        return self.probe.key
+
+    @property
+    def limits(self):
+        """The search's passing and failing limits: a wide and a narrow pulse, or the data far before and far after
+        the clock."""
+        return (PULSE_WIDEST, PULSE_NARROWEST) if self.pulse else (SPAN, -SPAN)
 
 
-def probe_search(runner, spec, states, probe, i, clock_slew, j, data_slew, references, load, pct):
-    """The bisection of one constraint probe at one point of its table: a capture probe against the relaxed
-    clock-to-Q of the state it loads, a keep probe against Q's excursion, with a window as long as the slowest relaxed
-    clock-to-Q allows."""
-    vdd = runner.corner.vdd
-    if probe.keep:
-        reference = max(references[(i, state.key)] for state in states)
+class Flop:
+    """What every probe of one flip-flop shares: its logic, criterion, constraint load and relaxed clock-to-Q."""
 
-        def verdict(figures):
-            return keep_violated(figures, vdd)
-    else:
-        state = capturing_state(states, probe)
-        if logic.final_level(spec, state) != probe.final:
-            raise SequentialError(f"{spec.name} {probe.key}: {state.key} loads another level")
-        reference = references[(i, state.key)]
+    def __init__(self, runner, cell, load, pct):
+        from .characterise import LOAD_MIN
+        self.runner = runner
+        self.cell = cell
+        self.spec = runner.specs[cell]
+        if not self.spec.ff:
+            raise SequentialError(f"{cell} is no flip-flop")
+        self.states = logic.clock_states(self.spec)
+        self.probes = logic.constraint_states(self.spec)
+        self.clock = self.spec.ff["clocked_on"]
+        self.output = self.states[0].pin
+        self.load, self.least, self.pct = load, LOAD_MIN, pct
+        self.vdd = runner.corner.vdd
+        self.references = {}  # (clock transition, load): {"step": s, "delay": {clock state key: s}}
 
-        def verdict(figures):
-            return capture_violated(figures, reference, pct)
+    def load_of(self, subject):
+        return self.least if subject.least_load else self.load
 
-    def point(offset):
-        return probe_point(runner, probe, clock_slew, data_slew, offset, load, reference,
-                           f"{probe.key} {i},{j} at {offset * 1e12:.1f} ps")
+    # RELAXED CLOCK-TO-Q
+    def prepare(self, pairs, label):
+        """Relaxed clock-to-Q of every clock state at each (clock transition, load), with the data held from the
+        start. A first run at the bench's own step gives Q's edge, and the run that the probes are compared with is
+        the second, at the probes' step: PROBE_STEPS_PER_EDGE steps over the faster Q edge of the first run."""
+        pairs = [pair for pair in dict.fromkeys(pairs) if pair not in self.references]
+        if not pairs:
+            return
+        owners = [(pair, state) for pair in pairs for state in self.states]
 
-    return {"kind": probe.kind, "probe": probe, "i": i, "j": j, "pin": probe.output, "point": point,
-            "bisection": Bisection(OFFSET_SPAN, -OFFSET_SPAN), "verdict": verdict}
+        def run(steps):
+            points = [probe_point(self.runner, state, slew, slew, 0.0, load, REFERENCE_WINDOW,
+                                  steps and steps[(slew, load)],
+                                  f"reference {state.key} at {slew * 1e12:.3f} ps, {load * 1e15:.2f} fF")
+                      for (slew, load), state in owners]
+            found = {}
+            for (pair, state), figures in zip(owners, self.runner.pool.run(points, f"{self.cell} {label}")):
+                result = figures["edges"][0][self.output]
+                if not result.get("switched") or "delay" not in result or not result.get("settled"):
+                    raise SequentialError(f"{self.cell} {state.key} at {pair[0] * 1e12:.3f} ps: Q did not take the "
+                                          "data with the data held from the start")
+                found.setdefault(pair, {})[state.key] = (result["delay"], result["slew"])
+            return found
+
+        first = run(None)
+        steps = {pair: min(slew for _, slew in found.values()) / PROBE_STEPS_PER_EDGE for pair, found in first.items()}
+        for pair, found in run(steps).items():
+            self.references[pair] = {"step": steps[pair], "delay": {key: delay for key, (delay, _) in found.items()}}
+
+    def reference(self, subject, clock_slew):
+        """The relaxed clock-to-Q that a probe is held to (a capture) or that sizes its run, and its step: every probe
+        at one clock transition runs at the step of the constraint load, where Q's edge is measured."""
+        found = self.references.get((clock_slew, self.load_of(subject)))
+        steps = self.references.get((clock_slew, self.load))
+        if found is None or steps is None:
+            raise SequentialError(f"{self.cell}: no relaxed clock-to-Q at {clock_slew * 1e12:.3f} ps")
+        if subject.pulse:
+            return found["delay"][subject.probe.key], steps["step"]
+        if subject.probe.keep:
+            return max(found["delay"].values()), found["step"]
+        return found["delay"][capturing_state(self.states, subject.probe).key], found["step"]
+
+    # PROBES
+    def point(self, subject, point, offset, label, window=None):
+        """A probe's run: it ends where its verdict is known, the clock-to-Q that the criterion allows (twice the
+        relaxed one for a pulse, which must also settle) and PROBE_TAIL after its last edge; a capture later than
+        that is violated as one with no edge."""
+        clock_slew, data_slew = point
+        delay, step = self.reference(subject, clock_slew)
+        if window is None:
+            window = delay * (2 if subject.pulse else 1 + self.pct / 100) + PROBE_TAIL
+        if subject.pulse:
+            return pulse_point(self.runner, subject.probe, subject.high, clock_slew, offset, self.load_of(subject),
+                               window, step, label)
+        return probe_point(self.runner, subject.probe, clock_slew, data_slew, offset, self.load, window, step, label)
+
+    def verdict(self, subject, point, figures):
+        result = figures["edges"][0][self.output]
+        if subject.pulse:
+            return Verdict(takes_data_violated(result, logic.final_level(self.spec, subject.probe)))
+        if subject.probe.keep:
+            return Verdict(keep_violated(result, self.vdd))
+        return capture_verdict(result, self.reference(subject, point[0])[0], self.pct)
+
+    def probe_all(self, asks, label):
+        """Verdicts of (subject, point, offset) probes, run side by side."""
+        self.prepare([(point[0], load) for subject, point, _ in asks for load in (self.load_of(subject), self.load)],
+                     "relaxed clock-to-Q")
+        points = [self.point(subject, point, offset, f"{subject.key} at {where(point)}, {offset * 1e12:.3f} ps")
+                  for subject, point, offset in asks]
+        results = self.runner.pool.run(points, f"{self.cell} {label}")
+        return [self.verdict(subject, point, figures) for (subject, point, _), figures in zip(asks, results)]
+
+    def search_all(self, jobs, label):
+        """Run searches side by side, each job a dict with its subject, point and Search: every round sends the
+        probes that each unfinished search asks for."""
+        try:
+            while True:
+                asks = [(job, offset) for job in jobs for offset in job["search"].offsets()]
+                if not asks:
+                    return jobs
+                verdicts = self.probe_all([(job["subject"], job["point"], offset) for job, offset in asks], label)
+                for (job, offset), verdict in zip(asks, verdicts):
+                    job["search"].record(offset, verdict)
+        except SearchError as error:
+            raise SequentialError(str(error)) from None
+
+    def job(self, subject, point, start=None):
+        """A search of one subject at one point: from its whole span, or around the value expected there."""
+        name = f"{self.cell} {subject.group} {subject.table} {subject.key} at {where(point)}"
+        if start is None:
+            found = search.from_span(name, subject.limits)
+        else:
+            found = search.around(start, name, subject.limits)
+        return {"subject": subject, "point": point, "search": found, "start": "span" if start is None else "near"}
 
 
-def table_entry(runner, cell, pin, kind, rising, i, j, load, pct):
-    """One entry of a setup or hold table searched afresh: the largest over the probes of that pin, group and edge,
-    with each probe's own result."""
-    spec = runner.specs[cell]
-    grid = constraint_grid(runner)
-    states = logic.clock_states(spec)
-    probes = [probe for probe in logic.constraint_states(spec)
-              if probe.pin == pin and probe.kind == kind and probe.rising == rising]
-    if not probes:
-        raise SequentialError(f"{cell} has no {kind} probe of {pin} {'rising' if rising else 'falling'}")
-    references = relaxed_clock_to_q(runner, cell, states, [grid[i]], load)
-    searches = [probe_search(runner, spec, states, probe, 0, grid[i], j, grid[j], references, load, pct)
-                for probe in probes]
-    run_searches(runner, searches, f"{cell} {pin} {kind} at {i},{j}")
-    found = {search["probe"].key: search["bisection"].result for search in searches}
-    return max(found.values()), found
+def where(point):
+    clock_slew, data_slew = point
+    return f"{clock_slew * 1e12:.3f} ps" + ("" if data_slew is None else f", {data_slew * 1e12:.3f} ps")
 
 
-def characterise(runner, cells, capacitance, grids, leakage, kit_text):
-    """Setup, hold and pulse width by bisection, the input pins' own energy and the setup curve of every flip-flop
-    among cells."""
-    from .characterise import FO4_COPIES, LOAD_MIN
+class Group:
+    """One constraint group of a flip-flop: its grid, the subjects of its rise and fall tables, and what the
+    refinement did to it."""
+
+    def __init__(self, pin, related_pin, timing_type, subjects, index_1, index_2, when=None, sdf_cond=None):
+        self.pin, self.related_pin, self.timing_type = pin, related_pin, timing_type
+        self.name = f"{pin} {timing_type}"
+        self.when, self.sdf_cond = when, sdf_cond
+        self.subjects = {}
+        for subject in subjects:
+            self.subjects.setdefault(subject.table, {})[subject.key] = subject
+        if set(self.subjects) != {"rise_constraint", "fall_constraint"}:
+            raise SequentialError(f"{self.name} has searches for {sorted(self.subjects)}, not for a rise and a fall "
+                                  "table")
+        self.grid = refine.Grid(self.name, index_1, index_2,
+                                {table_name: list(found) for table_name, found in self.subjects.items()})
+        self.rounds, self.closing, self.misses, self.off_grid = [], None, [], {}
+
+    def subject(self, table_name, key):
+        try:
+            return self.subjects[table_name][key]
+        except KeyError:
+            raise SequentialError(f"{self.name} has no search {key!r} in its {table_name}") from None
+
+    def every_subject(self):
+        return [subject for found in self.subjects.values() for subject in found.values()]
+
+    def second(self):
+        """The second point along each axis, whose search in a full build started from its neighbours."""
+        grid = self.grid
+        return grid.index_1[1], grid.index_2[1] if grid.two_dimensional else None
+
+    def middle(self):
+        grid = self.grid
+        return (grid.index_1[len(grid.index_1) // 2],
+                grid.index_2[len(grid.index_2) // 2] if grid.two_dimensional else None)
+
+    def liberty(self):
+        entry = {"pin": self.pin, "related_pin": self.related_pin, "timing_type": self.timing_type,
+                 "when": self.when, "sdf_cond": self.sdf_cond, "index_1": [value * 1e9 for value in self.grid.index_1]}
+        if self.grid.two_dimensional:
+            entry["index_2"] = [value * 1e9 for value in self.grid.index_2]
+        for table_name, rows in self.grid.tables().items():
+            entry[table_name] = ([[value * 1e9 for value in row] for row in rows] if self.grid.two_dimensional
+                                 else [value * 1e9 for value in rows])
+        return entry
+
+    def record(self):
+        return {"group": self.name, "index_1": list(self.grid.index_1),
+                "index_2": list(self.grid.index_2) if self.grid.two_dimensional else None,
+                "rounds": self.rounds, "closing": self.closing, "misses": self.misses,
+                "left_out": bool(self.misses)}
+
+
+def groups_of(flop, index_1, index_2=None):
+    """The flip-flop's constraint groups on one first grid: setup and hold of every constrained pin, whose rise table
+    is the pin rising and where probes with other side levels share an edge the table holds the largest (an enable
+    flop's DE storing either level), and the clock's pulse width, high pulses in its rise table."""
+    index_2 = index_1 if index_2 is None else index_2
+    groups = []
+    for pin in dict.fromkeys(probe.pin for probe in flop.probes):
+        for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            chosen = [probe for probe in flop.probes if probe.pin == pin and probe.kind == kind]
+            when, sdf_cond = logic.constraint_when(chosen)
+            name = f"{pin} {timing_type}"
+            subjects = [Subject(name, "rise_constraint" if probe.rising else "fall_constraint", probe)
+                        for probe in chosen]
+            groups.append(Group(pin, flop.clock, timing_type, subjects, index_1, index_2, when, sdf_cond))
+    name = f"{flop.clock} min_pulse_width"
+    # a light load on Q needs the wider pulse (edfxtp_1, 10 ps clock, data edge 2 ns before: 302.4 ps fails at
+    # 0.5 fF and 310 ps passes, while at 6.76 fF 293 ps passes), so each pulse runs at both loads
+    subjects = [Subject(name, "rise_constraint" if high else "fall_constraint", state, high, least)
+                for high in (True, False) for state in flop.states for least in (True, False)]
+    groups.append(Group(flop.clock, flop.clock, "min_pulse_width", subjects, index_1, None))
+    return groups
+
+
+def first_axis(runner):
+    from .characterise import SLEW_MIN
+    return [search.quantized(value) for value in table.geometric(SLEW_MIN, runner.max_transition, CONSTRAINT_POINTS)]
+
+
+def first_grids(flop, groups, searched):
+    """Every entry of the first grids, in waves: the first point of each grid from the whole span, every later one
+    around the value that the points before it give."""
+    for wave in range(max(len(refine.wavefront(group.grid)) for group in groups)):
+        jobs = []
+        for group in groups:
+            waves = refine.wavefront(group.grid)
+            if wave >= len(waves):
+                continue
+            for point in waves[wave]:
+                for subject in group.every_subject():
+                    start = None if wave == 0 else refine.predict(group.grid, subject.table, subject.key, point)
+                    jobs.append(flop.job(subject, point, start))
+        store(flop, groups, flop.search_all(jobs, f"first grid, wave {wave + 1}"), searched)
+
+
+def store(flop, groups, jobs, searched):
+    """Searched values into their grids and into the list of committed searches."""
+    by_name = {group.name: group for group in groups}
+    for job in jobs:
+        subject, point, found = job["subject"], job["point"], job["search"]
+        by_name[subject.group].grid.set(subject.table, subject.key, point, found.result)
+        searched.append({"group": subject.group, "table": subject.table, "state": subject.key, "clock": point[0],
+                         "data": point[1], "value": found.result, "probes": found.probes, "start": job["start"]})
+
+
+def check(flop, groups, memo, label):
+    """One check of every group's grid: at the midpoints along its lines and the centres of its cells, each table's
+    searches are probed half the bound above and below the table's interpolation. A point whose interpolation has
+    not changed since it was checked keeps its outcome. A tie is settled by searching the point.
+
+    Returns the points that do not hold in each group, as (point, axes), and what was done."""
+    tasks, outcomes = [], {}
+    for group in groups:
+        for point, axes in group.grid.check_points():
+            for table_name in group.subjects:
+                interpolated = group.grid.interpolate(table_name, point)
+                key = (group.name, table_name, point)
+                if key in memo and memo[key][0] == interpolated:
+                    outcomes[key] = memo[key][1]
+                    continue
+                tasks.append((group, table_name, point, axes, interpolated,
+                              refine.half_bound(interpolated, HALF_PCT, HALF_PS)))
+    asks = []
+    for group, table_name, point, axes, interpolated, half in tasks:
+        for subject in group.subjects[table_name].values():
+            passing, failing = subject.limits
+            low, high = sorted((passing, failing))
+            for offset in (interpolated + half, interpolated - half):
+                asks.append((subject, point, search.quantized(min(max(offset, low), high))))
+    verdicts = iter(flop.probe_all(asks, label))
+    ties = []
+    for group, table_name, point, axes, interpolated, half in tasks:
+        upper, lower = [], []
+        for _ in group.subjects[table_name]:
+            upper.append(next(verdicts))
+            lower.append(next(verdicts))
+        outcome = refine.classify(upper, lower)
+        if outcome == refine.TIE:
+            ties.append((group, table_name, point, interpolated, half))
+        outcomes[(group.name, table_name, point)] = outcome
+        memo[(group.name, table_name, point)] = (interpolated, outcome)
+    if ties:
+        jobs = [flop.job(subject, point, interpolated) for group, table_name, point, interpolated, _ in ties
+                for subject in group.subjects[table_name].values()]
+        flop.search_all(jobs, f"{label}, ties")
+        searched_at(groups, jobs)
+        for group, table_name, point, interpolated, half in ties:
+            value = max(group.off_grid[(table_name, key, point)] for key in group.subjects[table_name])
+            outcome = refine.HOLDS if abs(value - interpolated) <= half else refine.FAILS
+            outcomes[(group.name, table_name, point)] = outcome
+            memo[(group.name, table_name, point)] = (interpolated, outcome)
+    failed = {}
+    for group in groups:
+        for point, axes in group.grid.check_points():
+            if any(outcomes[(group.name, table_name, point)] == refine.FAILS for table_name in group.subjects):
+                failed.setdefault(group.name, []).append((point, axes))
+    done = {"checked": len(tasks), "probes": len(asks), "ties": len(ties)}
+    return failed, done
+
+
+def searched_at(groups, jobs):
+    by_name = {group.name: group for group in groups}
+    for job in jobs:
+        subject = job["subject"]
+        by_name[subject.group].off_grid[(subject.table, subject.key, job["point"])] = job["search"].result
+
+
+def insert(flop, groups, failed, searched, label):
+    """Rows and columns through the points that do not hold, and a search of every new grid point, around the
+    value that the grid before the insertion gives there (or at the value a tie's search found)."""
+    jobs, known = [], []
+    for group in groups:
+        if group.name not in failed:
+            continue
+        before = group.grid.copy()
+        for point in group.grid.insert(failed[group.name]):
+            for subject in group.every_subject():
+                value = group.off_grid.get((subject.table, subject.key, point))
+                if value is not None:
+                    known.append((group, subject, point, value))
+                    continue
+                jobs.append(flop.job(subject, point, before.interpolate(subject.table, point, subject.key)))
+    store(flop, groups, flop.search_all(jobs, label), searched)
+    for group, subject, point, value in known:
+        group.grid.set(subject.table, subject.key, point, value)
+        searched.append({"group": subject.group, "table": subject.table, "state": subject.key, "clock": point[0],
+                         "data": point[1], "value": value, "probes": None, "start": "check"})
+    return len(jobs) + len(known)
+
+
+def refine_grids(flop, groups, searched):
+    """At most ROUNDS rounds of check and insertion; a grid that a round inserts into in the last round is checked
+    once more, and every point that still fails is searched: a table with a searched point outside the whole bound
+    is left out of the library with its error."""
+    memo, checks = {}, []
+    for number in range(1, refine.ROUNDS + 1):
+        failed, done = check(flop, groups, memo, f"check {number}")
+        checks.append({"check": number, **done})
+        for group in groups:
+            group.rounds.append({"round": number, "failed": len(failed.get(group.name, ())),
+                                 "rows": len(group.grid.index_1),
+                                 "columns": len(group.grid.index_2) if group.grid.two_dimensional else None})
+        if not failed:
+            return checks
+        checks[-1]["inserted"] = insert(flop, groups, failed, searched, f"insertion {number}")
+    failed, done = check(flop, groups, memo, "closing check")
+    checks.append({"check": "closing", **done})
+    jobs = []
+    for group in groups:
+        group.closing = {"failed": len(failed.get(group.name, ())), "rows": len(group.grid.index_1),
+                         "columns": len(group.grid.index_2) if group.grid.two_dimensional else None}
+        for point, _ in failed.get(group.name, ()):
+            for subject in group.every_subject():
+                if (subject.table, subject.key, point) not in group.off_grid:
+                    jobs.append(flop.job(subject, point, group.grid.interpolate(subject.table, point, subject.key)))
+    searched_at(groups, flop.search_all(jobs, "closing searches"))
+    for group in groups:
+        for point, _ in failed.get(group.name, ()):
+            for table_name in group.subjects:
+                value = max(group.off_grid[(table_name, key, point)] for key in group.subjects[table_name])
+                interpolated = group.grid.interpolate(table_name, point)
+                found = refine.miss(interpolated, value, BOUND_PCT, BOUND_PS)
+                if found is not None:
+                    group.misses.append({"table": table_name, "clock": point[0], "data": point[1], **found})
+    return checks
+
+
+def confirm(flop, groups, committed, record):
+    """CI: every committed search value confirmed by two probes side by side, at the value and the resolution short
+    of it; a value whose verdicts differ is searched again from the whole span. Then one point of every table is
+    searched from the whole span and must agree with the committed values there within START_CHECK."""
+    by_name = {group.name: group for group in groups}
+    asks, owners = [], []
+    for entry in committed:
+        group = by_name.get(entry["group"])
+        if group is None:
+            raise SequentialError(f"{flop.cell}: committed search of {entry['group']}, which is not a group")
+        subject = group.subject(entry["table"], entry["state"])
+        point = (entry["clock"], entry["data"])
+        if point not in set(group.grid.points()):
+            raise SequentialError(f"{flop.cell} {group.name}: committed search at {where(point)}, off the grid")
+        at, short = search.confirmation_offsets(entry["value"])
+        asks += [(subject, point, at), (subject, point, short)]
+        owners.append((group, subject, point, entry))
+    verdicts = flop.probe_all(asks, "confirmation")
+    again = []
+    for k, (group, subject, point, entry) in enumerate(owners):
+        if search.confirmed(verdicts[2 * k], verdicts[2 * k + 1]):
+            group.grid.set(subject.table, subject.key, point, entry["value"])
+        else:
+            again.append(flop.job(subject, point))
+    flop.search_all(again, "searches again")
+    for job in again:
+        subject = job["subject"]
+        by_name[subject.group].grid.set(subject.table, subject.key, job["point"], job["search"].result)
+    for group in groups:
+        if group.grid.missing():
+            raise SequentialError(f"{flop.cell} {group.name}: the committed searches leave "
+                                  f"{len(group.grid.missing())} grid points without a value")
+    # near the least transitions, where a probe's run is short, at a point that the full build searched from the
+    # points next to it
+    starts = [flop.job(subject, group.second()) for group in groups for subject in group.every_subject()]
+    flop.search_all(starts, "one point of each table from the whole span")
+    record["confirmation"] = {"searches": len(owners), "probes": len(asks),
+                              "searched_again": [{"group": job["subject"].group, "table": job["subject"].table,
+                                                  "state": job["subject"].key, "clock": job["point"][0],
+                                                  "data": job["point"][1], "value": job["search"].result}
+                                                 for job in again]}
+    record["start_checks"] = []
+    for job in starts:
+        subject, point = job["subject"], job["point"]
+        group = by_name[subject.group]
+        written = group.grid.value(subject.table, subject.key, point)
+        found = job["search"].result
+        record["start_checks"].append({"group": subject.group, "table": subject.table, "state": subject.key,
+                                       "clock": point[0], "data": point[1], "committed": written, "searched": found,
+                                       "probes": job["search"].probes})
+        if abs(found - written) > START_CHECK:
+            raise SequentialError(f"{flop.cell} {subject.group} {subject.table} {subject.key} at {where(point)}: "
+                                  f"searched from the whole span {found * 1e12:.3f} ps, committed "
+                                  f"{written * 1e12:.3f} ps, apart by more than {START_CHECK * 1e12:g} ps")
+
+
+def entry_search(runner, cell, load, pct, group_name, table_name, point, start=None):
+    """One entry of a constraint table searched afresh with the build's own search, from the whole span or around
+    start: the largest over the table's searches, and each search's value and probes."""
+    flop = Flop(runner, cell, load, pct)
+    groups = {group.name: group for group in groups_of(flop, [point[0], point[0] * 2],
+                                                        None if point[1] is None else [point[1], point[1] * 2])}
+    if group_name not in groups:
+        raise SequentialError(f"{cell} has no constraint group {group_name}; it has {', '.join(groups)}")
+    group = groups[group_name]
+    if table_name not in group.subjects:
+        raise SequentialError(f"{group_name} has no {table_name}")
+    jobs = flop.search_all([flop.job(subject, point, start) for subject in group.subjects[table_name].values()],
+                           f"{group_name} {table_name} at {where(point)}")
+    found = {job["subject"].key: (job["search"].result, job["search"].probes) for job in jobs}
+    return max(value for value, _ in found.values()), found
+
+
+def committed_groups(flop, grids_record):
+    """The flip-flop's groups on the grids that a full build wrote, those left out of the library left out here."""
+    kept = {item["group"]: item for item in grids_record if not item["left_out"]}
+    groups = [group for group in groups_of(flop, first_axis(flop.runner)) if group.name in kept]
+    missing = sorted(set(kept) - {group.name for group in groups})
+    if missing:
+        raise SequentialError(f"{flop.cell}: committed grids of {', '.join(missing)}, which are not its groups")
+    for group in groups:
+        item = kept[group.name]
+        group.grid = refine.Grid(group.name, item["index_1"], item["index_2"],
+                                 {name: list(found) for name, found in group.subjects.items()})
+    return groups
+
+
+def characterise(runner, cells, capacitance, grids, leakage, kit_text, committed=None):
+    """Setup, hold and pulse-width tables of every flip-flop among cells, their input pins' own energy and the setup
+    curve. A full build searches and refines every table; with committed figures (the CI sample) each committed search
+    is confirmed instead, and one point of each table is searched from the whole span."""
+    from .characterise import FO4_COPIES
     found = {}
     for cell in cells:
         spec = runner.specs[cell]
         if not spec.ff:
             continue
         pct = degrade_pct(kit_text, cell)
-        grid = constraint_grid(runner)
-        states = logic.clock_states(spec)
-        probes = logic.constraint_states(spec)
         clock = spec.ff["clocked_on"]
-        output = states[0].pin
         # Q is loaded as the fanout copies load it: four of the cell's own clock pin
-        load = FO4_COPIES * capacitance[cell][clock]["rise"]
-        references = relaxed_clock_to_q(runner, cell, states, grid, load)
-
-        # SETUP AND HOLD
-        searches = [probe_search(runner, spec, states, probe, i, clock_slew, j, data_slew, references, load, pct)
-                    for probe in probes for i, clock_slew in enumerate(grid) for j, data_slew in enumerate(grid)]
-
-        # PULSE WIDTH, HIGH AND LOW: the table has no load axis, and a light load on Q needs the wider pulse
-        # (edfxtp_1, 10 ps clock, data edge 2 ns before: 302.4 ps fails at 0.5 fF and 310 ps passes, while at 6.76 fF
-        # 293 ps passes), so each
-        # pulse is probed at the least load of the tables and at the constraint load
-        for high in (True, False):
-            for i, clock_slew in enumerate(grid):
-                for state in states:
-                    for pulse_load in (LOAD_MIN, load):
-                        reference = references[(i, state.key)]
-                        final = logic.final_level(spec, state)
-
-                        def point(width, state=state, high=high, clock_slew=clock_slew, reference=reference, i=i,
-                                  pulse_load=pulse_load):
-                            return pulse_point(runner, state, high, clock_slew, width, pulse_load, reference,
-                                               f"{'high' if high else 'low'} pulse {state.key} {i} of "
-                                               f"{width * 1e12:.1f} ps at {pulse_load * 1e15:.2f} fF")
-
-                        searches.append({"kind": "high" if high else "low", "state": state, "i": i, "pin": output,
-                                         "load": pulse_load, "point": point,
-                                         "bisection": Bisection(PULSE_WIDEST, PULSE_NARROWEST),
-                                         "verdict": lambda figures, final=final: takes_data_violated(figures, final)})
-        run_searches(runner, searches, f"{cell} setup, hold and pulse width")
-
-        # LIBERTY GROUPS: a constraint's rise table is the constrained pin rising, and where probes with other side
-        # levels share an edge (an enable flop's DE storing either level) the table holds the largest
-        index = [value * 1e9 for value in grid]
-        constraints = []
-        for pin in dict.fromkeys(probe.pin for probe in probes):
-            for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
-                chosen = [probe for probe in probes if probe.pin == pin and probe.kind == kind]
-                when, sdf_cond = logic.constraint_when(chosen)
-                tables = {}
-                for rising in (True, False):
-                    values = [[None] * len(grid) for _ in grid]
-                    for search in searches:
-                        probe = search.get("probe")
-                        if probe in chosen and probe.rising == rising:
-                            value = search["bisection"].result * 1e9
-                            i, j = search["i"], search["j"]
-                            values[i][j] = value if values[i][j] is None else max(values[i][j], value)
-                    tables["rise_constraint" if rising else "fall_constraint"] = values
-                constraints.append({"pin": pin, "related_pin": clock, "timing_type": timing_type, "when": when,
-                                    "sdf_cond": sdf_cond, "index_1": index, "index_2": index, **tables})
-        widths = {}
-        for search in searches:
-            if search["kind"] in ("high", "low"):
-                key = (search["kind"], search["i"])
-                widths[key] = max(widths.get(key, 0.0), search["bisection"].result * 1e9)
-        constraints.append({"pin": clock, "related_pin": clock, "timing_type": "min_pulse_width", "when": None,
-                            "sdf_cond": None, "index_1": index,
-                            "rise_constraint": [widths[("high", i)] for i in range(len(grid))],
-                            "fall_constraint": [widths[("low", i)] for i in range(len(grid))]})
-        searched = [{"kind": search["kind"],
-                     "state": (search["probe"] if "probe" in search else search["state"]).key,
-                     "keep": bool("probe" in search and search["probe"].keep),
-                     "i": search["i"], "j": search.get("j"), "load": search.get("load", load),
-                     "value": search["bisection"].result, "probes": len(search["bisection"].trail)}
-                    for search in searches]
-        found[cell] = {"constraints": constraints, "degrade_pct": pct, "keep_fraction": KEEP_FRACTION,
-                       "searches": searched,
-                       "references": {f"{key} {i}": value for (i, key), value in references.items()},
-                       "constraint_load": load,
-                       "pin_power": pin_power(runner, cell, grids[cell], leakage),
-                       "setup_curve": setup_curve(runner, cell, states, probes, grid, load, references, searches,
-                                                  pct)}
+        flop = Flop(runner, cell, FO4_COPIES * capacitance[cell][clock]["rise"], pct)
+        record = {"degrade_pct": pct, "keep_fraction": KEEP_FRACTION, "constraint_load": flop.load}
+        searched = []
+        if committed is None:
+            axis = first_axis(runner)
+            groups = groups_of(flop, axis)
+            first_grids(flop, groups, searched)
+            record["checks"] = refine_grids(flop, groups, searched)
+            grids_record = [group.record() for group in groups]
+            # a table left out of the library has no committed values
+            searched = [entry for entry in searched if entry["group"] not in
+                        {group.name for group in groups if group.misses}]
+        else:
+            if cell not in committed:
+                raise SequentialError(f"{cell} has no committed constraint figures to confirm")
+            grids_record = committed[cell]["grids"]
+            groups = committed_groups(flop, grids_record)
+            kept = {group.name for group in groups}
+            searched = [dict(entry) for entry in committed[cell]["searches"] if entry["group"] in kept]
+            record["checks"] = committed[cell]["checks"]
+            confirm(flop, groups, searched, record)
+        written = [group for group in groups if not group.misses]
+        record.update({
+            "constraints": [group.liberty() for group in written],
+            "grids": grids_record,
+            "searches": searched,
+            "references": [{"clock": slew, "load": load, "step": item["step"], "delay": item["delay"]}
+                           for (slew, load), item in sorted(flop.references.items())],
+            "pin_power": pin_power(runner, cell, grids[cell], leakage),
+            "setup_curve": setup_curve(flop, written),
+        })
+        found[cell] = record
     return found
 
 
@@ -615,35 +906,41 @@ def pin_power(runner, cell, record, leakage):
     return groups
 
 
-def setup_curve(runner, cell, states, probes, grid, load, references, searches, pct):
-    """Clock-to-Q against the data-to-clock offset at the middle of the constraint grid, for each edge of the first
-    constrained pin, from just inside the bisected setup to well outside it, with the setup and hold found there."""
-    middle = len(grid) // 2
-    first = probes[0].pin
-
-    def found(probe):
-        return next(search["bisection"].result for search in searches if search.get("probe") == probe
-                    and search["i"] == middle and search["j"] == middle)
-
-    curves, points, owners = [], [], []
-    for probe in probes:
+def setup_curve(flop, groups):
+    """Clock-to-Q against the data-to-clock offset at the middle of the first constrained pin's setup grid, for each
+    edge that a capture loads, from just inside the searched setup to well outside it, with the setup and hold there."""
+    first = flop.probes[0].pin
+    setup = next((group for group in groups if group.pin == first and group.timing_type == "setup_rising"), None)
+    hold = next((group for group in groups if group.pin == first and group.timing_type == "hold_rising"), None)
+    if setup is None or hold is None:
+        return []
+    point = setup.middle()
+    curves, asks, owners = [], [], []
+    for probe in flop.probes:
         if probe.pin != first or probe.kind != "setup" or probe.keep:
             continue
-        hold = next(item for item in probes if item.pin == first and item.kind == "hold" and not item.keep
-                    and item.final == probe.final and item.previous == probe.previous and item.side == probe.side)
-        state = capturing_state(states, probe)
-        setup = found(probe)
-        reference = references[(middle, state.key)]
-        offsets = [setup - 50e-12 + k * (3 * reference) / (CURVE_OFFSETS - 1) for k in range(CURVE_OFFSETS)]
+        partner = next(item for item in flop.probes if item.pin == first and item.kind == "hold" and not item.keep
+                       and item.final == probe.final and item.previous == probe.previous and item.side == probe.side)
+        subject = setup.subject(table_of(probe), probe.key)
+        found = setup.grid.value(subject.table, subject.key, point)
+        reference = flop.reference(subject, point[0])[0]
+        offsets = [found - 50e-12 + k * (3 * reference) / (CURVE_OFFSETS - 1) for k in range(CURVE_OFFSETS)]
         for offset in offsets:
-            points.append(probe_point(runner, probe, grid[middle], grid[middle], offset, load, reference,
-                                      f"setup curve {probe.key} at {offset * 1e12:.1f} ps"))
+            asks.append((subject, offset))
             owners.append(len(curves))
-        curves.append({"state": state.key, "pin": first, "final": probe.final,
-                       "clock_slew": grid[middle], "data_slew": grid[middle], "reference": reference,
-                       "criterion": reference * (1 + pct / 100), "setup": setup, "hold": found(hold),
+        curves.append({"state": capturing_state(flop.states, probe).key, "pin": first, "final": probe.final,
+                       "clock_slew": point[0], "data_slew": point[1], "reference": reference,
+                       "criterion": reference * (1 + flop.pct / 100), "setup": found,
+                       "hold": hold.grid.interpolate(table_of(partner), point, partner.key),
                        "offsets": offsets, "delays": []})
-    for index, figures in zip(owners, runner.pool.run(points, f"{cell} setup curve")):
-        result = figures["edges"][0][states[0].pin]
+    points = [flop.point(subject, point, offset, f"setup curve {subject.key} at {offset * 1e12:.1f} ps",
+                         3 * flop.reference(subject, point[0])[0] + PROBE_TAIL)
+              for subject, offset in asks]
+    for index, figures in zip(owners, flop.runner.pool.run(points, f"{flop.cell} setup curve")):
+        result = figures["edges"][0][flop.output]
         curves[index]["delays"].append(result.get("delay") if result.get("switched") else None)
     return curves
+
+
+def table_of(probe):
+    return "rise_constraint" if probe.rising else "fall_constraint"

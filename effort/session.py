@@ -15,7 +15,8 @@ class PointError(RuntimeError):
 
 def run_transient(simulate, analysis, measure_spec):
     """Figures of a transient point whose window is widened until every output settles, and whose step is made
-    finer once where a measured output edge spans fewer than bench.STEPS_PER_EDGE steps."""
+    finer once where a measured output edge spans fewer than bench.STEPS_PER_EDGE steps. A point whose verdict needs
+    only the output's levels (measure "levels_only") is not made finer."""
     extensions = 0
     refined = False
     while True:
@@ -26,7 +27,7 @@ def run_transient(simulate, analysis, measure_spec):
             analysis, measure_spec = bench.widened(analysis, measure_spec)
             extensions += 1
             continue
-        step = None if refined else bench.finer(analysis, result)
+        step = None if refined or measure_spec.get("levels_only") else bench.finer(analysis, result)
         if step is None:
             result.update(attempts=extensions + 1, refined=refined, step=bench.step_of(analysis))
             return result

@@ -220,7 +220,7 @@ def test_partial_build_leaves_the_library_alone(tmp_path, monkeypatch, capsys, s
     library.write_text("full library")
     roots = []
 
-    def stop(kit, root, cells, corner, jobs):
+    def stop(kit, root, cells, corner, jobs, committed_flops):
         roots.append(root)
         raise characterise.CharacteriseError("stopped after the build folder was chosen")
 

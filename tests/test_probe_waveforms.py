@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from effort import sequential
+from effort import search, sequential
 from effort.measure import MeasureError, Thresholds, edge_figures
 
 CASES = Path(__file__).parent / "cases" / "keep_q"
@@ -116,13 +116,13 @@ def test_capture_probe_after_the_clock_has_no_edge():
     assert result["switched"] is False and sequential.capture_violated(result, reference_delay(), PCT)
 
 
-def test_capture_rule_on_a_keep_run_stops_the_bisection():
-    # a keep run has no edge of Q, so the capture rule calls even the passing end violated, and a bisection that
-    # mixed the two rules up stops at its first probe
+def test_capture_rule_on_a_keep_run_stops_the_search():
+    # a keep run has no edge of Q, so the capture rule calls even the passing end violated, and a search that mixed
+    # the two rules up fails at the end of its span
     result, _ = keep_verdict("keep_passes")
     assert sequential.capture_violated(result, reference_delay(), PCT) is True
-    with pytest.raises(sequential.SequentialError, match="passing end"):
-        sequential.bisect(lambda offset: sequential.capture_violated(result, reference_delay(), PCT), 2e-9, -2e-9)
+    with pytest.raises(search.SearchError, match="violated at 2000.000 ps, the end of the span"):
+        search.run(lambda offset: sequential.capture_verdict(result, reference_delay(), PCT), search.from_span("mixed"))
 
 
 def test_keep_rule_refuses_a_capture_run():

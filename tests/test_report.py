@@ -271,6 +271,37 @@ def flop_arc(netlist, state, edge, g, p):
             "worst_playback_pct": -0.2}
 
 
+REFINED = {
+    "grids": [{"group": "D setup_rising", "index_1": [1e-11, 2e-11, 3e-11], "index_2": [1e-11, 2e-11, 3e-11, 4e-11],
+               "rounds": [{"round": 1, "failed": 3}, {"round": 2, "failed": 0}], "closing": None, "misses": [],
+               "left_out": False},
+              {"group": "D hold_rising", "index_1": [1e-11, 2e-11], "index_2": [1e-11, 2e-11],
+               "rounds": [{"round": 1, "failed": 2}, {"round": 2, "failed": 1}, {"round": 3, "failed": 1}],
+               "closing": {"failed": 1}, "left_out": True,
+               "misses": [{"table": "fall_constraint", "error_s": -2.5e-12, "error_pct": -7.5},
+                          {"table": "rise_constraint", "error_s": 4.1e-12, "error_pct": 6.2}]}],
+    "searches": [{"start": "span", "probes": 16}, {"start": "near", "probes": 5}, {"start": "near", "probes": 7},
+                 {"start": "near", "probes": 6}, {"start": "check", "probes": None}],
+    "checks": [{"check": 1, "checked": 20, "probes": 40, "ties": 0}]}
+
+
+def test_grid_lines_of_a_refined_and_a_left_out_table():
+    text = "\n".join(report.grid_lines("sky130_fd_sc_hd__dfxtp_1", REFINED))
+    setup = next(line for line in text.splitlines() if line.startswith("D setup_rising"))
+    assert setup.split()[2:7] == ["3", "by", "4", "3,", "0"]
+    hold = next(line for line in text.splitlines() if line.startswith("D hold_rising"))
+    assert "left out: rise_constraint +4.10 ps (+6.2%)" in hold
+    # the searches from a neighbour took 5, 7 and 6 probes: median 6, largest 7
+    assert "1 from the whole span (16 to 16 probes), 3 from the value" in text and "median 6, largest 7" in text
+    assert "1: 20 points, 40 probes, 0 ties" in text
+
+
+@pytest.mark.parametrize("key", ["grids", "searches", "checks"])
+def test_grid_lines_need_the_refinement_figures(key):
+    with pytest.raises(report.ReportError, match=f"no {key}"):
+        report.grid_lines("sky130_fd_sc_hd__dfxtp_1", {name: value for name, value in REFINED.items() if name != key})
+
+
 def test_flop_section_splits_clock_to_q():
     effort = {"tau": 10e-12, "arcs": [flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0),
                                       flop_arc("plain", "CLK>Q:D=1", "rise", 0.8, 20.0)]}
@@ -278,7 +309,7 @@ def test_flop_section_splits_clock_to_q():
         {"pin": "D", "timing_type": "setup_rising", "index_1": [0.01, 0.1225, 1.5], "index_2": [0.01, 0.1225, 1.5],
          "rise_constraint": [[0.0] * 3, [0.0, 0.0703, 0.0], [0.0] * 3], "fall_constraint": [[0.0] * 3] * 3},
         {"pin": "CLK", "timing_type": "min_pulse_width", "index_1": [0.01, 0.1225, 1.5],
-         "rise_constraint": [0.15, 0.179, 0.35], "fall_constraint": [0.22, 0.26, 0.92]}]}
+         "rise_constraint": [0.15, 0.179, 0.35], "fall_constraint": [0.22, 0.26, 0.92]}], **REFINED}
     text = "\n".join(report.flop_section(effort, "sky130_fd_sc_hd__dfxtp_1", flop))
     # at h = 4: effort 10 ps * 1.0 * 4 = 40 ps, plain parasitic 10 ps * 20 = 200 ps, wiring 10 ps * 10 = 100 ps
     row = next(line for line in text.splitlines() if line.startswith("CLK>Q:D=1"))
@@ -307,7 +338,7 @@ def test_enable_flop_section_gives_its_difference_from_the_plain_flop():
     flop = {"degrade_pct": 10.0, "constraint_load": 7.0e-15, "keep_fraction": 0.1, "constraints": [
         {"pin": "DE", "timing_type": "setup_rising", "when": None, "index_1": [0.01, 0.1225, 1.5],
          "index_2": [0.01, 0.1225, 1.5], "rise_constraint": [[0.0] * 3, [0.0, 0.1502, 0.0], [0.0] * 3],
-         "fall_constraint": [[0.0] * 3, [0.0, 0.0904, 0.0], [0.0] * 3]}]}
+         "fall_constraint": [[0.0] * 3, [0.0, 0.0904, 0.0], [0.0] * 3]}], **REFINED}
     text = "\n".join(report.flop_section(effort, "sky130_fd_sc_hd__edfxtp_1", flop, "sky130_fd_sc_hd__dfxtp_1"))
     # Q rise: edfxtp_1 40*1.2 + 210 + 120 = 378 ps against dfxtp_1's 340 ps: +38 ps whole (+11.2%), effort
     # +8 ps, plain parasitic +10 ps, wiring +20 ps

@@ -85,63 +85,9 @@ def test_garbled_reference_fails(reference):
         sequential.capture_violated({"switched": False}, reference, 10.0)
 
 
-# BISECTION
-def window(edge):
-    """A probe violated on the far side of edge from the passing end 0."""
-    return lambda offset: offset > edge if edge > 0 else offset < edge
-
-
-@pytest.mark.parametrize("passing, failing, edge", [(0.0, 100 * PS, 37.3 * PS), (0.0, -100 * PS, -37.3 * PS)])
-def test_bisection_in_both_bracket_orders(passing, failing, edge):
-    found, trail = sequential.bisect(window(edge), passing, failing)
-    assert abs(found - edge) <= 1 * PS and not window(edge)(found)
-    assert len(trail) <= sequential.STEPS + 2 and trail[:2] == [(passing, False), (failing, True)]
-
-
-@pytest.mark.parametrize("width, count", [(1.0 * PS, 2), (1.01 * PS, 3)])
-def test_bracket_at_and_just_past_the_resolution(width, count):
-    found, trail = sequential.bisect(window(0.5 * PS), 0.0, width)
-    assert len(trail) == count and found <= 0.5 * PS
-
-
-def test_probe_count_reached_fails():
-    # twelve halvings take 4.096 ns to 1 ps, and 4.2 ns to 1.03 ps, still wider than the resolution
-    with pytest.raises(SequentialError, match="after 12 halvings"):
-        sequential.bisect(window(2000.3 * PS), 0.0, 4200 * PS)
-    found, trail = sequential.bisect(window(2000.3 * PS), 0.0, 4096 * PS)
-    assert len(trail) == 14 and abs(found - 2000.3 * PS) <= 1 * PS
-
-
-def test_bracket_ends_with_the_wrong_verdicts_fail():
-    with pytest.raises(SequentialError, match="passing end"):
-        sequential.bisect(lambda offset: True, 0.0, 100 * PS)
-    with pytest.raises(SequentialError, match="failing end"):
-        sequential.bisect(lambda offset: False, 0.0, 100 * PS)
-
-
-@pytest.mark.parametrize("verdict", [None, 1, "violated"])
-def test_garbled_verdict_fails(verdict):
-    with pytest.raises(SequentialError, match="not a verdict"):
-        sequential.bisect(lambda offset: verdict, 0.0, 100 * PS)
-
-
-def test_probe_out_of_turn_and_unfinished_result_fail():
-    search = sequential.Bisection(0.0, 100 * PS)
-    with pytest.raises(SequentialError, match="not the one asked for"):
-        search.record(50 * PS, False)
-    search.record(0.0, False)
-    with pytest.raises(SequentialError, match="not finished"):
-        search.result
-
-
-@pytest.mark.parametrize("ends", [(0.0, 0.0), (0.0, 1e-12, 0.0)])
-def test_bracket_without_width_or_resolution_fails(ends):
-    with pytest.raises(SequentialError, match="needs two ends"):
-        sequential.Bisection(*ends)
-
-
 # PULSES
-@pytest.mark.parametrize("width, ramp", [(300 * PS, 100 * PS), (60 * PS, 100 * PS), (100 * PS, 100 * PS)])
+@pytest.mark.parametrize("width, ramp", [(300 * PS, 100 * PS), (60 * PS, 100 * PS), (100 * PS, 100 * PS),
+                                         (100.1 * PS, 100 * PS), (100.09 * PS, 100 * PS), (608.58 * PS, 1108.833 * PS)])
 def test_pulse_crosses_half_the_supply_width_apart(width, ramp):
     vdd = 1.8
     peak, edge, hold = sequential.pulse_shape(width, ramp, vdd)
@@ -149,8 +95,9 @@ def test_pulse_crosses_half_the_supply_width_apart(width, ramp):
     rise = edge * (vdd / 2) / peak
     fall = hold + edge * (peak - vdd / 2) / peak
     assert fall - rise == pytest.approx(width, rel=1e-9)
-    # each edge keeps the slope of the full ramp
+    # each edge keeps the slope of the full ramp, and the two corners at the top lie a tenth of a picosecond apart
     assert peak / edge == pytest.approx(vdd / ramp, rel=1e-9)
+    assert hold - edge >= sequential.PULSE_TOP * (1 - 1e-9)
 
 
 @pytest.mark.parametrize("width", [0.0, -1e-12, float("nan")])

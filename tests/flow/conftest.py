@@ -4,7 +4,15 @@ from pathlib import Path
 
 import pytest
 
+from effort.cli import usable_cores
+
 CORNER = "tt_025C_1v80"
+
+
+def workers():
+    """ngspice workers for one test's pool: the cores that the run may use, shared among the test processes that
+    pytest-xdist runs side by side."""
+    return max(1, usable_cores() // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1")))
 
 
 @pytest.fixture(scope="session")

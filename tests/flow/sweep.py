@@ -1,5 +1,5 @@
-"""What the second simulations of flip-flop constraints share: one ngspice run with one flop per probe, stepped in a
-quarter of the bisection's resolution either side of the written value."""
+"""What the second simulations of flip-flop constraints share: one ngspice run with one flop per probe, stepped at
+the search's resolution either side of the written value."""
 from pathlib import Path
 
 import pytest
@@ -7,12 +7,12 @@ import pytest
 from effort import sequential
 
 VDD = 1.8
-STEP = 0.25e-12  # sweep step, a quarter of the bisection's resolution
+STEP = 0.25e-12  # sweep step, the search's resolution
 SPAN = 8  # sweep points either side of the written value
 START = 1.0e-9  # clock edge of the sweep
 TAIL = 1.5e-9  # run time after the clock edge
 MAX_STEP = 1e-12
-RESOLUTION = 1e-12  # the bisection's, and the bound of a sweep's crossing against the written value
+RESOLUTION = 1e-12  # bound of a sweep's crossing, or of a search afresh, against the written value
 
 
 def ramp_source(name, node, points):

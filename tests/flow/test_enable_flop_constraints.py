@@ -1,8 +1,8 @@
 """edfxtp_1's constraints against runs of their own at the middle of each table.
 
-- The keep-Q point of design review C5: DE falling before the clock, searched afresh by the project's own bisection
-  with a cache of its own, against the written entry. edfxtp_1's tables are carried from the committed library, so
-  this is the run in CI of the probe that measures Q's excursion.
+- The keep-Q point of design review C5: DE falling before the clock, searched afresh from the whole span by the
+  build's own search with a cache of its own, against the written entry. edfxtp_1's tables are carried from the
+  committed library, so this is the run in CI of the probe that measures Q's excursion.
 - Second simulations of one setup (D rising, with DE high), one hold (DE falling after the clock, which must capture
   D) and one keep-Q constraint (DE falling before the clock, which must keep Q), each a sweep in one ngspice run with
   one flop per probe, in quarter-picosecond steps: a table value twice the true one, or the other edge's value, lies
@@ -12,13 +12,13 @@ from string import Template
 
 import pytest
 
-from effort import sequential
+from effort import search, sequential
 from effort.characterise import Characteriser
 from effort.kit import Kit
 from effort.logic import load_cells, master_level
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
-from conftest import CORNER, library_cell
+from conftest import CORNER, library_cell, workers
 from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, crossing_text, flop_netlist, least_passing, offsets_around,
                    ramp_source, state_lines)
 
@@ -91,19 +91,22 @@ def excursion(vectors, name, previous):
 
 
 def test_keep_q_point_searched_afresh_against_the_written_entry(flop, build, tmp_path, degrade):
-    """DE falling before the clock at the middle of its table, by the bisection of the build, in a cache of its own."""
+    """DE falling before the clock at the middle of its table, by the search of the build from the whole span, in a
+    cache of its own."""
     constraint = group(flop, "DE", "setup_rising")
     middle, _, _, written = middle_of(constraint, "fall_constraint")
+    point = (search.quantized(constraint["index_1"][middle] * 1e-9),
+             search.quantized(constraint["index_2"][middle] * 1e-9))
     load = 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12
-    runner = Characteriser(Kit(), build, [CELL], CORNER, 2, cache_dir=tmp_path / "cache", progress=False)
+    runner = Characteriser(Kit(), build, [CELL], CORNER, workers(), cache_dir=tmp_path / "cache", progress=False)
     try:
-        found, each = sequential.table_entry(runner, CELL, "DE", "setup", False, middle, middle, load,
-                                             (degrade - 1) * 100)
+        found, each = sequential.entry_search(runner, CELL, load, (degrade - 1) * 100, "DE setup_rising",
+                                              "fall_constraint", point)
     finally:
         runner.close()
     print(f"DE setup falling (keep Q) at the middle: written {written * 1e12:.2f} ps, searched afresh "
-          f"{found * 1e12:.2f} ps ({', '.join(f'{key} {value * 1e12:.2f} ps' for key, value in each.items())})")
-    assert len(each) == 2 and abs(found - written) <= RESOLUTION
+          f"{found * 1e12:.2f} ps ({', '.join(f'{key} {value * 1e12:.2f} ps in {probes} probes' for key, (value, probes) in each.items())})")
+    assert len(each) == 2 and abs(found - written) <= search.RESOLUTION + 1e-18
 
 
 def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):

@@ -1,5 +1,4 @@
 import dataclasses
-import os
 import tomllib
 from pathlib import Path
 
@@ -8,6 +7,7 @@ from effort.bench import Point
 from effort.characterise import Characteriser, UNIT_INVERTER
 from effort.kit import Kit
 from effort.report import table
+from conftest import workers
 
 POINTS = tomllib.loads((Path(__file__).parent.parent / "cases" / "step" / "points.toml").read_text())["point"]
 LIBRARY = Path("lib") / "tt_025C_1v80" / "effort_tt_025C_1v80.lib"
@@ -30,11 +30,11 @@ def place(value, index, index_unit, unit):
     return index[-1] * index_unit if value == "greatest" else value * unit
 
 
-def test_step_rule_against_the_fine_reference(build):
+def test_step_rule_against_the_fine_reference(build, tmp_path):
     assert len(POINTS) >= 12
     cells = {cell["cell"]: cell for cell in liberty.read_back(build / LIBRARY)}
     names = sorted({item["cell"] for item in POINTS} | {UNIT_INVERTER})
-    runner = Characteriser(Kit(), build, names, jobs=os.cpu_count() or 1, progress=False)
+    runner = Characteriser(Kit(), build, names, jobs=workers(), cache_dir=tmp_path / "cache", progress=False)
     try:
         points, owners = [], []
         for item in POINTS:
@@ -70,8 +70,5 @@ def test_step_rule_against_the_fine_reference(build):
     text = table(["cell", "state", "in", "transition (ps)", "load (fF)", "first step (ps)", "step (ps)", "figure",
                   "run (ps)", "reference (ps)", "error (%)", "error (ps)"], rows)
     text += f"\n\n{refined} of {len(points)} points ran again with a finer step.\n"
-    report = build / "reports" / "step_rule.rst"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text)
     print(text)
     assert not misses, f"beyond {BOUND_PCT}% or {BOUND_PS} ps of the fine reference:\n" + "\n".join(misses)

@@ -1,6 +1,6 @@
 """Records the waveforms of tests/test_probe_waveforms.py: edfxtp_1 constraint probes rendered by
 effort.sequential.probe_point and run with ngspice -b (effort.standalone), at offsets around the middle entries of
-the build's tables.
+the build's DE setup table.
 
     .venv/bin/python tests/cases/keep_q/record.py BUILD
 
@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from effort import liberty, logic, sequential
+from effort import liberty, logic, search, sequential
 from effort.characterise import Characteriser
 from effort.kit import Kit
 from effort.standalone import DATA_NAME, read_vectors, run_standalone, tran_vectors
@@ -25,13 +25,12 @@ THIN = 2e-3  # V
 COLUMNS = ("clk", "d", "de", "q")
 
 
-def probe(spec, figures, pin, kind, rising, middle):
-    """The probe of that pin, group and edge whose own search at the middle of the table gave the written entry, the
-    largest over its side levels."""
+def probe(spec, figures, group, table_name, point):
+    """The probe of that group and table whose own search at the point gave the written entry, the largest over its
+    side levels."""
     found = {item["state"]: item["value"] for item in figures["searches"]
-             if item["i"] == middle and item["j"] == middle}
-    probes = [item for item in logic.constraint_states(spec) if item.pin == pin and item.kind == kind
-              and item.rising == rising]
+             if item["group"] == group and item["table"] == table_name and (item["clock"], item["data"]) == point}
+    probes = [item for item in logic.constraint_states(spec) if item.key in found]
     return max(probes, key=lambda item: found[item.key])
 
 
@@ -52,31 +51,36 @@ def main(build):
     load = 4 * cell["pins"]["CLK"]["rise_capacitance"] * 1e-12
     runner = Characteriser(Kit(), build, [CELL], CORNER, 1, progress=False)
     spec = runner.specs[CELL]
-    grid = sequential.constraint_grid(runner)
-    middle = len(grid) // 2
-    written = {(item["pin"], item["timing_type"], key): item[key][middle][middle] * 1e-9
-               for item in cell["constraints"] if "index_2" in item for key in ("rise_constraint", "fall_constraint")}
+    group = next(item for item in cell["constraints"] if item["pin"] == "DE" and item["timing_type"] == "setup_rising")
+    middle = len(group["index_1"]) // 2
+    point = (search.quantized(group["index_1"][middle] * 1e-9), search.quantized(group["index_2"][middle] * 1e-9))
+    keep_at = group["fall_constraint"][middle][middle] * 1e-9
+    capture_at = group["rise_constraint"][middle][middle] * 1e-9
+    step = next(item["step"] for item in figures["references"]
+                if item["clock"] == point[0] and item["load"] == figures["constraint_load"])
     states = logic.clock_states(spec)
-    keep_at = written[("DE", "setup_rising", "fall_constraint")]
-    capture_at = written[("DE", "setup_rising", "rise_constraint")]
+    # as long after the last edge as the build's probes run: the clock-to-Q that the criterion allows, and the tail
+    relaxed = next(item["delay"] for item in figures["references"]
+                   if item["clock"] == point[0] and item["load"] == figures["constraint_load"])
+    window = (1 + figures["degrade_pct"] / 100) * max(relaxed.values()) + sequential.PROBE_TAIL
     # DE falls before the clock with D opposite to Q: Q must stay; DE rises before the clock: Q must take D
-    keep = probe(spec, figures, "DE", "setup", False, middle)
-    capture = probe(spec, figures, "DE", "setup", True, middle)
+    keep = probe(spec, figures, "DE setup_rising", "fall_constraint", point)
+    capture = probe(spec, figures, "DE setup_rising", "rise_constraint", point)
     cases = {
         "keep_passes": (keep, keep_at + 20e-12),
         "keep_near_limit": (keep, keep_at - 1e-12),
         "keep_violated": (keep, keep_at - 60e-12),
         "capture_passes": (capture, capture_at + 50e-12),
         "capture_pushed_out": (capture, capture_at - 2e-12),
-        "capture_no_edge": (capture, -sequential.OFFSET_SPAN),
+        "capture_no_edge": (capture, -search.SPAN),
     }
     reference_state = sequential.capturing_state(states, capture)
-    points = {"reference": sequential.probe_point(runner, reference_state, grid[middle], grid[0], 0.0, load, 1e-9,
-                                                  "reference")}
+    points = {"reference": sequential.probe_point(runner, reference_state, point[0], point[0], 0.0, load,
+                                                  sequential.REFERENCE_WINDOW, step, "reference")}
     levels = {"reference": (sequential.output_before(spec, reference_state),
                             logic.final_level(spec, reference_state))}
     for name, (item, offset) in cases.items():
-        points[name] = sequential.probe_point(runner, item, grid[middle], grid[middle], offset, load, 400e-12, name)
+        points[name] = sequential.probe_point(runner, item, point[0], point[1], offset, load, window, step, name)
         levels[name] = (sequential.output_before(spec, item), item.final)
     try:
         for name, point in points.items():
@@ -89,7 +93,7 @@ def main(build):
             key = cases[name][0].key if name in cases else reference_state.key
             lines = [f"# generated by tests/cases/keep_q/record.py: {CELL} {name} ({key}, Q from "
                      f"{levels[name][0]} to {levels[name][1]}), clock transition "
-                     f"{grid[middle] * 1e12:.1f} ps, offset {offset * 1e12:.2f} ps, Q load {load * 1e15:.3f} fF, "
+                     f"{point[0] * 1e12:.1f} ps, offset {offset * 1e12:.2f} ps, Q load {load * 1e15:.3f} fF, "
                      f"clock edge from {point.measure['edges'][0]['start']:.6e} s over "
                      f"{point.measure['edges'][0]['ramp']:.6e} s, run to {point.measure['edges'][0]['end']:.6e} s",
                      "time " + " ".join(COLUMNS)]
