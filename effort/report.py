@@ -212,9 +212,9 @@ def grid_lines(cell, flop):
         rows.append([item["group"], shape, failed, closing,
                      "" if worst is None else f"left out: {worst['table']} {worst['error_s'] * 1e12:+.2f} ps "
                                               f"({worst['error_pct']:+.1f}%)"])
-    probes = [entry["probes"] for entry in flop["searches"] if entry["probes"] is not None]
     near = sorted(entry["probes"] for entry in flop["searches"] if entry["start"] == "near")
     spans = sorted(entry["probes"] for entry in flop["searches"] if entry["start"] == "span")
+    ties = [entry for entry in flop["searches"] if entry["start"] == "check"]
     checks = ", ".join(f"{entry['check']}: {entry['checked']} points, {entry['probes']} probes, {entry['ties']} ties"
                        for entry in flop["checks"])
     return [f"Each table starts from {sequential.CONSTRAINT_POINTS} points per axis and is checked at the midpoint of "
@@ -224,10 +224,11 @@ def grid_lines(cell, flop):
             f"{refine.ROUNDS} rounds. The table lists the grid written, the points that failed in each round and in "
             "the closing check, and any table left out with its worst searched error.", "",
             table(["group", "grid", "failed by round", "closing", "left out"], rows), "",
-            f"{len(probes)} searches of grid points: {len(spans)} from the whole span "
+            f"{len(flop['searches'])} searches of grid points: {len(spans)} from the whole span "
             f"({min(spans, default=0)} to {max(spans, default=0)} probes), {len(near)} from the value that the points "
-            f"next to them give (median {statistics.median(near) if near else 0:g}, largest {max(near, default=0)} probes). Checks: {checks}.",
-            ""]
+            f"next to them give (median {statistics.median(near) if near else 0:g}, largest {max(near, default=0)} "
+            f"probes) and {len(ties)} that settled a tie at a check point that became a grid point. Checks: "
+            f"{checks}.", ""]
 
 
 def write(build, corner, output=None, kit_liberty=None):

@@ -510,7 +510,8 @@ class Group:
                                   "table")
         self.grid = refine.Grid(self.name, index_1, index_2,
                                 {table_name: list(found) for table_name, found in self.subjects.items()})
-        self.rounds, self.closing, self.misses, self.off_grid = [], None, [], {}
+        self.rounds, self.closing, self.misses = [], None, []
+        self.off_grid, self.off_grid_probes = {}, {}  # searched values at check points, and their probes
 
     def subject(self, table_name, key):
         try:
@@ -661,7 +662,9 @@ def searched_at(groups, jobs):
     by_name = {group.name: group for group in groups}
     for job in jobs:
         subject = job["subject"]
-        by_name[subject.group].off_grid[(subject.table, subject.key, job["point"])] = job["search"].result
+        key = (subject.table, subject.key, job["point"])
+        by_name[subject.group].off_grid[key] = job["search"].result
+        by_name[subject.group].off_grid_probes[key] = job["search"].probes
 
 
 def insert(flop, groups, failed, searched, label):
@@ -676,14 +679,15 @@ def insert(flop, groups, failed, searched, label):
             for subject in group.every_subject():
                 value = group.off_grid.get((subject.table, subject.key, point))
                 if value is not None:
-                    known.append((group, subject, point, value))
+                    known.append((group, subject, point, value,
+                                  group.off_grid_probes[(subject.table, subject.key, point)]))
                     continue
                 jobs.append(flop.job(subject, point, before.interpolate(subject.table, point, subject.key)))
     store(flop, groups, flop.search_all(jobs, label), searched)
-    for group, subject, point, value in known:
+    for group, subject, point, value, probes in known:
         group.grid.set(subject.table, subject.key, point, value)
         searched.append({"group": subject.group, "table": subject.table, "state": subject.key, "clock": point[0],
-                         "data": point[1], "value": value, "probes": None, "start": "check"})
+                         "data": point[1], "value": value, "probes": probes, "start": "check"})
     return len(jobs) + len(known)
 
 

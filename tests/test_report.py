@@ -281,7 +281,7 @@ REFINED = {
                "misses": [{"table": "fall_constraint", "error_s": -2.5e-12, "error_pct": -7.5},
                           {"table": "rise_constraint", "error_s": 4.1e-12, "error_pct": 6.2}]}],
     "searches": [{"start": "span", "probes": 16}, {"start": "near", "probes": 5}, {"start": "near", "probes": 7},
-                 {"start": "near", "probes": 6}, {"start": "check", "probes": None}],
+                 {"start": "near", "probes": 6}, {"start": "check", "probes": 9}],
     "checks": [{"check": 1, "checked": 20, "probes": 40, "ties": 0}]}
 
 
@@ -292,7 +292,8 @@ def test_grid_lines_of_a_refined_and_a_left_out_table():
     hold = next(line for line in text.splitlines() if line.startswith("D hold_rising"))
     assert "left out: rise_constraint +4.10 ps (+6.2%)" in hold
     # the searches from a neighbour took 5, 7 and 6 probes: median 6, largest 7
-    assert "1 from the whole span (16 to 16 probes), 3 from the value" in text and "median 6, largest 7" in text
+    assert "5 searches of grid points: 1 from the whole span (16 to 16 probes), 3 from the value" in text
+    assert "median 6, largest 7 probes) and 1 that settled a tie" in text
     assert "1: 20 points, 40 probes, 0 ties" in text
 
 
