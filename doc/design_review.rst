@@ -130,3 +130,83 @@ These cases come from the review of the split of the full build from a fixed CI 
      - medium
      - The no-edge rule applies only to probes that expect a capture. A keep-Q probe measures the largest excursion of Q and fails past 10% of the supply. One keep-Q point of edfxtp_1 runs in CI.
      - ``effort.measure.keep_figures`` and ``effort.sequential.keep_violated``, with unit tests on synthetic and recorded waveforms (``tests/test_measure.py``, ``tests/test_sequential.py``, ``tests/test_probe_waveforms.py``). In CI, ``tests/flow/test_enable_flop_constraints.py`` searches edfxtp_1's DE falling setup at the middle of its table afresh from the whole span with the build's own search and holds it to the committed entry within 0.25 ps.
+
+Review of the constraint search
+-------------------------------
+
+These cases come from a review of the search on a figure instead of a verdict, which modelled the search in a few lines of Python and ran no simulation. Their figures are the review's own, except where a row names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The new search had to agree with the bisection within 0.5 ps, but the bisection's last bracket was 4000/4096 = 0.98 ps wide, so a correct search would fail on about a third of the entries.
+     - high
+     - Compare with a bisection continued to the same 0.25 ps.
+     - ``effort bisection`` (``effort/bisection.py``, ``tests/test_bisection.py``), run once on every dfxtp_1 entry and on edfxtp_1's DE falling setup (keep Q) of the full build of f9f134d; its figures are in ``doc/method.rst``.
+   * - D2
+     - False position needs a figure at both ends. From ±2 ns a capture probe has a figure only in a band of a few picoseconds, and a keep probe's excursion is flat and then jumps, so a 10-probe cap stopped a search at a 16 to 63 ps bracket whose passing end lay 12 ps past the crossing, and a lone CI search and a full build that started from a neighbour landed 5.7 ps apart.
+     - high
+     - Halve until both ends have a figure, and keep and pulse probes to the end; false position only on capture figures; every search to 0.25 ps whatever its start; 16 probes, then the build fails with the entry named.
+     - ``effort.search`` with ``tests/test_search.py`` (an end with no edge, a step-shaped keep figure, a figure that never crosses, a search that needs 17 probes, two starts within 0.25 ps). In CI the sample searches the second point of every dfxtp_1 table from the whole span and fails unless it agrees with the committed value within 0.5 ps, and ``tests/flow/test_enable_flop_constraints.py`` does the same for edfxtp_1's keep-Q setup within 0.25 ps.
+
+Found by a check between grid points after the flops landed
+-----------------------------------------------------------
+
+A check with a bench and search of its own, apart from the package, drew 12 points off the grid in each setup and hold table of dfxtp_1 and edfxtp_1 and compared the searched constraint with the written table's bilinear interpolation. Its figures are the check's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - 84 of 144 off-grid points lay outside 5% or 2 ps, up to 49.6 ps (27%), while every grid entry held within 5 ps. The 3 by 3 grid stepped twelvefold from 122.5 ps to 1.5 ns where the constraint curves.
+     - high
+     - Constraint and pulse tables start from five points per axis and gain rows and columns through the midpoints and centres that miss half the bound, for at most three rounds; a table that still misses the whole bound after a search is left out and listed.
+     - ``effort.refine`` and the refinement in ``effort.sequential`` with ``tests/test_refine.py``. The six worst points are cases in ``tests/cases/constraints/cases.toml``, searched afresh in ``tests/flow/test_constraint_cases.py`` against the written tables: on the full build of f9f134d all six hold, the worst at -10.62 ps (-1.72%, edfxtp_1's low pulse at a 665.3 ps clock). Every grid of dfxtp_1 and edfxtp_1 held its closing check, and no table is left out.
+
+Review of the refined grids and the CI confirmation
+---------------------------------------------------
+
+These cases come from a review of the refinement and of the CI rules that came with it, which modelled the refinement on the searched points of the check above and ran no simulation. Their figures are the review's own, except where a row names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Setup and hold bend in opposite directions along the two axes, so at a cell's centre the two errors cancel (+1.22 ps along the clock, -1.27 ps along the data, -0.01 ps at the centre), no line goes through it, and after three rounds a table is left out although its worst error is 1.3 ps against a 2 ps bound.
+     - high
+     - Each round checks the midpoints along every grid line, axis by axis, and the centres for the cross term; ties within 0.25 ps are searched; half the bound only triggers insertion, and only a searched miss of the whole bound leaves a table out.
+     - ``tests/test_refine.py``: a saddle whose centres interpolate exactly fails along both axes; points just inside and just outside half the bound in both axes, at a centre and in the last interval; a tie that a search settles either way; a step that no row follows is left out with its error.
+   * - E2
+     - The refinement's entries were not in the CI budget: at 9 by 9 with searches of five probes, dfxtp_1's constraints would have put pinned CI past the specification's 60 minutes.
+     - high
+     - CI confirms each committed search value with two probes in one round and searches only where a verdict differs. Each probe's run ends where its verdict is known and its step follows Q's edge.
+     - ``effort.sequential.confirm`` with ``tests/test_refine.py`` (a value confirmed, a value whose short probe passes and is searched again). The pinned clean-clone CI run and its stages are in ``doc/results/benchmark.rst``.
+   * - E3
+     - A committed pulse entry is the largest of four searches, so a confirmation that started from it for the other three widened to 64 ps and passed the probe limit, failing CI on a clean tree.
+     - high
+     - The figures file commits every search's own value, each confirmed on its own, and one point per table is searched from the whole span in CI.
+     - ``tests/test_refine.py``: the confirmation of a maximum over two searches with unequal values in both orders.
+   * - E4
+     - Every pool's run folders were build/run/worker-N from N = 0, so two processes in one build folder shared them, and a worker count from ``os.cpu_count()`` gave 8 workers on 2 pinned cores.
+     - high
+     - A run root per process (build/run/PID/worker-N), cache entries written under names of the process before the rename, and the worker count from the cores the process may use, shared among the test processes that run side by side.
+     - ``tests/test_workers.py``: two processes in one build folder keep their run folders and cache entries apart; the worker count and the default ``--jobs`` follow a restricted affinity. Two partial builds of inv_1 started together in one build folder, named in the closing note of this change.
