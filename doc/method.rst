@@ -111,6 +111,8 @@ Every constraint and pulse-width entry is the passing end of a search whose last
 
 The first entry of each table is searched from the whole span. Every later entry of the first grid starts from ±20 ps around the value that the entries before it give: the plane through the three entries behind it, or a straight line through the two before it along its row or column (one gives its own value). An entry that a refinement inserts starts from ±20 ps around the table's interpolation there. Every search's own value is kept in the figures file with its probes, not only the largest that a table entry takes.
 
+Once, on the full build of f9f134d, ``effort bisection`` ran a bisection from the whole span to the same 0.25 ps on every entry of dfxtp_1 (630 searches) and on edfxtp_1's DE falling setup (keep Q, 198 searches). On dfxtp_1 the largest difference from the committed value was -0.228 ps (D hold_rising fall_constraint), and the searches took a median of 6 probes over all entries and over the capture entries, against 16 for the bisection. On the keep table the largest difference was -0.237 ps, and both took a median of 10 and 16 probes. Its output is ``build/reports/bisection_CELL.txt``, which is not committed.
+
 Each probe's largest time step is a twentieth of Q's 20% to 80% edge in the relaxed run (data held from the start) at the same clock transition and the constraint load, and that relaxed run, which a capture is held to, runs at the same step. The run ends when its verdict is known: the clock-to-Q that the criterion allows (twice the relaxed one for a pulse) and 0.2 ns after the probe's last edge. A capture later than that is violated, as one with no edge is. The earlier of the clock and data edges starts 0.1 ns after the operating point. With the data 0.07 to 0.5 ns before a 10 ps clock, moving both edges from 2.1 ns to 0.1 ns after the operating point changed dfxtp_1's clock-to-Q by less than 0.001 fs, and a 3 ps step against a 0.125 ps one by 0.06 ps (runs of the probe on the extraction of bdf64bd, not kept). A pulse probe's verdict reads only where Q ends, so its run is not made finer for Q's edge.
 
 The CI sample does not search dfxtp_1's tables afresh. Each committed search value is confirmed by two probes side by side, at the value, which must pass, and 0.25 ps short of it, which must be violated: these are the last bracket of a search that writes the value, so the confirmation reproduces the entry to the search's resolution. A value whose verdicts differ is searched again from the whole span. One point of every table, the second along each axis, which the full build searched from the entries before it, is also searched from the whole span in CI and must agree with the committed value within 0.5 ps, so a result does not depend on where its search started (design review D2, E2, E3).

@@ -43,7 +43,8 @@ def cold_build(folder, jobs, cores=None):
 
 
 # the first line of each stage of make check in its log, in order
-STAGES = (("sample build", r"build --sample"), ("unit tests", r"pytest .*--ignore=tests/flow"),
+STAGES = (("sample build", r"build --sample"), ("flip-flop constraints", r"^flip-flop constraints$"),
+          ("unit tests", r"pytest .*--ignore=tests/flow"),
           ("flow tests", r"pytest .* tests/flow$"), ("signoff", r"^signoff run"), ("the rest", r"effort .*standin$"))
 
 
@@ -80,7 +81,7 @@ def ci_run(folder, cores=None):
         for line in process.stdout:
             lines.append((time.perf_counter() - started, line.rstrip("\n")))
     wall = time.perf_counter() - started
-    (folder / "ci.log").write_text("".join(f"{at:9.1f} {line}\n" for at, line in lines))
+    (folder / "ci.log").write_text("".join(f"{at:9.1f} {line}\n" for at, line in lines) + f"{wall:9.1f} \n")
     if process.returncode != 0:
         raise BenchmarkError(f"CI run in {clone} failed (status {process.returncode}); see {folder / 'ci.log'}")
     log = "\n".join(line for _, line in lines)
@@ -103,6 +104,21 @@ def stage_times(lines, wall):
         index = found + 1
     ends = [at for _, at in starts[1:]] + [wall]
     return {name: end - at for (name, at), end in zip(starts, ends)} | {"set-up": starts[0][1]}
+
+
+def read_log(path):
+    """A CI log that ci_run saved, each line after its time in seconds, as (time, line), and the run's wall time
+    on its last line."""
+    lines = []
+    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
+        at, _, line = text.strip("\n").lstrip().partition(" ")
+        try:
+            lines.append((float(at), line))
+        except ValueError:
+            raise BenchmarkError(f"{path}:{number}: no time before the line: {text!r}") from None
+    if not lines:
+        raise BenchmarkError(f"{path} is empty")
+    return lines[:-1], lines[-1][0]
 
 
 def confirmation(figures):
@@ -347,6 +363,10 @@ def main(argv=None):
         (root / f"{step}.json").write_text(json.dumps(result))
     parts = {step: json.loads((root / f"{step}.json").read_text()) for step in STEPS
              if (root / f"{step}.json").exists()}
+    # the stages come again from each saved CI log, so that the table takes the stages named here now
+    for step in ("ci-all", "ci-two"):
+        if step in parts and (root / step / "ci.log").exists():
+            parts[step]["stages"] = stage_times(*read_log(root / step / "ci.log"))
     if not parts:
         raise BenchmarkError(f"no benchmark results in {root}: run a step first ({', '.join(STEPS)})")
     write([parts[step] for step in ("all", "two") if step in parts], parts.get("points"),

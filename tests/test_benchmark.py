@@ -6,8 +6,8 @@ POINTS = {"load": 7.0, "in_session": 0.1, "standalone": 8.0, "repeats": 5, "anal
           "parts": {"alterparam": 0.004, "reset": 0.03, "transient": 0.05, "measures": 0.006}}
 
 
-STAGES = {"set-up": 60.0, "sample build": 900.0, "unit tests": 100.0, "flow tests": 500.0, "signoff": 200.0,
-          "the rest": 100.0}
+STAGES = {"set-up": 60.0, "sample build": 600.0, "flip-flop constraints": 300.0, "unit tests": 100.0,
+          "flow tests": 500.0, "signoff": 200.0, "the rest": 100.0}
 CONFIRMED = {"sky130_fd_sc_hd__dfxtp_1": {"searches": 630, "probes": 1260, "searched_again": 1, "start_checks": 12,
                                           "start_probes": 170, "largest_start_difference": 0.1e-12}}
 
@@ -30,7 +30,7 @@ def test_table_gives_ratio_to_the_simulator_bound_limit(tmp_path):
     text = output.read_text()
     assert "1.67" in text and "1.25" in text
     assert "80 times as long" in text
-    assert "0,1         0123abc   2400      40.0      60            900           100" in text
+    assert "0,1         0123abc   2400      40.0      60            600           300           100" in text
     assert "reset                             0.0300" in text
     assert "f52529d   8     2851" in text and "dfxtp_1    D setup_rising        14 by 10  280       6" in text
     assert "confirmed 630 committed constraint searches of dfxtp_1 with 1260 probes, searched 1 again" in text
@@ -50,21 +50,32 @@ def log_lines(*texts):
 
 def test_stage_times_from_the_first_line_of_each_stage():
     lines = log_lines("pip install", ".venv/bin/effort --jobs 2 build --sample", "  pin capacitance",
-                      ".venv/bin/python -m pytest -q -n 2 tests --ignore=tests/flow", "...",
+                      "flip-flop constraints", ".venv/bin/python -m pytest -q -n 2 tests --ignore=tests/flow", "...",
                       ".venv/bin/python -m pytest -q -n 2 tests/flow", "signoff run signoff/effort.toml", "SIGNOFF OPEN",
                       ".venv/bin/effort --jobs 2 standin", "Open items")
-    found = benchmark.stage_times(lines, 100.0)
-    assert found == {"set-up": 10.0, "sample build": 20.0, "unit tests": 20.0, "flow tests": 10.0, "signoff": 20.0,
-                     "the rest": 20.0}
+    found = benchmark.stage_times(lines, 110.0)
+    assert found == {"set-up": 10.0, "sample build": 20.0, "flip-flop constraints": 10.0, "unit tests": 20.0,
+                     "flow tests": 10.0, "signoff": 20.0, "the rest": 20.0}
+
+
+def test_saved_log_gives_the_same_lines_back(tmp_path):
+    path = tmp_path / "ci.log"
+    path.write_text("      0.0 make check\n     12.5 flip-flop constraints\n     20.0 \n")
+    assert benchmark.read_log(path) == ([(0.0, "make check"), (12.5, "flip-flop constraints")], 20.0)
+    path.write_text("make check\n")
+    with pytest.raises(benchmark.BenchmarkError, match="no time before the line"):
+        benchmark.read_log(path)
 
 
 def test_stage_missing_from_the_log_or_before_the_stage_before_fails():
     with pytest.raises(benchmark.BenchmarkError, match="stage 'signoff'"):
-        benchmark.stage_times(log_lines("effort build --sample", "pytest -q tests --ignore=tests/flow",
-                                        "pytest -q tests/flow", "effort --jobs 2 standin"), 50.0)
-    with pytest.raises(benchmark.BenchmarkError, match="stage 'unit tests'"):
-        benchmark.stage_times(log_lines("pytest -q tests --ignore=tests/flow", "effort build --sample",
-                                        "pytest -q tests/flow", "signoff run x", "effort standin"), 60.0)
+        benchmark.stage_times(log_lines("effort build --sample", "flip-flop constraints",
+                                        "pytest -q tests --ignore=tests/flow", "pytest -q tests/flow",
+                                        "effort --jobs 2 standin"), 50.0)
+    with pytest.raises(benchmark.BenchmarkError, match="stage 'flip-flop constraints'"):
+        benchmark.stage_times(log_lines("flip-flop constraints", "effort build --sample",
+                                        "pytest -q tests --ignore=tests/flow", "pytest -q tests/flow", "signoff run x",
+                                        "effort standin"), 60.0)
 
 
 def test_ci_figures_without_a_confirmation_fail():

@@ -279,8 +279,6 @@ def test_committed_searches_that_leave_a_point_empty_fail():
 def test_search_from_the_span_that_lands_elsewhere_fails():
     # the committed value is confirmed by its own two probes, but a search of that entry from the whole span finds
     # another crossing: the probe's verdict is not monotonic there
-    point = (100 * PS, 100 * PS)
-
     def folded(subject, at):
         return plane(at)
     flop = MadeUpFlop("sky130_fd_sc_hd__dfxtp_1", folded)

@@ -2,7 +2,7 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
-from effort import bench, fit, liberty, logic
+from effort import fit, liberty, logic
 from effort.bench import Point
 from effort.characterise import Characteriser, UNIT_INVERTER
 from effort.kit import Kit
