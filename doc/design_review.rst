@@ -155,6 +155,11 @@ These cases come from a review of the search on a figure instead of a verdict, w
      - high
      - Halve until both ends have a figure, and keep and pulse probes to the end; false position only on capture figures; every search to 0.25 ps whatever its start; 16 probes, then the build fails with the entry named.
      - ``effort.search`` with ``tests/test_search.py`` (an end with no edge, a step-shaped keep figure, a figure that never crosses, a search that needs 17 probes, two starts within 0.25 ps). In CI the sample searches the second point of every dfxtp_1 table from the whole span and fails unless it agrees with the committed value within 0.5 ps, and ``tests/flow/test_enable_flop_constraints.py`` does the same for edfxtp_1's keep-Q setup within 0.25 ps.
+   * - D4
+     - In sdfbbp_1 the inverter that drives Q is a buffer outside any loop, and with the clock high the slave's feedback is off and nothing ties the master's loop to it, so the operating point of a preset or clear arc state with CLK high can settle the master either way. If it settles high, Q rises at time zero and the run sees no edge.
+     - high
+     - Every flop bench sets both loops by ``.ic``, and a clock state whose Q or Q_N has not left its level on the edge is an error.
+     - ``effort.sequential.storage_nodes`` finds, behind a buffer that closes no loop, the slave's node at Q's level, its loop partner, the master's output and its loop partner (``tests/test_sequential.py``: the kit's sdfbbp_1 gives both loops, and a copy without the slave's or the master's feedback fails by name; dfxtp_1 and edfxtp_1 keep their nodes). ``Characteriser.check_held`` reads Q and Q_N in every clock-to-Q run and fails a run where either has not moved from the state's level to the loaded one. The flow test of one CLK-high preset state waits for the preset and clear arcs and stands on ``signoff/pending``.
 
 Found by a check between grid points after the flops landed
 -----------------------------------------------------------

@@ -90,19 +90,22 @@ Flip-flops
 
 cells.toml gives a flip-flop in Liberty's own terms: ``ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }`` and Q's function ``IQ``; the enable flop edfxtp_1 has ``next_state = "(D&DE) | (IQ&!DE)"``. The written cell carries the ``ff`` group, ``clock : "true"`` on CLK, a ``rising_edge`` group from CLK to Q, ``setup_rising`` and ``hold_rising`` on each data input that next_state reads (D, and DE on edfxtp_1) and ``min_pulse_width`` on CLK.
 
-A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
+The scan flop sdfbbp_1 has ``next_state = "(D&!SCE) | (SCD&SCE)"``, ``clear = "!RESET_B"``, ``preset = "!SET_B"``, ``clear_preset_var1 = "H"`` and ``clear_preset_var2 = "L"``, and Q and Q_N take IQ and IQ_N. ``effort.logic`` reads clear and preset as inputs that neither clock nor load the state, with one level of them (SET_B and RESET_B high) at which neither holds: every clock, constraint and pulse state holds them there and names them in its side, and a leakage state where they hold takes the state that they force (both low: IQ high and IQ_N low). SET_B's and RESET_B's capacitance and own energy are taken with the clock low and Q already at the level that the pin forces, so that Q holds through the edge. Their preset and clear arcs, recovery, removal, the checks between them and their pulse widths are not built yet and stand on ``signoff/pending``.
 
-* Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with the data inputs held from the start, in each state that moves Q (on edfxtp_1 DE high, with D at either level; with DE low the clock loads IQ back). The tables do not take the history of a recent data edge: with D moved 2 ns before the clock instead, edfxtp_1's clock-to-Q is 0.19 to 0.25% slower for a rising Q and 1.26 to 1.68% slower for a falling Q (runs of the setup probe at 2 ns on the extraction of b15574f, at 10 and 122.5 ps clock transitions and 0.5 and 6.76 fF). The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
+A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. In sdfbbp_1 the inverter that drives Q (from ``a_2596_47#``) is a buffer outside any loop, and both latches close through the set and reset gates (design review D4). Where the complement of Q drives nothing that comes back to it, ``storage_nodes`` takes the node behind that buffer as the slave's node at Q's level and finds each loop by the two nodes that drive each other (through one device, or a stack of two to a supply): the slave ``a_1887_21#`` and ``a_1714_47#``, and the master's output, which the clocked inverters carry onto ``a_1714_47#``, ``a_1107_21#`` with ``a_931_47#``, in both netlists. All four are set by ``.ic``, the master at the level that it holds (the state with the clock high, next_state with it low, and the forced level where set or reset holds). Every clock-to-Q run measures Q and Q_N, and a run where either has not moved from the level of the state set before the edge to the level that the edge loads is an error, as is a netlist where either loop cannot be found. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
+
+* Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with the data inputs held from the start, in each state that moves Q (on edfxtp_1 DE high, with D at either level; with DE low the clock loads IQ back). The tables do not take the history of a recent data edge: with D moved 2 ns before the clock instead, edfxtp_1's clock-to-Q is 0.19 to 0.25% slower for a rising Q and 1.26 to 1.68% slower for a falling Q (runs of the setup probe at 2 ns on the extraction of b15574f, at 10 and 122.5 ps clock transitions and 0.5 and 6.76 fF). The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. On sdfbbp_1 every level of D, SCD and SCE gives a state of Q and one of Q_N (eight each), so each output edge comes from four states: each state's group carries its own ``when`` and ``sdf_cond`` (``D&RESET_B&!SCD&!SCE&SET_B`` for D loading a 1 with SCE low), and a group without ``when`` holds the slowest state at every point, as for the combinational cells. A flop whose output edge comes from one state (dfxtp_1, edfxtp_1) writes only the group without ``when``. Q_N's fanout copies are CLK pins of copies held in Q's first clock state. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
 * Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe holds the pin at that level from the start and moves it away after the clock. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
 
-  * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its value with the data held from the start by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on both flops (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``), a rising DE before the clock and a falling DE after it.
+  * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its value with the data held from the start by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on every flop (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``; on sdfbbp_1 with SCE low, ``when : "RESET_B&!SCE&SET_B"``), a rising DE before the clock and a falling DE after it, SCD with SCE high on sdfbbp_1, and both edges of its select pin SCE, which stores either level (SCD opposite to D, Q opposite to the level that the met edge loads); where probes of other side levels share a table (D over both levels of SCD, SCE over both stored levels), the table holds the largest.
   * Keep: an edge that, met, never moves Q (a falling DE before the clock, a rising DE after it) is probed with D opposite to Q, where a miss would load D. Such a probe waits for no edge: ``effort.measure.keep_figures`` takes the largest excursion of Q from its held level over the whole run, and ``effort.sequential.keep_violated`` calls it violated past 10% of the supply (design review C5).
 
   Where probes of different side levels share a table (DE with D high and Q low, and with D low and Q high: a select pin storing either level), the table holds the larger. Q carries four times CLK's rise capacitance.
 * ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. The data moves from Q's level to the level that the pulse loads 2 ns before the pulse, as in use, where Q changes only after the data has: held against Q from the operating point, it leaves the stack nodes of edfxtp_1's clocked inverters charged as after a long idle time, and the pulse passes narrower (10 ps clock, 6.76 fF on Q: 288.0 ps against 290 to 293 ps; runs of the pulse probe on the extraction of the partial build of b15574f). The table has no load axis, and a light load needs the wider pulse (the same pulse: 302.4 ps fails at 0.5 fF, which signoff's arcs check found on that partial build, and 310 ps passes, in runs of the same probe), so every pulse is probed at the least load of the tables (0.5 fF) and at four times CLK's rise capacitance. A probe is violated unless Q takes the data and settles; the written width is the largest over both data levels and both loads.
 * Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
-* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
-* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps.
+* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
+* Clock-to-Q after a clock edge: every clock-to-Q entry starts from the DC operating point of its state. ``Characteriser.flop_history`` runs each clock state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and greatest grid transitions at the least load) once from DC and once after a clock pulse that loaded the opposite level: the operating point holds that opposite level in the slave and the level to load in the master, a pulse high for 2 ns moves Q to the state's level, the data moves 0.5 ns after the pulse falls, and the measured edge comes 2 ns after the data's. ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's, so both stay plain PWL sources of the bench. The results report gives the largest spread per flop, output and edge; it gates nothing. ``tests/flow/test_flop_history.py`` runs edfxtp_1's falling Q again in a deck of its own with one clock source of all the edges, and holds both delays within 0.25% and the spread within 0.4 points.
+* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps.
 
 Constraint search
 -----------------

@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import json
 import math
@@ -27,6 +28,12 @@ TRAINING_H = (1, 2, 3, 4, 6, 8)
 PLAYBACK_H = (1.5, 2.5, 5, 7)
 FANOUT_COPIES = (2, 4)
 HISTORY_H = (1, 8)
+# A flip-flop's history run: an earlier clock pulse, FLOP_HISTORY_HIGH high, loads the opposite level; the data moves
+# bench.HISTORY_GAP after it falls, and the measured clock edge comes FLOP_HISTORY_LEAD after the data's edge
+FLOP_HISTORY_HIGH = 2e-9
+FLOP_HISTORY_LEAD = 2e-9
+FLOP_HISTORY_PULSE = "CLK_PULSE"  # the history bench's source of the earlier pulse
+FLOP_HISTORY_CLOCK = "CLK_DUT"  # the node that the cell's clock port takes in that bench
 HISTORY_LIMIT_PCT = 5.0  # beyond this spread one NLDM table per state cannot hold both histories
 HISTORY_GAP_NS = bench.HISTORY_GAP * 1e9
 CENTRE_PCT = 2.5
@@ -111,6 +118,16 @@ class Characteriser:
                        tuple(self.kit.ports(cell)), tuple(spec.inputs), outputs, pin, copies, tuple(copy_side),
                        copy_output, held, pulled, state_nodes)
 
+    def flop_history_session(self, cell, kind="extracted"):
+        """The flip-flop bench whose clock pin takes the sum of an earlier pulse (CLK_PULSE) and the measured edge:
+        the cell's clock port is wired to clk_dut, which decks/flop_history.sp drives."""
+        spec = self.specs[cell]
+        clock = spec.ff["clocked_on"]
+        ports = tuple(FLOP_HISTORY_CLOCK if port == clock else port for port in self.kit.ports(cell))
+        return Session("flop_history", cell, kind, self.corner, self.netlist(cell, kind), str(self.kit.models), ports,
+                       tuple(spec.inputs) + (FLOP_HISTORY_PULSE,), tuple(spec.outputs),
+                       state_nodes=self.storage(cell, kind))
+
     def storage(self, cell, kind):
         """The flip-flop's two storage nodes behind its sequential output, read from the netlist."""
         spec = self.specs[cell]
@@ -182,13 +199,14 @@ class Characteriser:
             vdd = self.corner.vdd
             before = logic.previous_level(spec, state)
             start = {**state.levels, state.related_pin: int(not input_rising)}
-            values.update(bench.state_values(session, before * vdd,
+            # the storage nodes are set at the state's level, which Q_N shows inverted
+            values.update(bench.state_values(session, logic.state_level(spec, state.previous) * vdd,
                                              logic.master_level(spec, start, state.previous) * vdd))
             if session.template == "fanout":
                 # the copies hold the first clock state of their pin, so that their own Q moves on a rising clock
                 held = next(item for item in logic.clock_states(spec) if item.side == tuple(session.copy_side))
                 copies_start = {**held.levels, session.pin: before}
-                values.update(bench.state_values(session, logic.previous_level(spec, held) * vdd,
+                values.update(bench.state_values(session, logic.state_level(spec, held.previous) * vdd,
                                                  logic.master_level(spec, copies_start, held.previous) * vdd, True))
         else:
             final = final_output_level(spec, state.pin, state.levels, state.related_pin, input_rising)
@@ -226,7 +244,26 @@ class Characteriser:
         if not result["switched"]:
             raise CharacteriseError(f"{state.cell} {state.key}: output did not switch on the "
                                     f"{'rising' if input_rising else 'falling'} input edge")
+        if isinstance(state, logic.FlopState) and state.kind == "clock" and input_rising:
+            self.check_held(state, edge)
         return edge, result
+
+    def check_held(self, state, edge):
+        """Every sequential output of a clock state's run, Q and Q_N, must leave the level of the state before the
+        edge for the level that it loads: one that stood elsewhere at the edge shows a state that has not held
+        (design review D4)."""
+        spec = self.specs[state.cell]
+        for pin in spec.outputs:
+            if not spec.is_sequential(pin) or pin not in edge:
+                continue
+            before = logic.evaluate(spec.function(pin), {**state.levels, **spec.state_assignment(state.previous)})
+            after = logic.final_level(spec, dataclasses.replace(state, pin=pin))
+            figures = edge[pin]
+            if "off_rail" in figures or before == after:
+                continue
+            if not figures.get("switched") or figures.get("rising") != bool(after):
+                raise CharacteriseError(f"{state.cell} {state.key}: {pin} did not move from {before} to {after} on "
+                                        "the clock edge, so the state set before it did not hold")
 
     # STAGE: PIN CAPACITANCE
     def settled_capacitance(self, cells, kind="extracted"):
@@ -368,7 +405,8 @@ class Characteriser:
         output's own off-state capacitance for the edge, which OpenSTA adds to the net."""
         if state.pin not in self.specs[cell].three_state:
             return index
-        own = off_caps[(cell, state.pin)]["rise" if output_rises(state, group, input_rising) else "fall"]
+        own = off_caps[(cell, state.pin)]["rise" if output_rises(state, group, input_rising, self.specs[cell])
+                                           else "fall"]
         load = index - own
         if load <= 0:
             raise CharacteriseError(f"{cell} {state.key}: load index {index * 1e15:.4g} fF is not above the off-state "
@@ -438,7 +476,7 @@ class Characteriser:
                   ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
         tables["attempts"] = {}
         for (i, j, input_rising), figures in entries.items():
-            expected = "rise" if output_rises(state, group, input_rising) else "fall"
+            expected = "rise" if output_rises(state, group, input_rising, self.specs[cell]) else "fall"
             if group == "disable_energy":
                 # the output is turned off and keeps its level: only the supply charge is taken
                 edge = figures["edges"][0]
@@ -709,6 +747,77 @@ class Characteriser:
             entries.append(history_entry(state, input_rising, place, slew, load, settled, moved))
         return entries
 
+    def flop_history_point(self, session, state, slew, load, label):
+        """A clock state's edge FLOP_HISTORY_LEAD after its data moved, which follows a clock pulse that loaded the
+        opposite level: the operating point holds that opposite level in the slave and the level to load in the
+        master, the pulse moves Q to the state's level, and the data then moves to the state's levels."""
+        spec = self.specs[state.cell]
+        vdd = self.corner.vdd
+        clock = state.related_pin
+        ramp = slew / 0.6
+        moved = sequential.moved_pin(spec, state)
+        before = {**state.levels, moved: 1 - state.levels[moved]}
+        opposite = 1 - state.previous
+        loaded = logic.evaluate(spec.ff_expression("next_state"), {**{name: 0 for name in spec.inputs}, **before,
+                                                                     **spec.state_assignment(opposite)})
+        if loaded != state.previous:
+            raise CharacteriseError(f"{state.cell} {state.key}: the earlier pulse would not load the state's level")
+        pulse_start = bench.SETTLE_START
+        pulse_end = pulse_start + ramp + FLOP_HISTORY_HIGH
+        data_edge = pulse_end + ramp + bench.HISTORY_GAP
+        start = data_edge + ramp + FLOP_HISTORY_LEAD
+        window = self.window(ramp, load, SLOPE_GUESS)
+        stop = start + ramp + window
+        values = {}
+        for pin in session.inputs:
+            v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
+            if pin == FLOP_HISTORY_PULSE:
+                values.update({v0: 0.0, v1: vdd, v2: 0.0, t1: pulse_start, t2: pulse_end, tr: ramp})
+            elif pin == clock:
+                values.update({v0: 0.0, v1: vdd, v2: vdd, t1: start, t2: bench.NEVER, tr: ramp})
+            elif pin == moved:
+                values.update({v0: before[pin] * vdd, v1: state.levels[pin] * vdd, v2: state.levels[pin] * vdd,
+                               t1: data_edge, t2: bench.NEVER, tr: ramp})
+            else:
+                sequential.flat(values, pin, state.levels.get(pin, 0) * vdd)
+        for pin in session.outputs:
+            values[bench.load_param(pin)] = load if pin == state.pin else bench.IDLE_LOAD
+        values.update(bench.state_values(session, logic.state_level(spec, opposite) * vdd,
+                                         logic.master_level(spec, {**before, clock: 0}, opposite) * vdd))
+        edges = [{"start": start, "ramp": ramp, "end": stop, "rising": True}]
+        measure = {"related": clock, "outputs": [state.pin], "edges": edges, "window": window, "ramp": ramp,
+                   "label": label, "expect": {state.pin: logic.final_level(spec, state)}}
+        return Point(session, values, bench.tran_command(ramp, stop, SLOPE_GUESS * load), measure)
+
+    def flop_history(self, cells, capacitance, fo4_slew):
+        """Each clock state's clock-to-Q from its DC operating point (as its tables are taken) against the same edge
+        after a clock pulse that loaded the opposite level, at the places of the history study."""
+        points, owners = [], []
+        for cell in cells:
+            spec = self.specs[cell]
+            if not spec.ff:
+                continue
+            session, moved = self.session(cell, template="flop"), self.flop_history_session(cell)
+            for state in logic.clock_states(spec):
+                cin = self.effort_cin(cell, state, True, capacitance)
+                places = [(f"FO4 h={h}", fo4_slew, h * cin) for h in HISTORY_H]
+                places += [("least transition", SLEW_MIN, LOAD_MIN), ("greatest transition", self.max_transition,
+                                                                      LOAD_MIN)]
+                for place, slew, load in places:
+                    points.append(self.arc_point(session, state, slew, load, SLOPE_GUESS,
+                                                 f"flop history {state.key} {place} from DC", True))
+                    points.append(self.flop_history_point(moved, state, slew, load,
+                                                          f"flop history {state.key} {place} after a pulse"))
+                    owners.append((cell, state, place, slew, load))
+        results = self.pool.run(points, "flip-flop history")
+        entries = []
+        for index, (cell, state, place, slew, load) in enumerate(owners):
+            settled = self.edge_result(results[2 * index], state, True)[1]
+            after = results[2 * index + 1]["edges"][0]
+            self.check_held(state, after)
+            entries.append(history_entry(state, True, place, slew, load, settled, after[state.pin]))
+        return entries
+
     # RECORDS
     def cell_record(self, cell, capacitance, max_caps, grids, leakage, off_caps, flop=None):
         spec = self.specs[cell]
@@ -764,8 +873,10 @@ class Characteriser:
                                       ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
                                       if values[name][0][0] is not None}})
             if group_name == "clock":
-                # each clock state gives one edge of Q; the group that holds both is made below
-                by_sense.setdefault((state.pin, state.related_pin, sense, timing_type), []).append(timing.pop())
+                # each clock state gives one edge of Q; the group that holds both is made below, and a state with
+                # its own when (one of several that give its edge) keeps its group too
+                by_sense.setdefault((state.pin, state.related_pin, sense, timing_type), []).append(
+                    timing[-1] if state.when else timing.pop())
                 continue
             if group_name == "disable":
                 # the output is left undriven: its transition is the scalar zero of the Liberty writer
@@ -822,7 +933,8 @@ class Characteriser:
         if flop is None:
             raise CharacteriseError(f"{cell} is a flip-flop and its constraints were not characterised")
         return {"ff": {"state": list(spec.state_names), "clocked_on": spec.ff["clocked_on"],
-                       "next_state": spec.ff["next_state"]},
+                       "next_state": spec.ff["next_state"],
+                       **{key: spec.ff[key] for key in logic.FF_ASYNC if key in spec.ff}},
                 "constraints": flop["constraints"], "pin_power": flop["pin_power"]}
 
 
@@ -832,16 +944,18 @@ def off_capacitance(off_caps, cell, pin):
     return max(item["rise"], item["fall"])
 
 
-def output_rises(state, group, input_rising):
+def output_rises(state, group, input_rising, spec=None):
     """Whether a table's output edge rises: an arc follows its sense, an enabled output goes to its driven level,
-    and a disabled one leaves it towards the opposite rail."""
+    a disabled one leaves it towards the opposite rail, and a flip-flop's output goes to the level that the clock
+    loads (spec, the cell's logic, gives it: Q_N falls where Q rises)."""
     if group == "arc":
         return input_rising == (state.sense == "positive_unate")
     if group == "enable":
         return bool(state.output_level)
     if group == "clock":
-        # the output follows the state (Q), which moves away from its previous level
-        return not state.previous
+        if spec is None:
+            raise CharacteriseError(f"{state.cell} {state.key}: a clock state's output edge needs the cell's logic")
+        return bool(logic.final_level(spec, state))
     if group in ("disable", "disable_energy"):
         return not state.output_level
     raise CharacteriseError(f"unknown table group {group!r}")
@@ -1011,6 +1125,7 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=
         fits = runner.fits(runs, tau)
         fanout_checks = runner.fanout(cells, capacitance, fo4_slew, fits, tau)
         history_entries = runner.history(cells, capacitance, fo4_slew)
+        flop_history = runner.flop_history(cells, capacitance, fo4_slew)
 
         # PLAIN NETLISTS, SAME FO4 SLEW AND TAU
         plain_capacitance = runner.pin_capacitance(cells, fo4_slew, runner.settled_capacitance(cells, "plain"), "plain")
@@ -1049,7 +1164,7 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=
             "flops": {cell: {key: value for key, value in item.items() if key != "pin_power"}
                       for cell, item in flops.items()},
             "arcs": arc_entries(fits, runs, "extracted") + arc_entries(plain_fits, plain_runs, "plain"),
-            "fanout": fanout_checks, "history": history_entries,
+            "fanout": fanout_checks, "history": history_entries, "flop_history": flop_history,
             "slew_gaps": [gap for record in records for gap in record["slew_gaps"]], "per_slew": slew_entries(slew_fits, slew_runs),
             "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
             "stats": {"model_loads": runner.pool.loads, "transients": runner.pool.transients,

@@ -76,8 +76,14 @@ class Kit:
         return match.group(0) + "\n"
 
     def ports(self, cell):
-        first = self.plain_netlist(cell).splitlines()[0].split()
-        return first[2:]
+        """The subcircuit's ports, over its continuation lines (sdfbbp_1 puts Q_N on a line of its own)."""
+        lines = self.plain_netlist(cell).splitlines()
+        ports = lines[0].split()[2:]
+        for line in lines[1:]:
+            if not line.startswith("+"):
+                break
+            ports += line[1:].split()
+        return ports
 
     def area(self, cell):
         self.check_cell(cell)

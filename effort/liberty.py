@@ -16,6 +16,8 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width")
 EDGE_TYPES = ("rising_edge", "falling_edge")  # a clock edge to an output: no timing_sense
 FF_KEYS = ("state", "clocked_on", "next_state")
+FF_ASYNC = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")  # optional: set and reset
+FF_WRITTEN = ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset")  # in order
 # A disabled three-state output is not driven, so its transition is one scalar, zero as in the kit's libraries;
 # OpenSTA warns of a disable group without transitions
 SCALAR = "scalar"
@@ -395,8 +397,9 @@ def checked_ff(ff, pins, name):
     if ff is None:
         return {}
     where = f"{name} ff"
-    if not isinstance(ff, dict) or set(ff) != set(FF_KEYS):
-        raise ValueError(f"{where}: expected {', '.join(FF_KEYS)}, found {ff!r}")
+    if not isinstance(ff, dict) or not set(FF_KEYS) <= set(ff) or set(ff) - set(FF_KEYS) - set(FF_ASYNC):
+        raise ValueError(f"{where}: expected {', '.join(FF_KEYS)}, and {', '.join(FF_ASYNC)} where it has them, "
+                         f"found {ff!r}")
     state = ff["state"]
     if not isinstance(state, (list, tuple)) or len(state) != 2 or len(set(state)) != 2 \
             or not all(isinstance(item, str) and IDENTIFIER.fullmatch(item) for item in state):
@@ -408,7 +411,18 @@ def checked_ff(ff, pins, name):
         if not isinstance(ff[key], str) or not ff[key].strip():
             raise ValueError(f"{where}: {key} must be a non-empty string")
         names_in(ff[key], names, f"{where} {key}")
-    return {"state": list(state), "clocked_on": ff["clocked_on"], "next_state": ff["next_state"]}
+    for key in ("clear", "preset"):
+        if key in ff:
+            if not isinstance(ff[key], str) or not ff[key].strip():
+                raise ValueError(f"{where}: {key} must be a non-empty string")
+            names_in(ff[key], pin_names, f"{where} {key}")
+    both = "clear" in ff and "preset" in ff
+    for key in ("clear_preset_var1", "clear_preset_var2"):
+        if (key in ff) != both:
+            raise ValueError(f"{where}: {key} goes with both clear and preset, and only with both")
+        if key in ff and ff[key] not in ("H", "L"):
+            raise ValueError(f"{where}: {key} must be H or L, found {ff[key]!r}")
+    return {"state": list(state), **{key: ff[key] for key in FF_WRITTEN if key in ff}}
 
 
 # WRITING
@@ -481,8 +495,9 @@ def write_cell(out, cell, scale):
         out.close()
     if "ff" in cell:
         out.open("ff", ",".join(f'"{name}"' for name in cell["ff"]["state"]))
-        out.string("clocked_on", cell["ff"]["clocked_on"])
-        out.string("next_state", cell["ff"]["next_state"])
+        for key in FF_WRITTEN:
+            if key in cell["ff"]:
+                out.string(key, cell["ff"][key])
         out.close()
 
     for pin, entry in cell["pins"].items():
@@ -661,7 +676,7 @@ LIBRARY_CONTENT = (
     {"operating_conditions", "lu_table_template", "power_lut_template", "cell"},
 )
 CELL_CONTENT = ({"area", "cell_leakage_power"}, {"leakage_power", "pg_pin", "pin", "ff"})
-FF_CONTENT = ({"clocked_on", "next_state"}, set())
+FF_CONTENT = ({"clocked_on", "next_state", *FF_ASYNC}, set())
 RAIL_CONTENT = ({"pg_type", "voltage_name"}, set())
 LEAKAGE_CONTENT = ({"when", "value"}, set())
 PIN_CONTENT = (
@@ -882,8 +897,8 @@ def read_cell(group, scale, where):
     if ff:
         known(ff[0], FF_CONTENT, f"{at} ff")
         result["ff"] = {"state": [plain(item) for item in ff[0].args],
-                        "clocked_on": string(ff[0], "clocked_on", f"{at} ff"),
-                        "next_state": string(ff[0], "next_state", f"{at} ff")}
+                        **{key: string(ff[0], key, f"{at} ff") for key in FF_WRITTEN
+                           if key in ("clocked_on", "next_state") or ff[0].get_attributes(key)}}
     if constraints:
         result["constraints"] = constraints
     if pin_power:

@@ -1,7 +1,7 @@
 import itertools
 import re
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 CELLS_FILE = Path(__file__).with_name("cells.toml")
@@ -10,6 +10,8 @@ SENSES = ("positive_unate", "negative_unate")
 EDGES = ("rise", "fall")
 CELL_KEYS = ("inputs", "outputs", "three_state", "ff")
 FF_KEYS = ("state", "clocked_on", "next_state")  # a flip-flop group in Liberty's own names
+FF_ASYNC = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")  # its set and reset, where it has them
+CLEAR_PRESET_LEVELS = {"H": 1, "L": 0}  # the state variables' levels with clear and preset both asserted
 BUILD_TABLE = "build"  # not a cell: the cells of the full build and of each corner's CI sample
 BUILD_KEYS = ("library", "sample")
 
@@ -233,11 +235,42 @@ class Cell:
         return parse(self.outputs[pin], self.inputs + self.state_names, self.place(pin))
 
     def ff_expression(self, key):
-        """clocked_on over the inputs, or next_state over the inputs and the state (an enable flop keeps IQ)."""
-        if key not in ("clocked_on", "next_state") or not self.ff:
+        """clocked_on, clear or preset over the inputs, or next_state over the inputs and the state (an enable flop
+        keeps IQ)."""
+        if key not in ("clocked_on", "next_state", "clear", "preset") or key not in self.ff:
             _fail(self.place(), f"no flip-flop {key}")
         names = self.inputs + (self.state_names if key == "next_state" else ())
         return parse(self.ff[key], names, self.place(key))
+
+    @property
+    def async_pins(self):
+        """The inputs that clear or preset read: a flip-flop's set and reset."""
+        found = set()
+        for key in ("clear", "preset"):
+            if key in self.ff:
+                found.update(name for name in self.inputs if depends_on(self.ff_expression(key), self.inputs, name))
+        return tuple(name for name in self.inputs if name in found)
+
+    @property
+    def inactive(self):
+        """The levels of the set and reset inputs at which neither clear nor preset holds."""
+        pins = self.async_pins
+        found = [assignment for assignment in _assignments(pins) if self.forced_state(assignment) is None]
+        if len(found) != 1:
+            _fail(self.place(), f"clear and preset are both off at {len(found)} levels of {', '.join(pins)}, not one")
+        return found[0]
+
+    def forced_state(self, levels):
+        """The state variables that clear and preset force at these input levels, or None where neither holds:
+        clear gives the first low, preset high, and both clear_preset_var1 and var2."""
+        held = {key: key in self.ff and evaluate(self.ff_expression(key), levels) for key in ("clear", "preset")}
+        if held["clear"] and held["preset"]:
+            first, second = self.state_names
+            return {first: CLEAR_PRESET_LEVELS[self.ff["clear_preset_var1"]],
+                    second: CLEAR_PRESET_LEVELS[self.ff["clear_preset_var2"]]}
+        if held["clear"] or held["preset"]:
+            return self.state_assignment(int(held["preset"]))
+        return None
 
     def is_sequential(self, pin):
         """Whether an output follows the flip-flop's state rather than the inputs alone."""
@@ -272,7 +305,9 @@ class Cell:
             self._check_ff(seen)
 
         used = set()
-        for key in ("clocked_on", "next_state") if self.ff else ():
+        for key in ("clocked_on", "next_state", "clear", "preset") if self.ff else ():
+            if key not in self.ff:
+                continue
             names = self.inputs + (self.state_names if key == "next_state" else ())
             used.update(name for name in self.inputs if depends_on(self.ff_expression(key), names, name))
         for pin in self.outputs:
@@ -296,7 +331,7 @@ class Cell:
 
 def _check_ff_group(cell, pins):
     """The ff group: two state variables that no pin is named, a clock and a next state over the inputs."""
-    unknown = set(cell.ff) - set(FF_KEYS)
+    unknown = set(cell.ff) - set(FF_KEYS) - set(FF_ASYNC)
     if unknown:
         _fail(cell.place(), f"ff has unknown keys {sorted(unknown)}")
     missing = [key for key in FF_KEYS if key not in cell.ff]
@@ -315,6 +350,31 @@ def _check_ff_group(cell, pins):
         cell.ff_expression(key)
     if not any(cell.is_sequential(pin) for pin in cell.outputs):
         _fail(cell.place(), "no output follows the ff state")
+    _check_async(cell)
+
+
+def _check_async(cell):
+    """clear and preset over inputs that neither clock nor load the state, with clear_preset_var1 and var2 (H or L)
+    where both are given, and one level of those inputs at which neither holds."""
+    for key in ("clear", "preset"):
+        if key in cell.ff and not isinstance(cell.ff[key], str):
+            _fail(cell.place(), f"ff {key} {cell.ff[key]!r} is not a string")
+    both = "clear" in cell.ff and "preset" in cell.ff
+    for key in ("clear_preset_var1", "clear_preset_var2"):
+        if both and key not in cell.ff:
+            _fail(cell.place(), f"ff has clear and preset but no {key}")
+        if not both and key in cell.ff:
+            _fail(cell.place(), f"ff has {key} without both clear and preset")
+        if key in cell.ff and cell.ff[key] not in CLEAR_PRESET_LEVELS:
+            _fail(cell.place(), f"ff {key} {cell.ff[key]!r} is not one of {', '.join(CLEAR_PRESET_LEVELS)}")
+    if "clear" not in cell.ff and "preset" not in cell.ff:
+        return
+    names = cell.inputs + cell.state_names
+    for name in cell.async_pins:
+        if name == cell.ff["clocked_on"] or depends_on(cell.ff_expression("clocked_on"), cell.inputs, name) \
+                or depends_on(cell.ff_expression("next_state"), names, name):
+            _fail(cell.place(name), "a set or reset input also clocks or loads the state")
+    cell.inactive
 
 
 def _cell_at_line(text, line):
@@ -547,8 +607,9 @@ class FlopState:
     side: tuple
     previous: int  # level of the state variable before the edge
     kind: str
-    when = None
-    sdf_cond = None
+    # a clock state has its own when where more than one state gives its output edge (sdfbbp_1's data paths)
+    when: str | None = None
+    sdf_cond: str | None = None
 
     @property
     def key(self):
@@ -567,7 +628,8 @@ def clock_states(cell):
     clock = cell.ff["clocked_on"]
     if clock not in cell.inputs:
         _fail(cell.place(), f"clocked_on '{clock}' is not one input, the only clock that is characterised")
-    others = [name for name in cell.inputs if name != clock]
+    others = [name for name in synchronous_inputs(cell) if name != clock]
+    inactive = cell.inactive if cell.async_pins else {}
     next_state = cell.ff_expression("next_state")
     states = []
     for pin in cell.outputs:
@@ -578,41 +640,61 @@ def clock_states(cell):
                 levels = {**assignment, clock: 1, **cell.state_assignment(previous)}
                 if evaluate(next_state, levels) == previous:
                     continue
-                # the side lists only the pins that next_state reads
-                side = tuple((name, level) for name, level in assignment.items()
-                             if depends_on(next_state, cell.inputs + cell.state_names, name))
+                # the side lists the pins that next_state reads, and set and reset held off
+                held = {**assignment, **inactive}
+                side = tuple((name, held[name]) for name in cell.inputs if name in held
+                             and (name in inactive or depends_on(next_state, cell.inputs + cell.state_names, name)))
                 state = FlopState(cell.name, clock, pin, side, previous, "clock")
                 if state not in states:
                     states.append(state)
-    return states
+    # an output edge that more than one state gives takes a group per state, with its when
+    edges = {}
+    for state in states:
+        edges.setdefault((state.pin, state.previous), []).append(state)
+    return [replace(state, when=when_text(state.side), sdf_cond=sdf_cond_text(state.side))
+            if len(edges[(state.pin, state.previous)]) > 1 else state for state in states]
+
+
+def synchronous_inputs(cell):
+    """The inputs besides set and reset."""
+    return tuple(name for name in cell.inputs if name not in cell.async_pins)
 
 
 def data_states(cell):
     """One state per data input of a flip-flop, with the clock low so that the master follows it and Q holds.
 
     The other data inputs take the first levels, with the state low, under which next_state follows the pin, so that
-    its edge moves the master (an enable flop's D with DE high, its DE with D high)."""
+    its edge moves the master (an enable flop's D with DE high, its DE with D high). A set or reset input moves with
+    the state at the level that it forces, the other held off, so that Q holds through its edge."""
     if not cell.ff:
         return []
     clock = cell.ff["clocked_on"]
     pin = next(name for name in cell.outputs if cell.is_sequential(name))
     next_state = cell.ff_expression("next_state")
     names = cell.inputs + cell.state_names
+    inactive = cell.inactive if cell.async_pins else {}
     states = []
     for name in cell.inputs:
         if name == clock:
             continue
         others = [other for other in cell.inputs if other not in (clock, name)
                   and depends_on(next_state, names, other)]
-        base = {clock: 1, **cell.state_assignment(0)}
-        side = next((assignment for assignment in _assignments(others)
-                     if evaluate(next_state, {**base, **assignment, name: 0})
-                     != evaluate(next_state, {**base, **assignment, name: 1})), None)
-        if side is None:
-            _fail(cell.place(name), "next_state never follows it with the state low")
-        levels = {clock: 0, **side}
+        if name in inactive:
+            asserted = {**inactive, name: 1 - inactive[name]}
+            previous = cell.forced_state(asserted)[cell.state_names[0]]
+            levels = {clock: 0, **{other: 0 for other in others},
+                      **{other: level for other, level in inactive.items() if other != name}}
+        else:
+            base = {clock: 1, **cell.state_assignment(0)}
+            side = next((assignment for assignment in _assignments(others)
+                         if evaluate(next_state, {**base, **assignment, name: 0})
+                         != evaluate(next_state, {**base, **assignment, name: 1})), None)
+            if side is None:
+                _fail(cell.place(name), "next_state never follows it with the state low")
+            previous = 0
+            levels = {clock: 0, **side, **inactive}
         states.append(FlopState(cell.name, name, pin, tuple((other, levels[other]) for other in cell.inputs
-                                                            if other in levels), 0, "data"))
+                                                            if other in levels), previous, "data"))
     return states
 
 
@@ -664,13 +746,17 @@ def constraint_states(cell):
     next_state = cell.ff_expression("next_state")
     output = next(name for name in cell.outputs if cell.is_sequential(name))
     data = [name for name in cell.inputs if name != clock and depends_on(next_state, names, name)]
+    inactive = cell.inactive if cell.async_pins else {}
     states = []
     for pin in data:
         others = [name for name in data if name != pin]
         for kind in ("setup", "hold"):
             for rising in (True, False):
                 captures, keeps = [], []
-                for assignment in _assignments(others):
+                for held in _assignments(others):
+                    # set and reset are held off, and listed with the side
+                    assignment = {name: {**held, **inactive}[name] for name in cell.inputs
+                                  if name in held or name in inactive}
                     for previous in (0, 1):
                         levels = {name: 0 for name in cell.inputs}
                         levels.update({**assignment, clock: 1, **cell.state_assignment(previous)})
@@ -713,8 +799,18 @@ def master_level(cell, levels, previous):
     inputs = {name: levels.get(name, 0) for name in cell.inputs}
     loaded = previous if inputs[clock] else evaluate(cell.ff_expression("next_state"),
                                                      {**inputs, **cell.state_assignment(previous)})
+    forced = cell.forced_state(inputs)
+    if forced is not None:
+        # set or reset forces the master too
+        loaded = forced[cell.state_names[0]]
     output = next(pin for pin in cell.outputs if cell.is_sequential(pin))
     return evaluate(cell.function(output), {**inputs, **cell.state_assignment(loaded)})
+
+
+def state_level(cell, previous):
+    """Level of the first sequential output (Q, whose storage nodes the benches set) with the state at previous."""
+    output = next(pin for pin in cell.outputs if cell.is_sequential(pin))
+    return evaluate(cell.function(output), {**{name: 0 for name in cell.inputs}, **cell.state_assignment(previous)})
 
 
 def previous_level(cell, state):
@@ -750,7 +846,9 @@ def input_states(cell):
     functions = {pin: cell.function(pin) for pin in cell.outputs}
     held = [{}] if not cell.ff else [cell.state_assignment(level) for level in (0, 1)]
     for assignment in _assignments(cell.inputs):
-        for state in held:
+        forced = cell.forced_state(assignment) if cell.ff else None
+        # set or reset leaves one state
+        for state in held if forced is None else [forced]:
             levels = {**assignment, **state}
             outputs = {}
             for pin, function in functions.items():

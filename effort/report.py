@@ -128,19 +128,81 @@ def clock_to_q_split(effort, cell):
     return split
 
 
+def output_of(state):
+    """The output pin of a state key such as CLK>Q_N:D=0."""
+    return state.split(">", 1)[1].split(":", 1)[0]
+
+
 def by_edge(split, cell):
-    """The split of each Q edge; two states with the same edge are an error, since neither would be the edge's."""
+    """The slowest state of each output and edge, as (pin, edge): state name and split. A flop whose states give
+    one output edge each (dfxtp_1) has one state per key; a scan flop has one per data level and select level."""
     found = {}
     for state, item in split.items():
-        if item["edge"] in found:
-            raise ReportError(f"{cell}: two clock states give Q's {item['edge']} edge")
-        found[item["edge"]] = item
+        key = (output_of(state), item["edge"])
+        if key not in found or item["whole"] > found[key][1]["whole"]:
+            found[key] = (state, item)
+    if not found:
+        raise ReportError(f"{cell}: no clock-to-Q state")
     return found
 
 
-def flop_section(effort, cell, flop, reference=None):
-    """Clock-to-Q split into effort, plain parasitic and wiring parts at h = 4, its difference per Q edge from the
-    reference flip-flop's (given as its cell name, where this is another), and the constraints at the middle of
+def difference_section(effort, cells, reference):
+    """Each flop's slowest clock-to-Q state per output edge against the reference flop's Q edge of the same
+    direction, at h = SPLIT_H, split into its parts."""
+    theirs = by_edge(clock_to_q_split(effort, reference), reference)
+    rows = []
+    for cell in cells:
+        if cell == reference:
+            continue
+        for (pin, edge), (state, item) in by_edge(clock_to_q_split(effort, cell), cell).items():
+            if ("Q", edge) not in theirs:
+                raise ReportError(f"{reference} has no clock-to-Q for Q's {edge} edge")
+            other = theirs[("Q", edge)][1]
+            rows.append([short(cell), pin, edge, state.split(":", 1)[1]]
+                        + [f"{(item[part] - other[part]) * 1e12:+.2f}" for part in ("whole", "effort", "parasitic",
+                                                                                   "wiring")]
+                        + [f"{100 * (item['whole'] / other['whole'] - 1):+.1f}"])
+    if not rows:
+        return []
+    heading = f"Flip-flops against {short(reference)}"
+    return [heading, "-" * len(heading), "",
+            f"Clock-to-Q at h = {SPLIT_H} of each flop's slowest state for each output edge, less {short(reference)}'s "
+            "Q edge of the same direction, in ps, each h taken against the cell's own C(CLK, rise), and the whole as "
+            "a share of the reference's. Each flop's section lists every state.", "",
+            table(["cell", "output", "edge", "state", "whole", "effort", "plain parasitic", "wiring", "whole (%)"],
+                  rows), ""]
+
+
+def flop_history_section(effort):
+    """Per flop, output and edge, the largest spread of clock-to-Q after a clock edge that loaded the opposite level
+    against the same edge from the DC state."""
+    entries = effort.get("flop_history")
+    if not entries:
+        raise ReportError("the figures file has no flop_history section")
+    largest = {}
+    for entry in entries:
+        if entry["delay_spread_pct"] is None:
+            raise ReportError(f"{entry['cell']} {entry['state']} at {entry['place']}: no spread after the pulse")
+        key = (entry["cell"], output_of(entry["state"]), entry["output_edge"])
+        if key not in largest or abs(entry["delay_spread_pct"]) > abs(largest[key]["delay_spread_pct"]):
+            largest[key] = entry
+    rows = [[short(cell), pin, edge, entry["state"].split(":", 1)[1], entry["place"],
+             f"{entry['dc_delay'] * 1e12:.2f}", f"{entry['history_delay'] * 1e12:.2f}",
+             f"{entry['delay_spread_pct']:+.2f}"] for (cell, pin, edge), entry in largest.items()]
+    return ["Clock-to-Q after a clock edge", "-----------------------------", "",
+            "Every clock-to-Q table entry starts from the DC operating point of its state. This study runs each clock "
+            "state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and "
+            "greatest grid transitions at the least load) once from DC and once after a clock pulse of "
+            f"{characterise.FLOP_HISTORY_HIGH * 1e9:g} ns that loaded the opposite level, with the data moved "
+            f"{characterise.FLOP_HISTORY_LEAD * 1e9:g} ns before the measured edge. The table holds the largest "
+            "spread of the delay for each flop, output and edge, positive where the edge after the pulse is slower. "
+            "It is reported and gates nothing.", "",
+            table(["cell", "output", "edge", "state", "place", "from DC (ps)", "after a pulse (ps)", "spread (%)"],
+                  rows), ""]
+
+
+def flop_section(effort, cell, flop):
+    """Clock-to-Q split into effort, plain parasitic and wiring parts at h = 4, and the constraints at the middle of
     their tables."""
     heading = f"Flip-flop {short(cell)}"
     lines = [heading, "-" * len(heading), ""]
@@ -157,21 +219,8 @@ def flop_section(effort, cell, flop, reference=None):
               f"τ·g·h (g of the extraction), the parasitic part of the plain netlist τ·p(plain) and the wiring share "
               "τ·(p(extracted) − p(plain)), in ps and as a share of the whole, with the worst playback error of each "
               "fit.", "",
-              table(["state", "Q", "whole (ps)", "effort", "plain parasitic", "wiring", "playback ext. (%)",
+              table(["state", "edge", "whole (ps)", "effort", "plain parasitic", "wiring", "playback ext. (%)",
                      "playback plain (%)"], rows), ""]
-    if reference is not None and reference != cell:
-        ours, theirs = by_edge(split, cell), by_edge(clock_to_q_split(effort, reference), reference)
-        rows = []
-        for edge in ("rise", "fall"):
-            if edge not in ours or edge not in theirs:
-                raise ReportError(f"{cell} or {reference} has no clock-to-Q for Q's {edge} edge")
-            rows.append([edge] + [f"{(ours[edge][part] - theirs[edge][part]) * 1e12:+.2f}"
-                                  for part in ("whole", "effort", "parasitic", "wiring")]
-                        + [f"{100 * (ours[edge]['whole'] / theirs[edge]['whole'] - 1):+.1f}"])
-        lines += [f"Difference from {short(reference)} at h = {SPLIT_H} for each Q edge ({short(cell)} less "
-                  f"{short(reference)}), in ps, each h taken against the cell's own C(CLK, rise), and the whole as a "
-                  "share of the reference's.", "",
-                  table(["Q", "whole", "effort", "plain parasitic", "wiring", "whole (%)"], rows), ""]
     rows = []
     for group in flop["constraints"]:
         middle = len(group["index_1"]) // 2
@@ -341,7 +390,7 @@ def write(build, corner, output=None, kit_liberty=None):
                 rows.append([short(cell), state, edge] + [f"{values[slew]:.2f}" for slew in slews])
         heading = f"{label} against input transition"
         lines += [heading, "-" * len(heading), "",
-                  f"The fit of the first state of each pin repeated at each of the grid's input transitions (ps), "
+                  "The fit of the first state of each pin repeated at each of the grid's input transitions (ps), "
                   "with the same h values and τ. Every state is in the effort results and in the plot "
                   "effort_against_slew.png.", "",
                   table(["cell", "state", "in"] + [f"{slew * 1e12:.0f}" for slew in slews], rows), ""]
@@ -362,7 +411,11 @@ def write(build, corner, output=None, kit_liberty=None):
     if flops is None:
         raise ReportError(f"figures file {path} has no flops section")
     for cell, flop in flops.items():
-        lines += flop_section(effort, cell, flop, REFERENCE_FLOP if REFERENCE_FLOP in flops else None)
+        lines += flop_section(effort, cell, flop)
+    if REFERENCE_FLOP in flops:
+        lines += difference_section(effort, list(flops), REFERENCE_FLOP)
+    if flops:
+        lines += flop_history_section(effort)
 
     # HISTORY STUDY
     history = effort.get("history")

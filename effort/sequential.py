@@ -5,7 +5,7 @@ from . import bench, logic, refine, search, table
 from .bench import Point
 from .header import HeaderError, cell_group
 from .liberty import plain
-from .search import SPAN, Search, SearchError, Verdict
+from .search import SPAN, SearchError, Verdict
 
 # The constraint groups that carry the push-out criterion in the kit's libraries
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising",
@@ -137,6 +137,50 @@ def stack_input(found, net, level, cell):
     return gates.pop()
 
 
+def channel_gates(found, net):
+    """The gates that drive net: of every device on net, and of every device that joins such a device's far end to a
+    supply (the lower transistor of a stack)."""
+    gates = set()
+    for drain, gate, source in found:
+        if net not in (drain, source):
+            continue
+        gates.add(gate)
+        far = source if drain == net else drain
+        if far in SUPPLIES:
+            continue
+        gates |= {inner_gate for inner_drain, inner_gate, inner_source in found
+                  if far in (inner_drain, inner_source) and {inner_drain, inner_source} - {far} <= set(SUPPLIES)}
+    return gates - set(SUPPLIES) - {net}
+
+
+def loop_partner(found, net, cell, ports=()):
+    """The other node of the latch that holds net: the one internal node that drives net and that net drives."""
+    partners = {other for other in channel_gates(found, net) - set(ports) if net in channel_gates(found, other)}
+    if len(partners) != 1:
+        raise SequentialError(f"{cell}: {net} closes a loop with {sorted(partners) or 'no node'}, not with one")
+    return partners.pop()
+
+
+def subckt_ports(text, cell):
+    """The ports of a cell's subcircuit, continuation lines included."""
+    ports, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                ports += words[2:]
+            continue
+        if inside and words and words[0] == "+":
+            ports += words[1:]
+            continue
+        if inside:
+            break
+    if not ports:
+        raise SequentialError(f"no subcircuit of {cell} with ports in the netlist")
+    return tuple(ports)
+
+
 def storage_nodes(text, cell, output):
     """The storage nodes behind a flip-flop's output: the inverter input that drives it (the output's complement)
     and the other side of the latch that holds it, at the output's level, as (output level, complement).
@@ -144,9 +188,26 @@ def storage_nodes(text, cell, output):
     That side drives the complement through a plain inverter (dfxtp_1), or, where clocked inverters drive the
     complement (edfxtp_1), it is the node that the complement drives through a plain inverter besides the output;
     then the master's output, which those inverters carry onto the complement, and its complement follow, as (output
-    level, complement, master output, master complement)."""
+    level, complement, master output, master complement).
+
+    Where the inverter that drives the output is a buffer outside any loop (sdfbbp_1, whose latches close through
+    its set and reset gates), the node that drives that buffer is the slave's node at the output's level, and both
+    loops are found by the nodes that drive each other: (slave at the output's level, its loop partner, master
+    output, its loop partner) (design review D4)."""
     found = devices(text, cell)
+    ports = subckt_ports(text, cell)
     complement = driver_gate(found, output, cell)
+    try:
+        level = driver_gate(found, complement, cell)
+    except SequentialError:
+        level = None
+    in_loop = any(complement in channel_gates(found, other) for other in channel_gates(found, complement)
+                  if other not in ports)
+    if level is not None and not in_loop:
+        # a plain inverter drives the complement, and nothing that the complement drives comes back to it
+        partner = loop_partner(found, level, cell, ports)
+        master = stack_input(found, partner, level, cell)
+        return level, partner, master, loop_partner(found, master, cell, ports)
     try:
         # a plain inverter drives the complement (dfxtp_1)
         return driver_gate(found, complement, cell), complement
@@ -226,7 +287,9 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step
                            tr: data_ramp})
         else:
             flat(values, pin, probe.levels.get(pin, 0) * vdd)
-    values[bench.load_param(output)] = load
+    # the measured output carries the load, and the others (sdfbbp_1's Q_N) the idle load of the other benches
+    for pin in session.outputs:
+        values[bench.load_param(pin)] = load if pin == output else bench.IDLE_LOAD
     # at the start the clock is low, the constrained pin at its first level and the others held
     levels = {**probe.levels, clock: 0}
     if constraint:
@@ -298,7 +361,8 @@ def pulse_point(runner, state, high, clock_slew, width, load, window, step, labe
                            t1: start - PULSE_DATA_LEAD, t2: bench.NEVER, tr: clock_ramp})
         else:
             flat(values, pin, state.levels.get(pin, 0) * vdd)
-    values[bench.load_param(state.pin)] = load
+    for pin in session.outputs:
+        values[bench.load_param(pin)] = load if pin == state.pin else bench.IDLE_LOAD
     # the data starts at Q's level, so the master holds Q's level whether the clock starts low or high
     values.update(bench.state_values(session, output_before(spec, state) * vdd,
                                      logic.master_level(spec, {**before, clock: int(not high)},
@@ -381,10 +445,11 @@ class Flop:
         self.spec = runner.specs[cell]
         if not self.spec.ff:
             raise SequentialError(f"{cell} is no flip-flop")
-        self.states = logic.clock_states(self.spec)
         self.probes = logic.constraint_states(self.spec)
         self.clock = self.spec.ff["clocked_on"]
-        self.output = self.states[0].pin
+        # the probes read the first sequential output (Q, not Q_N)
+        self.output = self.probes[0].output
+        self.states = [state for state in logic.clock_states(self.spec) if state.pin == self.output]
         self.load, self.least, self.pct = load, LOAD_MIN, pct
         self.vdd = runner.corner.vdd
         self.references = {}  # (clock transition, load): {"step": s, "delay": {clock state key: s}}
@@ -410,9 +475,10 @@ class Flop:
             found = {}
             for (pair, state), figures in zip(owners, self.runner.pool.run(points, f"{self.cell} {label}")):
                 result = figures["edges"][0][self.output]
-                if not result.get("switched") or "delay" not in result or not result.get("settled"):
+                if not result.get("switched") or "delay" not in result or not result.get("settled") \
+                        or result.get("rising") != bool(logic.final_level(self.spec, state)):
                     raise SequentialError(f"{self.cell} {state.key} at {pair[0] * 1e12:.3f} ps: Q did not take the "
-                                          "data with the data held from the start")
+                                          "data with the data held from the start, from the state set before")
                 found.setdefault(pair, {})[state.key] = (result["delay"], result["slew"])
             return found
 
@@ -868,10 +934,13 @@ def steady_states(spec):
     state that next_state keeps."""
     clock = spec.ff["clocked_on"]
     output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
-    data = [name for name in spec.inputs if name != clock]
+    data = [name for name in logic.synchronous_inputs(spec) if name != clock]
+    inactive = spec.inactive if spec.async_pins else {}
     next_state = spec.ff_expression("next_state")
     states = []
-    for levels in logic.level_assignments(data):
+    for held in logic.level_assignments(data):
+        # set and reset are held off
+        levels = {name: {**held, **inactive}[name] for name in spec.inputs if name in held or name in inactive}
         for previous in (0, 1):
             if logic.evaluate(next_state, {**levels, clock: 1, **spec.state_assignment(previous)}) == previous:
                 states.append(logic.FlopState(spec.name, clock, output, tuple(levels.items()), previous, "steady"))

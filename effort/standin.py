@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import logic
-from .characterise import BOUND_PCT, BOUND_PS, SLOPE_GUESS, Characteriser, CharacteriseError, output_rises
+from .characterise import BOUND_PCT, BOUND_PS, SLOPE_GUESS, Characteriser, output_rises
 
 ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<figure>delay|slew)/(?P<related>[A-Za-z0-9_]+)-"
                   r"(?P<pin>[A-Za-z0-9_]+)(?:@(?P<when>[^/~]+)|~(?P<sense>pos|neg|non))?/(?P<edge>rise|fall)"

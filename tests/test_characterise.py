@@ -229,3 +229,51 @@ def test_load_index_starts_at_the_greater_output_capacitance():
     least, greatest = runner.load_index("sky130_fd_sc_hd__ebufn_4", {("sky130_fd_sc_hd__ebufn_4", "Z"): 200e-15},
                                         OFF)
     assert least == pytest.approx(9.5e-15) and greatest == pytest.approx(209e-15)
+
+
+# A CLOCK STATE'S Q AND Q_N READ ON THE EDGE (design review D4)
+def scan_state(pin="Q"):
+    from types import SimpleNamespace
+    from effort import logic
+    spec = logic.load_cells()["sky130_fd_sc_hd__sdfbbp_1"]
+    # D=1 with SCE low loads 1 over a state of 0: Q rises, Q_N falls
+    state = next(item for item in logic.clock_states(spec) if item.pin == pin and item.levels["D"] == 1
+                 and item.levels["SCE"] == 0 and item.levels["SCD"] == 0)
+    return SimpleNamespace(specs={spec.name: spec}), state
+
+
+def edge_of(q, q_n):
+    return {"Q": q, "Q_N": q_n}
+
+
+MOVED_UP = {"switched": True, "rising": True, "delay": 4e-10, "slew": 5e-11, "settled": True}
+MOVED_DOWN = {"switched": True, "rising": False, "delay": 4e-10, "slew": 5e-11, "settled": True}
+STAYED = {"switched": False, "settled": True}
+
+
+@pytest.mark.parametrize("pin", ["Q", "Q_N"])
+def test_clock_state_with_both_outputs_moving_holds(pin):
+    runner, state = scan_state(pin)
+    characterise.Characteriser.check_held(runner, state, edge_of(MOVED_UP, MOVED_DOWN))
+    # a bench that reads one output only (the fanout copies) is checked on that one
+    characterise.Characteriser.check_held(runner, state, {"Q": MOVED_UP})
+
+
+@pytest.mark.parametrize("q, q_n, name", [(MOVED_UP, STAYED, "Q_N"), (STAYED, MOVED_DOWN, "Q"),
+                                          (MOVED_UP, MOVED_UP, "Q_N"), (MOVED_DOWN, MOVED_DOWN, "Q")])
+def test_clock_state_whose_output_did_not_leave_its_level_fails(q, q_n, name):
+    runner, state = scan_state()
+    with pytest.raises(CharacteriseError, match=f"{name} did not move from"):
+        characterise.Characteriser.check_held(runner, state, edge_of(q, q_n))
+
+
+@pytest.mark.parametrize("pin, previous, expected", [("Q", 0, True), ("Q", 1, False), ("Q_N", 0, False),
+                                                     ("Q_N", 1, True)])
+def test_output_edge_of_a_clock_table_follows_the_output_function(pin, previous, expected):
+    # Q takes IQ and Q_N takes IQ_N: from a state of 0, Q rises and Q_N falls
+    from effort import logic
+    spec = logic.load_cells()["sky130_fd_sc_hd__sdfbbp_1"]
+    state = next(item for item in logic.clock_states(spec) if item.pin == pin and item.previous == previous)
+    assert characterise.output_rises(state, "clock", True, spec) is expected
+    with pytest.raises(CharacteriseError, match="needs the cell's logic"):
+        characterise.output_rises(state, "clock", True)

@@ -264,7 +264,7 @@ def test_name_with_space():
 
 
 @pytest.mark.parametrize("text, reason", [
-    (f"/*\nmethod digest: effort/fit.py\n*/\nlibrary (x) {{\n}}\n", "does not parse"),
+    ("/*\nmethod digest: effort/fit.py\n*/\nlibrary (x) {\n}\n", "does not parse"),
     (f"/*\nmethod digest: effort/fit.py {HASH_A[:40]}\n*/\nlibrary (x) {{\n}}\n", "not a SHA-256"),
     (f"/*\nmethod digest: effort/fit.py {HASH_A}\nmethod digest: effort/fit.py {HASH_B}\n*/\nlibrary (x) {{\n}}\n",
      "effort/fit.py twice"),

@@ -55,7 +55,7 @@ REFERENCE = {
 
 
 def test_cell_file_lists_the_cells(cells):
-    assert sorted(cells) == sorted(PREFIX + short for short in (*REFERENCE, "dfxtp_1", "edfxtp_1"))
+    assert sorted(cells) == sorted(PREFIX + short for short in (*REFERENCE, "dfxtp_1", "edfxtp_1", "sdfbbp_1"))
     assert cell(cells, "a2bb2oi_1").inputs == ("A1_N", "A2_N", "B1", "B2")
     assert list(cell(cells, "fa_1").outputs) == ["COUT", "SUM"]
     assert cell(cells, "ebufn_4").three_state == {"Z": "TE_B"}
@@ -425,10 +425,15 @@ def test_liberty_function_is_canonical():
     ("unused_input.toml", r"cell case_and2 pin C: input drives no output"),
     ("ff_without_next_state.toml", r"cell case_dff: ff has no next_state"),
     ("ff_state_named_as_pin.toml", r"cell case_dff: ff state D is also a pin"),
-    ("ff_unknown_key.toml", r"cell case_dff: ff has unknown keys \['clear'\]"),
+    ("ff_unknown_key.toml", r"cell case_dff: ff has unknown keys \['clocked_on_also'\]"),
     ("ff_output_reads_an_input.toml", r"cell case_dff pin Q: an output of a flip-flop follows its state only"),
     ("ff_output_without_state.toml", r"cell case_dff: no output follows the ff state"),
     ("ff_one_state_name.toml", r"cell case_dff: ff state must be two different names, found 'IQ'"),
+    ("ff_preset_without_var.toml", r"cell case_dffsr: ff has clear and preset but no clear_preset_var1"),
+    ("ff_var_without_preset.toml", r"cell case_dffr: ff has clear_preset_var1 without both clear and preset"),
+    ("ff_bad_var.toml", r"cell case_dffsr: ff clear_preset_var1 'X' is not one of H, L"),
+    ("ff_reset_loads_the_state.toml", r"cell case_dffr pin R_B: a set or reset input also clocks or loads the state"),
+    ("ff_clear_always_on.toml", r"cell case_dffr: clear and preset are both off at 0 levels of R_B, not one"),
 ])
 def test_bad_cell_files(name, message):
     with pytest.raises(LogicError, match=rf"^{re.escape(str(CASES / name))}: {message}"):
@@ -472,7 +477,7 @@ BUILDS = Path(__file__).parent / "cases" / "builds"
 def test_builds_of_the_package():
     builds = load_builds()
     assert builds.library == (PREFIX + "inv_1", PREFIX + "a2bb2oi_1", PREFIX + "mux2i_2", PREFIX + "fa_1",
-                              PREFIX + "ebufn_4", PREFIX + "dfxtp_1", PREFIX + "edfxtp_1")
+                              PREFIX + "ebufn_4", PREFIX + "dfxtp_1", PREFIX + "edfxtp_1", PREFIX + "sdfbbp_1")
     assert builds.sample == {"tt_025C_1v80": (PREFIX + "inv_1", PREFIX + "mux2i_2", PREFIX + "dfxtp_1")}
     # the build table is no cell
     assert "build" not in load_cells()
@@ -595,3 +600,63 @@ def test_constraint_when_needs_probes():
 def test_combinational_cell_has_no_constraint_probes(cells):
     from effort.logic import constraint_states
     assert constraint_states(cell(cells, "mux2i_2")) == []
+
+
+# THE SCAN FLOP: SET AND RESET BESIDE THE CLOCK
+def scan_flop():
+    return load_cells()["sky130_fd_sc_hd__sdfbbp_1"]
+
+
+def test_scan_flop_set_and_reset_held_off_and_forced():
+    flop = scan_flop()
+    assert flop.async_pins == ("RESET_B", "SET_B") and flop.inactive == {"RESET_B": 1, "SET_B": 1}
+    assert flop.forced_state({"RESET_B": 1, "SET_B": 1}) is None
+    assert flop.forced_state({"RESET_B": 0, "SET_B": 1}) == {"IQ": 0, "IQ_N": 1}
+    assert flop.forced_state({"RESET_B": 1, "SET_B": 0}) == {"IQ": 1, "IQ_N": 0}
+    # both asserted: clear_preset_var1 H and var2 L
+    assert flop.forced_state({"RESET_B": 0, "SET_B": 0}) == {"IQ": 1, "IQ_N": 0}
+
+
+def test_scan_flop_clock_states_per_output_with_set_and_reset_off():
+    from effort.logic import clock_states
+    states = clock_states(scan_flop())
+    # every level of D, SCD and SCE, each with the state opposite to the one it loads, for Q and for Q_N
+    assert len(states) == 16 and {state.pin for state in states} == {"Q", "Q_N"}
+    assert all(state.levels["SET_B"] == 1 and state.levels["RESET_B"] == 1 for state in states)
+    assert states[0].when == "!D&RESET_B&!SCD&!SCE&SET_B"
+
+
+def test_scan_flop_constraint_probes_and_their_when():
+    from effort.logic import constraint_states, constraint_when
+    probes = constraint_states(scan_flop())
+    by_pin = {}
+    for probe in probes:
+        by_pin.setdefault(probe.pin, []).append(probe)
+    assert constraint_when(by_pin["D"])[0] == "RESET_B&!SCE&SET_B"
+    assert constraint_when(by_pin["SCD"])[0] == "RESET_B&SCE&SET_B"
+    assert constraint_when(by_pin["SCE"])[0] == "RESET_B&SET_B"
+    # SCE's edges store either level: two capture probes per edge and kind, SCD opposite to D
+    sce = [probe for probe in by_pin["SCE"] if probe.kind == "setup" and probe.rising]
+    assert [(probe.levels["D"], probe.levels["SCD"], probe.final) for probe in sce] == [(0, 1, 1), (1, 0, 0)]
+    assert not any(probe.keep for probe in probes)
+
+
+def test_scan_flop_set_and_reset_pins_move_with_q_at_their_forced_level():
+    from effort.logic import data_states, master_level
+    flop = scan_flop()
+    states = {state.related_pin: state for state in data_states(flop)}
+    assert states["SET_B"].previous == 1 and states["RESET_B"].previous == 0
+    assert states["SET_B"].levels["RESET_B"] == 1 and "SET_B" not in states["SET_B"].levels
+    # with SET_B low at the start, the master is forced high whatever D
+    assert master_level(flop, {**states["SET_B"].levels, "SET_B": 0}, 1) == 1
+    assert master_level(flop, {**states["RESET_B"].levels, "RESET_B": 0}, 0) == 0
+
+
+def test_scan_flop_leakage_states_take_the_forced_state():
+    from effort.logic import input_states
+    states = input_states(scan_flop())
+    # 16 input levels with set and reset off, each at both states, and 48 with one forced state
+    assert len(states) == 16 * 2 + 48
+    both = [state for state in states if not state["assignment"]["SET_B"] and not state["assignment"]["RESET_B"]]
+    assert all(state["when"].endswith("&Q&!Q_N") for state in both)
+    assert len({state["when"] for state in states}) == len(states)

@@ -321,3 +321,20 @@ def test_garbled_grid_fails():
         grid.set("rise_constraint", "a", (10 * PS, 10 * PS), math.nan)
     with pytest.raises(RefineError, match="has no value"):
         grid.entry("rise_constraint", (10 * PS, 10 * PS))
+
+
+@pytest.mark.parametrize("values", [(120.0, 135.5), (135.5, 120.0)])
+def test_select_pin_table_holds_the_larger_over_either_stored_level(values):
+    # sdfbbp_1's SCE setup: one search storing 1 (D=0, SCD=1) and one storing 0 (D=1, SCD=0) per table entry
+    spec = logic.load_cells()["sky130_fd_sc_hd__sdfbbp_1"]
+    keys = [probe.key for probe in logic.constraint_states(spec)
+            if probe.pin == "SCE" and probe.kind == "setup" and probe.rising]
+    assert len(keys) == 2 and {dict(logic.constraint_states(spec)[0].side).get("RESET_B")} == {1}
+    grid = Grid("SCE setup_rising", AXIS, AXIS, {"rise_constraint": keys})
+    point = (AXIS[1], AXIS[2])
+    for key, value in zip(keys, values):
+        grid.set("rise_constraint", key, point, value * PS)
+    assert grid.entry("rise_constraint", point) == pytest.approx(135.5 * PS)
+    # a level with no value leaves the entry undecided
+    with pytest.raises(RefineError, match="has no value"):
+        grid.entry("rise_constraint", (AXIS[0], AXIS[0]))

@@ -328,41 +328,78 @@ def enable_arc(netlist, state, edge, g, p):
     return {**flop_arc(netlist, state, edge, g, p), "cell": "sky130_fd_sc_hd__edfxtp_1"}
 
 
-def test_enable_flop_section_gives_its_difference_from_the_plain_flop():
-    effort = {"tau": 10e-12, "arcs": [
+def enable_effort():
+    return {"tau": 10e-12, "arcs": [
         flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0), flop_arc("plain", "CLK>Q:D=1", "rise", 0.8, 20.0),
         flop_arc("extracted", "CLK>Q:D=0", "fall", 0.5, 28.0), flop_arc("plain", "CLK>Q:D=0", "fall", 0.4, 16.0),
         enable_arc("extracted", "CLK>Q:D=1,DE=1", "rise", 1.2, 33.0),
         enable_arc("plain", "CLK>Q:D=1,DE=1", "rise", 0.9, 21.0),
         enable_arc("extracted", "CLK>Q:D=0,DE=1", "fall", 0.5, 27.0),
         enable_arc("plain", "CLK>Q:D=0,DE=1", "fall", 0.4, 17.0)]}
+
+
+def test_enable_flop_difference_from_the_plain_flop():
+    effort = enable_effort()
     flop = {"degrade_pct": 10.0, "constraint_load": 7.0e-15, "keep_fraction": 0.1, "constraints": [
         {"pin": "DE", "timing_type": "setup_rising", "when": None, "index_1": [0.01, 0.1225, 1.5],
          "index_2": [0.01, 0.1225, 1.5], "rise_constraint": [[0.0] * 3, [0.0, 0.1502, 0.0], [0.0] * 3],
          "fall_constraint": [[0.0] * 3, [0.0, 0.0904, 0.0], [0.0] * 3]}], **REFINED}
-    text = "\n".join(report.flop_section(effort, "sky130_fd_sc_hd__edfxtp_1", flop, "sky130_fd_sc_hd__dfxtp_1"))
+    text = "\n".join(report.flop_section(effort, "sky130_fd_sc_hd__edfxtp_1", flop))
+    assert "150.20" in text and "90.40" in text and "passes 10% of the supply" in text
+    lines = report.difference_section(effort, ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__edfxtp_1"],
+                                      "sky130_fd_sc_hd__dfxtp_1")
+    text = "\n".join(lines)
     # Q rise: edfxtp_1 40*1.2 + 210 + 120 = 378 ps against dfxtp_1's 340 ps: +38 ps whole (+11.2%), effort
     # +8 ps, plain parasitic +10 ps, wiring +20 ps
-    rise = next(line for line in text.splitlines() if line.startswith("rise "))
-    assert rise.split() == ["rise", "+38.00", "+8.00", "+10.00", "+20.00", "+11.2"]
+    rise = next(line for line in text.splitlines() if line.startswith("edfxtp_1  Q") and " rise " in line)
+    assert rise.split()[2:] == ["rise", "D=1,DE=1", "+38.00", "+8.00", "+10.00", "+20.00", "+11.2"]
     # Q fall: 20 + 170 + 100 = 290 ps against 20 + 160 + 120 = 300 ps: -10 ps whole (-3.3%)
-    fall = next(line for line in text.splitlines() if line.startswith("fall "))
-    assert fall.split() == ["fall", "-10.00", "+0.00", "+10.00", "-20.00", "-3.3"]
-    assert "150.20" in text and "90.40" in text and "passes 10% of the supply" in text
+    fall = next(line for line in text.splitlines() if line.startswith("edfxtp_1  Q") and " fall " in line)
+    assert fall.split()[2:] == ["fall", "D=0,DE=1", "-10.00", "+0.00", "+10.00", "-20.00", "-3.3"]
 
 
 def test_flop_difference_needs_both_edges_of_the_reference():
-    effort = {"tau": 10e-12, "arcs": [
-        flop_arc("extracted", "CLK>Q:D=1", "rise", 1.0, 30.0), flop_arc("plain", "CLK>Q:D=1", "rise", 0.8, 20.0),
-        enable_arc("extracted", "CLK>Q:D=1,DE=1", "rise", 1.2, 33.0),
-        enable_arc("plain", "CLK>Q:D=1,DE=1", "rise", 0.9, 21.0),
-        enable_arc("extracted", "CLK>Q:D=0,DE=1", "fall", 0.5, 27.0),
-        enable_arc("plain", "CLK>Q:D=0,DE=1", "fall", 0.4, 17.0)]}
+    effort = enable_effort()
+    effort["arcs"] = [arc for arc in effort["arcs"] if arc["state"] != "CLK>Q:D=0"]
     with pytest.raises(report.ReportError, match="fall edge"):
-        report.flop_section(effort, "sky130_fd_sc_hd__edfxtp_1", {"constraints": []}, "sky130_fd_sc_hd__dfxtp_1")
+        report.difference_section(effort, ["sky130_fd_sc_hd__edfxtp_1"], "sky130_fd_sc_hd__dfxtp_1")
 
 
-def test_two_states_of_one_q_edge_fail():
-    split = {"a": {"edge": "rise"}, "b": {"edge": "rise"}}
-    with pytest.raises(report.ReportError, match="two clock states"):
-        report.by_edge(split, "sky130_fd_sc_hd__edfxtp_1")
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_slowest_state_of_each_output_edge_is_taken(order):
+    # two states of Q rise, 300 and 310 ps, in both orders, and one of Q_N rise
+    items = {"a": ("CLK>Q:D=1,SCE=0", 300e-12), "b": ("CLK>Q:SCD=1,SCE=1", 310e-12)}
+    split = {items[key][0]: {"edge": "rise", "whole": items[key][1]} for key in order}
+    split["CLK>Q_N:D=0,SCE=0"] = {"edge": "rise", "whole": 200e-12}
+    found = report.by_edge(split, "sky130_fd_sc_hd__sdfbbp_1")
+    assert found[("Q", "rise")][0] == "CLK>Q:SCD=1,SCE=1"
+    assert found[("Q_N", "rise")][0] == "CLK>Q_N:D=0,SCE=0"
+    with pytest.raises(report.ReportError, match="no clock-to-Q state"):
+        report.by_edge({}, "sky130_fd_sc_hd__sdfbbp_1")
+
+
+def history_entry(cell, state, edge, spread, place="FO4 h=1"):
+    return {"cell": cell, "state": state, "output_edge": edge, "place": place, "dc_delay": 300e-12,
+            "history_delay": 300e-12 * (1 + spread / 100) if spread is not None else None,
+            "delay_spread_pct": spread}
+
+
+@pytest.mark.parametrize("spreads", [(1.3, -1.6), (-1.6, 1.3)])
+def test_flop_history_takes_the_largest_spread_of_each_output_edge(spreads):
+    entries = [history_entry("sky130_fd_sc_hd__edfxtp_1", "CLK>Q:D=0,DE=1", "fall", spread,
+                             "FO4 h=8" if spread < 0 else "FO4 h=1") for spread in spreads]
+    entries.append(history_entry("sky130_fd_sc_hd__edfxtp_1", "CLK>Q:D=1,DE=1", "rise", 0.2))
+    text = "\n".join(report.flop_history_section({"flop_history": entries}))
+    fall = next(line for line in text.splitlines() if line.startswith("edfxtp_1") and " fall " in line)
+    # the spread of -1.6% at h = 8 is the larger, in either order; 300 ps from DC, 295.20 ps after the pulse
+    assert fall.split()[-3:] == ["300.00", "295.20", "-1.60"] and "h=8" in fall
+
+
+def test_flop_history_without_a_spread_fails():
+    with pytest.raises(report.ReportError, match="no flop_history"):
+        report.flop_history_section({})
+    entries = [history_entry("sky130_fd_sc_hd__dfxtp_1", "CLK>Q:D=0", "fall", None)]
+    with pytest.raises(report.ReportError, match="no spread after the pulse"):
+        report.flop_history_section({"flop_history": entries})
+
+

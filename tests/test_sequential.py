@@ -302,3 +302,43 @@ def test_pulse_probe_without_a_deciding_pin_fails():
     assert sequential.moved_pin(flop, state) == "DE"
     with pytest.raises(SequentialError, match="no data input keeps the state"):
         sequential.moved_pin(flop, FlopState("sky130_fd_sc_hd__edfxtp_1", "CLK", "Q", (), 0, "clock"))
+
+
+# THE SCAN FLOP: Q IS A BUFFER OF THE SLAVE, WHOSE LATCHES CLOSE THROUGH THE SET AND RESET GATES
+SCAN = "sky130_fd_sc_hd__sdfbbp_1"
+
+
+def scan_flop_netlist():
+    return Kit().plain_netlist(SCAN)
+
+
+def without(text, *names):
+    """The netlist with the named devices taken out."""
+    return "\n".join(line for line in text.splitlines() if line.split()[:1] not in ([name] for name in names))
+
+
+def test_scan_flop_storage_nodes_are_both_loops():
+    # slave: a_1887_21 (Q's level, which drives Q through the buffer a_2596_47) and a_1714_47; master: a_1107_21
+    # (which the clocked inverters carry onto a_1714_47) and a_931_47
+    assert sequential.storage_nodes(scan_flop_netlist(), SCAN, "Q") == (
+        "a_1887_21#", "a_1714_47#", "a_1107_21#", "a_931_47#")
+
+
+def test_scan_flop_without_the_slave_loop_fails():
+    # X3 and X11 are the slave's clocked feedback from a_1887_21 onto a_1714_47
+    text = without(scan_flop_netlist(), "X3", "X11")
+    with pytest.raises(SequentialError, match="a_1887_21# closes a loop with no node"):
+        sequential.storage_nodes(text, SCAN, "Q")
+
+
+def test_scan_flop_without_the_master_loop_fails():
+    # X13 and X47 are the master's clocked feedback from a_1107_21 onto a_931_47
+    text = without(scan_flop_netlist(), "X13", "X47")
+    with pytest.raises(SequentialError, match="a_1107_21# closes a loop with no node"):
+        sequential.storage_nodes(text, SCAN, "Q")
+
+
+def test_scan_flop_ports_read_over_a_continuation_line():
+    assert sequential.subckt_ports(scan_flop_netlist(), SCAN)[-2:] == ("Q", "Q_N")
+    with pytest.raises(SequentialError, match="no subcircuit"):
+        sequential.subckt_ports(scan_flop_netlist(), "case_missing")

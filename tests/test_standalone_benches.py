@@ -47,6 +47,10 @@ def point_set(runner):
                   runner.arc_point(runner.state_session(FLOP, logic.clock_states(flop)[0]),
                                    logic.clock_states(flop)[0], 200e-12, 40e-15, SLOPE_GUESS, "before", True)),
         "flop leakage": (leakage_points[1], leakage_points[6]),
+        # the clock pin as the sum of an earlier pulse and the measured edge (decks/flop_history.sp)
+        "flop history": (runner.flop_history_point(runner.flop_history_session(FLOP), clock, 30e-12, 5e-15, "history"),
+                         runner.flop_history_point(runner.flop_history_session(FLOP), logic.clock_states(flop)[0],
+                                                   200e-12, 40e-15, "before")),
     }
 
 
@@ -69,7 +73,7 @@ def runs(runner, tmp_path_factory):
         return {name: (sessions[name], pending[name].result()) for name in points}
 
 
-@pytest.mark.parametrize("name, pin", [("enable", "Z"), ("clock", "Q")])
+@pytest.mark.parametrize("name, pin", [("enable", "Z"), ("clock", "Q"), ("flop history", "Q")])
 def test_edges_agree(runs, name, pin):
     session, alone = runs[name]
     compared = compare(session, alone)

@@ -29,6 +29,15 @@ def effort_results(build):
 
 
 @pytest.fixture(scope="session")
+def assembled_results(build):
+    """The figures of every cell of the built library: the sample's fresh ones and the carried committed ones."""
+    path = build / "lib" / CORNER / f"effort_{CORNER}.json"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run a build first")
+    return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="session")
 def library_path(build):
     path = build / "lib" / CORNER / f"effort_{CORNER}.lib"
     if not path.exists():

@@ -117,7 +117,7 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
     other = middle_of(constraint, "rise_constraint")[3]
     clock_cross = START + clock_ramp / 2
     offsets = offsets_around(written)
-    sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)), f"vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
+    sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)), "vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
     probes = []
     for k, offset in enumerate(offsets):
         sources.append(ramp_source(f"de{k}", f"de{k}",

@@ -27,7 +27,8 @@ def merged_and_states(cell):
     return found
 
 
-@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__ebufn_4"])
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__ebufn_4",
+                                  "sky130_fd_sc_hd__sdfbbp_1"])
 def test_group_without_when_is_the_slowest_state(cells, name):
     cell = cells[name]
     pairs = merged_and_states(cell)

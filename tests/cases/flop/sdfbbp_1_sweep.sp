@@ -1,0 +1,20 @@
+* scan flop constraints, second simulation (tests/flow/test_scan_flop_constraints.py): one sdfbbp_1 per probe,
+* each with its own data, select or clock source and its own capacitor on Q; .ic sets each instance's storage so that
+* Q starts at the level the probe names
+.lib "$models" tt
+.include "$netlist"
+.temp 25
+.options reltol=1e-4
+vvpwr vpwr 0 1.8
+vvgnd vgnd 0 0
+$sources
+$instances
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $step $stop 0 $step
+wrdata sweep.txt $vectors
+quit
+.endc
+.end

@@ -1,0 +1,5 @@
+[case_dffsr]
+inputs = ["CLK", "D", "R_B", "S_B"]
+ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D", clear = "!R_B", preset = "!S_B", clear_preset_var1 = "X", clear_preset_var2 = "L" }
+[case_dffsr.outputs]
+Q = "IQ"

@@ -21,7 +21,7 @@ Both commands install the Python packages at the exact versions of `constraints.
 
 ### Full build and the CI sample
 
-CI cannot afford the full build on two cores, so `make check` rebuilds a fixed sample at each corner (at tt: inv_1, mux2i_2 and dfxtp_1) from ngspice and carries every other cell's groups and figures as they stand in `lib/`. Every gate of the effort fit runs on the sample. The assembled library has the same cells in the same order as the committed one. signoff's `[[rebuilt]]` check therefore compares a real reproduction only for the sample cells; for the carried cells it compares the committed groups with themselves. signoff's logic, liberty, arcs and reference checks simulate every cell of the assembled library again on every run, carried cells included. The sample does not search dfxtp_1's constraint tables afresh: the full build commits every search's own value in the figures file, and the sample confirms each one with two probes side by side, at the value and 0.25 ps short of it, searches again from the whole span any value whose verdicts differ, and searches one point of every table from the whole span, which must agree with the committed value within 0.5 ps. edfxtp_1's tables are carried, and its keep-Q rule (a falling DE before the clock must leave Q where it was) runs in CI as one table entry searched afresh by the build's own search (`tests/flow/test_enable_flop_constraints.py`).
+CI cannot afford the full build on two cores, so `make check` rebuilds a fixed sample at each corner (at tt: inv_1, mux2i_2 and dfxtp_1) from ngspice and carries every other cell's groups and figures as they stand in `lib/`. Every gate of the effort fit runs on the sample. The assembled library has the same cells in the same order as the committed one. signoff's `[[rebuilt]]` check therefore compares a real reproduction only for the sample cells; for the carried cells it compares the committed groups with themselves. signoff's logic, liberty, arcs and reference checks simulate every cell of the assembled library again on every run, carried cells included. The sample does not search dfxtp_1's constraint tables afresh: the full build commits every search's own value in the figures file, and the sample confirms each one with two probes side by side, at the value and 0.25 ps short of it, searches again from the whole span any value whose verdicts differ, and searches one point of every table from the whole span, which must agree with the committed value within 0.5 ps. edfxtp_1's tables are carried, and its keep-Q rule (a falling DE before the clock must leave Q where it was) runs in CI as one table entry searched afresh by the build's own search (`tests/flow/test_enable_flop_constraints.py`). sdfbbp_1's tables are carried too, and one entry of its select pin's setup (SCE rising, the larger over storing either level) is searched afresh in CI and held to the committed entry within 0.5 ps (`tests/flow/test_scan_flop_constraints.py`).
 
 The header comment of each written library holds the method digest: one SHA-256 for each package file that shapes a figure, for each kit file that the build reads (device models, layouts, kit netlist, LEF, the tt Liberty, the Magic and netgen set-up) and the version strings of ngspice, Magic and netgen. The sample build compares the digest of the committed library with the tree's before any simulation and stops, naming each file that changed, when they differ. A change that shapes a figure therefore lands only with a full rebuild and its committed library, figures and report:
 
