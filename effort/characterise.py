@@ -589,11 +589,25 @@ class Characteriser:
     def flop_leakage_points(self, cell):
         """A flip-flop's leakage states: the inputs held and the storage set by .ic, the supply current taken as its
         mean over the second half of a short quiet transient, since an operating point alone could settle the latch
-        either way."""
+        either way; where set or reset holds, the operating point of the general bench."""
         spec = self.specs[cell]
         session = self.session(cell, template="flop")
         points, owners = [], []
         for state in logic.input_states(spec):
+            if spec.forced_state(state["assignment"]) is not None:
+                # set or reset forces both latches, so the operating point has one solution, and an .ic against
+                # the master's input (which the open master takes from the scan mux) would leave stack nodes charged
+                # for longer than the quiet transient (sdfbbp_1, SET_B low and CLK low: 136 nA from 1 to 2 ns,
+                # 2.7 nA from 10 to 20 ns, 48 pA at the operating point)
+                plain_bench = self.session(cell)
+                values = {}
+                for pin in plain_bench.inputs:
+                    sequential.flat(values, pin, state["assignment"][pin] * self.corner.vdd)
+                for pin in plain_bench.outputs:
+                    values[bench.load_param(pin)] = bench.IDLE_LOAD
+                points.append(Point(plain_bench, values, "op", {"label": f"leakage {state['when']}"}))
+                owners.append((cell, state["when"]))
+                continue
             values = {}
             for pin in session.inputs:
                 sequential.flat(values, pin, state["assignment"][pin] * self.corner.vdd)

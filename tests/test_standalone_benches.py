@@ -93,3 +93,22 @@ def test_flop_leakage_agrees(runs):
     session, alone = runs["flop leakage"]
     assert "/supply_current" in compare(session, alone)
     assert session["supply_current"] > 0
+
+
+def test_scan_flop_leakage_where_set_or_reset_forces_the_state_is_an_operating_point(tmp_path):
+    """With set or reset held, both latches are forced, so the state is the general bench's operating point with no
+    .ic; the other states keep the flip-flop bench's quiet transient from the set storage."""
+    kit = Kit()
+    scan = "sky130_fd_sc_hd__sdfbbp_1"
+    extract_cell(scan, tmp_path, kit)
+    characteriser = Characteriser(kit, tmp_path, [scan], jobs=1, progress=False)
+    try:
+        points, owners = characteriser.flop_leakage_points(scan)
+    finally:
+        characteriser.close()
+    found = {when: point for (_, when), point in zip(owners, points)}
+    forced = found["!CLK&!D&RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N"]
+    assert forced.analysis == "op" and forced.session.template == "arc" and ".ic" not in forced.deck()
+    held = found["!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N"]
+    assert held.analysis.startswith("tran") and held.session.template == "flop" and ".ic" in held.deck()
+    assert sum(point.analysis == "op" for point in points) == 48 and len(points) == 80
