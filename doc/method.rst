@@ -125,7 +125,7 @@ Grids of the constraint tables
 
 Each constraint group (setup or hold of a pin, the clock's pulse width) starts from five geometric points per axis, 10 ps to 1.5 ns, and its rise and fall tables share one grid. A check point is the midpoint of every interval along every grid line, axis by axis, and the centre of every cell: setup and hold bend in opposite directions along the two axes, so their errors can cancel at a centre (design review E1). A table holds at a check point when every search of the table passes at its interpolation plus half the bound (2.5% or 1 ps) and one of them is violated at the interpolation less half the bound. A capture probe whose clock-to-Q lies within 0.25 ps of its criterion is a tie, and its point is settled by searching it. A row goes through every failing midpoint along index_1, a column through every failing midpoint along index_2, and a failing centre takes both only where neither passes through it already. Every new grid point is searched. After at most three rounds, a grid that the last round changed is checked once more, every point that still fails is searched, and a table with a searched point outside the whole bound of 5% or 2 ps is left out of the library and listed with its error. Half the bound only triggers insertion.
 
-On the full build of f9f134d every grid held its closing check and no table is left out:
+On the full build of f9f134d (dfxtp_1 and edfxtp_1) and the partial build of 0683ccf (sdfbbp_1, whose searches the full build of fc7f328 took from the cache) every grid held its closing check and no table is left out:
 
 =========  ===================  ========  ===============  ========  ========================
 cell       group                grid      failed by round  searches  probes from neighbours
@@ -138,9 +138,16 @@ edfxtp_1   D hold_rising        9 by 8    28, 18, 0        144       median 7, l
 edfxtp_1   DE setup_rising      11 by 9   20, 7, 5         396       median 10, largest 13
 edfxtp_1   DE hold_rising       10 by 11  25, 14, 3        440       median 10, largest 13
 edfxtp_1   CLK min_pulse_width  6         1, 0, 0          48        median 11, largest 16
+sdfbbp_1   D setup_rising       9 by 8    29, 10, 0        288       median 6, largest 10
+sdfbbp_1   D hold_rising        8 by 8    28, 13, 0        256       median 7, largest 11
+sdfbbp_1   SCD setup_rising     8 by 6    23, 3, 0         192       median 6, largest 12
+sdfbbp_1   SCD hold_rising      8 by 8    23, 8, 0         256       median 7, largest 11
+sdfbbp_1   SCE setup_rising     8 by 6    15, 1, 0         192       median 6, largest 12
+sdfbbp_1   SCE hold_rising      10 by 12  27, 20, 4        480       median 7, largest 11
+sdfbbp_1   CLK min_pulse_width  7         1, 1, 0          224       median 11, largest 16
 =========  ===================  ========  ===============  ========  ========================
 
-The capture searches that started from their neighbours took a median of 6 probes on dfxtp_1 (540 searches) and 7 on edfxtp_1 (691); keep probes, halved to the end, a median of 10 (414). Most insertion falls at slow transitions, where the constraint bends most: with every check point of dfxtp_1's first grid searched (a run of the search on the extraction of bdf64bd, not kept), the midpoints between 428.6 ps and 1.5 ns missed by 8 to 20 ps and those between 10 and 35 ps by less than 0.5 ps.
+The capture searches that started from their neighbours took a median of 6 probes on dfxtp_1 (540 searches), 7 on edfxtp_1 (691) and 7 on sdfbbp_1 (1,634); keep probes, halved to the end, a median of 10 (414). sdfbbp_1's tables of D hold the larger over both levels of SCD, and those of SCD and SCE the larger over two levels, so each of its setup and hold entries is two searches, and each entry of its pulse tables the largest over the eight clock states of Q at two loads. Most insertion falls at slow transitions, where the constraint bends most: with every check point of dfxtp_1's first grid searched (a run of the search on the extraction of bdf64bd, not kept), the midpoints between 428.6 ps and 1.5 ns missed by 8 to 20 ps and those between 10 and 35 ps by less than 0.5 ps.
 
 The six points where the 3 by 3 tables missed by 29 to 60 ps (``tests/cases/constraints/cases.toml``) were searched afresh against the written tables on this build (``tests/flow/test_constraint_cases.py``):
 
