@@ -90,7 +90,7 @@ Flip-flops
 
 cells.toml gives a flip-flop in Liberty's own terms: ``ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }`` and Q's function ``IQ``; the enable flop edfxtp_1 has ``next_state = "(D&DE) | (IQ&!DE)"``. The written cell carries the ``ff`` group, ``clock : "true"`` on CLK, a ``rising_edge`` group from CLK to Q, ``setup_rising`` and ``hold_rising`` on each data input that next_state reads (D, and DE on edfxtp_1) and ``min_pulse_width`` on CLK.
 
-The scan flop sdfbbp_1 has ``next_state = "(D&!SCE) | (SCD&SCE)"``, ``clear = "!RESET_B"``, ``preset = "!SET_B"``, ``clear_preset_var1 = "H"`` and ``clear_preset_var2 = "L"``, and Q and Q_N take IQ and IQ_N. ``effort.logic`` reads clear and preset as inputs that neither clock nor load the state, with one level of them (SET_B and RESET_B high) at which neither holds: every clock, constraint and pulse state holds them there and names them in its side, and a leakage state where they hold takes the state that they force (both low: IQ high and IQ_N low). SET_B's and RESET_B's capacitance and own energy are taken with the clock low and Q already at the level that the pin forces, so that Q holds through the edge. Their preset and clear arcs, recovery, removal, the checks between them and their pulse widths are not built yet and stand on ``signoff/pending``.
+The scan flop sdfbbp_1 has ``next_state = "(D&!SCE) | (SCD&SCE)"``, ``clear = "!RESET_B"``, ``preset = "!SET_B"``, ``clear_preset_var1 = "H"`` and ``clear_preset_var2 = "L"``, and Q and Q_N take IQ and IQ_N. ``effort.logic`` reads clear and preset as inputs that neither clock nor load the state, with one level of them (SET_B and RESET_B high) at which neither holds: every clock, constraint and pulse state holds them there and names them in its side, and a leakage state where they hold takes the state that they force (both low: IQ high and IQ_N low). SET_B's and RESET_B's capacitance and own energy are taken with the clock low and Q already at the level that the pin forces, so that Q holds through the edge. A leakage state where set or reset holds is the operating point of the general bench with no ``.ic``: both latches are forced, so it has one solution, while an ``.ic`` of the master's complement against the open master's input (the scan mux, with the clock low) left stack nodes charged through the quiet transient (SET_B low, D low, SCE low: 246 nW written on the first full build, against 86 pW at the operating point, which signoff's arcs check found; 136 nA from 1 to 2 ns and 2.7 nA from 10 to 20 ns in a run of that bench). Their preset and clear arcs, recovery, removal, the checks between them and their pulse widths are not built yet and stand on ``signoff/pending``.
 
 A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. In sdfbbp_1 the inverter that drives Q (from ``a_2596_47#``) is a buffer outside any loop, and both latches close through the set and reset gates (design review D4). Where the complement of Q drives nothing that comes back to it, ``storage_nodes`` takes the node behind that buffer as the slave's node at Q's level and finds each loop by the two nodes that drive each other (through one device, or a stack of two to a supply): the slave ``a_1887_21#`` and ``a_1714_47#``, and the master's output, which the clocked inverters carry onto ``a_1714_47#``, ``a_1107_21#`` with ``a_931_47#``, in both netlists. All four are set by ``.ic``, the master at the level that it holds (the state with the clock high, next_state with it low, and the forced level where set or reset holds). Every clock-to-Q run measures Q and Q_N, and a run where either has not moved from the level of the state set before the edge to the level that the edge loads is an error, as is a netlist where either loop cannot be found. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
 
@@ -104,8 +104,8 @@ A latch's operating point could settle either way, so the flip-flop bench (``eff
 * ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. The data moves from Q's level to the level that the pulse loads 2 ns before the pulse, as in use, where Q changes only after the data has: held against Q from the operating point, it leaves the stack nodes of edfxtp_1's clocked inverters charged as after a long idle time, and the pulse passes narrower (10 ps clock, 6.76 fF on Q: 288.0 ps against 290 to 293 ps; runs of the pulse probe on the extraction of the partial build of b15574f). The table has no load axis, and a light load needs the wider pulse (the same pulse: 302.4 ps fails at 0.5 fF, which signoff's arcs check found on that partial build, and 310 ps passes, in runs of the same probe), so every pulse is probed at the least load of the tables (0.5 fF) and at four times CLK's rise capacitance. A probe is violated unless Q takes the data and settles; the written width is the largest over both data levels and both loads.
 * Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
 * Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
-* Clock-to-Q after a clock edge: every clock-to-Q entry starts from the DC operating point of its state. ``Characteriser.flop_history`` runs each clock state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and greatest grid transitions at the least load) once from DC and once after a clock pulse that loaded the opposite level: the operating point holds that opposite level in the slave and the level to load in the master, a pulse high for 2 ns moves Q to the state's level, the data moves 0.5 ns after the pulse falls, and the measured edge comes 2 ns after the data's. ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's, so both stay plain PWL sources of the bench. The results report gives the largest spread per flop, output and edge; it gates nothing. ``tests/flow/test_flop_history.py`` runs edfxtp_1's falling Q again in a deck of its own with one clock source of all the edges, and holds both delays within 0.25% and the spread within 0.4 points.
-* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps.
+* Clock-to-Q after a clock edge: every clock-to-Q entry starts from the DC operating point of its state. ``Characteriser.flop_history`` runs each clock state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and greatest grid transitions at the least load) once from DC and once after a clock pulse that loaded the opposite level: the operating point holds that opposite level in the slave and the level to load in the master, a pulse high for 2 ns moves Q to the state's level, the data moves 0.5 ns after the pulse falls, and the measured edge comes 2 ns after the data's. ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's, so both stay plain PWL sources of the bench. The results report gives the largest spread per flop, output and edge; it gates nothing. ``tests/flow/test_flop_history.py`` runs edfxtp_1's falling Q again in a deck of its own with one clock source of all the edges, and holds both delays within 0.25% and the spread within 0.4 points. On the full build of fc7f328 the largest spreads are +1.52% for edfxtp_1's falling Q (320.06 ps from DC, 324.93 ps after a pulse, at the least transition), +1.39% for sdfbbp_1's falling Q and +1.65% for its rising Q_N (the same edge of its slave), and within 0.25% for every rising Q, for sdfbbp_1's falling Q_N and for both edges of dfxtp_1; that flow test gave the same 320.06 and 324.93 ps in its own deck.
+* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps. On the full build of fc7f328: 331.53 ps written at 428.6 ps and 964.3 ps, 331.58 ps searched afresh (storing 0: 331.58 ps in 12 probes; storing 1: 260.76 ps in 14). Its sweeps cross at 331.53 ps (rising) and 641.96 ps (falling) storing 0, the written entries, and pass at every offset storing 1, whose crossing lies further in.
 
 Constraint search
 -----------------
@@ -125,7 +125,7 @@ Grids of the constraint tables
 
 Each constraint group (setup or hold of a pin, the clock's pulse width) starts from five geometric points per axis, 10 ps to 1.5 ns, and its rise and fall tables share one grid. A check point is the midpoint of every interval along every grid line, axis by axis, and the centre of every cell: setup and hold bend in opposite directions along the two axes, so their errors can cancel at a centre (design review E1). A table holds at a check point when every search of the table passes at its interpolation plus half the bound (2.5% or 1 ps) and one of them is violated at the interpolation less half the bound. A capture probe whose clock-to-Q lies within 0.25 ps of its criterion is a tie, and its point is settled by searching it. A row goes through every failing midpoint along index_1, a column through every failing midpoint along index_2, and a failing centre takes both only where neither passes through it already. Every new grid point is searched. After at most three rounds, a grid that the last round changed is checked once more, every point that still fails is searched, and a table with a searched point outside the whole bound of 5% or 2 ps is left out of the library and listed with its error. Half the bound only triggers insertion.
 
-On the full build of f9f134d (dfxtp_1 and edfxtp_1) and the partial build of 0683ccf (sdfbbp_1, whose searches the full build of fc7f328 took from the cache) every grid held its closing check and no table is left out:
+On the full build of f9f134d (dfxtp_1 and edfxtp_1) and the partial build of 0683ccf (sdfbbp_1, whose searches the full build of fc7f328 took from the cache) every grid held its closing check and no table is left out. That partial build of inv_1 and sdfbbp_1 ran 28,652 transients in 5,972 s on six workers (cores 2 to 7, beside a CI run on cores 0 and 1), after two earlier partial runs had simulated 4,604 more and stopped, one on the kit's port list of sdfbbp_1 (Q_N on a continuation line) and one on Q_N's edge taken as Q's. The full builds that followed took the rest from the cache: a run of 0683ccf on two cores, stopped once the partial build had finished, ran dfxtp_1's and edfxtp_1's history study (305 transients), and the full build of fc7f328 ran the 48 forced leakage states of sdfbbp_1 in 585 s:
 
 =========  ===================  ========  ===============  ========  ========================
 cell       group                grid      failed by round  searches  probes from neighbours

@@ -260,11 +260,13 @@ def write(builds, points, runs, history, output):
                   "tree      jobs  wall (s)    transients   loads",
                   "========  ====  ==========  ===========  ====="]
         for item in history:
-            lines.append(f"{item['tree'][:8]:<8}  {item['jobs']:<4}  {item['wall']:<10.0f}  {item['transients']:<11}  "
+            lines.append(f"{item['tree'].split()[0][:8]:<8}  {item['jobs']:<4}  {item['wall']:<10.0f}  {item['transients']:<11}  "
                          f"{item['loads']}")
-        lines += ["========  ====  ==========  ===========  =====", ""]
+        lines += ["========  ====  ==========  ===========  =====", "",
+                  "A full build takes every point that its cache holds from there, so a build on a warm cache counts "
+                  "only the transients that it ran, and its time is mostly the replay of cached searches.", ""]
         newest = history[-1]
-        lines += [f"Constraint grids of the full build of {newest['tree'][:8]}, and the probes of their searches that "
+        lines += [f"Constraint grids of the full build of {newest['tree'].split()[0][:8]}, and the probes of their searches that "
                   "started from the value of the points next to them (the first point of each grid starts from the "
                   "whole span):", "",
                   "=========  ====================  ========  ========  ======  =======  ========",
@@ -282,16 +284,21 @@ def write(builds, points, runs, history, output):
               "of the next.", ""]
     if runs:
         names = ["set-up"] + [name for name, _ in STAGES]
-        lines += ["==========  ========  ========  ========  " + "  ".join("=" * 12 for _ in names) + "  ============",
-                  "cores       tree      wall (s)  wall (m)  " + "  ".join(f"{name:<12}" for name in names)
-                  + "  signoff",
-                  "==========  ========  ========  ========  " + "  ".join("=" * 12 for _ in names) + "  ============"]
+        widths = [max(12, len(name)) for name in names]
+        rule = "==========  ========  ========  ========  " + "  ".join("=" * width for width in widths) \
+            + "  ====================="
+        lines += [rule, "cores       tree      wall (s)  wall (m)  "
+                  + "  ".join(f"{name:<{width}}" for name, width in zip(names, widths)) + "  verdict", rule]
         for item in runs:
             lines.append(f"{str(item['cores']):<10}  {item['tree']:<8}  {item['wall']:<8.0f}  "
                          f"{item['wall'] / 60:<8.1f}  "
-                         + "  ".join(f"{item['stages'][name]:<12.0f}" for name in names) + f"  {item['verdict']}")
-        lines += ["==========  ========  ========  ========  " + "  ".join("=" * 12 for _ in names)
-                  + "  ============", ""]
+                         + "  ".join(f"{item['stages'][name]:<{width}.0f}" for name, width in zip(names, widths))
+                         + f"  {item['verdict']}")
+        lines += [rule, ""]
+        beside = [str(item["cores"]) for item in runs if item["cores"] not in ("all", "0,1")]
+        if beside:
+            lines += [f"The run on cores {', '.join(beside)} left cores 0 and 1 to the pinned run, and part of it ran "
+                      "beside the end of that run.", ""]
         for item in runs:
             for cell, found in item["confirmation"].items():
                 largest = found["largest_start_difference"]

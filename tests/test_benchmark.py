@@ -30,7 +30,12 @@ def test_table_gives_ratio_to_the_simulator_bound_limit(tmp_path):
     text = output.read_text()
     assert "1.67" in text and "1.25" in text
     assert "80 times as long" in text
-    assert "0,1         0123abc   2400      40.0      60            600           300           100" in text
+    assert "0,1         0123abc   2400      40.0      60            600           300                    100" in text
+    # every column of the CI table is as wide as its heading, so the table parses
+    header = next(line for line in text.splitlines() if line.startswith("cores       tree      wall (s)"))
+    rule = text.splitlines()[text.splitlines().index(header) - 1]
+    assert "=" * len("flip-flop constraints") + "  " in rule
+    assert header.index("flip-flop constraints") == rule.index("=" * len("flip-flop constraints"))
     assert "reset                             0.0300" in text
     assert "f52529d   8     2851" in text and "dfxtp_1    D setup_rising        14 by 10  280       6" in text
     assert "confirmed 630 committed constraint searches of dfxtp_1 with 1260 probes, searched 1 again" in text
