@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from effort import sequential
+from effort.measure import crossing as crossing_time
 
 VDD = 1.8
 STEP = 0.25e-12  # sweep step, the search's resolution
@@ -53,3 +54,24 @@ def state_lines(name, nodes, previous, master=None):
 def crossing_text(offsets, found):
     """How a sweep's least passing offset reads: a crossing, or a pass over the whole sweep."""
     return "passes at every offset" if found == min(offsets) else f"crosses at {found * 1e12:.2f} ps"
+
+
+def middle_of(constraint, key):
+    """A constraint table's middle: its index, both ramps (0 to 100%) and the entry there, in seconds."""
+    middle = len(constraint["index_1"]) // 2
+    return (middle, constraint["index_1"][middle] * 1e-9 / 0.6, constraint["index_2"][middle] * 1e-9 / 0.6,
+            constraint[key][middle][middle] * 1e-9)
+
+
+def edge(begin, ramp, rising):
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    return [(0, low), (begin, low), (begin + ramp, high)]
+
+
+def clock_to_q(vectors, name, previous):
+    """From the clock's rising 50% crossing to Q's 50% crossing towards the other rail, or None."""
+    time = vectors["time"]
+    start = crossing_time(time, vectors["clk"], VDD / 2, True, 0.0, time[-1])
+    assert start is not None, "the clock never rises"
+    end = crossing_time(time, vectors[f"q{name}"], VDD / 2, previous == 0, start, time[-1])
+    return None if end is None else end - start

@@ -16,11 +16,10 @@ from effort import search, sequential
 from effort.characterise import Characteriser
 from effort.kit import Kit
 from effort.logic import load_cells, master_level
-from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, crossing_text, flop_netlist, least_passing, offsets_around,
-                   ramp_source, state_lines)
+from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
+                   middle_of, offsets_around, ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__edfxtp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "edfxtp_1_sweep.sp"
@@ -47,17 +46,6 @@ def group(flop, pin, timing_type):
     return found[0]
 
 
-def middle_of(constraint, key):
-    middle = len(constraint["index_1"]) // 2
-    return (middle, constraint["index_1"][middle] * 1e-9 / 0.6, constraint["index_2"][middle] * 1e-9 / 0.6,
-            constraint[key][middle][middle] * 1e-9)
-
-
-def edge(begin, ramp, rising):
-    low, high = (0.0, VDD) if rising else (VDD, 0.0)
-    return [(0, low), (begin, low), (begin + ramp, high)]
-
-
 def run_sweep(tmp_path, netlist, sources, probes, load, stop):
     """probes: (name, CLK node, D node, DE node, Q level before, D and DE at the start). The clock starts low, so
     the master follows next_state of the starting levels. Returns the vectors of every clock and Q."""
@@ -75,15 +63,6 @@ def run_sweep(tmp_path, netlist, sources, probes, load, stop):
         vectors=" ".join(names), step=f"{MAX_STEP:.4e}", stop=f"{stop:.6e}")
     run_batch(text, tmp_path)
     return read_vectors(tmp_path / "sweep.txt", names)
-
-
-def clock_to_q(vectors, name, previous):
-    """From the clock's rising 50% crossing to Q's 50% crossing towards the other rail, or None."""
-    time = vectors["time"]
-    start = crossing_time(time, vectors["clk"], VDD / 2, True, 0.0, time[-1])
-    assert start is not None, "the clock never rises"
-    end = crossing_time(time, vectors[f"q{name}"], VDD / 2, previous == 0, start, time[-1])
-    return None if end is None else end - start
 
 
 def excursion(vectors, name, previous):

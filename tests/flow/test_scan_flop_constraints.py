@@ -17,11 +17,10 @@ from effort.bench import IDLE_LOAD
 from effort.characterise import Characteriser
 from effort.kit import Kit
 from effort.logic import load_cells, master_level
-from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, crossing_text, flop_netlist, least_passing, offsets_around,
-                   ramp_source, state_lines)
+from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
+                   middle_of, offsets_around, ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__sdfbbp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "sdfbbp_1_sweep.sp"
@@ -49,17 +48,6 @@ def setup_of_sce(flop):
     return found[0]
 
 
-def middle_of(constraint, key):
-    middle = len(constraint["index_1"]) // 2
-    return (middle, constraint["index_1"][middle] * 1e-9 / 0.6, constraint["index_2"][middle] * 1e-9 / 0.6,
-            constraint[key][middle][middle] * 1e-9)
-
-
-def edge(begin, ramp, rising):
-    low, high = (0.0, VDD) if rising else (VDD, 0.0)
-    return [(0, low), (begin, low), (begin + ramp, high)]
-
-
 def test_sce_setup_searched_afresh_against_the_committed_entry(flop, build, tmp_path, degrade):
     """SCE rising before the clock at the middle of its table, by the search of the build from the whole span, in a
     cache of its own: the larger over storing either level, within 0.5 ps of the committed entry."""
@@ -77,14 +65,6 @@ def test_sce_setup_searched_afresh_against_the_committed_entry(flop, build, tmp_
     print(f"SCE setup rising at the middle: written {written * 1e12:.2f} ps, searched afresh {found * 1e12:.2f} ps "
           f"({', '.join(f'{key} {value * 1e12:.2f} ps in {probes} probes' for key, (value, probes) in each.items())})")
     assert len(each) == 2 and abs(found - written) <= sequential.START_CHECK
-
-
-def clock_to_q(vectors, name, previous):
-    time = vectors["time"]
-    start = crossing_time(time, vectors["clk"], VDD / 2, True, 0.0, time[-1])
-    assert start is not None, "the clock never rises"
-    end = crossing_time(time, vectors[f"q{name}"], VDD / 2, previous == 0, start, time[-1])
-    return None if end is None else end - start
 
 
 def sce_sweep(flop, netlist, tmp_path, rising, stored):
