@@ -629,7 +629,7 @@ def clock_states(cell):
     if clock not in cell.inputs:
         _fail(cell.place(), f"clocked_on '{clock}' is not one input, the only clock that is characterised")
     others = [name for name in synchronous_inputs(cell) if name != clock]
-    inactive = cell.inactive if cell.async_pins else {}
+    inactive = cell.inactive
     next_state = cell.ff_expression("next_state")
     states = []
     for pin in cell.outputs:
@@ -672,7 +672,7 @@ def data_states(cell):
     pin = next(name for name in cell.outputs if cell.is_sequential(name))
     next_state = cell.ff_expression("next_state")
     names = cell.inputs + cell.state_names
-    inactive = cell.inactive if cell.async_pins else {}
+    inactive = cell.inactive
     states = []
     for name in cell.inputs:
         if name == clock:
@@ -746,7 +746,7 @@ def constraint_states(cell):
     next_state = cell.ff_expression("next_state")
     output = next(name for name in cell.outputs if cell.is_sequential(name))
     data = [name for name in cell.inputs if name != clock and depends_on(next_state, names, name)]
-    inactive = cell.inactive if cell.async_pins else {}
+    inactive = cell.inactive
     states = []
     for pin in data:
         others = [name for name in data if name != pin]
@@ -807,16 +807,19 @@ def master_level(cell, levels, previous):
     return evaluate(cell.function(output), {**inputs, **cell.state_assignment(loaded)})
 
 
+def output_level(cell, pin, previous):
+    """Level of a flip-flop's output pin with the state at previous."""
+    return evaluate(cell.function(pin), {**{name: 0 for name in cell.inputs}, **cell.state_assignment(previous)})
+
+
 def state_level(cell, previous):
     """Level of the first sequential output (Q, whose storage nodes the benches set) with the state at previous."""
-    output = next(pin for pin in cell.outputs if cell.is_sequential(pin))
-    return evaluate(cell.function(output), {**{name: 0 for name in cell.inputs}, **cell.state_assignment(previous)})
+    return output_level(cell, next(pin for pin in cell.outputs if cell.is_sequential(pin)), previous)
 
 
 def previous_level(cell, state):
     """Level of a flip-flop's output before the edge."""
-    levels = {name: 0 for name in cell.inputs}
-    return evaluate(cell.function(state.pin), {**levels, **cell.state_assignment(state.previous)})
+    return output_level(cell, state.pin, state.previous)
 
 
 def pin_sense(states):

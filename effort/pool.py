@@ -10,6 +10,9 @@ from .session import worker_main
 
 LOAD_STEPS = 200_000  # a model load costs about as much as this many time steps
 POINT_STEPS = 2_000  # and a reset, a few commands and the measurement as this many
+# idle workers that keep their circuit for a later job of it (about 90 MB each), least recently used stopped first:
+# a sample build loaded 17 circuits 48 times when a worker that changed circuit was always replaced
+IDLE_HELD = 16
 
 
 def cost(point):
@@ -55,6 +58,7 @@ class Worker:
         child.close()
         self.session_key = None
         self.job = None
+        self.last_job = 0
 
     def stop(self):
         try:
@@ -68,14 +72,16 @@ class Worker:
 
 
 class Pool:
-    """Spawned ngspice workers, each holding one circuit; jobs go to a worker that holds their session."""
+    """Spawned ngspice workers, each holding one circuit. At most jobs of them run at once; a job goes to an idle
+    worker that holds its circuit, or else to a new worker, and up to IDLE_HELD idle workers keep theirs."""
 
-    def __init__(self, jobs, run_root, cache, environment, thresholds, progress=True):
+    def __init__(self, jobs, run_root, cache, environment, thresholds, progress=True, idle_held=IDLE_HELD):
         # Workers inherit these at start; libgomp reads them once, when libngspice loads
         os.environ["OMP_NUM_THREADS"] = "1"
         os.environ["OPENBLAS_NUM_THREADS"] = "1"
         self.context = multiprocessing.get_context("spawn")
         self.size = max(1, jobs)
+        self.idle_held = idle_held
         # a run root of the process's own, so that two processes in one build folder never share a worker's folder
         self.run_root = Path(run_root) / str(os.getpid())
         self.cache = cache
@@ -84,6 +90,7 @@ class Pool:
         self.progress = progress
         self.workers = []
         self.next_index = 0
+        self.jobs_sent = 0
         self.loads = 0
         self.transients = 0
         self.solve_seconds = 0.0
@@ -91,19 +98,52 @@ class Pool:
     def _spawn(self):
         worker = Worker(self.context, self.next_index, self.run_root)
         self.next_index += 1
+        self.workers.append(worker)
+        self.loads += 1
         return worker
 
-    def _replace(self, worker):
+    def _drop(self, worker):
         worker.stop()
         self.workers.remove(worker)
-        fresh = self._spawn()
-        self.workers.append(fresh)
-        return fresh
+
+    def _trim(self):
+        """Stop the least recently used idle workers past idle_held."""
+        idle = sorted((worker for worker in self.workers if not worker.job), key=lambda worker: worker.last_job)
+        for worker in idle[:max(0, len(idle) - self.idle_held)]:
+            self._drop(worker)
 
     def close(self):
         for worker in self.workers:
             worker.stop()
         self.workers = []
+
+    def _dispatch(self, queue, points):
+        """Send queued jobs while fewer than size workers run: first a job whose circuit an idle worker holds, else
+        a job of a circuit that no running worker holds (queue order otherwise) to a new worker."""
+        while queue and sum(1 for worker in self.workers if worker.job) < self.size:
+            idle = {worker.session_key: worker for worker in self.workers if not worker.job}
+            job = next((item for item in queue if item["session"].key in idle), None)
+            if job is not None:
+                worker = idle[job["session"].key]
+            else:
+                running = {worker.session_key for worker in self.workers if worker.job}
+                job = next((item for item in queue if item["session"].key not in running), queue[0])
+                worker = self._spawn()
+            queue.remove(job)
+            worker.session_key = job["session"].key
+            worker.job = job
+            self.jobs_sent += 1
+            worker.last_job = self.jobs_sent
+            worker.connection.send((job["session"], [points[i] for i in job["indices"]], self.thresholds))
+            self._trim()
+
+    def _retry(self, worker, job, queue):
+        # a dead worker is dropped and its job retried once, on a new worker
+        self._drop(worker)
+        job["tries"] += 1
+        if job["tries"] > 1:
+            raise SimulationError(f"worker died twice on {job['session'].key}")
+        queue.insert(0, job)
 
     def run(self, points, label="points"):
         """Figures for every point, from the cache or from ngspice, in the order given."""
@@ -127,36 +167,13 @@ class Pool:
             for chunk in chunks([cost(points[i]) for i in indices], self.size, POINT_STEPS if held else LOAD_STEPS):
                 jobs.append({"session": points[indices[0]].session, "indices": [indices[i] for i in chunk],
                              "tries": 0})
-        while len(self.workers) < min(self.size, len(jobs)):
-            self.workers.append(self._spawn())
 
         done = 0
         started = time.time()
         last_report = 0.0
         queue = list(jobs)
         while queue or any(worker.job for worker in self.workers):
-            # DISPATCH
-            for stage in ("same", "fresh", "replace"):
-                for worker in list(self.workers):
-                    if worker.job or not queue:
-                        continue
-                    if stage == "same":
-                        job = next((item for item in queue if item["session"].key == worker.session_key), None)
-                    elif stage == "fresh":
-                        job = queue[0] if worker.session_key is None else None
-                    else:
-                        # one libngspice holds one circuit, so a worker that changes circuit is replaced
-                        held = {other.session_key for other in self.workers if other.job}
-                        job = next((item for item in queue if item["session"].key not in held), queue[0])
-                        worker = self._replace(worker)
-                    if job is None:
-                        continue
-                    queue.remove(job)
-                    if worker.session_key is None:
-                        self.loads += 1
-                    worker.session_key = job["session"].key
-                    worker.job = job
-                    worker.connection.send((job["session"], [points[i] for i in job["indices"]], self.thresholds))
+            self._dispatch(queue, points)
 
             # COLLECT
             busy = {worker.connection: worker for worker in self.workers if worker.job}
@@ -166,12 +183,7 @@ class Pool:
                 try:
                     replies = connection.recv()
                 except (EOFError, OSError):
-                    # a dead worker is replaced and its job retried once
-                    self._replace(worker)
-                    job["tries"] += 1
-                    if job["tries"] > 1:
-                        raise SimulationError(f"worker died twice on {job['session'].key}")
-                    queue.insert(0, job)
+                    self._retry(worker, job, queue)
                     continue
                 worker.job = None
                 for index, (status, figures) in zip(job["indices"], replies):
@@ -190,12 +202,7 @@ class Pool:
                     raise SimulationError(f"{points[index].session.cell}: worker returned no result for point {keys[index][:12]}")
             for worker in list(self.workers):
                 if worker.job and not worker.process.is_alive():
-                    job = worker.job
-                    self._replace(worker)
-                    job["tries"] += 1
-                    if job["tries"] > 1:
-                        raise SimulationError(f"worker died twice on {job['session'].key}")
-                    queue.insert(0, job)
+                    self._retry(worker, worker.job, queue)
 
             if self.progress and time.time() - last_report > 5:
                 last_report = time.time()

@@ -935,7 +935,7 @@ def steady_states(spec):
     clock = spec.ff["clocked_on"]
     output = next(pin for pin in spec.outputs if spec.is_sequential(pin))
     data = [name for name in logic.synchronous_inputs(spec) if name != clock]
-    inactive = spec.inactive if spec.async_pins else {}
+    inactive = spec.inactive
     next_state = spec.ff_expression("next_state")
     states = []
     for held in logic.level_assignments(data):

@@ -1,3 +1,4 @@
+import multiprocessing
 import os
 import signal
 import threading
@@ -95,3 +96,118 @@ def test_chunks_need_workers_and_a_floor(size, floor):
     from effort.pool import chunks
     with pytest.raises(ValueError):
         chunks([1.0], size, floor)
+
+
+# IDLE WORKERS THAT KEEP THEIR CIRCUIT, WITH A WORKER THAT ANSWERS AT ONCE IN A THREAD
+class Circuit:
+    def __init__(self, key):
+        self.key = key
+        self.cell = key
+        self.kind = "test"
+
+
+class Probe:
+    def __init__(self, circuit, number):
+        self.session = circuit
+        self.analysis = "op"
+        self.measure = {}
+        self.number = number
+
+    def key(self, environment):
+        return f"{self.session.key}-{self.number}"
+
+
+class NoCache:
+    def get(self, key):
+        return None
+
+    def put(self, key, figures):
+        pass
+
+
+class ThreadWorker:
+    """The pool's Worker with a thread in place of a process: it holds the first circuit it is sent, and refuses
+    another, as session.worker_main does."""
+
+    def __init__(self, context, index, run_root):
+        self.index = index
+        self.connection, child = multiprocessing.Pipe()
+        self.thread = threading.Thread(target=self.serve, args=(child,), daemon=True)
+        self.thread.start()
+        self.process = self.thread
+        self.session_key = None
+        self.job = None
+        self.last_job = 0
+        self.held = None
+
+    def serve(self, connection):
+        while True:
+            message = connection.recv()
+            if message is None:
+                return
+            circuit, points, _ = message
+            if self.held not in (None, circuit.key):
+                connection.send([("error", "worker asked to change circuit")])
+                continue
+            self.held = circuit.key
+            connection.send([("ok", {"circuit": circuit.key, "worker": self.index}) for _ in points])
+
+    def stop(self):
+        self.connection.send(None)
+        self.thread.join()
+
+
+@pytest.fixture
+def thread_pool(monkeypatch, tmp_path):
+    monkeypatch.setattr("effort.pool.Worker", ThreadWorker)
+
+    def make(idle_held):
+        return Pool(1, tmp_path, NoCache(), "pool test", None, progress=False, idle_held=idle_held)
+    return make
+
+
+def run_circuit(pool, key, count=2):
+    results = pool.run([Probe(Circuit(key), number) for number in range(count)])
+    assert all(result["circuit"] == key for result in results)
+    return results[0]["worker"]
+
+
+def test_idle_worker_keeps_its_circuit_for_a_later_job(thread_pool):
+    pool = thread_pool(idle_held=4)
+    try:
+        first = run_circuit(pool, "A")
+        run_circuit(pool, "B")
+        assert run_circuit(pool, "A") == first
+        assert pool.loads == 2
+    finally:
+        pool.close()
+
+
+def test_without_idle_workers_a_changed_circuit_loads_again(thread_pool):
+    pool = thread_pool(idle_held=0)
+    try:
+        for key in ("A", "B", "A"):
+            run_circuit(pool, key)
+        assert pool.loads == 3
+    finally:
+        pool.close()
+
+
+def test_least_recently_used_idle_worker_is_stopped_first(thread_pool):
+    """One idle worker kept: the oldest goes first, then one made later but used less recently than another."""
+    pool = thread_pool(idle_held=1)
+    try:
+        run_circuit(pool, "A")
+        run_circuit(pool, "B")
+        run_circuit(pool, "C")  # A, the least recently used, is stopped
+        assert {worker.session_key for worker in pool.workers} == {"B", "C"} and pool.loads == 3
+        run_circuit(pool, "B")  # held
+        assert pool.loads == 3
+        run_circuit(pool, "A")  # C, used before B's second job, is stopped
+        assert {worker.session_key for worker in pool.workers} == {"A", "B"} and pool.loads == 4
+        run_circuit(pool, "B")
+        assert pool.loads == 4
+        run_circuit(pool, "C")
+        assert pool.loads == 5
+    finally:
+        pool.close()
