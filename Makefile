@@ -1,11 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-JOBS ?= $(shell nproc)
+# one worker per core that the process may use (taskset narrows it); nproc also follows OMP_NUM_THREADS, which
+# gave one worker in a shell that had set it to 1
+JOBS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 CORNER := tt_025C_1v80
 BUILT := build/lib/$(CORNER)/effort_$(CORNER)
 
-.PHONY: library sample check unit flow signoff standin report report-check plots pending clean bench constraints
+.PHONY: library sample sample-and-unit check unit flow signoff standin report report-check plots pending clean bench constraints
 
 # FULL BUILD, WHICH RENEWS THE COMMITTED LIBRARY AND FIGURES
 library: $(VENV)/installed
@@ -31,11 +33,24 @@ constraints:
 	{ sed -n '1,2p' constraints.txt; build/constraints-venv/bin/pip freeze --exclude-editable; } > constraints.new
 	mv constraints.new constraints.txt
 
-check: sample unit flow signoff standin report-check plots pending
+check: sample-and-unit flow signoff standin report-check plots pending
 
 # TESTS SIDE BY SIDE, ONE PROCESS PER CORE THE RUN MAY USE
+# a module's tests stay in one process, so that a fixture shared by a module's tests runs once
+UNIT := $(BIN)/python -m pytest -q -n $(JOBS) --dist loadscope tests --ignore=tests/flow
 unit: $(VENV)/installed
-	$(BIN)/python -m pytest -q -n $(JOBS) tests --ignore=tests/flow
+	$(UNIT)
+
+# The unit tests need no build, so in make check they run beside the sample build at the lowest priority: they take
+# the cores that its pool leaves idle (a circuit with few points runs on one worker, a round of searches waits for
+# its slowest probe) and little from the build. Their log follows the build's.
+sample-and-unit: $(VENV)/installed
+	@mkdir -p build
+	@nice -n 19 $(UNIT) > build/unit-tests.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory sample; built=$$?; \
+	wait $$unit; tested=$$?; \
+	echo "$(UNIT) (beside the sample build, at the lowest priority)"; cat build/unit-tests.log; \
+	[ $$built = 0 ] && [ $$tested = 0 ]
 
 flow: $(VENV)/installed
 	$(BIN)/python -m pytest -q -n $(JOBS) tests/flow

@@ -103,7 +103,7 @@ A latch's operating point could settle either way, so the flip-flop bench (``eff
   Where probes of different side levels share a table (DE with D high and Q low, and with D low and Q high: a select pin storing either level), the table holds the larger. Q carries four times CLK's rise capacitance.
 * ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. The data moves from Q's level to the level that the pulse loads 2 ns before the pulse, as in use, where Q changes only after the data has: held against Q from the operating point, it leaves the stack nodes of edfxtp_1's clocked inverters charged as after a long idle time, and the pulse passes narrower (10 ps clock, 6.76 fF on Q: 288.0 ps against 290 to 293 ps; runs of the pulse probe on the extraction of the partial build of b15574f). The table has no load axis, and a light load needs the wider pulse (the same pulse: 302.4 ps fails at 0.5 fF, which signoff's arcs check found on that partial build, and 310 ps passes, in runs of the same probe), so every pulse is probed at the least load of the tables (0.5 fF) and at four times CLK's rise capacitance. A probe is violated unless Q takes the data and settles; the written width is the largest over both data levels and both loads.
 * Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
-* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails.
+* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, five steps either side (one past the bound, so that a crossing further off falls outside the sweep or on its first point and fails, as with a wider sweep), and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails. As in the build's probes, the earliest edge of a sweep starts 0.1 ns after the operating point, and a pulse sweep's data moves then, 2 ns before the pulse. The sweeps of 840d4a5 and before reached eight steps either side and put every clock edge at 1 ns, so in sdfbbp_1's falling SCE setup sweep SCE's ramps began before the run did (at -88 ps for the largest offset).
 * Clock-to-Q after a clock edge: every clock-to-Q entry starts from the DC operating point of its state. ``Characteriser.flop_history`` runs each clock state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and greatest grid transitions at the least load) once from DC and once after a clock pulse that loaded the opposite level: the operating point holds that opposite level in the slave and the level to load in the master, a pulse high for 2 ns moves Q to the state's level, the data moves 0.5 ns after the pulse falls, and the measured edge comes 2 ns after the data's. ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's, so both stay plain PWL sources of the bench. The results report gives the largest spread per flop, output and edge; it gates nothing. ``tests/flow/test_flop_history.py`` runs edfxtp_1's falling Q again in a deck of its own with one clock source of all the edges, and holds both delays within 0.25% and the spread within 0.4 points. On the full build of fc7f328 the largest spreads are +1.52% for edfxtp_1's falling Q (320.06 ps from DC, 324.93 ps after a pulse, at the least transition), +1.39% for sdfbbp_1's falling Q and +1.65% for its rising Q_N (the same edge of its slave), and within 0.25% for every rising Q, for sdfbbp_1's falling Q_N and for both edges of dfxtp_1; that flow test gave the same 320.06 and 324.93 ps in its own deck.
 * The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps. On the full build of fc7f328: 331.53 ps written at 428.6 ps and 964.3 ps, 331.58 ps searched afresh (storing 0: 331.58 ps in 12 probes; storing 1: 260.76 ps in 14). Its sweeps cross at 331.53 ps (rising) and 641.96 ps (falling) storing 0, the written entries, and pass at every offset storing 1, whose crossing lies further in.
 

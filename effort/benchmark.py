@@ -42,10 +42,13 @@ def cold_build(folder, jobs, cores=None):
             "limit": stats["solve_seconds"] / jobs}
 
 
-# the first line of each stage of make check in its log, in order
+# the first line of each stage of make check in its log, in order. The unit tests run beside the sample build, so
+# their stage is the time from the build's last line to the flow tests: what they outlast the build by, and their log
+UNIT_LOG = r"pytest .*--ignore=tests/flow"
 STAGES = (("sample build", r"build --sample"), ("flip-flop constraints", r"^flip-flop constraints$"),
-          ("unit tests", r"pytest .*--ignore=tests/flow"),
+          ("unit tests", r"^wrote build/lib/\S+: \d+ cells characterised"),
           ("flow tests", r"pytest .* tests/flow$"), ("signoff", r"^signoff run"), ("the rest", r"effort .*standin$"))
+PASSED = re.compile(r"^(\d+) passed.* in ([\d.]+)s")
 
 
 def ci_run(folder, cores=None):
@@ -87,7 +90,19 @@ def ci_run(folder, cores=None):
     log = "\n".join(line for _, line in lines)
     figures = json.loads((clone / "build" / "lib" / "tt_025C_1v80" / "effort_tt_025C_1v80.json").read_text())
     return {"cores": cores or "all", "wall": wall, "tree": tree, "verdict": verdict(log),
-            "stages": stage_times(lines, wall), "confirmation": confirmation(figures)}
+            "stages": stage_times(lines, wall), "unit": unit_time(lines), "confirmation": confirmation(figures)}
+
+
+def unit_time(lines):
+    """The unit tests' own time by pytest's count, from the summary line that follows their command in the log."""
+    pattern = re.compile(UNIT_LOG)
+    start = next((k for k, (_, line) in enumerate(lines) if pattern.search(line)), None)
+    if start is None:
+        raise BenchmarkError(f"the CI log has no line matching {UNIT_LOG!r}, where the unit tests' log starts")
+    found = next((PASSED.match(line.strip()) for _, line in lines[start:] if PASSED.match(line.strip())), None)
+    if found is None:
+        raise BenchmarkError("the CI log has no summary line of the unit tests after their command")
+    return float(found.group(2))
 
 
 def stage_times(lines, wall):
@@ -281,7 +296,9 @@ def write(builds, points, runs, history, output):
               "``.ci/run`` on a fresh clone of the tree, with an empty HOME and the shared folder beside the clone, "
               "as CI runs it. It rebuilds the sample of each corner from an empty build folder and carries the other "
               "cells from the committed library. Each stage runs from its first line in the log to the first line "
-              "of the next.", ""]
+              "of the next. The unit tests run beside the sample build at the lowest priority, so their stage is "
+              "the time from the build's last line to the flow tests, what they outlast the build by; their own "
+              "time, by pytest's count, follows the table.", ""]
     if runs:
         names = ["set-up"] + [name for name, _ in STAGES]
         widths = [max(12, len(name)) for name in names]
@@ -300,6 +317,9 @@ def write(builds, points, runs, history, output):
             lines += [f"The run on cores {', '.join(beside)} left cores 0 and 1 to the pinned run, and part of it ran "
                       "beside the end of that run.", ""]
         for item in runs:
+            if "unit" in item:
+                lines.append(f"On cores {item['cores']}, the unit tests took {item['unit']:.0f} s by pytest's count, "
+                             "beside the sample build.")
             for cell, found in item["confirmation"].items():
                 largest = found["largest_start_difference"]
                 lines.append(f"On cores {item['cores']}, the sample confirmed {found['searches']} committed "
@@ -373,7 +393,9 @@ def main(argv=None):
     # the stages come again from each saved CI log, so that the table takes the stages named here now
     for step in ("ci-all", "ci-two"):
         if step in parts and (root / step / "ci.log").exists():
-            parts[step]["stages"] = stage_times(*read_log(root / step / "ci.log"))
+            lines, wall = read_log(root / step / "ci.log")
+            parts[step]["stages"] = stage_times(lines, wall)
+            parts[step]["unit"] = unit_time(lines)
     if not parts:
         raise BenchmarkError(f"no benchmark results in {root}: run a step first ({', '.join(STEPS)})")
     write([parts[step] for step in ("all", "two") if step in parts], parts.get("points"),

@@ -18,9 +18,9 @@ def test_table_gives_ratio_to_the_simulator_bound_limit(tmp_path):
               {"jobs": 2, "cores": "0,1", "tree": "0123abc", "wall": 1500.0, "loads": 20, "transients": 4000,
                "solve": 2400.0, "limit": 1200.0}]
     runs = [{"cores": "all", "tree": "0123abc", "wall": 900.0, "verdict": "SIGNOFF OPEN effort", "stages": STAGES,
-             "confirmation": CONFIRMED},
+             "unit": 140.0, "confirmation": CONFIRMED},
             {"cores": "0,1", "tree": "0123abc", "wall": 2400.0, "verdict": "SIGNOFF OPEN effort", "stages": STAGES,
-             "confirmation": CONFIRMED}]
+             "unit": 190.0, "confirmation": CONFIRMED}]
     history = [{"tree": "f52529d", "wall": 2851.0, "transients": 37024, "loads": 183, "jobs": 8, "constraints": []},
                {"tree": "0123abc", "wall": 4000.0, "transients": 60000, "loads": 190, "jobs": 8, "constraints": [
                    {"cell": "sky130_fd_sc_hd__dfxtp_1", "group": "D setup_rising", "grid": "14 by 10",
@@ -39,6 +39,7 @@ def test_table_gives_ratio_to_the_simulator_bound_limit(tmp_path):
     assert "reset                             0.0300" in text
     assert "f52529d   8     2851" in text and "dfxtp_1    D setup_rising        14 by 10  280       6" in text
     assert "confirmed 630 committed constraint searches of dfxtp_1 with 1260 probes, searched 1 again" in text
+    assert "On cores 0,1, the unit tests took 190 s by pytest's count, beside the sample build." in text
 
 
 def test_parts_not_run_are_said_so(tmp_path):
@@ -53,14 +54,27 @@ def log_lines(*texts):
     return [(10.0 * k, text) for k, text in enumerate(texts)]
 
 
+BUILT = ("wrote build/lib/tt_025C_1v80/effort_tt_025C_1v80.lib: 3 cells characterised (7938 transients, 48 model "
+         "loads, 1752 s), 5 carried from lib/tt_025C_1v80/effort_tt_025C_1v80.lib")
+UNIT = ".venv/bin/python -m pytest -q -n 2 --dist loadscope tests --ignore=tests/flow (beside the sample build)"
+
+
 def test_stage_times_from_the_first_line_of_each_stage():
     lines = log_lines("pip install", ".venv/bin/effort --jobs 2 build --sample", "  pin capacitance",
-                      "flip-flop constraints", ".venv/bin/python -m pytest -q -n 2 tests --ignore=tests/flow", "...",
+                      "flip-flop constraints", BUILT, UNIT, "...", "1000 passed in 186.89s (0:03:06)",
                       ".venv/bin/python -m pytest -q -n 2 tests/flow", "signoff run signoff/effort.toml", "SIGNOFF OPEN",
                       ".venv/bin/effort --jobs 2 standin", "Open items")
-    found = benchmark.stage_times(lines, 110.0)
-    assert found == {"set-up": 10.0, "sample build": 20.0, "flip-flop constraints": 10.0, "unit tests": 20.0,
+    found = benchmark.stage_times(lines, 130.0)
+    assert found == {"set-up": 10.0, "sample build": 20.0, "flip-flop constraints": 10.0, "unit tests": 40.0,
                      "flow tests": 10.0, "signoff": 20.0, "the rest": 20.0}
+    assert benchmark.unit_time(lines) == 186.89
+
+
+def test_unit_time_needs_their_command_and_their_summary():
+    with pytest.raises(benchmark.BenchmarkError, match="where the unit tests' log starts"):
+        benchmark.unit_time(log_lines(BUILT, "1000 passed in 186.89s (0:03:06)"))
+    with pytest.raises(benchmark.BenchmarkError, match="no summary line of the unit tests"):
+        benchmark.unit_time(log_lines("1000 passed in 186.89s (0:03:06)", BUILT, UNIT, "...", "1 failed"))
 
 
 def test_saved_log_gives_the_same_lines_back(tmp_path):
@@ -74,13 +88,11 @@ def test_saved_log_gives_the_same_lines_back(tmp_path):
 
 def test_stage_missing_from_the_log_or_before_the_stage_before_fails():
     with pytest.raises(benchmark.BenchmarkError, match="stage 'signoff'"):
-        benchmark.stage_times(log_lines("effort build --sample", "flip-flop constraints",
-                                        "pytest -q tests --ignore=tests/flow", "pytest -q tests/flow",
-                                        "effort --jobs 2 standin"), 50.0)
+        benchmark.stage_times(log_lines("effort build --sample", "flip-flop constraints", BUILT, UNIT,
+                                        "pytest -q tests/flow", "effort --jobs 2 standin"), 60.0)
     with pytest.raises(benchmark.BenchmarkError, match="stage 'flip-flop constraints'"):
-        benchmark.stage_times(log_lines("flip-flop constraints", "effort build --sample",
-                                        "pytest -q tests --ignore=tests/flow", "pytest -q tests/flow", "signoff run x",
-                                        "effort standin"), 60.0)
+        benchmark.stage_times(log_lines("flip-flop constraints", "effort build --sample", BUILT, UNIT,
+                                        "pytest -q tests/flow", "signoff run x", "effort standin"), 70.0)
 
 
 def test_ci_figures_without_a_confirmation_fail():

@@ -4,16 +4,17 @@ from pathlib import Path
 
 import pytest
 
-from effort import sequential
+from effort import bench, sequential
 from effort.measure import crossing as crossing_time
 
 VDD = 1.8
 STEP = 0.25e-12  # sweep step, the search's resolution
-SPAN = 8  # sweep points either side of the written value
-START = 1.0e-9  # clock edge of the sweep
+RESOLUTION = 1e-12  # bound of a sweep's crossing, or of a search afresh, against the written value
+# sweep points either side of the written value: one step past the bound, so that a crossing more than RESOLUTION
+# from the written value falls outside the sweep or on its first point, and fails, as with a wider sweep
+SPAN = round(RESOLUTION / STEP) + 1
 TAIL = 1.5e-9  # run time after the clock edge
 MAX_STEP = 1e-12
-RESOLUTION = 1e-12  # bound of a sweep's crossing, or of a search afresh, against the written value
 
 
 def ramp_source(name, node, points):
@@ -22,6 +23,18 @@ def ramp_source(name, node, points):
 
 def offsets_around(written):
     return [written + k * STEP for k in range(-SPAN, SPAN + 1)]
+
+
+def clock_start(clock_ramp, data_ramp, lags):
+    """Start of the clock edge of a sweep whose data edges cross 50% each of lags after the clock's (negative:
+    before it): the earliest edge starts at the build's settle time after the operating point, as its probes do."""
+    return sequential.clock_edge_start(clock_ramp, data_ramp, min(lags))
+
+
+def pulse_start():
+    """Start of the pulse of a pulse-width sweep: the data moves at the build's settle time, and the pulse
+    sequential.PULSE_DATA_LEAD after it, as in the build's probe."""
+    return bench.SETTLE_START + sequential.PULSE_DATA_LEAD
 
 
 def least_passing(offsets, passes):

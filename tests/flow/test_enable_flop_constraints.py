@@ -18,7 +18,7 @@ from effort.kit import Kit
 from effort.logic import load_cells, master_level
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
                    middle_of, offsets_around, ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__edfxtp_1"
@@ -94,9 +94,10 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
     constraint = group(flop, "DE", "setup_rising")
     _, clock_ramp, data_ramp, written = middle_of(constraint, "fall_constraint")
     other = middle_of(constraint, "rise_constraint")[3]
-    clock_cross = START + clock_ramp / 2
     offsets = offsets_around(written)
-    sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)), "vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
+    start = clock_start(clock_ramp, data_ramp, [-offset for offset in offsets])
+    clock_cross = start + clock_ramp / 2
+    sources = [ramp_source("clk", "clk", edge(start, clock_ramp, True)), "vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
     probes = []
     for k, offset in enumerate(offsets):
         sources.append(ramp_source(f"de{k}", f"de{k}",
@@ -104,7 +105,7 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
         for data in (0, 1):
             probes.append((f"{data}_{k}", "clk", f"d{data}", f"de{k}", 1 - data, (data, 1)))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
-                        START + clock_ramp + TAIL)
+                        start + clock_ramp + TAIL)
     limit = sequential.KEEP_FRACTION * VDD
     found = {}
     for data in (0, 1):
@@ -122,12 +123,13 @@ def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, 
     """Q must take the data: clock-to-Q at most the relaxed one (data and enable held from the start) times the
     cell's push-out. pin moves offset before (setup) or after (hold) the clock; side holds the other input."""
     _, clock_ramp, data_ramp, written = middle_of(constraint, key)
-    clock_cross = START + clock_ramp / 2
     offsets = offsets_around(written)
+    clock_edge = clock_start(clock_ramp, data_ramp, [-offset if setup else offset for offset in offsets])
+    clock_cross = clock_edge + clock_ramp / 2
     other = "DE" if pin == "D" else "D"
     at_clock = int(rising) if setup else int(not rising)
     levels = {pin: at_clock, other: side}
-    sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)),
+    sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)),
                f"vhd hd 0 {levels['D'] * VDD:g}", f"vhe he 0 {levels['DE'] * VDD:g}", f"vside side 0 {side * VDD:g}"]
     probes = [("ref", "clk", "hd", "he", previous, (levels["D"], levels["DE"]))]
     start = {pin: int(not rising), other: side}
@@ -137,7 +139,7 @@ def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, 
         nodes = {pin: f"p{k}", other: "side"}
         probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous, (start["D"], start["DE"])))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
-                        START + clock_ramp + TAIL)
+                        clock_edge + clock_ramp + TAIL)
     reference = clock_to_q(vectors, "ref", previous)
     assert reference is not None, "Q does not take the data held from the start"
     return offsets, written, reference, [clock_to_q(vectors, str(k), previous) for k in range(len(offsets))]

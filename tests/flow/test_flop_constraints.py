@@ -11,7 +11,7 @@ from effort.kit import Kit
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import library_cell
-from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, flop_netlist, least_passing, offsets_around, ramp_source,
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, flop_netlist, least_passing, offsets_around, pulse_start, ramp_source,
                    state_lines)
 
 CORNER = "tt_025C_1v80"
@@ -85,9 +85,10 @@ def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade
     written = constraint["rise_constraint"][middle][middle] * 1e-9
     other = constraint["fall_constraint"][middle][middle] * 1e-9
     setup = timing_type == "setup_rising"
-    clock_cross = START + clock_ramp / 2
     offsets = offsets_around(written)
-    sources = [ramp_source("clk", "clk", [(0, 0), (START, 0), (START + clock_ramp, VDD)]),
+    start = clock_start(clock_ramp, data_ramp, [-offset if setup else offset for offset in offsets])
+    clock_cross = start + clock_ramp / 2
+    sources = [ramp_source("clk", "clk", [(0, 0), (start, 0), (start + clock_ramp, VDD)]),
                f"vref dref 0 {VDD if setup else 0:g}"]
     probes = [("ref", "clk", "dref")]
     for k, offset in enumerate(offsets):
@@ -95,7 +96,7 @@ def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade
         sources.append(ramp_source(f"d{k}", f"d{k}", [(0, 0), (begin, 0), (begin + data_ramp, VDD)]))
         probes.append((str(k), "clk", f"d{k}"))
     delays, _ = run_sweep(tmp_path, netlist, 0 if setup else VDD, sources, probes,
-                          4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, START + clock_ramp + TAIL)
+                          4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, start + clock_ramp + TAIL)
     found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], delays["ref"] * degrade)
     print(f"{timing_type}, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
           f"(reference {delays['ref'] * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")
@@ -114,7 +115,7 @@ def test_high_pulse_width_against_a_sweep(flop, netlist, tmp_path):
     written = pulse["rise_constraint"][middle] * 1e-9
     low = pulse["fall_constraint"][middle] * 1e-9
     widths = offsets_around(written)
-    start = START + sequential.PULSE_DATA_LEAD
+    start = pulse_start()
     results = {}
     for data, previous in ((VDD, 0), (0, VDD)):
         for load in (LOAD_MIN, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12):

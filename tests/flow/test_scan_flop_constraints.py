@@ -19,7 +19,7 @@ from effort.kit import Kit
 from effort.logic import load_cells, master_level
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, START, TAIL, VDD, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
                    middle_of, offsets_around, ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__sdfbbp_1"
@@ -75,12 +75,13 @@ def sce_sweep(flop, netlist, tmp_path, rising, stored):
     spec = load_cells()[CELL]
     key = "rise_constraint" if rising else "fall_constraint"
     _, clock_ramp, data_ramp, written = middle_of(setup_of_sce(flop), key)
-    clock_cross = START + clock_ramp / 2
     offsets = offsets_around(written)
+    clock_edge = clock_start(clock_ramp, data_ramp, [-offset for offset in offsets])
+    clock_cross = clock_edge + clock_ramp / 2
     loaded, other = ("SCD", "D") if rising else ("D", "SCD")
     levels = {loaded: stored, other: 1 - stored, "RESET_B": 1, "SET_B": 1}
     previous = 1 - stored
-    sources = [ramp_source("clk", "clk", edge(START, clock_ramp, True)), f"vhi hi 0 {VDD:g}", "vlo lo 0 0",
+    sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)), f"vhi hi 0 {VDD:g}", "vlo lo 0 0",
                f"vsce_held sce_held 0 {int(rising) * VDD:g}"]
     node = {1: "hi", 0: "lo"}
     probes = [("ref", "sce_held")]
@@ -101,7 +102,7 @@ def sce_sweep(flop, netlist, tmp_path, rising, stored):
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     text = Template(DECK.read_text()).substitute(
         models=Kit().models, netlist=path, sources="\n".join(sources), instances="\n".join(lines),
-        vectors=" ".join(names), step=f"{MAX_STEP:.4e}", stop=f"{START + clock_ramp + TAIL:.6e}")
+        vectors=" ".join(names), step=f"{MAX_STEP:.4e}", stop=f"{clock_edge + clock_ramp + TAIL:.6e}")
     run_batch(text, tmp_path)
     vectors = read_vectors(tmp_path / "sweep.txt", names)
     reference = clock_to_q(vectors, "ref", previous)

@@ -13,6 +13,9 @@ $instances
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only the written vectors are kept: on a dfxtp_1 setup sweep the written file came out the same, and the run took
+* 7% less
+save $vectors
 tran $step $stop 0 $step
 wrdata sweep.txt $vectors
 quit

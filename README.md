@@ -11,13 +11,13 @@ On a fresh clone, with the PDK at `$PDK_ROOT/sky130A` and the tools below on PAT
 | command | what it does |
 | --- | --- |
 | `make library` | the full build: makes a virtual environment in `.venv`, installs the package, characterises every cell of the library (`[build] library` in `effort/cells.toml`) and copies the Liberty file and its figures file into `lib/tt_025C_1v80/` |
-| `make check` | the tests, as CI runs them: rebuilds the corner's sample of cells (`[build.sample]`), assembles the library from it and the committed one, runs the unit and flow tests side by side (pytest-xdist, one test process per core, each flow test's ngspice workers a share of the cores) and `signoff run signoff/effort.toml`, re-simulates the three-state cell at the points of signoff's arcs check with its own output capacitance out of the external load (`effort standin`, an accuracy gate that stands in for signoff's ebufn_4 delay and slew items), checks that the report written from the assembled figures equals `doc/results/tt_025C_1v80.rst`, writes the plots and prints `signoff/pending` |
+| `make check` | the tests, as CI runs them: rebuilds the corner's sample of cells (`[build.sample]`) with the unit tests beside it at the lowest priority (they need no build, and take the cores that the build's pool leaves idle), assembles the library from the sample and the committed one, runs the flow tests side by side (pytest-xdist, one test process per core that the run may use, each flow test's ngspice workers a share of the cores) and `signoff run signoff/effort.toml`, re-simulates the three-state cell at the points of signoff's arcs check with its own output capacitance out of the external load (`effort standin`, an accuracy gate that stands in for signoff's ebufn_4 delay and slew items), checks that the report written from the assembled figures equals `doc/results/tt_025C_1v80.rst`, writes the plots and prints `signoff/pending` |
 
 Both commands install the Python packages at the exact versions of `constraints.txt`. `make constraints` renews that file from a fresh environment with the newest releases that `pyproject.toml` allows. Run it, then `make library` and `make check`, and commit the file with any rebuilt views.
 
 `.venv/bin/effort build CELL ...` characterises only the cells named, as a partial build in `build/partial/`, and leaves the library in `build/lib/` as it was.
 
-`make library JOBS=2` limits the number of ngspice workers (default: one per core that the process may use, so `taskset` narrows it). `.venv/bin/effort bisection CELL` runs a bisection from the whole span to the same 0.25 ps on every committed constraint search of a flip-flop and compares the two (`--table "DE setup_rising/fall_constraint"` takes one table). `make bench` times the full build cold on all cores and pinned to two with taskset, and `.ci/run` on a fresh clone both ways, and writes `doc/results/benchmark.rst`.
+`make library JOBS=2` limits the number of ngspice workers (default: one per core that the process may use, so `taskset` narrows it; `make check` takes the same count for its test processes). `.venv/bin/effort bisection CELL` runs a bisection from the whole span to the same 0.25 ps on every committed constraint search of a flip-flop and compares the two (`--table "DE setup_rising/fall_constraint"` takes one table). `make bench` times the full build cold on all cores and pinned to two with taskset, and `.ci/run` on a fresh clone both ways, and writes `doc/results/benchmark.rst`.
 
 ### Full build and the CI sample
 
