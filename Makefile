@@ -41,15 +41,16 @@ UNIT := $(BIN)/python -m pytest -q -n $(JOBS) --dist loadscope tests --ignore=te
 unit: $(VENV)/installed
 	$(UNIT)
 
-# The unit tests need no build, so in make check they run beside the sample build at the lowest priority: they take
-# the cores that its pool leaves idle (a circuit with few points runs on one worker, a round of searches waits for
-# its slowest probe) and little from the build. Their log follows the build's.
+# The unit tests need no build, so in make check they run beside the sample build at a low priority: they take the
+# cores that its pool leaves idle (a circuit with few points runs on one worker, a round of searches waits for its
+# slowest probe) and a tenth of a busy core, so that a tool run within a unit test still ends well inside its
+# time-out. Their log follows the build's.
 sample-and-unit: $(VENV)/installed
 	@mkdir -p build
-	@nice -n 19 $(UNIT) > build/unit-tests.log 2>&1 & unit=$$!; \
+	@nice -n 10 $(UNIT) > build/unit-tests.log 2>&1 & unit=$$!; \
 	$(MAKE) --no-print-directory sample; built=$$?; \
 	wait $$unit; tested=$$?; \
-	echo "$(UNIT) (beside the sample build, at the lowest priority)"; cat build/unit-tests.log; \
+	echo "$(UNIT) (beside the sample build, at nice 10)"; cat build/unit-tests.log; \
 	[ $$built = 0 ] && [ $$tested = 0 ]
 
 flow: $(VENV)/installed

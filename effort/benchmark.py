@@ -296,7 +296,7 @@ def write(builds, points, runs, history, output):
               "``.ci/run`` on a fresh clone of the tree, with an empty HOME and the shared folder beside the clone, "
               "as CI runs it. It rebuilds the sample of each corner from an empty build folder and carries the other "
               "cells from the committed library. Each stage runs from its first line in the log to the first line "
-              "of the next. The unit tests run beside the sample build at the lowest priority, so their stage is "
+              "of the next. The unit tests run beside the sample build at a low priority (nice 10), so their stage is "
               "the time from the build's last line to the flow tests, what they outlast the build by; their own "
               "time, by pytest's count, follows the table.", ""]
     if runs:

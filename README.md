@@ -11,7 +11,7 @@ On a fresh clone, with the PDK at `$PDK_ROOT/sky130A` and the tools below on PAT
 | command | what it does |
 | --- | --- |
 | `make library` | the full build: makes a virtual environment in `.venv`, installs the package, characterises every cell of the library (`[build] library` in `effort/cells.toml`) and copies the Liberty file and its figures file into `lib/tt_025C_1v80/` |
-| `make check` | the tests, as CI runs them: rebuilds the corner's sample of cells (`[build.sample]`) with the unit tests beside it at the lowest priority (they need no build, and take the cores that the build's pool leaves idle), assembles the library from the sample and the committed one, runs the flow tests side by side (pytest-xdist, one test process per core that the run may use, each flow test's ngspice workers a share of the cores) and `signoff run signoff/effort.toml`, re-simulates the three-state cell at the points of signoff's arcs check with its own output capacitance out of the external load (`effort standin`, an accuracy gate that stands in for signoff's ebufn_4 delay and slew items), checks that the report written from the assembled figures equals `doc/results/tt_025C_1v80.rst`, writes the plots and prints `signoff/pending` |
+| `make check` | the tests, as CI runs them: rebuilds the corner's sample of cells (`[build.sample]`) with the unit tests beside it at a low priority (nice 10: they need no build, and take the cores that the build's pool leaves idle and a tenth of a busy one), assembles the library from the sample and the committed one, runs the flow tests side by side (pytest-xdist, one test process per core that the run may use, each flow test's ngspice workers a share of the cores) and `signoff run signoff/effort.toml`, re-simulates the three-state cell at the points of signoff's arcs check with its own output capacitance out of the external load (`effort standin`, an accuracy gate that stands in for signoff's ebufn_4 delay and slew items), checks that the report written from the assembled figures equals `doc/results/tt_025C_1v80.rst`, writes the plots and prints `signoff/pending` |
 
 Both commands install the Python packages at the exact versions of `constraints.txt`. `make constraints` renews that file from a fresh environment with the newest releases that `pyproject.toml` allows. Run it, then `make library` and `make check`, and commit the file with any rebuilt views.
 
