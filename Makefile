@@ -43,8 +43,9 @@ unit: $(VENV)/installed
 
 # The unit tests need no build, so in make check they run beside the sample build at a low priority: they take the
 # cores that its pool leaves idle (a circuit with few points runs on one worker, a round of searches waits for its
-# slowest probe) and a tenth of a busy core, so that a tool run within a unit test still ends well inside its
-# time-out. Their log follows the build's.
+# slowest probe) and about a tenth of a busy core. A test's host waits for its ngspice as long as it lives, and a test
+# starts no more ngspice runs at once than its share of the cores, so that a tool run within a unit test still ends
+# well inside its time-out. Their log follows the build's.
 sample-and-unit: $(VENV)/installed
 	@mkdir -p build
 	@nice -n 10 $(UNIT) > build/unit-tests.log 2>&1 & unit=$$!; \

@@ -5,7 +5,13 @@ from effort import bench
 
 CELL = "sky130_fd_sc_hd__inv_1"
 CORNER = bench.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
-WAIT = 120
+POLL = 1.0  # seconds between looks at a host that has not answered yet
+
+
+def side_by_side():
+    """How many ngspice runs a test may start at once: the cores that the run may use, shared among the test
+    processes that pytest-xdist runs side by side."""
+    return max(1, len(os.sched_getaffinity(0)) // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1")))
 
 
 def serve(connection, kind, argument, run_dir):
@@ -58,9 +64,14 @@ class Host:
         self.started = False
 
     def _reply(self):
-        if not self.connection.poll(WAIT):
-            raise TimeoutError(f"no reply from ngspice host in {WAIT} s")
-        status, value = self.connection.recv()
+        # no limit in seconds: a busy machine only slows the host, and a host that died fails the test
+        while not self.connection.poll(POLL) and self.process.is_alive():
+            pass
+        try:
+            status, value = self.connection.recv()
+        except EOFError:
+            self.process.join()
+            raise RuntimeError(f"ngspice host died (exit code {self.process.exitcode}) before it answered") from None
         if status == "raise":
             raise value
         return value

@@ -21,12 +21,12 @@ def bench(tmp_path_factory):
     return kit, build, spec
 
 
-def kill_when_busy(pool, kills):
-    """Kill the worker that holds a job, as many times as asked, once its model has loaded."""
+def kill_when_busy(pool, kills, finished):
+    """Kill the worker that holds a job, as many times as asked, once its model has loaded, until the pool's run
+    has finished."""
     done = 0
-    deadline = time.monotonic() + 120
     seen = set()
-    while done < kills and time.monotonic() < deadline:
+    while done < kills and not finished.is_set():
         for worker in list(pool.workers):
             pid = worker.process.pid
             if worker.job and pid not in seen and (worker.run_dir / "bench.sp").exists():
@@ -45,10 +45,14 @@ def test_dead_worker_replaced_and_its_job_retried_once(bench):
     kit, build, spec = bench
     pool = Pool(1, build / "run-once", Cache(build / "cache-once"), "pool test", host.thresholds(kit), progress=False)
     try:
-        killer = threading.Thread(target=kill_when_busy, args=(pool, 1))
+        finished = threading.Event()
+        killer = threading.Thread(target=kill_when_busy, args=(pool, 1, finished))
         killer.start()
-        results = pool.run(slow_points(spec, 4))
-        killer.join()
+        try:
+            results = pool.run(slow_points(spec, 4))
+        finally:
+            finished.set()
+            killer.join()
         assert all(result["edges"] for result in results)
         assert pool.loads == 2
     finally:
@@ -59,11 +63,15 @@ def test_worker_dying_twice_fails_the_job(bench):
     kit, build, spec = bench
     pool = Pool(1, build / "run-twice", Cache(build / "cache-twice"), "pool test", host.thresholds(kit), progress=False)
     try:
-        killer = threading.Thread(target=kill_when_busy, args=(pool, 2))
+        finished = threading.Event()
+        killer = threading.Thread(target=kill_when_busy, args=(pool, 2, finished))
         killer.start()
-        with pytest.raises(SimulationError, match="died twice"):
-            pool.run(slow_points(spec, 4))
-        killer.join()
+        try:
+            with pytest.raises(SimulationError, match="died twice"):
+                pool.run(slow_points(spec, 4))
+        finally:
+            finished.set()
+            killer.join()
     finally:
         pool.close()
 

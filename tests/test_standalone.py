@@ -49,7 +49,7 @@ def runs(kit, thresholds, netlist, tmp_path_factory):
     }
 
     # STANDALONE RUNS IN THE BACKGROUND
-    with ThreadPoolExecutor(len(points)) as executor:
+    with ThreadPoolExecutor(min(len(points), host.side_by_side())) as executor:
         pending = {name: executor.submit(run_standalone, point, thresholds, tmp_path_factory.mktemp("standalone"))
                    for name, point in points.items()}
         hosts = {"arc": host.Host("session", arc, tmp_path_factory.mktemp("arc")),
@@ -215,3 +215,12 @@ def test_garbled_sample_raises(tmp_path):
 def test_deck_without_end_raises():
     with pytest.raises(SpiceError, match=r"\.end"):
         standalone.batch_deck("title\nr1 a 0 1k\n", [".control", ".endc"])
+
+
+def test_host_that_dies_before_it_answers_fails(tmp_path):
+    hosted = host.Host("ngspice", None, tmp_path)
+    hosted.process.kill()
+    hosted.process.join()
+    with pytest.raises(RuntimeError, match="ngspice host died"):
+        hosted.ready()
+    hosted.close()

@@ -58,7 +58,7 @@ def point_set(runner):
 def runs(runner, tmp_path_factory):
     thresholds = runner.thresholds
     points = point_set(runner)
-    with ThreadPoolExecutor(len(points)) as executor:
+    with ThreadPoolExecutor(min(len(points), host.side_by_side())) as executor:
         pending = {name: executor.submit(run_standalone, point, thresholds, tmp_path_factory.mktemp("alone"))
                    for name, (point, _) in points.items()}
         sessions = {}
