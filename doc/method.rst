@@ -6,7 +6,7 @@ Every figure in the written library comes from ngspice runs of the cell's netlis
 Bench
 -----
 
-Each cell has one general bench (``effort/decks/arc.sp``). Every input is driven by a PWL source whose levels and edge times are ``.param`` values, and every output is loaded by a ``.param`` capacitor. A session loads the bench once with the combined sky130 models and is swept with ``alterparam`` and ``reset``. One libngspice holds one circuit, so the fanout bench (``effort/decks/fanout.sp``), which has another topology, runs in another worker process.
+Each cell has one general bench (``effort/decks/arc.sp``). Every input is driven by a PWL source whose levels and edge times are ``.param`` values, and every output is loaded by a ``.param`` capacitor. A session loads the bench once with the combined sky130 models and is swept with ``alterparam`` and ``reset``. One libngspice holds one circuit, so the fanout bench (``effort/decks/fanout.sp``), which has another topology, runs in another worker process. A model load takes about 9 s of a core, so a worker that has no job keeps its circuit for a later job of it, up to 16 such workers with the least recently used stopped first, and no more workers than ``--jobs`` run at once. The sample build loads its 17 circuits 22 times on two workers (CI of 3ef3636 pinned to two cores), where replacing every worker that changed circuit loaded them 48 times (a sample build of 256d2e9 on two cores).
 
 An arc run drives one edge of the related pin, with the side inputs held at one arc state, and each edge is a transient of its own. The transient starts from the DC operating point of the input state before the edge, which ngspice solves at time zero, and the sources hold that state until the edge starts at 0.1 ns. The rising and the falling edge of a state are therefore two runs. A table transition S is a straight ramp whose 20% to 80% time is S, so the full ramp takes S/0.6. Thresholds and the slew derate come from the header of the kit's tt Liberty.
 

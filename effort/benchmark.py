@@ -314,8 +314,8 @@ def write(builds, points, runs, history, output):
         lines += [rule, ""]
         beside = [str(item["cores"]) for item in runs if item["cores"] not in ("all", "0,1")]
         if beside:
-            lines += [f"The run on cores {', '.join(beside)} left cores 0 and 1 to the pinned run, and part of it ran "
-                      "beside the end of that run.", ""]
+            lines += [f"The run on cores {', '.join(beside)} left cores 0 and 1 to the pinned run, and the two ran at "
+                      "the same time.", ""]
         for item in runs:
             if "unit" in item:
                 lines.append(f"On cores {item['cores']}, the unit tests took {item['unit']:.0f} s by pytest's count, "

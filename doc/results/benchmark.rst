@@ -16,11 +16,12 @@ tree      jobs  wall (s)    transients   loads
 71e12c1   8     2795        37024        183
 f9f134d   8     267         0            0
 fc7f328   8     585         48           1
+9171e03   4     682         0            0
 ========  ====  ==========  ===========  =====
 
 A full build takes every point that its cache holds from there, so a build on a warm cache counts only the transients that it ran, and its time is mostly the replay of cached searches.
 
-Constraint grids of the full build of fc7f328, and the probes of their searches that started from the value of the points next to them (the first point of each grid starts from the whole span):
+Constraint grids of the full build of 9171e03, and the probes of their searches that started from the value of the points next to them (the first point of each grid starts from the whole span):
 
 =========  ====================  ========  ========  ======  =======  ========
 cell       group                 grid      searches  median  largest  left out
@@ -45,18 +46,20 @@ sdfbbp_1   CLK min_pulse_width   7         224       11      16       no
 CI
 --
 
-``.ci/run`` on a fresh clone of the tree, with an empty HOME and the shared folder beside the clone, as CI runs it. It rebuilds the sample of each corner from an empty build folder and carries the other cells from the committed library. Each stage runs from its first line in the log to the first line of the next.
+``.ci/run`` on a fresh clone of the tree, with an empty HOME and the shared folder beside the clone, as CI runs it. It rebuilds the sample of each corner from an empty build folder and carries the other cells from the committed library. Each stage runs from its first line in the log to the first line of the next. The unit tests run beside the sample build at a low priority (nice 10), so their stage is the time from the build's last line to the flow tests, what they outlast the build by; their own time, by pytest's count, follows the table.
 
 ==========  ========  ========  ========  ============  ============  =====================  ============  ============  ============  ============  =====================
 cores       tree      wall (s)  wall (m)  set-up        sample build  flip-flop constraints  unit tests    flow tests    signoff       the rest      verdict
 ==========  ========  ========  ========  ============  ============  =====================  ============  ============  ============  ============  =====================
-2-7         f5ae2c1   1866      31.1      68            720           234                    140           519           106           77            SIGNOFF OPEN effort
-0,1         f5ae2c1   3440      57.3      56            1373          448                    277           1035          171           80            SIGNOFF OPEN effort
+2-7         3ef3636   1335      22.2      67            635           182                    1             252           120           78            SIGNOFF OPEN effort
+0,1         3ef3636   2486      41.4      64            1209          378                    1             598           161           74            SIGNOFF OPEN effort
 ==========  ========  ========  ========  ============  ============  =====================  ============  ============  ============  ============  =====================
 
-The run on cores 2-7 left cores 0 and 1 to the pinned run, and part of it ran beside the end of that run.
+The run on cores 2-7 left cores 0 and 1 to the pinned run, and the two ran at the same time.
 
+On cores 2-7, the unit tests took 160 s by pytest's count, beside the sample build.
 On cores 2-7, the sample confirmed 630 committed constraint searches of dfxtp_1 with 1260 probes, searched 0 again, and searched 12 points from the whole span with 178 probes (largest difference from the committed value 0.206 ps).
+On cores 0,1, the unit tests took 970 s by pytest's count, beside the sample build.
 On cores 0,1, the sample confirmed 630 committed constraint searches of dfxtp_1 with 1260 probes, searched 0 again, and searched 12 points from the whole span with 178 probes (largest difference from the committed value 0.206 ps).
 
 Cost of a point
