@@ -1,9 +1,9 @@
 import copy
 import json
-import os
 from pathlib import Path
 
 from . import liberty
+from .files import replace_text
 
 # Taken from the committed figures, because they describe the full build that made them
 CARRIED_GLOBALS = ("stats", "tree", "generated", "cells")
@@ -224,8 +224,4 @@ def write_figures(path, figures):
         text = json.dumps(figures, indent=1, sort_keys=True, allow_nan=False) + "\n"
     except (TypeError, ValueError) as error:
         raise AssemblyError(f"{path}: figures cannot be written as JSON ({error})") from None
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-    return path
+    return replace_text(path, text)

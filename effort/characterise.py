@@ -10,6 +10,7 @@ from pathlib import Path
 from . import bench, fit, logic, sequential, table
 from .bench import Corner, Point, Session
 from .cache import Cache
+from .files import replace_text
 from .header import read_header
 from .measure import Thresholds
 from .pool import Pool
@@ -1186,8 +1187,8 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=
                       "seconds": time.time() - started, "jobs": jobs},
         }
         for record in records:
-            (runner.out / f"{record['cell']}.json").write_text(json.dumps(record, indent=1))
-        (runner.out / "effort.json").write_text(json.dumps(summary, indent=1, default=_plain))
+            replace_text(runner.out / f"{record['cell']}.json", json.dumps(record, indent=1))
+        replace_text(runner.out / "effort.json", json.dumps(summary, indent=1, default=_plain))
         return records, summary, runner.header, runner.corner
     finally:
         runner.close()

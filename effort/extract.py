@@ -6,6 +6,7 @@ import subprocess
 from collections import Counter, defaultdict
 from pathlib import Path
 
+from .files import process_folder, replace_text
 from .kit import Kit
 
 TCL_SCRIPT = Path(__file__).with_name("extract.tcl")
@@ -218,23 +219,20 @@ def _clean_extracted(text, cell, ports, source):
 def extract_cell(cell, build_dir, kit=None):
     """Extract CELL from the kit layout into build_dir/extracted/CELL.spice and return that path.
 
-    Magic runs in build_dir/scratch/CELL, which holds its .ext files and log.
+    Magic runs in build_dir/scratch/PID/CELL, which holds its .ext files and log.
     """
     kit = kit or Kit()
     layout = kit.layout(cell)  # KitError for an unknown cell or a missing layout
     ports = kit_ports(cell, kit)
     rcfile = kit.magicrc
     build_dir = Path(build_dir).resolve()
-    scratch = build_dir / "scratch" / cell
+    scratch = process_folder(build_dir / "scratch", cell)
     if scratch.resolve() == layout.parent.resolve():
         raise ExtractError(f"{cell}: scratch folder {scratch} is the kit's mag folder")
     if scratch.exists():
         shutil.rmtree(scratch)
     scratch.mkdir(parents=True)
     target = build_dir / "extracted" / f"{cell}.spice"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    if target.exists():
-        target.unlink()
 
     magic = shutil.which("magic")
     if magic is None:
@@ -274,18 +272,14 @@ def extract_cell(cell, build_dir, kit=None):
         raise ExtractError(f"{cell}: Magic's netlist {raw} holds {len(netlist.subckts)} .subckt definitions, expected one")
     if not netlist.devices and Netlist(kit.plain_netlist(cell), kit.spice).devices:
         raise ExtractError(f"{cell}: Magic's netlist {raw} has no devices, the kit netlist has some")
-    target.write_text(text)
-    return target
+    return replace_text(target, text)
 
 
 def write_plain(cell, build_dir, kit=None):
     """Write the kit's .subckt of CELL to build_dir/plain/CELL.spice and return that path."""
     kit = kit or Kit()
     text = kit.plain_netlist(cell)
-    target = Path(build_dir) / "plain" / f"{cell}.spice"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
-    return target
+    return replace_text(Path(build_dir) / "plain" / f"{cell}.spice", text)
 
 
 # COMPARISON
@@ -401,7 +395,7 @@ def compare(cell, extracted, plain, kit=None, work_dir=None):
     kit = kit or Kit()
     kit.check_cell(cell)
     if work_dir is None:
-        work_dir = Path(extracted).resolve().parent.parent / "lvs" / cell
+        work_dir = process_folder(Path(extracted).resolve().parent.parent / "lvs", cell)
     check_netlists(cell, extracted, plain, kit)
     run_netgen(cell, extracted, plain, kit, work_dir)
 
@@ -414,6 +408,6 @@ def extract_all(cells, build_dir, kit=None):
     for cell in cells:
         extracted = extract_cell(cell, build_dir, kit)
         plain = write_plain(cell, build_dir, kit)
-        compare(cell, extracted, plain, kit, build_dir / "lvs" / cell)
+        compare(cell, extracted, plain, kit, process_folder(build_dir / "lvs", cell))
         paths[cell] = extracted
     return paths

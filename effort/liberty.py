@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from pathlib import Path
 
@@ -7,6 +6,8 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from effort.header import THRESHOLDS, UNITS, capacitance_scale, unit_scale
+
+from .files import replace_text
 
 GENERATOR = "effort from ngspice runs"
 
@@ -660,12 +661,7 @@ def write_library(path, name, corner, header, cells, comment_lines=()):
         write_cell(out, cell, scale)
     out.close()
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(out.lines) + "\n")
-    os.replace(partial, path)
-    return path
+    return replace_text(path, "\n".join(out.lines) + "\n")
 
 
 # READING BACK

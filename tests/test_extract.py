@@ -1,3 +1,4 @@
+import os
 import re
 import stat
 from collections import Counter
@@ -108,7 +109,7 @@ def test_compare_passes(built, kit, cell, tmp_path):
 def test_no_ext_file_next_to_the_kit_layouts(built):
     build, _, _, new_ext = built
     assert new_ext == set()
-    assert sorted(p.name for p in (build / "scratch" / "sky130_fd_sc_hd__inv_1").glob("*.ext")) == [
+    assert sorted(p.name for p in (build / "scratch" / str(os.getpid()) / "sky130_fd_sc_hd__inv_1").glob("*.ext")) == [
         "sky130_fd_sc_hd__inv_1.ext"]
 
 

@@ -51,3 +51,23 @@ def test_two_processes_in_one_build_folder_keep_their_run_folders_and_cache_entr
     for _, key in printed:
         assert (build / "cache" / key[:2] / f"{key}.json").exists()
     assert not list((build / "cache").rglob("*.tmp"))
+
+
+def test_two_processes_extract_one_cell_in_one_build_folder(tmp_path):
+    """Each extracts, writes the kit netlist and runs netgen in folders of its own, and publishes its netlists whole:
+    two partial builds of inv_1 started together once failed in netgen, which read the kit netlist while the other
+    process was writing it."""
+    build = tmp_path / "build"
+    code = ("import os, sys; from effort.extract import extract_all; "
+            "extract_all(['sky130_fd_sc_hd__inv_1'] * 3, sys.argv[1]); print(os.getpid())")
+    children = [subprocess.Popen([sys.executable, "-c", code, str(build)], cwd=HERE, stdout=subprocess.PIPE,
+                                 stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    pids = set()
+    for child in children:
+        out, err = child.communicate(timeout=600)
+        assert child.returncode == 0, err
+        pids.add(out.strip())
+    for folder in ("scratch", "lvs"):
+        assert {path.name for path in (build / folder).iterdir()} == pids
+    assert [path.name for path in (build / "extracted").iterdir()] == ["sky130_fd_sc_hd__inv_1.spice"]
+    assert [path.name for path in (build / "plain").iterdir()] == ["sky130_fd_sc_hd__inv_1.spice"]
