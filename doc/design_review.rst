@@ -213,5 +213,5 @@ These cases come from a review of the refinement and of the CI rules that came w
    * - E4
      - Every pool's run folders were build/run/worker-N from N = 0, so two processes in one build folder shared them, and a worker count from ``os.cpu_count()`` gave 8 workers on 2 pinned cores.
      - high
-     - A run root per process (build/run/PID/worker-N), cache entries written under names of the process before the rename, and the worker count from the cores the process may use, shared among the test processes that run side by side. The Makefile's JOBS comes from the same count: it came from ``nproc``, which also follows OMP_NUM_THREADS, so a sample build started from a shell that had set it to 1 ran one worker on two cores.
-     - ``tests/test_workers.py``: two processes in one build folder keep their run folders and cache entries apart; the worker count and the default ``--jobs`` follow a restricted affinity. Two partial builds of inv_1 started together in one build folder, named in the closing note of this change.
+     - A run root per process (build/run/PID/worker-N), Magic's and netgen's folders per process (build/scratch/PID, build/lvs/PID), cache entries and every written netlist, Liberty and figures file written under names of the process before the rename, and the worker count from the cores the process may use, shared among the test processes that run side by side. The Makefile's JOBS comes from the same count: it came from ``nproc``, which also follows OMP_NUM_THREADS, so a sample build started from a shell that had set it to 1 ran one worker on two cores.
+     - ``tests/test_workers.py``: two processes in one build folder keep their run folders and cache entries apart, and extract one cell side by side, each in scratch and LVS folders of its own; the worker count and the default ``--jobs`` follow a restricted affinity. Two partial builds of inv_1 started together in one build folder, named in the closing note of the change that made extraction safe for it: the first try failed in netgen, which read the kit netlist while the other build was writing it.
