@@ -17,11 +17,12 @@ tree      jobs  wall (s)    transients   loads
 f9f134d   8     267         0            0
 fc7f328   8     585         48           1
 9171e03   4     682         0            0
+c1a78c5   4     617         0            0
 ========  ====  ==========  ===========  =====
 
 A full build takes every point that its cache holds from there, so a build on a warm cache counts only the transients that it ran, and its time is mostly the replay of cached searches.
 
-Constraint grids of the full build of 9171e03, and the probes of their searches that started from the value of the points next to them (the first point of each grid starts from the whole span):
+Constraint grids of the full build of c1a78c5, and the probes of their searches that started from the value of the points next to them (the first point of each grid starts from the whole span):
 
 =========  ====================  ========  ========  ======  =======  ========
 cell       group                 grid      searches  median  largest  left out
@@ -51,15 +52,15 @@ CI
 ==========  ========  ========  ========  ============  ============  =====================  ============  ============  ============  ============  =====================
 cores       tree      wall (s)  wall (m)  set-up        sample build  flip-flop constraints  unit tests    flow tests    signoff       the rest      verdict
 ==========  ========  ========  ========  ============  ============  =====================  ============  ============  ============  ============  =====================
-2-7         3ef3636   1335      22.2      67            635           182                    1             252           120           78            SIGNOFF OPEN effort
-0,1         3ef3636   2486      41.4      64            1209          378                    1             598           161           74            SIGNOFF OPEN effort
+2-7         59b35ee   1334      22.2      69            560           152                    1             362           115           76            SIGNOFF OPEN effort
+0,1         59b35ee   2404      40.1      72            1211          350                    1             532           159           79            SIGNOFF OPEN effort
 ==========  ========  ========  ========  ============  ============  =====================  ============  ============  ============  ============  =====================
 
 The run on cores 2-7 left cores 0 and 1 to the pinned run, and the two ran at the same time.
 
-On cores 2-7, the unit tests took 160 s by pytest's count, beside the sample build.
+On cores 2-7, the unit tests took 159 s by pytest's count, beside the sample build.
 On cores 2-7, the sample confirmed 630 committed constraint searches of dfxtp_1 with 1260 probes, searched 0 again, and searched 12 points from the whole span with 178 probes (largest difference from the committed value 0.206 ps).
-On cores 0,1, the unit tests took 970 s by pytest's count, beside the sample build.
+On cores 0,1, the unit tests took 906 s by pytest's count, beside the sample build.
 On cores 0,1, the sample confirmed 630 committed constraint searches of dfxtp_1 with 1260 probes, searched 0 again, and searched 12 points from the whole span with 178 probes (largest difference from the committed value 0.206 ps).
 
 Cost of a point
