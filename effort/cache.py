@@ -1,6 +1,7 @@
 import json
-import os
 from pathlib import Path
+
+from .files import replace_text
 
 
 class Cache:
@@ -33,8 +34,4 @@ class Cache:
         return value["figures"]
 
     def put(self, key, figures):
-        path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(f".{os.getpid()}.tmp")
-        temporary.write_text(json.dumps({"figures": figures}))
-        os.replace(temporary, path)
+        replace_text(self.path(key), json.dumps({"figures": figures}))

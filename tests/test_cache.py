@@ -33,7 +33,7 @@ def test_round_trip(tmp_path):
     cache.put(key, FIGURES)
     assert cache.get(key) == FIGURES
     assert (cache.hits, cache.misses) == (1, 0)
-    assert list(tmp_path.rglob("*.tmp")) == []
+    assert list(tmp_path.rglob("*.partial")) == []
 
 
 def test_unknown_key_misses(tmp_path):

@@ -3,6 +3,7 @@ import os
 import signal
 import threading
 import time
+from contextlib import contextmanager
 
 import pytest
 
@@ -36,6 +37,19 @@ def kill_when_busy(pool, kills, finished):
         time.sleep(0.05)
 
 
+@contextmanager
+def killing(pool, kills):
+    """kill_when_busy beside the block, until the block ends."""
+    finished = threading.Event()
+    killer = threading.Thread(target=kill_when_busy, args=(pool, kills, finished))
+    killer.start()
+    try:
+        yield
+    finally:
+        finished.set()
+        killer.join()
+
+
 def slow_points(spec, count):
     # heavy loads keep the worker busy long enough to be killed mid-job
     return [host.arc_point(spec, 1e-11, 50e-15 + index * 1e-15, 6e-9, f"slow {index}") for index in range(count)]
@@ -45,14 +59,8 @@ def test_dead_worker_replaced_and_its_job_retried_once(bench):
     kit, build, spec = bench
     pool = Pool(1, build / "run-once", Cache(build / "cache-once"), "pool test", host.thresholds(kit), progress=False)
     try:
-        finished = threading.Event()
-        killer = threading.Thread(target=kill_when_busy, args=(pool, 1, finished))
-        killer.start()
-        try:
+        with killing(pool, 1):
             results = pool.run(slow_points(spec, 4))
-        finally:
-            finished.set()
-            killer.join()
         assert all(result["edges"] for result in results)
         assert pool.loads == 2
     finally:
@@ -63,15 +71,8 @@ def test_worker_dying_twice_fails_the_job(bench):
     kit, build, spec = bench
     pool = Pool(1, build / "run-twice", Cache(build / "cache-twice"), "pool test", host.thresholds(kit), progress=False)
     try:
-        finished = threading.Event()
-        killer = threading.Thread(target=kill_when_busy, args=(pool, 2, finished))
-        killer.start()
-        try:
-            with pytest.raises(SimulationError, match="died twice"):
-                pool.run(slow_points(spec, 4))
-        finally:
-            finished.set()
-            killer.join()
+        with killing(pool, 2), pytest.raises(SimulationError, match="died twice"):
+            pool.run(slow_points(spec, 4))
     finally:
         pool.close()
 

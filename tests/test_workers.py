@@ -50,7 +50,7 @@ def test_two_processes_in_one_build_folder_keep_their_run_folders_and_cache_entr
         assert (build / "run" / pid / "worker-0" / "bench.sp").exists()
     for _, key in printed:
         assert (build / "cache" / key[:2] / f"{key}.json").exists()
-    assert not list((build / "cache").rglob("*.tmp"))
+    assert not list((build / "cache").rglob("*.partial"))
 
 
 def test_two_processes_extract_one_cell_in_one_build_folder(tmp_path):
