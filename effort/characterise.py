@@ -1184,7 +1184,7 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=
             "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},
             "stats": {"model_loads": runner.pool.loads, "transients": runner.pool.transients,
                       "cache_hits": runner.cache.hits, "solve_seconds": runner.pool.solve_seconds,
-                      "seconds": time.time() - started, "jobs": jobs},
+                      "seconds": time.time() - started, "jobs": jobs, "profile": runner.pool.profile_rows()},
         }
         for record in records:
             replace_text(runner.out / f"{record['cell']}.json", json.dumps(record, indent=1))

@@ -94,6 +94,10 @@ class Pool:
         self.loads = 0
         self.transients = 0
         self.solve_seconds = 0.0
+        # per stage label and cell: points, transients, core-seconds of busy workers (model loads included), wall
+        self.profile = defaultdict(lambda: {"points": 0, "cached": 0, "transients": 0, "loads": 0,
+                                            "core_seconds": 0.0, "solve_seconds": 0.0})
+        self.walls = defaultdict(float)
 
     def _spawn(self):
         worker = Worker(self.context, self.next_index, self.run_root)
@@ -129,6 +133,8 @@ class Pool:
                 running = {worker.session_key for worker in self.workers if worker.job}
                 job = next((item for item in queue if item["session"].key not in running), queue[0])
                 worker = self._spawn()
+                self.profile[(job["label"], job["session"].cell)]["loads"] += 1
+            job["sent"] = time.perf_counter()
             queue.remove(job)
             worker.session_key = job["session"].key
             worker.job = job
@@ -154,6 +160,7 @@ class Pool:
             cached = self.cache.get(key)
             if cached is not None:
                 results[index] = cached
+                self.profile[(label, point.session.cell)]["cached"] += 1
             else:
                 pending[point.session.key].append(index)
         total = sum(len(items) for items in pending.values())
@@ -166,7 +173,7 @@ class Pool:
             held = any(worker.session_key == session_key for worker in self.workers)
             for chunk in chunks([cost(points[i]) for i in indices], self.size, POINT_STEPS if held else LOAD_STEPS):
                 jobs.append({"session": points[indices[0]].session, "indices": [indices[i] for i in chunk],
-                             "tries": 0})
+                             "tries": 0, "label": label})
 
         done = 0
         started = time.time()
@@ -186,6 +193,8 @@ class Pool:
                     self._retry(worker, job, queue)
                     continue
                 worker.job = None
+                entry = self.profile[(label, job["session"].cell)]
+                entry["core_seconds"] += time.perf_counter() - job["sent"]
                 for index, (status, figures) in zip(job["indices"], replies):
                     if status != "ok":
                         point = points[index]
@@ -194,8 +203,12 @@ class Pool:
                             f"{point.measure.get('label', '')}: {figures}")
                     self.cache.put(keys[index], figures)
                     results[index] = figures
-                    self.transients += figures.get("attempts", 1) + figures.get("refined", False)
+                    transients = figures.get("attempts", 1) + figures.get("refined", False)
+                    self.transients += transients
                     self.solve_seconds += figures.get("solve_seconds", 0.0)
+                    entry["points"] += 1
+                    entry["transients"] += transients
+                    entry["solve_seconds"] += figures.get("solve_seconds", 0.0)
                     done += 1
                 if len(replies) < len(job["indices"]):
                     index = job["indices"][len(replies)]
@@ -208,6 +221,12 @@ class Pool:
                 last_report = time.time()
                 print(f"  {label}: {done}/{total} simulated, {time.time() - started:.0f} s, "
                       f"{self.loads} model loads", file=sys.stderr, flush=True)
+        self.walls[label] += time.time() - started
         if self.progress:
             print(f"  {label}: {total} simulated in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
         return results
+
+    def profile_rows(self):
+        """The profile as rows of stage, cell and figures, in the order first met."""
+        return [{"stage": label, "cell": cell, **entry, "stage_wall": self.walls.get(label, 0.0)}
+                for (label, cell), entry in self.profile.items()]
