@@ -215,3 +215,38 @@ These cases come from a review of the refinement and of the CI rules that came w
      - high
      - A run root per process (build/run/PID/worker-N), Magic's and netgen's folders per process (build/scratch/PID, build/lvs/PID), cache entries and every written netlist, Liberty and figures file written under names of the process before the rename, and the worker count from the cores the process may use, shared among the test processes that run side by side. The Makefile's JOBS comes from the same count: it came from ``nproc``, which also follows OMP_NUM_THREADS, so a sample build started from a shell that had set it to 1 ran one worker on two cores.
      - ``tests/test_workers.py``: two processes in one build folder keep their run folders and cache entries apart, and extract one cell side by side, each in scratch and LVS folders of its own; the worker count and the default ``--jobs`` follow a restricted affinity. Two partial builds of inv_1 started together in one build folder, named in the closing note of the change that made extraction safe for it: the first try failed in netgen, which read the kit netlist while the other build was writing it.
+
+Found by a check of the effort fits, and the review of the weighted fit
+-----------------------------------------------------------------------
+
+A check with decks written apart from the package reproduced the committed training delays and ran loads that no fit had seen, among them h = 1.05, 1.1 and 1.2 (G1). A review then refitted the 196 committed fits with numpy and ran no simulation (G2 to G4). The figures are theirs, except where a row names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - inv_1's rising-input fit misses its own training delay at h = 1 by +6.29% (2.49 ps) on the extraction and +10.58% (3.38 ps) on the kit's netlist, and h = 1.05 and 1.1 miss as well. The delay bends below h = 1.5, where playback starts, so nothing in the build saw it.
+     - high
+     - Each residual is weighted by the inverse of its bound (5% of the delay or 2 ps), a minimax refit follows where a training point still misses, and every training point is gated like a playback point. A fit that still misses is left out of the effort results and stands on ``signoff/pending`` with its error.
+     - ``tests/test_fit.py`` (made-up delays that bend below h = 1.5: the unweighted and the weighted line miss, the minimax line holds and equals a linear program's), ``tests/flow/test_effort_gates.py`` (every written fit at its training and playback points, every fit left out on the pending list), and inv_1's two rising-input fits run directly at h = 1.05 and 1.1 (``tests/cases/effort``, ``tests/flow/test_effort_cases.py``).
+   * - G2
+     - Weighted least squares minimises the sum of squared shares of the bound, not the largest: on the kit's netlist of inv_1 (A rising) it uses 1.18 of the bound at h = 1, while a minimax line holds every point at 0.965.
+     - medium
+     - Where a training point misses after the weighted fit, lmfit refits the line to the least largest residual over its bound (Nelder-Mead with the maximum as the reduction, restarted from its own end), and the report names that estimator. A minimax line has no standard errors, and the report writes none.
+     - ``tests/test_fit.py``: the minimax line of the made-up delays against the linear program (g and p within 1e-5, the largest share within 1e-6); the report's estimator column in ``tests/test_report.py``.
+   * - G3
+     - τ came from an unweighted slope while the arcs would be weighted, so g of inv_1 would average 1.016, not 1.
+     - medium
+     - τ is the mean of inv_1's two slopes from the same weighted fit. Its own standard error and each slope's are reported, and the report says that the standard errors of g and p hold for a fixed τ.
+     - ``tests/test_fit.py``: τ equals the weighted line's slope, and its standard error a weighted regression written out with numpy. The report's unit-inverter line in ``tests/test_report.py``.
+   * - G4
+     - New playback loads at h = 1.1 and 7.6 could never decide: over all 196 arcs the share at 1.1 is below the share at h = 1, and at 7.6 below the larger of 7 and 8.
+     - medium
+     - No new playback loads. The gated training points at h = 1 and 8 stand for the range's ends, and inv_1's two rising-input fits are cases with direct runs at h = 1.05 and 1.1.
+     - ``tests/cases/effort`` with ``tests/flow/test_effort_cases.py``.

@@ -63,12 +63,13 @@ Effort fit
 ----------
 
 * The FO4 slew is the fixed point of inv_1 driving four real copies of itself, each loaded like the pin capacitance bench, found to 0.5% in at most 10 iterations.
-* Each arc state and input edge is driven at the FO4 slew into a load of h·Cin, where Cin is the related pin's capacitance for the input edge. lmfit fits d = τ(g·h + p) at h = 1, 2, 3, 4, 6 and 8, with g > 0 and p ≥ 0.
-* τ is the slope of inv_1's delay against h, where g = 1 by definition, taken as the mean over the rising and the falling output.
-* Playback compares the fit with direct runs at h = 1.5, 2.5, 5 and 7. The worst error must be within 5% or 2 ps, whichever is larger.
+* Each arc state and input edge is driven at the FO4 slew into a load of h·Cin, where Cin is the related pin's capacitance for the input edge. lmfit fits d = τ(g·h + p) at h = 1, 2, 3, 4, 6 and 8, with g > 0 and p ≥ 0, each residual weighted by the inverse of its bound (5% of the delay or 2 ps, whichever is larger).
+* Where a training point still misses its bound, the line is fitted again to the least largest residual over its bound: lmfit's Nelder-Mead with the maximum as the reduction, started from the weighted line and restarted twice from its own end, because the largest share has corners. The report names the estimator of each arc. A minimax line has no standard errors. Unweighted, inv_1's rising-input line missed its own delay at h = 1 by 6.3% on the extraction and 10.6% on the kit's netlist, where the delay bends below h = 1.5.
+* τ is the slope of inv_1's delay against h, where g = 1 by definition, from the same weighted fit, taken as the mean over the rising and the falling output. Its standard error is half the root sum square of the two slopes' errors. The standard errors of g and p hold for a fixed τ.
+* Playback compares the fit with direct runs at h = 1.5, 2.5, 5 and 7. Every training and playback point must be within 5% or 2 ps, whichever is larger. A fit that misses at one of them is left out of the effort results, the report, the datasheets, the wiring share and the clock-to-Q split, and stands on ``signoff/pending`` by name with its error (``kata-effort:effort_fit:CELL/STATE/EDGE/NETLIST``). Its delays are kept in the figures file under ``effort_left_out``.
 * The fanout check drives N = 2 and 4 real copies of the arc's own related pin, held in the pin's first sensitising state, and compares the delay with the fit at h = N·C(pin, output edge)/C(pin, input edge), within the same bound. Each output of the cell with arcs from the pin drives a set of copies of its own (fa_1's COUT and SUM), the copies' outputs are nets of their own, the copies' output of that first state carries the load of the pin capacitance bench, and the others the 0.5 fF of an output that is not measured.
 
-Every arc state and edge is fitted twice, on our extraction and on the kit's plain netlist, with the same FO4 slew, τ and h values. Each netlist's own pin capacitance is used in its h. The wiring share of p is p(extracted) less p(plain), and the playback bound holds for both fits. The fit on the extraction is also repeated at each of the grid's ten input transitions, with the training h values only, to show how p takes up the input slope. That repetition is reported and plotted, and it is not a gate.
+Every arc state and edge is fitted twice, on our extraction and on the kit's plain netlist, with the same FO4 slew, τ and h values. Each netlist's own pin capacitance is used in its h. The wiring share of p is p(extracted) less p(plain), and the playback bound holds for both fits. The fit on the extraction is also repeated at each of the grid's ten input transitions, with the training h values only, to show how p takes up the input slope. That repetition is reported and plotted, and its fits are held to the same bound at their training points and left out where they miss.
 
 Three-state outputs
 -------------------

@@ -657,28 +657,35 @@ class Characteriser:
         return runs
 
     def fits(self, runs, tau, playback=True):
+        """Each run's fit with its errors at the training points and, where asked, the playback points; a fit holds
+        where every one of them is within the bound."""
         fits = {}
         for key, item in runs.items():
             h = list(TRAINING_H)
             delay = [item["delay"][value] for value in TRAINING_H]
-            effort = fit.fit_effort(h, delay, tau)
+            effort = fit.fit_effort(h, delay, tau, BOUND_PCT, BOUND_PS)
+            training = fit.training(effort, BOUND_PCT, BOUND_PS)
             points = []
             if playback:
                 points = fit.playback(effort, list(PLAYBACK_H), [item["delay"][value] for value in PLAYBACK_H],
                                       BOUND_PCT, BOUND_PS)
-            fits[key] = {"fit": effort, "playback": points}
+            fits[key] = {"fit": effort, "training": training, "playback": points,
+                         "holds": all(point.ok for point in training + points)}
         return fits
 
     def tau(self, runs):
-        slopes = {}
+        """τ, the mean of inv_1's weighted slopes for both output edges, each slope, and the standard errors."""
+        slopes, errors = {}, {}
         for (cell, key, input_rising), item in runs.items():
             if cell != UNIT_INVERTER:
                 continue
-            slope, intercept, error = fit.fit_tau(list(TRAINING_H), [item["delay"][h] for h in TRAINING_H])
-            slopes["rise" if item["rising_output"] else "fall"] = slope
+            edge = "rise" if item["rising_output"] else "fall"
+            slopes[edge], _, errors[edge] = fit.fit_tau(list(TRAINING_H), [item["delay"][h] for h in TRAINING_H],
+                                                        BOUND_PCT, BOUND_PS)
         if set(slopes) != {"rise", "fall"}:
             raise CharacteriseError(f"tau needs both output edges of {UNIT_INVERTER}, got {sorted(slopes)}")
-        return (slopes["rise"] + slopes["fall"]) / 2, slopes
+        errors["tau"] = math.hypot(errors["rise"], errors["fall"]) / 2
+        return (slopes["rise"] + slopes["fall"]) / 2, slopes, errors
 
     # SHARED OPENING
     def effort_basis(self, cells):
@@ -691,8 +698,8 @@ class Characteriser:
         capacitance = self.pin_capacitance(cells, fo4_slew, settled)
         log("effort")
         runs = self.effort(cells, capacitance, [fo4_slew])
-        tau, tau_edges = self.tau(runs)
-        return capacitance, fo4_slew, history, runs, tau, tau_edges
+        tau, tau_edges, tau_stderr = self.tau(runs)
+        return capacitance, fo4_slew, history, runs, tau, tau_edges, tau_stderr
 
     # STAGE: FANOUT COPIES
     def fanout(self, cells, capacitance, fo4_slew, fits, tau, only_pin=None):
@@ -719,6 +726,8 @@ class Characteriser:
                         for point, input_rising in zip(self.edge_points(session, state, fo4_slew, copies * 4e-15,
                                                                         SLOPE_GUESS, f"fanout {state.key} N={copies}",
                                                                         edges=edges), edges):
+                            if (cell, state.key, input_rising) not in fits:
+                                continue
                             # copies carry the load of the pin capacitance bench, four of their own pin
                             point.values[bench.load_param(session.outputs[0])] = capacitance[cell][pin]["load"]
                             points.append(point)
@@ -1099,34 +1108,66 @@ def fixed_point(function, start, tolerance, iterations, name):
 
 
 def arc_entries(fits, runs, netlist):
+    """The fits that hold, as the effort results write them."""
     arcs = []
     for key, item in fits.items():
+        if not item["holds"]:
+            continue
         cell, state_key, input_rising = key
         effort = item["fit"]
         worst = fit.worst(item["playback"])
+        training = fit.worst(item["training"])
         arcs.append({
             "cell": cell, "state": state_key, "input_edge": "rise" if input_rising else "fall",
             "output_edge": "rise" if runs[key]["rising_output"] else "fall", "netlist": netlist,
             "g": effort.g, "g_stderr": effort.g_stderr, "p": effort.p, "p_stderr": effort.p_stderr, "r2": effort.r2,
+            "estimator": effort.estimator,
             "training": {str(h): runs[key]["delay"][h] for h in TRAINING_H},
             "playback": [{"h": point.h, "predicted": point.predicted, "measured": point.measured,
                           "error_pct": point.error_pct, "error_s": point.error_s, "ok": point.ok}
                          for point in item["playback"]],
             "worst_playback_pct": worst.error_pct, "worst_playback_ps": worst.error_s * 1e12,
+            "worst_training_pct": training.error_pct, "worst_training_ps": training.error_s * 1e12,
         })
     return arcs
+
+
+def left_out_entries(fits, runs, netlist):
+    """The fits that miss at a training or playback point, each with its worst point."""
+    entries = []
+    for key, item in fits.items():
+        if item["holds"]:
+            continue
+        cell, state_key, input_rising = key[:3]
+        effort = item["fit"]
+        worst = fit.worst(item["training"] + item["playback"])
+        entries.append({
+            "cell": cell, "state": state_key, "input_edge": "rise" if input_rising else "fall",
+            "output_edge": "rise" if runs[key]["rising_output"] else "fall", "netlist": netlist,
+            "slew": key[3] if len(key) > 3 else None, "g": effort.g, "p": effort.p, "estimator": effort.estimator,
+            "training": {str(h): runs[key]["delay"][h] for h in TRAINING_H},
+            "worst_h": worst.h, "worst_at": "training" if worst.h in TRAINING_H else "playback",
+            "worst_pct": worst.error_pct, "worst_ps": worst.error_s * 1e12,
+        })
+    return entries
 
 
 def slew_entries(fits, runs):
     entries = []
     for key, item in fits.items():
+        if not item["holds"]:
+            continue
         cell, state_key, input_rising, slew = key
         effort = item["fit"]
         entries.append({"cell": cell, "state": state_key, "input_edge": "rise" if input_rising else "fall",
                         "output_edge": "rise" if runs[key]["rising_output"] else "fall", "slew": slew,
                         "g": effort.g, "g_stderr": effort.g_stderr, "p": effort.p, "p_stderr": effort.p_stderr,
-                        "r2": effort.r2})
+                        "r2": effort.r2, "estimator": effort.estimator})
     return entries
+
+
+def holding(fits):
+    return {key: item for key, item in fits.items() if item["holds"]}
 
 
 def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=None):
@@ -1136,9 +1177,10 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=
         if UNIT_INVERTER not in runner.cell_names:
             raise CharacteriseError(f"{UNIT_INVERTER} sets tau and the FO4 slew and must be built")
         cells = runner.cell_names
-        capacitance, fo4_slew, history, runs, tau, tau_edges = runner.effort_basis(cells)
+        capacitance, fo4_slew, history, runs, tau, tau_edges, tau_stderr = runner.effort_basis(cells)
         fits = runner.fits(runs, tau)
-        fanout_checks = runner.fanout(cells, capacitance, fo4_slew, fits, tau)
+        # a fit left out of the effort results has no copies to meet
+        fanout_checks = runner.fanout(cells, capacitance, fo4_slew, holding(fits), tau)
         history_entries = runner.history(cells, capacitance, fo4_slew)
         flop_history = runner.flop_history(cells, capacitance, fo4_slew)
 
@@ -1172,13 +1214,16 @@ def build(kit, build_dir, cells, corner="tt_025C_1v80", jobs=1, committed_flops=
         records = [runner.cell_record(cell, capacitance, max_caps, grids, leakage, off_caps, flops.get(cell))
                    for cell in cells]
         summary = {
-            "cells": list(cells), "tau": tau, "tau_edges": tau_edges, "fo4_slew": fo4_slew, "fo4_history": history,
+            "cells": list(cells), "tau": tau, "tau_edges": tau_edges, "tau_stderr": tau_stderr, "fo4_slew": fo4_slew,
+            "fo4_history": history,
             "capacitance": capacitance, "plain_capacitance": plain_capacitance,
             "off_capacitance": {cell: {pin: item for (owner, pin), item in off_caps.items() if owner == cell}
                                 for cell in dict.fromkeys(cell for cell, _ in off_caps)},
             "flops": {cell: {key: value for key, value in item.items() if key != "pin_power"}
                       for cell, item in flops.items()},
             "arcs": arc_entries(fits, runs, "extracted") + arc_entries(plain_fits, plain_runs, "plain"),
+            "effort_left_out": (left_out_entries(fits, runs, "extracted") + left_out_entries(plain_fits, plain_runs, "plain")
+                                + left_out_entries(slew_fits, slew_runs, "extracted")),
             "fanout": fanout_checks, "history": history_entries, "flop_history": flop_history,
             "slew_gaps": [gap for record in records for gap in record["slew_gaps"]], "per_slew": slew_entries(slew_fits, slew_runs),
             "bound": {"pct": BOUND_PCT, "ps": BOUND_PS},

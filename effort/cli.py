@@ -120,7 +120,7 @@ def command_check_fanout(arguments, kit):
                                         arguments.corner, arguments.jobs)
     try:
         cells = [characterise.UNIT_INVERTER, arguments.cell]
-        capacitance, fo4_slew, _, runs, tau, _ = runner.effort_basis(cells)
+        capacitance, fo4_slew, _, runs, tau, _, _ = runner.effort_basis(cells)
         runs = {key: item for key, item in runs.items()
                 if key[0] == arguments.cell and (not arguments.pin or item["state"].related_pin == arguments.pin)}
         fits = runner.fits(runs, tau)

@@ -5,6 +5,10 @@ import lmfit
 import numpy as np
 
 G_FLOOR = 1e-6  # g must stay positive, and lmfit bounds are inclusive
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+WEIGHTED = "weighted least squares"
+MINIMAX = "minimax"
 
 # A point exactly on a bound must pass, and the subtraction of two delays in seconds can land a
 # few ulps above it, so the comparison allows this relative margin.
@@ -22,6 +26,7 @@ class EffortFit:
     h: np.ndarray  # training points
     delay: np.ndarray  # s
     residuals: np.ndarray  # s, measured less fitted
+    estimator: str = WEIGHTED
 
 
 @dataclass(frozen=True)
@@ -68,43 +73,88 @@ def _stderr(parameter):
 
 
 # FITS
-def fit_tau(h, delay):
+def weights(delay, pct=BOUND_PCT, ps=BOUND_PS):
+    """Each residual's weight, the inverse of its point's bound."""
+    return np.array([1.0 / bound(value, pct, ps) for value in np.asarray(delay, dtype=float)])
+
+
+def fit_tau(h, delay, pct=BOUND_PCT, ps=BOUND_PS):
+    """Slope, intercept and the slope's standard error of a unit inverter's delay against h, weighted as every arc."""
     h, delay = _training(h, delay)
 
-    (slope, intercept), covariance = np.polyfit(h, delay, 1, cov=True)
+    model = lmfit.models.LinearModel()
+    result = model.fit(delay / delay.mean(), model.make_params(slope=0.0, intercept=0.0), x=h,
+                       weights=weights(delay, pct, ps) * delay.mean())
+    slope = result.params["slope"].value * delay.mean()
     if slope <= 0:
         raise ValueError(f"delay does not rise with h (slope {slope:.3e} s), so tau is undefined")
-    return float(slope), float(intercept), float(math.sqrt(covariance[0, 0]))
+    stderr = result.params["slope"].stderr
+    return (float(slope), float(result.params["intercept"].value * delay.mean()),
+            0.0 if stderr is None else float(stderr * delay.mean()))
 
 
 def effort_delay(h, tau, g, p):
     return tau * (g * h + p)
 
 
-def fit_effort(h, delay, tau):
+def fit_effort(h, delay, tau, pct=BOUND_PCT, ps=BOUND_PS):
+    """g and p by least squares with each residual over its bound; where a training point still misses, the line of
+    least largest residual over its bound."""
     h, delay = _training(h, delay)
     tau = _finite("tau", tau)
     if tau <= 0:
         raise ValueError(f"tau must be positive, got {tau}")
+    if np.any(delay <= 0):
+        raise ValueError(f"training delays must be positive, got {delay.tolist()}")
+    weight = weights(delay, pct, ps)
 
     model = lmfit.Model(effort_delay, independent_vars=["h", "tau"])
     parameters = model.make_params(g=dict(value=1.0, min=G_FLOOR), p=dict(value=1.0, min=0.0))
-
-    # Residuals are weighted by 1/tau so the solver sees numbers near one rather than 1e-11 s,
-    # which it would take as converged before the first step.
-    result = model.fit(delay, parameters, h=h, tau=tau, weights=np.full(h.size, 1.0 / tau),
-                       method="least_squares")
+    result = model.fit(delay, parameters, h=h, tau=tau, weights=weight, method="least_squares")
     if not result.success:
         raise ValueError(f"effort fit did not converge: {result.message}")
+    g, p = result.params["g"], result.params["p"]
+    found = _result(h, delay, tau, g.value, p.value, _stderr(g), _stderr(p), WEIGHTED)
+    if all(within(predict(found, load), actual, pct, ps) for load, actual in zip(h, delay)):
+        return found
 
-    g = result.params["g"]
-    p = result.params["p"]
-    fitted = effort_delay(h, tau, g.value, p.value)
-    residuals = delay - fitted
+    # Weighted least squares spends the error by its square, so a delay that bends below h = 1.5 can still leave the
+    # line past one bound while a line of least largest share holds every point
+    def shares(values):
+        return (delay - effort_delay(h, tau, values["g"].value, values["p"].value)) * weight
+
+    start = lmfit.Parameters()
+    start.add("g", value=g.value, min=G_FLOOR)
+    start.add("p", value=p.value, min=0.0)
+    best = None
+    for _ in range(MINIMAX_RESTARTS):
+        result = lmfit.minimize(shares, start, method="nelder", reduce_fcn=_largest,
+                                options={"xatol": 1e-10, "fatol": 1e-12, "maxiter": 20_000})
+        if best is None or _largest(shares(result.params)) < _largest(shares(best)) - 1e-12:
+            best = result.params
+        start = best.copy()
+    # a minimax line has no least-squares standard errors
+    return _result(h, delay, tau, best["g"].value, best["p"].value, None, None, MINIMAX)
+
+
+MINIMAX_RESTARTS = 3  # Nelder-Mead restarted from its own end, since the largest share has corners
+
+
+def _largest(values):
+    return float(np.max(np.abs(values)))
+
+
+def _result(h, delay, tau, g, p, g_stderr, p_stderr, estimator):
+    residuals = delay - effort_delay(h, tau, g, p)
     spread = float(np.sum((delay - delay.mean()) ** 2))
     r2 = 1.0 - float(np.sum(residuals ** 2)) / spread if spread > 0 else math.nan
-    return EffortFit(g=float(g.value), p=float(p.value), g_stderr=_stderr(g), p_stderr=_stderr(p), r2=r2,
-                     tau=tau, h=h, delay=delay, residuals=residuals)
+    return EffortFit(g=float(g), p=float(p), g_stderr=g_stderr, p_stderr=p_stderr, r2=r2, tau=tau, h=h, delay=delay,
+                     residuals=residuals, estimator=estimator)
+
+
+def training(fit, pct=BOUND_PCT, ps=BOUND_PS):
+    """The fit played back at its own training points."""
+    return playback(fit, fit.h, fit.delay, pct, ps)
 
 
 def predict(fit, h):
@@ -113,15 +163,15 @@ def predict(fit, h):
 
 
 # PLAYBACK GATE
-def bound(measured, pct=5.0, ps=2.0):
+def bound(measured, pct=BOUND_PCT, ps=BOUND_PS):
     return max(pct / 100.0 * abs(measured), ps * 1e-12)
 
 
-def within(predicted, measured, pct=5.0, ps=2.0):
+def within(predicted, measured, pct=BOUND_PCT, ps=BOUND_PS):
     return abs(predicted - measured) <= bound(measured, pct, ps) * (1.0 + ROUNDING)
 
 
-def playback(fit, h, measured, pct=5.0, ps=2.0):
+def playback(fit, h, measured, pct=BOUND_PCT, ps=BOUND_PS):
     h = np.asarray(h, dtype=float)
     measured = np.asarray(measured, dtype=float)
     if h.ndim != 1 or h.shape != measured.shape or h.size == 0:

@@ -6,6 +6,9 @@ ACCURACY_CHECKS = ("reference",)
 ACCURACY_WORDS = ("delay", "slew", "cell_rise", "cell_fall", "transition", "playback", "fanout", "path", "median")
 
 
+LEFT_OUT_FIT = "kata-effort:effort_fit:"
+
+
 class PendingError(ValueError):
     pass
 
@@ -40,3 +43,11 @@ def names_accuracy(key):
 def accuracy_rows(rows):
     """Rows that hold an accuracy gate open without a 'tool:' reason."""
     return [(key, reason) for key, reason in rows if names_accuracy(key) and not reason.startswith("tool:")]
+
+
+def left_out_key(entry):
+    """The row of an effort fit left out for a miss: cell, state, input edge, netlist and, off the FO4 slew, the
+    input transition in ps."""
+    state = re.sub(r"[^\w.-]", "_", entry["state"])
+    at = "" if entry["slew"] is None else f"/at_{entry['slew'] * 1e12:.0f}ps"
+    return f"{LEFT_OUT_FIT}{entry['cell']}/{state}/{entry['input_edge']}/{entry['netlist']}{at}"

@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import assemble, characterise, refine, search, sequential
+from . import assemble, characterise, fit, refine, search, sequential
 
 SIGNOFF_REPORT = Path("build/signoff/effort/report.json")
 
@@ -102,6 +102,18 @@ def three_state_against_kit(build, corner, off, kit_liberty):
 
 
 SPLIT_H = 4
+ESTIMATORS = {fit.WEIGHTED: "weighted", fit.MINIMAX: "minimax"}
+
+
+def left_out_fits(effort):
+    """(cell, state, input edge, netlist) of every fit at the FO4 slew that the build left out."""
+    return {(entry["cell"], entry["state"], entry["input_edge"], entry["netlist"])
+            for entry in effort.get("effort_left_out", []) if entry["slew"] is None}
+
+
+def with_error(value, error):
+    """A fitted value with its standard error; a minimax fit has none."""
+    return f"{value:.3f}" if error is None else f"{value:.3f} ± {error:.3f}"
 REFERENCE_FLOP = "sky130_fd_sc_hd__dfxtp_1"  # the plain flop that the scan and enable flops are compared with
 
 
@@ -116,9 +128,13 @@ def clock_to_q_split(effort, cell):
     if not fits:
         raise ReportError(f"{cell}: no clock-to-Q fit")
     split = {}
+    left_out = left_out_fits(effort)
     for state, item in fits.items():
         if set(item) != {"extracted", "plain"}:
-            raise ReportError(f"{cell} {state}: fits of both netlists are needed, got {sorted(item)}")
+            missing = {"extracted", "plain"} - set(item)
+            if not all((cell, state, "rise", netlist) in left_out for netlist in missing):
+                raise ReportError(f"{cell} {state}: fits of both netlists are needed, got {sorted(item)}")
+            continue
         extracted, plain = item["extracted"], item["plain"]
         parts = {"effort": tau * extracted["g"] * SPLIT_H, "parasitic": tau * plain["p"],
                  "wiring": tau * (extracted["p"] - plain["p"])}
@@ -296,11 +312,16 @@ def write(build, corner, output=None, kit_liberty=None):
              "and from signoff's reference check of the written library. Do not edit.", ""]
 
     # UNIT INVERTER
+    errors = effort.get("tau_stderr")
+    if errors is None:
+        raise ReportError(f"figures file {path} has no tau_stderr")
     lines += ["Unit inverter", "-------------", "",
-              f"τ is {effort['tau'] * 1e12:.3f} ps, the mean of the slopes of inv_1's delay against h for a rising "
-              f"output ({effort['tau_edges']['rise'] * 1e12:.3f} ps) and a falling output "
-              f"({effort['tau_edges']['fall'] * 1e12:.3f} ps). The FO4 slew is {effort['fo4_slew'] * 1e12:.2f} ps, "
-              f"reached in {len(effort['fo4_history'])} iterations.", ""]
+              f"τ is {effort['tau'] * 1e12:.3f} ± {errors['tau'] * 1e12:.3f} ps, the mean of the slopes of inv_1's "
+              f"delay against h for a rising output ({effort['tau_edges']['rise'] * 1e12:.3f} ± "
+              f"{errors['rise'] * 1e12:.3f} ps) and a falling output ({effort['tau_edges']['fall'] * 1e12:.3f} ± "
+              f"{errors['fall'] * 1e12:.3f} ps), each from a fit weighted by the bound like every arc's, so g of inv_1 "
+              f"averages 1 over its two edges. The standard errors of g and p below hold for a fixed τ. The FO4 slew "
+              f"is {effort['fo4_slew'] * 1e12:.2f} ps, reached in {len(effort['fo4_history'])} iterations.", ""]
 
     # PIN CAPACITANCE
     rows = []
@@ -334,12 +355,37 @@ def write(build, corner, output=None, kit_liberty=None):
     rows = []
     for arc in effort["arcs"]:
         rows.append([short(arc["cell"]), arc["state"], arc["input_edge"], arc["output_edge"],
-                     f"{arc['g']:.3f} ± {arc['g_stderr']:.3f}", f"{arc['p']:.3f} ± {arc['p_stderr']:.3f}",
-                     f"{arc['r2']:.5f}", f"{arc['worst_playback_pct']:+.2f}"])
+                     with_error(arc["g"], arc["g_stderr"]), with_error(arc["p"], arc["p_stderr"]),
+                     f"{arc['r2']:.5f}", ESTIMATORS[arc["estimator"]], f"{arc['worst_training_pct']:+.2f}",
+                     f"{arc['worst_playback_pct']:+.2f}"])
+    minimax = sum(1 for arc in effort["arcs"] if arc["estimator"] == fit.MINIMAX)
     lines += ["Effort fits", "-----------", "",
-              "d = τ(g·h + p) fitted at h = 1, 2, 3, 4, 6 and 8 with the related pin driven at the FO4 slew. "
-              "Playback is the worst error of the fit at h = 1.5, 2.5, 5 and 7 against direct runs.", "",
-              table(["cell", "state", "in", "out", "g", "p", "R²", "playback (%)"], rows), ""]
+              "d = τ(g·h + p) fitted at h = 1, 2, 3, 4, 6 and 8 with the related pin driven at the FO4 slew, each "
+              f"residual weighted by the inverse of its bound ({effort['bound']['pct']:g}% of the delay or "
+              f"{effort['bound']['ps']:g} ps, whichever is larger). Where a training point still missed its bound, the "
+              "line was fitted again to the least largest residual over its bound (minimax, which has no standard "
+              f"errors); {minimax} of the {len(effort['arcs'])} fits written are minimax. Training and playback are "
+              "the worst errors of the fit at its own training points and at h = 1.5, 2.5, 5 and 7 against direct "
+              "runs, and every fit written holds the bound at all of them.", "",
+              table(["cell", "state", "in", "out", "g", "p", "R²", "fit", "training (%)", "playback (%)"], rows), ""]
+
+    # FITS LEFT OUT
+    left_out = effort.get("effort_left_out")
+    if left_out is None:
+        raise ReportError(f"figures file {path} has no effort_left_out section")
+    rows = [[short(entry["cell"]), entry["state"], entry["input_edge"], entry["netlist"],
+             "FO4" if entry["slew"] is None else f"{entry['slew'] * 1e12:.0f}", ESTIMATORS[entry["estimator"]],
+             f"{entry['worst_h']:g} ({entry['worst_at']})", f"{entry['worst_pct']:+.2f}", f"{entry['worst_ps']:+.2f}"]
+            for entry in left_out]
+    lines += ["Fits left out", "-------------", ""]
+    if rows:
+        lines += ["These fits miss the bound at a training or playback point. They are left out of the effort "
+                  "results, this report, the datasheets, the wiring share and the clock-to-Q split, and each stands "
+                  "on the pending list with its error.", "",
+                  table(["cell", "state", "in", "netlist", "slew (ps)", "fit", "worst at h", "error (%)",
+                         "error (ps)"], rows), ""]
+    else:
+        lines += ["Every fit holds the bound at all its training and playback points, so none is left out.", ""]
 
     # EXTRACTED AGAINST PLAIN
     tau = effort["tau"]
@@ -348,14 +394,18 @@ def write(build, corner, output=None, kit_liberty=None):
         pairs.setdefault((arc["cell"], arc["state"], arc["input_edge"]), {})[arc.get("netlist", "extracted")] = arc
     rows = []
     shares = []
+    listed = left_out_fits(effort)
     for (cell, state, edge), item in pairs.items():
         if set(item) != {"extracted", "plain"}:
-            raise ReportError(f"{cell} {state} input {edge}: fits of both netlists are needed, got {sorted(item)}")
+            missing = {"extracted", "plain"} - set(item)
+            if not all((cell, state, edge, netlist) in listed for netlist in missing):
+                raise ReportError(f"{cell} {state} input {edge}: fits of both netlists are needed, got {sorted(item)}")
+            continue
         extracted, plain = item["extracted"], item["plain"]
         share = extracted["p"] - plain["p"]
         shares.append((share * tau, cell, state, edge))
         rows.append([short(cell), state, edge, extracted["output_edge"],
-                     f"{extracted['p']:.3f} ± {extracted['p_stderr']:.3f}", f"{plain['p']:.3f} ± {plain['p_stderr']:.3f}",
+                     with_error(extracted["p"], extracted["p_stderr"]), with_error(plain["p"], plain["p_stderr"]),
                      f"{share:+.3f}", f"{share * tau * 1e12:+.2f}", f"{extracted['g']:.3f}", f"{plain['g']:.3f}",
                      f"{plain['worst_playback_pct']:+.2f}"])
     largest = max(shares)
@@ -387,7 +437,9 @@ def write(build, corner, output=None, kit_liberty=None):
                 if not values:
                     # an enable state is fitted on its enabling edge only
                     continue
-                rows.append([short(cell), state, edge] + [f"{values[slew]:.2f}" for slew in slews])
+                # a fit left out at one transition leaves its column empty
+                rows.append([short(cell), state, edge] + [f"{values[slew]:.2f}" if slew in values else "—"
+                                                          for slew in slews])
         heading = f"{label} against input transition"
         lines += [heading, "-" * len(heading), "",
                   "The fit of the first state of each pin repeated at each of the grid's input transitions (ps), "
@@ -512,8 +564,9 @@ def write(build, corner, output=None, kit_liberty=None):
         raise ReportError("signoff's reference output has no cell_rise and cell_fall rows for inv_1")
     ratios = {}
     for edge in ("rise", "fall"):
-        delays = {arc["netlist"]: arc["training"]["4"] for arc in effort["arcs"]
-                  if arc["cell"] == inverter and arc["output_edge"] == edge}
+        # measured delays, which a fit left out keeps
+        delays = {arc["netlist"]: arc["training"]["4"] for arc in effort["arcs"] + effort["effort_left_out"]
+                  if arc["cell"] == inverter and arc["output_edge"] == edge and arc.get("slew") is None}
         ratios[edge] = 100 * (delays["extracted"] / delays["plain"] - 1)
     gap_split = signed["cell_rise"] - signed["cell_fall"]
     wiring_split = ratios["rise"] - ratios["fall"]

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from effort.fit import (EffortFit, PlaybackPoint, fanout_h, fit_effort, fit_tau, playback, predict, within,
-                        worst)
+from effort.fit import (MINIMAX, WEIGHTED, EffortFit, PlaybackPoint, bound, fanout_h, fit_effort, fit_tau, playback,
+                        predict, training, weights, within, worst)
 
 PS = 1e-12
 TRAINING = [1, 2, 3, 4, 6, 8]
@@ -23,8 +23,8 @@ def ideal(g=1.0, p=1.2, tau=5 * PS):
 def test_tau_is_the_slope_for_a_unit_inverter():
     tau, intercept, stderr = fit_tau(TRAINING, synthetic(1.0, 1.2, 5 * PS))
 
-    assert tau == pytest.approx(5 * PS, rel=1e-9)
-    assert intercept == pytest.approx(6 * PS, rel=1e-9)
+    assert tau == pytest.approx(5 * PS, rel=1e-9, abs=0)
+    assert intercept == pytest.approx(6 * PS, rel=1e-9, abs=0)
     assert stderr == pytest.approx(0.0, abs=1e-9 * PS)
 
 
@@ -34,7 +34,7 @@ def test_tau_reports_a_standard_error_with_noise():
 
     tau, _, stderr = fit_tau(TRAINING, delay)
 
-    assert tau == pytest.approx(5 * PS, rel=0.02)
+    assert tau == pytest.approx(5 * PS, rel=0.02, abs=0)
     assert 0 < stderr < 0.1 * PS
 
 
@@ -72,10 +72,12 @@ def test_fit_with_noise_has_positive_standard_errors():
 
 
 def test_p_stays_at_its_bound_when_the_data_want_it_negative():
-    tau = 5 * PS
+    tau = 4 * PS
     fit = fit_effort(TRAINING, synthetic(1.3, -0.5, tau), tau)
 
-    # With p held at 0, g = sum(h*d/tau)/sum(h^2) = (1.3*130 - 0.5*24)/130 = 157/130
+    # Every delay is below 40 ps, so every weight is 1/(2 ps), and with p held at 0,
+    # g = sum(h*d/tau)/sum(h^2) = (1.3*130 - 0.5*24)/130 = 157/130, 1.63 ps short at h = 1
+    assert fit.estimator == WEIGHTED
     assert fit.p == pytest.approx(0.0, abs=1e-9)
     assert fit.g == pytest.approx(157 / 130, rel=1e-6)
     assert fit.r2 < 1.0
@@ -158,7 +160,7 @@ def test_playback_at_and_past_the_percentage_bound():
 
     assert [point.ok for point in at_limit] == [True, True]
     assert [point.error_pct for point in at_limit] == pytest.approx([5.0, -5.0])
-    assert [point.bound_s for point in at_limit] == pytest.approx([0.05 * 46 * PS / 1.05, 0.05 * 46 * PS / 0.95])
+    assert [point.bound_s for point in at_limit] == pytest.approx([0.05 * 46 * PS / 1.05, 0.05 * 46 * PS / 0.95], rel=1e-12, abs=0)
     assert [point.ok for point in past] == [False, False]
 
 
@@ -169,8 +171,8 @@ def test_playback_at_and_past_the_picosecond_bound():
     past = playback(fit, [1, 1], [13.001 * PS, 8.999 * PS])
 
     assert [point.ok for point in at_limit] == [True, True]
-    assert [point.error_s for point in at_limit] == pytest.approx([-2 * PS, 2 * PS])
-    assert [point.bound_s for point in at_limit] == pytest.approx([2 * PS, 2 * PS])
+    assert [point.error_s for point in at_limit] == pytest.approx([-2 * PS, 2 * PS], abs=1e-6 * PS)
+    assert [point.bound_s for point in at_limit] == pytest.approx([2 * PS, 2 * PS], abs=0)
     assert [point.ok for point in past] == [False, False]
 
 
@@ -243,3 +245,132 @@ def test_fanout_h_differs_between_edges_when_capacitances_differ():
 def test_fanout_h_rejects_bad_input(copies, output_edge, input_edge):
     with pytest.raises(ValueError):
         fanout_h(copies, output_edge, input_edge)
+
+
+# WEIGHTED AND MINIMAX FITS
+# made-up delays of a unit inverter's rising input that bend below h = 1.5, in ps
+BENT = [32, 43, 52, 59.5, 72, 84.5]
+
+
+def least_largest_share(h, delay, tau):
+    """The minimax line by linear programming, apart from lmfit: least t with |d - τ(gh + p)| ≤ t·bound."""
+    from scipy.optimize import linprog
+    rows, limits = [], []
+    for load, value, weight in zip(h, delay, weights(delay)):
+        rows += [[tau * load * weight, tau * weight, -1.0], [-tau * load * weight, -tau * weight, -1.0]]
+        limits += [value * weight, -value * weight]
+    found = linprog([0, 0, 1], A_ub=rows, b_ub=limits, bounds=[(1e-6, None), (0, None), (0, None)])
+    assert found.success
+    return found.x
+
+
+def test_bent_delays_miss_unweighted_and_weighted_and_hold_as_minimax():
+    tau = 11 * PS
+    delay = [value * PS for value in BENT]
+
+    # an unweighted line misses h = 1 by 3.28 ps
+    slope, intercept = np.polyfit(TRAINING, delay, 1)
+    assert slope + intercept - delay[0] > 3.2 * PS
+
+    # the weighted line is tried first and still misses h = 1 (1.14 of its bound)
+    weighted = lmfit_weighted(TRAINING, delay, tau)
+    assert not all(point.ok for point in training(weighted))
+
+    fit = fit_effort(TRAINING, delay, tau)
+    assert fit.estimator == MINIMAX
+    assert fit.g_stderr is None and fit.p_stderr is None
+    points = training(fit)
+    assert all(point.ok for point in points)
+    assert max(point.ratio for point in points) == pytest.approx(0.955, abs=0.001)
+    g, p, largest = least_largest_share(TRAINING, delay, tau)
+    assert (fit.g, fit.p) == (pytest.approx(g, rel=1e-5), pytest.approx(p, rel=1e-5))
+    assert max(point.ratio for point in points) == pytest.approx(largest, rel=1e-6)
+
+
+def lmfit_weighted(h, delay, tau):
+    """The weighted least-squares line alone, as fit_effort finds it before any minimax refit."""
+    import lmfit
+    from effort.fit import effort_delay
+    model = lmfit.Model(effort_delay, independent_vars=["h", "tau"])
+    result = model.fit(delay, model.make_params(g=dict(value=1.0, min=1e-6), p=dict(value=1.0, min=0.0)),
+                       h=np.array(h, dtype=float), tau=tau, weights=weights(delay), method="least_squares")
+    return EffortFit(g=result.params["g"].value, p=result.params["p"].value, g_stderr=0.0, p_stderr=0.0, r2=1.0,
+                     tau=tau, h=np.array(h, dtype=float), delay=np.array(delay), residuals=np.zeros(len(h)))
+
+
+def test_straight_delays_keep_the_weighted_fit_with_standard_errors():
+    tau = 11 * PS
+    noise = [0.3, -0.2, 0.1, -0.25, 0.15, -0.1]
+    delay = [clean + extra * PS for clean, extra in zip(synthetic(1.1, 2.5, tau), noise)]
+    fit = fit_effort(TRAINING, delay, tau)
+    assert fit.estimator == WEIGHTED
+    assert fit.g_stderr > 0 and fit.p_stderr > 0
+
+
+def test_a_fit_that_cannot_hold_is_still_minimax_and_shows_its_miss():
+    tau = 11 * PS
+    delay = [value * PS for value in (20, 43, 52, 59.5, 72, 84.5)]
+    fit = fit_effort(TRAINING, delay, tau)
+    assert fit.estimator == MINIMAX
+    assert not all(point.ok for point in training(fit))
+
+
+@pytest.mark.parametrize("delay_ps, expected_ps", [(39.9, 2.0), (40.0, 2.0), (40.1, 2.005)])
+def test_weight_is_the_inverse_of_the_larger_of_5_percent_and_2_ps(delay_ps, expected_ps):
+    assert bound(delay_ps * PS) == pytest.approx(expected_ps * PS, rel=1e-12, abs=0)
+    assert weights([delay_ps * PS])[0] == pytest.approx(1 / (expected_ps * PS), rel=1e-12)
+
+
+def test_weighted_fit_equals_a_weighted_solve_apart_from_lmfit():
+    tau = 11 * PS
+    noise = [0.6, -0.5, 0.4, -0.6, 0.5, -0.4]
+    delay = [clean + extra * PS for clean, extra in zip(synthetic(1.1, 2.5, tau), noise)]
+    fit = fit_effort(TRAINING, delay, tau)
+
+    # rows scaled by 1/bound: 2 ps below 40 ps of delay, 5% above
+    scale = np.array([1 / max(0.05 * value, 2 * PS) for value in delay])
+    design = np.column_stack([tau * np.array(TRAINING, dtype=float), np.full(len(TRAINING), tau)]) * scale[:, None]
+    (g, p), *_ = np.linalg.lstsq(design, np.array(delay) * scale, rcond=None)
+    plain, *_ = np.linalg.lstsq(design / scale[:, None], np.array(delay), rcond=None)
+    assert fit.estimator == WEIGHTED
+    assert (fit.g, fit.p) == (pytest.approx(g, rel=1e-7), pytest.approx(p, rel=1e-7))
+    assert fit.g != pytest.approx(plain[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("share, ok", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("measured_ps", [30.0, 80.0])
+def test_training_point_just_inside_and_just_past_the_bound(share, ok, measured_ps):
+    fit = ideal()
+    h = np.array(TRAINING, dtype=float)
+    delay = predict(fit, h)
+    # the first training point moved off the line by a share of its own bound
+    moved = delay.copy()
+    moved[0] = measured_ps * PS
+    fit = EffortFit(g=1.0, p=(moved[0] - share * bound(moved[0])) / fit.tau - 1.0, g_stderr=0.0, p_stderr=0.0,
+                    r2=1.0, tau=fit.tau, h=h, delay=moved, residuals=np.zeros(h.size))
+    points = training(fit)
+    assert points[0].ok is ok
+    assert points[0].ratio == pytest.approx(share, rel=1e-9)
+
+
+@pytest.mark.parametrize("delay", [[32 * PS, 43 * PS, math.nan, 59.5 * PS, 72 * PS, 84.5 * PS],
+                                   [32 * PS, 43 * PS, math.inf, 59.5 * PS, 72 * PS, 84.5 * PS],
+                                   [32 * PS, 43 * PS, 52 * PS, 59.5 * PS, 72 * PS],
+                                   [0.0, 43 * PS, 52 * PS, 59.5 * PS, 72 * PS, 84.5 * PS]])
+def test_missing_or_non_finite_training_delay_fails(delay):
+    with pytest.raises(ValueError):
+        fit_effort(TRAINING, delay, 11 * PS)
+
+
+def test_tau_is_the_weighted_slope():
+    delay = [value * PS for value in BENT]
+    tau, _, stderr = fit_tau(TRAINING, delay)
+    slope = lmfit_weighted(TRAINING, delay, 1 * PS).g * PS
+    assert tau == pytest.approx(slope, rel=1e-6, abs=0)
+    assert tau != pytest.approx(np.polyfit(TRAINING, delay, 1)[0], rel=1e-3, abs=0)
+    # the slope's standard error of a weighted regression, scaled by the reduced chi-square
+    scale = 1 / np.array([max(0.05 * value, 2 * PS) for value in delay])
+    design = np.column_stack([TRAINING, np.ones(len(TRAINING))]) * scale[:, None]
+    solution, residual, *_ = np.linalg.lstsq(design, np.array(delay) * scale, rcond=None)
+    covariance = np.linalg.inv(design.T @ design) * residual[0] / (len(TRAINING) - 2)
+    assert stderr == pytest.approx(math.sqrt(covariance[0, 0]), rel=1e-5, abs=0)

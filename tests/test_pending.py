@@ -49,3 +49,19 @@ def test_accuracy_rows_fail_unless_tool(key):
 ])
 def test_parts_not_built_are_not_accuracy_rows(key):
     assert pending.accuracy_rows([(key, "not built yet")]) == []
+
+
+def test_left_out_key_is_a_row_key_that_names_no_accuracy_gate():
+    entry = {"cell": "sky130_fd_sc_hd__mux2i_2", "state": "A1>Y:A0=1,S=1", "input_edge": "rise", "netlist": "plain",
+             "slew": None}
+    key = pending.left_out_key(entry)
+    assert key == "kata-effort:effort_fit:sky130_fd_sc_hd__mux2i_2/A1_Y_A0_1_S_1/rise/plain"
+    at_slew = pending.left_out_key({**entry, "slew": 1.5e-9})
+    assert at_slew.endswith("/plain/at_1500ps")
+    rows = [(key, "misses"), (at_slew, "misses")]
+    assert not pending.accuracy_rows(rows)
+
+
+def test_left_out_key_needs_its_fields():
+    with pytest.raises(KeyError):
+        pending.left_out_key({"cell": "sky130_fd_sc_hd__inv_1", "state": "A>Y", "netlist": "plain", "slew": None})

@@ -16,11 +16,14 @@ def effort_results():
         for edge, output in (("rise", "fall"), ("fall", "rise")):
             arcs.append({"cell": CELL, "state": "A>Y", "input_edge": edge, "output_edge": output, "netlist": netlist,
                          "g": 1.0, "g_stderr": 0.01, "p": p, "p_stderr": 0.02, "r2": 0.999,
+                         "estimator": "weighted least squares", "worst_training_pct": -1.2,
                          "worst_playback_pct": 1.5, "training": {"4": 50e-12 * scale}})
     per_slew = [{"cell": CELL, "state": "A>Y", "input_edge": edge, "output_edge": "fall", "slew": slew, "g": 1.0,
                  "g_stderr": 0.0, "p": 2.0 + slew * 1e10, "p_stderr": 0.0, "r2": 1.0}
                 for slew in (10e-12, 1.5e-9) for edge in ("rise", "fall")]
-    return {"tau": 11e-12, "tau_edges": {"rise": 14e-12, "fall": 8e-12}, "fo4_slew": 78e-12, "fo4_history": [1, 2, 3],
+    return {"tau": 11e-12, "tau_edges": {"rise": 14e-12, "fall": 8e-12},
+            "tau_stderr": {"tau": 0.1e-12, "rise": 0.02e-12, "fall": 0.2e-12}, "effort_left_out": [],
+            "fo4_slew": 78e-12, "fo4_history": [1, 2, 3],
             "capacitance": {CELL: {"A": {"rise": 2.2e-15, "fall": 1.9e-15}}}, "arcs": arcs, "fanout": [check],
             "per_slew": per_slew, "history": HISTORY, "slew_gaps": SLEW_GAPS, "off_capacitance": {}, "flops": {},
             "bound": {"pct": 5.0, "ps": 2.0},
@@ -81,7 +84,8 @@ def test_report_written_with_library_median(tmp_path):
     report.write(build, CORNER, output)
     text = output.read_text()
     assert "8.50% for the whole library" in text
-    assert "11.000 ps" in text and "78.00 ps" in text
+    assert "11.000 ± 0.100 ps" in text and "78.00 ps" in text
+    assert "hold for a fixed τ" in text and "none is left out" in text
     # wiring share: 0.5 tau of 11 ps; extraction 10% slower at h = 4; inv_1 +10% rise, -4% fall against the kit
     assert "+5.50 ps" in text
     assert "+10.0% on the rising output" in text and "-4.0% on cell_fall" in text
@@ -139,6 +143,48 @@ def test_report_needs_both_netlists(tmp_path):
     results["arcs"] = [arc for arc in results["arcs"] if arc["netlist"] == "extracted"]
     (build / "lib" / CORNER / f"effort_{CORNER}.json").write_text(json.dumps(results))
     with pytest.raises(report.ReportError, match="both netlists"):
+        report.write(build, CORNER, tmp_path / "out.rst")
+
+
+def left_out_plain_fit(tmp_path, listed):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    path = build / "lib" / CORNER / f"effort_{CORNER}.json"
+    results = json.loads(path.read_text())
+    results["arcs"] = [arc for arc in results["arcs"] if not (arc["netlist"] == "plain" and arc["input_edge"] == "rise")]
+    results["arcs"][0].update(estimator="minimax", g_stderr=None, p_stderr=None)
+    if listed:
+        results["effort_left_out"] = [{"cell": CELL, "state": "A>Y", "input_edge": "rise", "output_edge": "fall",
+                                       "netlist": "plain", "slew": None, "g": 0.65, "p": 2.5, "estimator": "minimax",
+                                       "worst_h": 1, "worst_at": "training", "worst_pct": 5.4, "worst_ps": 2.2,
+                                       "training": {"4": 50e-12}}]
+    path.write_text(json.dumps(results))
+    return build
+
+
+def test_report_lists_a_fit_left_out_and_writes_the_pair_without_it(tmp_path):
+    build = left_out_plain_fit(tmp_path, listed=True)
+    report.write(build, CORNER, tmp_path / "out.rst")
+    text = (tmp_path / "out.rst").read_text()
+    section = text.split("Fits left out")[1].split("Extracted against plain")[0]
+    assert "inv_1" in section and "+5.40" in section and "1 (training)" in section
+    assert "1.000  " in text  # the minimax fit has no standard error
+    pairs = text.split("Extracted against plain")[1].split("against input transition")[0]
+    assert sum(1 for line in pairs.splitlines() if line.startswith("inv_1")) == 1
+
+
+def test_report_needs_a_fit_missing_from_one_netlist_to_be_listed(tmp_path):
+    build = left_out_plain_fit(tmp_path, listed=False)
+    with pytest.raises(report.ReportError, match="both netlists"):
+        report.write(build, CORNER, tmp_path / "out.rst")
+
+
+def test_report_needs_the_left_out_section(tmp_path):
+    build = make_build(tmp_path, "".join(ROWS) + FALL)
+    path = build / "lib" / CORNER / f"effort_{CORNER}.json"
+    results = json.loads(path.read_text())
+    del results["effort_left_out"]
+    path.write_text(json.dumps(results))
+    with pytest.raises(report.ReportError, match="effort_left_out"):
         report.write(build, CORNER, tmp_path / "out.rst")
 
 

@@ -32,10 +32,14 @@ def rising_delays(tmp_path, build, kind, slew, loads):
 
 
 def straight_line(h, delay, tau):
-    """Least-squares g and p of d = tau(g h + p), written out."""
-    count = len(h)
-    mean_h, mean_d = sum(h) / count, sum(delay) / count
-    slope = sum((x - mean_h) * (y - mean_d) for x, y in zip(h, delay)) / sum((x - mean_h) ** 2 for x in h)
+    """g and p of d = tau(g h + p) by least squares, each squared residual weighted by the inverse square of its
+    bound (5% of the delay or 2 ps, whichever is larger), written out."""
+    weight = [1 / max(0.05 * value, 2e-12) ** 2 for value in delay]
+    total = sum(weight)
+    mean_h = sum(w * x for w, x in zip(weight, h)) / total
+    mean_d = sum(w * y for w, y in zip(weight, delay)) / total
+    slope = (sum(w * (x - mean_h) * (y - mean_d) for w, x, y in zip(weight, h, delay))
+             / sum(w * (x - mean_h) ** 2 for w, x in zip(weight, h)))
     return slope / tau, (mean_d - slope * mean_h) / tau
 
 
