@@ -227,7 +227,7 @@ PULSE_NARROWEST = 1e-12
 PROBE_TAIL = 0.2e-9  # a probe runs this long after its last edge, besides the clock-to-Q that its verdict allows
 PROBE_STEPS_PER_EDGE = 20  # steps over Q's edge in the relaxed run at the probe's clock transition and the constraint load
 REFERENCE_WINDOW = 3e-9  # a relaxed run's time after its clock edge
-PULSE_DATA_LEAD = 2.0e-9  # a pulse probe's data edge comes this long before the pulse
+DATA_LEAD = 2.0e-9  # a probe's data moves from the level that the flop holds this long before its first edge
 PULSE_TOP = 0.1e-12  # least time a pulse stays at its peak
 CURVE_OFFSETS = 40  # points of the setup curve of the datasheet
 START_CHECK = 0.5e-12  # CI: a search from the whole span against the committed value
@@ -235,10 +235,45 @@ HALF_PCT, HALF_PS = 2.5, 1.0  # a check point holds within half the bound of 5% 
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 
 
-def clock_edge_start(clock_ramp, data_ramp, lag):
+def clock_edge_start(clock_ramp, data_ramp, lag, history=False):
     """Start of a probe's clock edge, where the data crosses 50% lag after the clock does: the earlier of the two
-    edges starts at SETTLE_START, where ngspice has held the operating point, whatever the offset."""
-    return bench.SETTLE_START + max(0.0, data_ramp / 2 - lag - clock_ramp / 2)
+    edges starts at SETTLE_START, where ngspice has held the operating point, whatever the offset. With a history,
+    the data first moves over data_ramp from SETTLE_START, and the earlier edge starts DATA_LEAD after that."""
+    first = bench.SETTLE_START + (data_ramp + DATA_LEAD if history else 0.0)
+    return first + max(0.0, data_ramp / 2 - lag - clock_ramp / 2)
+
+
+def keeps_state(spec, levels, previous):
+    """Whether a clock edge at these data levels leaves the state at previous."""
+    base = {name: 0 for name in spec.inputs}
+    levels = {**base, **levels, spec.ff["clocked_on"]: 1, **spec.state_assignment(previous)}
+    return logic.evaluate(spec.ff_expression("next_state"), levels) == previous
+
+
+def held_pin(spec, probe, levels, pins):
+    """The first of pins that, at its other level, would have the clock keep the probe's state."""
+    for pin in pins:
+        if keeps_state(spec, {**levels, pin: 1 - levels[pin]}, probe.previous):
+            return pin
+    raise SequentialError(f"{probe.cell} {probe.key}: no data input keeps the state at its other level")
+
+
+def probe_history(spec, probe):
+    """The data input that a probe moves DATA_LEAD before its first edge, from the level at which the clock would
+    keep the state, and the levels that it starts from; no input where the clock keeps the state at the probe's own
+    starting levels.
+
+    In clocked use the data can stand against Q with the capture enabled only since the last clock edge, which would
+    have loaded it. Held so from the operating point, the data leaves a floating node of the master charged as after
+    a long stop of the clock, where dfxtp_1's hold on a falling D comes out about 3 ps more negative than in use."""
+    clock = spec.ff["clocked_on"]
+    levels = dict(probe.levels)
+    if isinstance(probe, logic.ConstraintState):
+        levels[probe.pin] = int(not probe.rising)
+    if keeps_state(spec, levels, probe.previous):
+        return None, levels
+    moved = held_pin(spec, probe, levels, [name for name in spec.inputs if name in levels and name != clock])
+    return moved, {**levels, moved: 1 - levels[moved]}
 
 
 def flat(values, pin, level):
@@ -255,9 +290,10 @@ def output_before(spec, state):
 
 
 def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step, label):
-    """One transient on the extraction: a clock state's reference with every data input held from the start (probe
-    a FlopState), or a constraint probe whose pin moves offset before (setup) or after (hold) the clock edge, 50% to
-    50%, with the other data inputs held. Q starts at the level before the edge, set on the storage nodes.
+    """One transient on the extraction: a clock state's reference with every data input at its level before the
+    clock edge (probe a FlopState), or a constraint probe whose pin moves offset before (setup) or after (hold) the
+    clock edge, 50% to 50%, with the other data inputs held. Q starts at the level before the edge, set on the
+    storage nodes, and the data starts where the clock would keep it (probe_history).
 
     The run ends window after its last edge, and step is its largest time step (None: the bench's rule from the
     clock's ramp)."""
@@ -271,7 +307,8 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step
     if constraint and probe.kind not in ("setup", "hold"):
         raise SequentialError(f"unknown probe {probe.kind!r}")
     lag = (-offset if probe.kind == "setup" else offset) if constraint else math.inf
-    start = clock_edge_start(clock_ramp, data_ramp, lag)
+    moved, first = probe_history(spec, probe)
+    start = clock_edge_start(clock_ramp, data_ramp, lag, moved is not None)
     clock_cross = start + clock_ramp / 2
     last = start + clock_ramp
     values = {}
@@ -283,19 +320,19 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step
             middle = clock_cross + lag
             last = max(last, middle + data_ramp / 2)
             after = float(probe.rising) * vdd
-            values.update({v0: vdd - after, v1: after, v2: after, t1: middle - data_ramp / 2, t2: bench.NEVER,
-                           tr: data_ramp})
+            values.update({v0: first[pin] * vdd, v1: vdd - after, v2: after, t1: bench.SETTLE_START,
+                           t2: middle - data_ramp / 2, tr: data_ramp})
+        elif pin == moved:
+            values.update({v0: first[pin] * vdd, v1: probe.levels[pin] * vdd, v2: probe.levels[pin] * vdd,
+                           t1: bench.SETTLE_START, t2: bench.NEVER, tr: data_ramp})
         else:
             flat(values, pin, probe.levels.get(pin, 0) * vdd)
     # the measured output carries the load, and the others (sdfbbp_1's Q_N) the idle load of the other benches
     for pin in session.outputs:
         values[bench.load_param(pin)] = load if pin == output else bench.IDLE_LOAD
-    # at the start the clock is low, the constrained pin at its first level and the others held
-    levels = {**probe.levels, clock: 0}
-    if constraint:
-        levels[probe.pin] = int(not probe.rising)
+    # at the start the clock is low, and the master follows the data where it starts
     values.update(bench.state_values(session, output_before(spec, probe) * vdd,
-                                     logic.master_level(spec, levels, probe.previous) * vdd))
+                                     logic.master_level(spec, {**first, clock: 0}, probe.previous) * vdd))
     stop = last + window
     analysis = bench.tran_command(clock_ramp, stop, 0.0) if step is None else bench.tran_with_step(step, stop)
     edges = [{"start": start, "ramp": clock_ramp, "end": stop, "rising": True}]
@@ -322,21 +359,14 @@ def pulse_shape(width, ramp, vdd):
 def moved_pin(spec, state):
     """The data input that a pulse probe moves before its pulse: the first side pin of the clock state that, at its
     other level, would have the clock keep the state."""
-    clock = spec.ff["clocked_on"]
-    next_state = spec.ff_expression("next_state")
-    base = {name: 0 for name in spec.inputs}
-    for pin, level in state.side:
-        levels = {**base, **state.levels, pin: 1 - level, clock: 1, **spec.state_assignment(state.previous)}
-        if logic.evaluate(next_state, levels) == state.previous:
-            return pin
-    raise SequentialError(f"{state.cell} {state.key}: no data input keeps the state at its other level")
+    return held_pin(spec, state, state.levels, [pin for pin, _ in state.side])
 
 
 def pulse_point(runner, state, high, clock_slew, width, load, window, step, label):
     """A high (or low) clock pulse of the given width on the extraction; Q starts at the opposite level and must take
     the data.
 
-    The data moves to the level that the pulse loads PULSE_DATA_LEAD before the pulse, from the level that Q holds, as
+    The data moves to the level that the pulse loads DATA_LEAD before the pulse, from the level that Q holds, as
     it does in use, where Q changes only after the data has. A data level held against Q from the operating point
     leaves the stack nodes of the clocked inverters charged as after a long idle time, where the pulse needs less
     width (edfxtp_1, 10 ps clock, 6.76 fF on Q: 288.0 ps from the operating point, between 290 and 293 ps with the
@@ -348,7 +378,7 @@ def pulse_point(runner, state, high, clock_slew, width, load, window, step, labe
     clock_ramp = clock_slew / 0.6
     peak, edge, hold = pulse_shape(width, clock_ramp, vdd)
     moved = moved_pin(spec, state)
-    start = bench.SETTLE_START + PULSE_DATA_LEAD
+    start = bench.SETTLE_START + DATA_LEAD
     before = {**state.levels, moved: 1 - state.levels[moved]}
     values = {}
     for pin in session.inputs:
@@ -358,7 +388,7 @@ def pulse_point(runner, state, high, clock_slew, width, load, window, step, labe
             values.update({v0: rest, v1: top, v2: rest, t1: start, t2: start + hold, tr: edge})
         elif pin == moved:
             values.update({v0: before[pin] * vdd, v1: state.levels[pin] * vdd, v2: state.levels[pin] * vdd,
-                           t1: start - PULSE_DATA_LEAD, t2: bench.NEVER, tr: clock_ramp})
+                           t1: start - DATA_LEAD, t2: bench.NEVER, tr: clock_ramp})
         else:
             flat(values, pin, state.levels.get(pin, 0) * vdd)
     for pin in session.outputs:

@@ -342,3 +342,113 @@ def test_scan_flop_ports_read_over_a_continuation_line():
     assert sequential.subckt_ports(scan_flop_netlist(), SCAN)[-2:] == ("Q", "Q_N")
     with pytest.raises(SequentialError, match="no subcircuit"):
         sequential.subckt_ports(scan_flop_netlist(), "case_missing")
+
+
+# WHERE A PROBE'S DATA STARTS
+def probe_of(cell, key):
+    from effort.logic import constraint_states, load_cells
+    spec = load_cells()[cell]
+    found = [probe for probe in constraint_states(spec) if probe.key == key]
+    assert len(found) == 1, key
+    return spec, found[0]
+
+
+@pytest.mark.parametrize("key, moved, first", [
+    ("D>Q:setup rise,IQ=0", None, {"D": 0}),
+    ("D>Q:setup fall,IQ=1", None, {"D": 1}),
+    ("D>Q:hold rise,IQ=1", "D", {"D": 1}),
+    ("D>Q:hold fall,IQ=0", "D", {"D": 0}),
+])
+def test_plain_flop_probe_starts_where_the_clock_keeps_q(key, moved, first):
+    spec, probe = probe_of("sky130_fd_sc_hd__dfxtp_1", key)
+    assert sequential.probe_history(spec, probe) == (moved, first)
+
+
+@pytest.mark.parametrize("key, moved, first", [
+    # DE low keeps Q whatever D is, so D may stand against Q from the operating point
+    ("DE>Q:setup rise,D=1,IQ=0", None, {"D": 1, "DE": 0}),
+    ("DE>Q:hold rise,D=1,IQ=0", None, {"D": 1, "DE": 0}),
+    # DE high at the start: D comes from Q's level
+    ("DE>Q:setup fall,D=1,IQ=0", "D", {"D": 0, "DE": 1}),
+    ("DE>Q:hold fall,D=0,IQ=1", "D", {"D": 1, "DE": 1}),
+])
+def test_enable_flop_probe_starts_where_the_clock_keeps_q(key, moved, first):
+    spec, probe = probe_of("sky130_fd_sc_hd__edfxtp_1", key)
+    assert sequential.probe_history(spec, probe) == (moved, first)
+
+
+def test_scan_probe_moves_the_selected_data_input():
+    # SCE high selects SCD, so D at either level keeps nothing and SCD moves
+    spec, probe = probe_of("sky130_fd_sc_hd__sdfbbp_1", "SCE>Q:hold fall,D=0,RESET_B=1,SCD=1,SET_B=1,IQ=0")
+    moved, first = sequential.probe_history(spec, probe)
+    assert moved == "SCD" and first["SCD"] == 0 and first["D"] == 0 and first["SCE"] == 1
+
+
+def test_relaxed_run_of_a_clock_state_moves_its_data():
+    from effort.logic import clock_states
+    spec = enable_flop()
+    assert [sequential.probe_history(spec, state)[0] for state in clock_states(spec) if state.pin == "Q"] == ["D", "D"]
+
+
+class FakeSession:
+    inputs = ("CLK", "D")
+    outputs = ("Q",)
+    state_nodes = ("a", "b")
+
+
+class FakeRunner:
+    def __init__(self):
+        from types import SimpleNamespace
+        from effort.logic import load_cells
+        self.specs = load_cells()
+        self.corner = SimpleNamespace(vdd=1.8)
+
+    def session(self, cell, template):
+        assert template == "flop"
+        return FakeSession()
+
+
+def rendered(key, offset, clock=30 * PS, data=60 * PS):
+    from effort import bench
+    spec, probe = probe_of("sky130_fd_sc_hd__dfxtp_1", key)
+    point = sequential.probe_point(FakeRunner(), probe, clock, data, offset, 5e-15, 0.5e-9, 1 * PS, key)
+    clock_params, data_params = bench.pin_params("CLK"), bench.pin_params("D")
+    return ({name: point.values[param] for name, param in zip(("v0", "v1", "v2", "t1", "t2", "tr"), clock_params)},
+            {name: point.values[param] for name, param in zip(("v0", "v1", "v2", "t1", "t2", "tr"), data_params)},
+            point)
+
+
+def test_hold_probe_moves_d_from_q_level_a_lead_before_the_clock():
+    from effort import bench
+    clock, data, point = rendered("D>Q:hold fall,IQ=0", -50 * PS)
+    clock_ramp, data_ramp = 30 * PS / 0.6, 60 * PS / 0.6
+    # D rises from Q's level at the settle time, and the clock edge starts DATA_LEAD after D is up
+    assert (data["v0"], data["v1"], data["v2"]) == (0.0, 1.8, 0.0)
+    assert data["t1"] == bench.SETTLE_START and data["tr"] == pytest.approx(data_ramp)
+    first_edge = bench.SETTLE_START + data_ramp + sequential.DATA_LEAD
+    assert clock["t1"] == pytest.approx(first_edge + data_ramp / 2 + 50 * PS - clock_ramp / 2)
+    # D falls 50 ps before the clock's 50% point, 50% to 50%
+    assert data["t2"] + data_ramp / 2 == pytest.approx(clock["t1"] + clock_ramp / 2 - 50 * PS)
+    assert point.values[bench.STATE_INITIAL] == 0.0 and point.measure["edges"][0]["start"] == clock["t1"]
+
+
+def test_setup_probe_from_q_level_keeps_the_operating_point_start():
+    from effort import bench
+    clock, data, _ = rendered("D>Q:setup rise,IQ=0", 80 * PS)
+    clock_ramp, data_ramp = 30 * PS / 0.6, 60 * PS / 0.6
+    assert (data["v0"], data["v1"], data["v2"]) == (0.0, 0.0, 1.8)
+    assert data["t2"] == pytest.approx(bench.SETTLE_START)
+    assert clock["t1"] + clock_ramp / 2 - (data["t2"] + data_ramp / 2) == pytest.approx(80 * PS)
+
+
+def test_relaxed_run_moves_d_a_lead_before_the_clock():
+    from effort import bench
+    from effort.logic import clock_states
+    spec = FakeRunner().specs["sky130_fd_sc_hd__dfxtp_1"]
+    state = [item for item in clock_states(spec) if item.pin == "Q" and item.key.endswith("D=1")][0]
+    point = sequential.probe_point(FakeRunner(), state, 30 * PS, 30 * PS, 0.0, 5e-15, 3e-9, None, "reference")
+    values = {name: point.values[param] for name, param in zip(("v0", "v1", "v2", "t1", "t2", "tr"),
+                                                               bench.pin_params("D"))}
+    clock_start = point.values[bench.pin_params("CLK")[3]]
+    assert (values["v0"], values["v1"], values["v2"], values["t1"]) == (0.0, 1.8, 1.8, bench.SETTLE_START)
+    assert clock_start == pytest.approx(bench.SETTLE_START + 50 * PS + sequential.DATA_LEAD)

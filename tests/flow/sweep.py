@@ -33,8 +33,8 @@ def clock_start(clock_ramp, data_ramp, lags):
 
 def pulse_start():
     """Start of the pulse of a pulse-width sweep: the data moves at the build's settle time, and the pulse
-    sequential.PULSE_DATA_LEAD after it, as in the build's probe."""
-    return bench.SETTLE_START + sequential.PULSE_DATA_LEAD
+    sequential.DATA_LEAD after it, as in the build's probe."""
+    return bench.SETTLE_START + sequential.DATA_LEAD
 
 
 def least_passing(offsets, passes):

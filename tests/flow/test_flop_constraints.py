@@ -106,7 +106,7 @@ def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade
 
 
 def test_high_pulse_width_against_a_sweep(flop, netlist, tmp_path):
-    """The data moves from Q's level to the other PULSE_DATA_LEAD before the pulse; a width passes when Q takes the
+    """The data moves from Q's level to the other DATA_LEAD before the pulse; a width passes when Q takes the
     data for both data levels at the least load of the tables and at four times CLK's rise capacitance, and the
     written width is the worst of the four."""
     pulse = group(flop, "min_pulse_width")
@@ -119,7 +119,7 @@ def test_high_pulse_width_against_a_sweep(flop, netlist, tmp_path):
     results = {}
     for data, previous in ((VDD, 0), (0, VDD)):
         for load in (LOAD_MIN, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12):
-            begin = start - sequential.PULSE_DATA_LEAD
+            begin = start - sequential.DATA_LEAD
             sources = [ramp_source("data", "data", [(0, previous), (begin, previous), (begin + clock_ramp, data)])]
             probes = []
             for k, width in enumerate(widths):
