@@ -55,7 +55,7 @@ a2bb2oi_1  A2_N>Y:A1_N=0,B1=1,B2=0  fall  30.0             40.00      14.45     
 Pin capacitance
 ---------------
 
-The capacitance of an input pin is the charge that its source delivers from the start of the edge until the pin crosses the input threshold, divided by that part of the swing (0.9 V at tt). The cell's output is loaded by four times the pin's own settled capacitance, which is the load that the fanout copies carry. The charge over the whole edge, up to a settled output, runs between two DC states and so holds all of the Miller charge that the cell's own output draws after the driver has passed its 50% point. With that figure the fit overestimated the delay into real copies of inv_1 by 7 to 8% and of mux2i_2 by up to 12.6%, and the charge over the ramp alone left misses of up to 5.9% on slow edges (builds of the first cells with each definition, run on 2026-12-19 before this definition was adopted and not kept). The charge to the threshold is the part that sets a driver's 50% delay, and with it every fanout check of the first cells is within the bound (``doc/results/tt_025C_1v80.rst``). The settled charge is kept in the effort results for comparison.
+The capacitance of an input pin is the charge that its source delivers from the start of the edge until the pin crosses the input threshold, divided by that part of the swing (0.9 V at tt). The cell's output is loaded by four times the pin's own settled capacitance, which is the load that the fanout copies carry. The charge over the whole edge, up to a settled output, runs between two DC states and so holds all of the Miller charge that the cell's own output draws after the driver has passed its 50% point. With that figure the fit overestimated the delay into real copies of inv_1 by 7 to 8% and of mux2i_2 by up to 12.6%, and the charge over the ramp alone left misses of up to 5.9% on slow edges (builds of the first cells with each definition, run on 2026-12-19 before this definition was adopted and not kept). The charge to the threshold is the part that sets a driver's 50% delay, and with it every fanout check of the first cells, at the two and four copies that the check runs, is within the bound (``doc/results/tt_025C_1v80.rst``). With more copies of a2bb2oi_1's A2_N or mux2i_2's S, the copies draw Miller charge after the threshold, and the fit fails the bound against them. The settled charge is kept in the effort results for comparison.
 
 The rise and fall capacitance of a pin are taken in its first sensitising state. The figures in every other state are kept in the effort results.
 
@@ -78,7 +78,7 @@ ebufn_4's Z is off while TE_B is high (``three_state : "TE_B"``). Three benches 
 
 * Off-state capacitance (``effort/decks/off_cap.sp``): with TE_B high, Z is driven like an input through a full swing at 30 ps, once rising and once falling, with A low and with A high. The charge of Z's source up to a settled end over the swing is Z's capacitance in that state, and the greater over the two states is written as Z's ``rise_capacitance`` and ``fall_capacitance``. The figures of both states are in the results report.
 * Enable (``effort/decks/enable.sp``): ``.ic`` sets Z at the DC operating point, at the rail opposite to the one that the falling TE_B drives it to. The transient then has one TE_B edge, measured 50% to 50% as an arc is. The same bench gives TE_B's rising-edge pin charge and the disable energy, with ``.ic`` at the level that Z is driven to, so that the operating point agrees with the driver.
-* Disable (``effort/decks/disable.sp``): Z is pulled to the opposite rail of its driven level through 10 kΩ, and the transient has one rising TE_B edge. The disable delay runs from TE_B's 50% crossing to the moment Z has moved by 10% of the supply from the level it stood at before the edge. With the pull, that level is off the rail (1.42 V driven high and 0.13 V driven low in the deck of ``tests/flow/test_disable_delay.py`` on the extraction of the full build of 8780923), which is why the excursion is taken from it. The delay grows by R·ln(V0/(V0 − 0.18 V)) per unit of net capacitance, V0 being Z's distance from the pull's rail, once the driver is off. ``tests/flow/test_disable_delay.py`` holds the written disable tables to that hand slope within 5% and to a deck of its own at the least transition and least load within 2%, where the two edges differ by about 40%. On the full build of 8780923 the test gives 31.56 ps (1 to Z) and 50.62 ps (0 to Z) in both the table and the deck, slopes of 1.361 and 1.170 ps/fF against 1.359 and 1.137 ps/fF by hand, and turn-off times of 25.3 and 45.5 ps. The disable group's ``rise_transition`` and ``fall_transition`` are the scalar 0, because a disabled output is not driven; OpenSTA warns of a disable group without them.
+* Disable (``effort/decks/disable.sp``): Z is pulled to the opposite rail of its driven level through 10 kΩ, and the transient has one rising TE_B edge. The disable delay runs from TE_B's 50% crossing to the moment Z has moved by 10% of the supply from the level it stood at before the edge. With the pull, that level is off the rail (1.42 V driven high and 0.13 V driven low in the deck of ``tests/flow/test_disable_delay.py`` on the extraction of the full build of 8780923), which is why the excursion is taken from it. The delay grows by R·ln(V0/(V0 − 0.18 V)) per unit of net capacitance, V0 being Z's distance from the pull's rail, once the driver is off. ``tests/flow/test_disable_delay.py`` holds the written disable tables to that hand slope within 5% and to a deck of its own at the least transition and least load within 2%, where the two edges differ by about 40%. On the full build of 8780923 the test gives 31.56 ps (1 to Z) and 50.62 ps (0 to Z) in both the table and the deck, slopes of 1.361 and 1.170 ps/fF against 1.359 and 1.137 ps/fF by hand, and turn-off times of 25.3 and 45.5 ps. The disable group's ``rise_transition`` and ``fall_transition`` are the scalar 0, because a disabled output is not driven; OpenSTA warns of a disable group without them. OpenSTA takes that 0 as Z's least slew, so min paths through Z fail the 10% bound.
 
 OpenSTA adds the driver's own Z capacitance to the net like any other pin (``report_net`` and ``report_dcalc`` in ``tests/flow/test_load_index.py``, on a one-cell netlist). The load index of every ebufn_4 table is therefore the total net capacitance: the grid starts at Z's off-state capacitance plus 0.5 fF, and the capacitor in the bench is the index less Z's capacitance for the output's edge, so the tables are looked up as they were run. An index at or below that capacitance is an error, never a clipped load. In the effort fit of the A and TE_B enable arcs, Cout is the external load, and Z's own capacitance stays in p. Disable arcs are not fitted, because once the driver is off the delay is set by the pull and not by the cell's effort.
 
