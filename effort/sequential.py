@@ -320,8 +320,12 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step
             middle = clock_cross + lag
             last = max(last, middle + data_ramp / 2)
             after = float(probe.rising) * vdd
-            values.update({v0: first[pin] * vdd, v1: vdd - after, v2: after, t1: bench.SETTLE_START,
-                           t2: middle - data_ramp / 2, tr: data_ramp})
+            if pin == moved:
+                values.update({v0: first[pin] * vdd, v1: vdd - after, v2: after, t1: bench.SETTLE_START,
+                               t2: middle - data_ramp / 2, tr: data_ramp})
+            else:
+                values.update({v0: vdd - after, v1: after, v2: after, t1: middle - data_ramp / 2, t2: bench.NEVER,
+                               tr: data_ramp})
         elif pin == moved:
             values.update({v0: first[pin] * vdd, v1: probe.levels[pin] * vdd, v2: probe.levels[pin] * vdd,
                            t1: bench.SETTLE_START, t2: bench.NEVER, tr: data_ramp})
@@ -489,9 +493,10 @@ class Flop:
 
     # RELAXED CLOCK-TO-Q
     def prepare(self, pairs, label):
-        """Relaxed clock-to-Q of every clock state at each (clock transition, load), with the data held from the
-        start. A first run at the bench's own step gives Q's edge, and the run that the probes are compared with is
-        the second, at the probes' step: PROBE_STEPS_PER_EDGE steps over the faster Q edge of the first run."""
+        """Relaxed clock-to-Q of every clock state at each (clock transition, load), with the data at its level at
+        the clock edge from DATA_LEAD before the edge on. A first run at the bench's own step gives Q's edge, and the
+        run that the probes are compared with is the second, at the probes' step: PROBE_STEPS_PER_EDGE steps over the
+        faster Q edge of the first run."""
         pairs = [pair for pair in dict.fromkeys(pairs) if pair not in self.references]
         if not pairs:
             return
@@ -508,7 +513,7 @@ class Flop:
                 if not result.get("switched") or "delay" not in result or not result.get("settled") \
                         or result.get("rising") != bool(logic.final_level(self.spec, state)):
                     raise SequentialError(f"{self.cell} {state.key} at {pair[0] * 1e12:.3f} ps: Q did not take the "
-                                          "data with the data held from the start, from the state set before")
+                                          "data in its relaxed run, from the state set before")
                 found.setdefault(pair, {})[state.key] = (result["delay"], result["slew"])
             return found
 

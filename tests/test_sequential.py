@@ -432,13 +432,33 @@ def test_hold_probe_moves_d_from_q_level_a_lead_before_the_clock():
     assert point.values[bench.STATE_INITIAL] == 0.0 and point.measure["edges"][0]["start"] == clock["t1"]
 
 
-def test_setup_probe_from_q_level_keeps_the_operating_point_start():
+def pwl_times(source):
+    """Corner times of a bench source (effort.bench.source_line)."""
+    return [0.0, source["t1"], source["t1"] + source["tr"], source["t2"], source["t2"] + source["tr"]]
+
+
+@pytest.mark.parametrize("clock, data, offset", [(30 * PS, 60 * PS, 80 * PS), (763 * PS, 390 * PS, 400 * PS),
+                                                 (10 * PS, 1500 * PS, 300 * PS)])
+def test_setup_probe_from_q_level_keeps_the_operating_point_start(clock, data, offset):
     from effort import bench
-    clock, data, _ = rendered("D>Q:setup rise,IQ=0", 80 * PS)
-    clock_ramp, data_ramp = 30 * PS / 0.6, 60 * PS / 0.6
-    assert (data["v0"], data["v1"], data["v2"]) == (0.0, 0.0, 1.8)
-    assert data["t2"] == pytest.approx(bench.SETTLE_START)
-    assert clock["t1"] + clock_ramp / 2 - (data["t2"] + data_ramp / 2) == pytest.approx(80 * PS)
+    clock_source, data_source, _ = rendered("D>Q:setup rise,IQ=0", offset, clock, data)
+    clock_ramp, data_ramp = clock / 0.6, data / 0.6
+    assert (data_source["v0"], data_source["v1"]) == (0.0, 1.8)
+    assert clock_source["t1"] + clock_ramp / 2 - (data_source["t1"] + data_ramp / 2) == pytest.approx(offset)
+    # the earlier edge starts at the settle time, and every source's corners come in order
+    assert min(clock_source["t1"], data_source["t1"]) == pytest.approx(bench.SETTLE_START)
+    for source in (clock_source, data_source):
+        times = pwl_times(source)
+        assert times == sorted(times)
+
+
+@pytest.mark.parametrize("key, offset", [("D>Q:hold fall,IQ=0", -300 * PS), ("D>Q:hold rise,IQ=1", 200 * PS)])
+def test_hold_probe_corners_come_in_order(key, offset):
+    for clock, data in ((763 * PS, 390 * PS), (10 * PS, 1500 * PS), (1500 * PS, 10 * PS)):
+        clock_source, data_source, _ = rendered(key, offset, clock, data)
+        for source in (clock_source, data_source):
+            times = pwl_times(source)
+            assert times == sorted(times)
 
 
 def test_relaxed_run_moves_d_a_lead_before_the_clock():
