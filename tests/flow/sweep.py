@@ -27,8 +27,20 @@ def offsets_around(written):
 
 def clock_start(clock_ramp, data_ramp, lags):
     """Start of the clock edge of a sweep whose data edges cross 50% each of lags after the clock's (negative:
-    before it): the earliest edge starts at the build's settle time after the operating point, as its probes do."""
-    return sequential.clock_edge_start(clock_ramp, data_ramp, min(lags))
+    before it). As in the build's probes, the data first moves from where a clock edge would keep Q, over data_ramp
+    from the build's settle time, and the earliest probed edge starts sequential.DATA_LEAD after that."""
+    return sequential.clock_edge_start(clock_ramp, data_ramp, min(lags), history=True)
+
+
+def from_kept(kept, first, data_ramp):
+    """The first points of a data source: from kept, the level at which a clock edge would keep Q, to first, the
+    probe's starting level, over data_ramp from the build's settle time (the same level where the two agree)."""
+    return [(0, kept), (bench.SETTLE_START, kept), (bench.SETTLE_START + data_ramp, first)]
+
+
+def moved_to(points, begin, ramp, level):
+    """points followed by an edge to level that starts at begin."""
+    return points + [(begin, points[-1][1]), (begin + ramp, level)]
 
 
 def pulse_start():

@@ -18,8 +18,8 @@ from effort.kit import Kit
 from effort.logic import load_cells, master_level
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
-                   middle_of, offsets_around, ramp_source, state_lines)
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, from_kept,
+                   least_passing, middle_of, moved_to, offsets_around, ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__edfxtp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "edfxtp_1_sweep.sp"
@@ -90,20 +90,23 @@ def test_keep_q_point_searched_afresh_against_the_written_entry(flop, build, tmp
 
 def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
     """DE falls offset before the clock with D opposite to Q, for Q at either level: Q must stay within a tenth of
-    the supply of its level. The written value is the larger of the two."""
+    the supply of its level. D moves from Q's level to the opposite one first. The written value is the larger of the
+    two."""
     constraint = group(flop, "DE", "setup_rising")
     _, clock_ramp, data_ramp, written = middle_of(constraint, "fall_constraint")
     other = middle_of(constraint, "rise_constraint")[3]
     offsets = offsets_around(written)
     start = clock_start(clock_ramp, data_ramp, [-offset for offset in offsets])
     clock_cross = start + clock_ramp / 2
-    sources = [ramp_source("clk", "clk", edge(start, clock_ramp, True)), "vd0 d0 0 0", f"vd1 d1 0 {VDD:g}"]
+    # with DE high, D comes from Q's level before the probed edge
+    sources = [ramp_source("clk", "clk", edge(start, clock_ramp, True)),
+               ramp_source("d0", "d0", from_kept(VDD, 0, data_ramp)), ramp_source("d1", "d1", from_kept(0, VDD, data_ramp))]
     probes = []
     for k, offset in enumerate(offsets):
         sources.append(ramp_source(f"de{k}", f"de{k}",
                                    edge(clock_cross - offset - data_ramp / 2, data_ramp, False)))
         for data in (0, 1):
-            probes.append((f"{data}_{k}", "clk", f"d{data}", f"de{k}", 1 - data, (data, 1)))
+            probes.append((f"{data}_{k}", "clk", f"d{data}", f"de{k}", 1 - data, (1 - data, 1)))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
                         start + clock_ramp + TAIL)
     limit = sequential.KEEP_FRACTION * VDD
@@ -120,8 +123,9 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
 
 
 def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, side, previous):
-    """Q must take the data: clock-to-Q at most the relaxed one (data and enable held from the start) times the
-    cell's push-out. pin moves offset before (setup) or after (hold) the clock; side holds the other input."""
+    """Q must take the data: clock-to-Q at most the relaxed one (D and DE at their levels at the clock to the end)
+    times the cell's push-out. pin moves offset before (setup) or after (hold) the clock; side holds the other input.
+    D starts at Q's level in every run and moves to its starting level first."""
     _, clock_ramp, data_ramp, written = middle_of(constraint, key)
     offsets = offsets_around(written)
     clock_edge = clock_start(clock_ramp, data_ramp, [-offset if setup else offset for offset in offsets])
@@ -129,19 +133,30 @@ def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, 
     other = "DE" if pin == "D" else "D"
     at_clock = int(rising) if setup else int(not rising)
     levels = {pin: at_clock, other: side}
-    sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)),
-               f"vhd hd 0 {levels['D'] * VDD:g}", f"vhe he 0 {levels['DE'] * VDD:g}", f"vside side 0 {side * VDD:g}"]
-    probes = [("ref", "clk", "hd", "he", previous, (levels["D"], levels["DE"]))]
+    # DE is high where each run starts, so D comes from Q's level
     start = {pin: int(not rising), other: side}
+    assert levels["DE"] == 1 and start["DE"] == 1, "DE starts high in these sweeps"
+    sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)),
+               ramp_source("hd", "hd", from_kept(previous * VDD, levels["D"] * VDD, data_ramp)),
+               f"vhe he 0 {levels['DE'] * VDD:g}"]
+    probes = [("ref", "clk", "hd", "he", previous, (previous, 1))]
+    side_source = from_kept(previous * VDD, side * VDD, data_ramp) if other == "D" else None
+    if side_source:
+        sources.append(ramp_source("side", "side", side_source))
+    else:
+        sources.append(f"vside side 0 {side * VDD:g}")
     for k, offset in enumerate(offsets):
         begin = (clock_cross - offset if setup else clock_cross + offset) - data_ramp / 2
-        sources.append(ramp_source(f"p{k}", f"p{k}", edge(begin, data_ramp, rising)))
+        first = int(not rising) * VDD
+        kept = previous * VDD if pin == "D" else first
+        sources.append(ramp_source(f"p{k}", f"p{k}", moved_to(from_kept(kept, first, data_ramp), begin, data_ramp,
+                                                               int(rising) * VDD)))
         nodes = {pin: f"p{k}", other: "side"}
-        probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous, (start["D"], start["DE"])))
+        probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous, (previous, 1)))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
                         clock_edge + clock_ramp + TAIL)
     reference = clock_to_q(vectors, "ref", previous)
-    assert reference is not None, "Q does not take the data held from the start"
+    assert reference is not None, "Q does not take the data in the relaxed run"
     return offsets, written, reference, [clock_to_q(vectors, str(k), previous) for k in range(len(offsets))]
 
 

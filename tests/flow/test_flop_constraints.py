@@ -11,8 +11,8 @@ from effort.kit import Kit
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import library_cell
-from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, flop_netlist, least_passing, offsets_around, pulse_start, ramp_source,
-                   state_lines)
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, flop_netlist, from_kept, least_passing, moved_to,
+                   offsets_around, pulse_start, ramp_source, state_lines)
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -76,8 +76,8 @@ def degrade():
 
 @pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
 def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade, timing_type):
-    """A setup moves D up offset before the clock and Q must rise to 1; a hold holds D low and moves it up offset
-    after the clock, and Q must fall to 0."""
+    """A setup moves D up offset before the clock and Q must rise to 1; a hold has D low at the clock and moves it up
+    offset after the clock, and Q must fall to 0. The reference has D at its level at the clock to the end."""
     constraint = group(flop, timing_type)
     middle = len(constraint["index_1"]) // 2
     clock_ramp = constraint["index_1"][middle] * 1e-9 / 0.6
@@ -88,12 +88,16 @@ def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade
     offsets = offsets_around(written)
     start = clock_start(clock_ramp, data_ramp, [-offset if setup else offset for offset in offsets])
     clock_cross = start + clock_ramp / 2
+    # Q starts at 0 for the setup and at 1 for the hold; D starts at Q's level and, where the probe starts it at the
+    # other level, moves there first
+    kept, first = (0, 0) if setup else (VDD, 0)
     sources = [ramp_source("clk", "clk", [(0, 0), (start, 0), (start + clock_ramp, VDD)]),
-               f"vref dref 0 {VDD if setup else 0:g}"]
+               ramp_source("ref", "dref", from_kept(kept, VDD if setup else 0, data_ramp))]
     probes = [("ref", "clk", "dref")]
     for k, offset in enumerate(offsets):
         begin = clock_cross - offset - data_ramp / 2 if setup else clock_cross + offset - data_ramp / 2
-        sources.append(ramp_source(f"d{k}", f"d{k}", [(0, 0), (begin, 0), (begin + data_ramp, VDD)]))
+        sources.append(ramp_source(f"d{k}", f"d{k}", moved_to(from_kept(kept, first, data_ramp), begin, data_ramp,
+                                                               VDD)))
         probes.append((str(k), "clk", f"d{k}"))
     delays, _ = run_sweep(tmp_path, netlist, 0 if setup else VDD, sources, probes,
                           4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, start + clock_ramp + TAIL)

@@ -19,8 +19,8 @@ from effort.kit import Kit
 from effort.logic import load_cells, master_level
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, least_passing,
-                   middle_of, offsets_around, ramp_source, state_lines)
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, from_kept,
+                   least_passing, middle_of, offsets_around, ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__sdfbbp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "sdfbbp_1_sweep.sp"
@@ -81,8 +81,11 @@ def sce_sweep(flop, netlist, tmp_path, rising, stored):
     loaded, other = ("SCD", "D") if rising else ("D", "SCD")
     levels = {loaded: stored, other: 1 - stored, "RESET_B": 1, "SET_B": 1}
     previous = 1 - stored
+    # the reference selects the loaded input, which moves from Q's level first; the probes select the other input,
+    # at Q's level, until SCE moves
     sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)), f"vhi hi 0 {VDD:g}", "vlo lo 0 0",
-               f"vsce_held sce_held 0 {int(rising) * VDD:g}"]
+               f"vsce_held sce_held 0 {int(rising) * VDD:g}",
+               ramp_source("ref_loaded", "ref_loaded", from_kept(previous * VDD, stored * VDD, data_ramp))]
     node = {1: "hi", 0: "lo"}
     probes = [("ref", "sce_held")]
     for k, offset in enumerate(offsets):
@@ -94,6 +97,8 @@ def sce_sweep(flop, netlist, tmp_path, rising, stored):
     for name, select in probes:
         start = {**levels, "CLK": 0, "SCE": int(rising) if name == "ref" else int(not rising)}
         nets = {"CLK": "clk", "SCE": select, **{pin: node[level] for pin, level in levels.items()}}
+        if name == "ref":
+            start[loaded], nets[loaded] = previous, "ref_loaded"
         lines.append(f"x{name} {' '.join(nets[pin] for pin in PORTS)} vgnd vgnd vpwr vpwr q{name} qn{name} {CELL}")
         lines.append(f"c{name} q{name} 0 {load:.6e}")
         lines.append(f"cn{name} qn{name} 0 {IDLE_LOAD:g}")
@@ -106,7 +111,7 @@ def sce_sweep(flop, netlist, tmp_path, rising, stored):
     run_batch(text, tmp_path)
     vectors = read_vectors(tmp_path / "sweep.txt", names)
     reference = clock_to_q(vectors, "ref", previous)
-    assert reference is not None, "Q does not take the data with SCE held from the start"
+    assert reference is not None, "Q does not take the data with SCE held at its level at the clock"
     return offsets, written, reference, [clock_to_q(vectors, str(k), previous) for k in range(len(offsets))]
 
 

@@ -1,6 +1,6 @@
 * flip-flop constraints, second simulation (tests/flow/test_flop_constraints.py): one dfxtp_1 per probe, each with
-* its own data or clock source and its own capacitor on Q, and one reference with the data held from the start; .ic
-* sets each instance's storage so that Q starts at $previous V
+* its own data or clock source and its own capacitor on Q, and one reference with the data at its level at the clock
+* edge to the end; .ic sets each instance's storage so that Q starts at $previous V
 .lib "$models" tt
 .include "$netlist"
 .temp 25
