@@ -9,6 +9,7 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 WEIGHTED = "weighted least squares"
 MINIMAX = "minimax"
+TIE = 1e-6  # shares of the bound this close to the largest are a tie for the worst point
 
 # A point exactly on a bound must pass, and the subtraction of two delays in seconds can land a
 # few ulps above it, so the comparison allows this relative margin.
@@ -197,8 +198,11 @@ def worst(points):
     if not points:
         raise ValueError("no playback points")
 
-    # Ties go to the larger error in seconds, then to the smaller h, so list order never matters
-    return max(points, key=lambda point: (point.ratio, abs(point.error_s), -point.h))
+    # A minimax line leaves its largest shares equal to the optimiser's tolerance, and the last digits of a run
+    # differ between machines, so shares within TIE of the largest are one tie, which goes to the smaller h
+    largest = max(point.ratio for point in points)
+    tied = [point for point in points if point.ratio >= largest * (1.0 - TIE)]
+    return min(tied, key=lambda point: point.h)
 
 
 # FANOUT COPIES

@@ -210,6 +210,26 @@ def test_worst_breaks_ties_the_same_way_in_either_order():
     assert worst([second, first]) is first
 
 
+def point_at(h, ratio, bound=2 * PS):
+    return PlaybackPoint(h=h, predicted=0.0, measured=20 * PS, error_s=-ratio * bound, error_pct=0.0, ok=ratio <= 1,
+                         bound_s=bound)
+
+
+@pytest.mark.parametrize("shares", [(1.0, 1.0 + 0.5e-6), (1.0 + 0.5e-6, 1.0)])
+def test_shares_within_the_tie_go_to_the_smaller_h(shares):
+    # a minimax line's equal shares, apart by less than TIE in either order, and with unequal errors in seconds
+    small_h, large_h = point_at(3.0, shares[0]), point_at(8.0, shares[1], bound=4 * PS)
+    assert worst([small_h, large_h]) is small_h
+    assert worst([large_h, small_h]) is small_h
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_shares_just_past_the_tie_go_to_the_larger(order):
+    small_h, large_h = point_at(3.0, 1.0), point_at(8.0, 1.0 + 2e-6)
+    points = [small_h, large_h] if order == 0 else [large_h, small_h]
+    assert worst(points) is large_h
+
+
 def test_worst_needs_points():
     with pytest.raises(ValueError):
         worst([])
