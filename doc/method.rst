@@ -96,17 +96,17 @@ The scan flop sdfbbp_1 has ``next_state = "(D&!SCE) | (SCD&SCE)"``, ``clear = "!
 A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. In sdfbbp_1 the inverter that drives Q (from ``a_2596_47#``) is a buffer outside any loop, and both latches close through the set and reset gates (design review D4). Where the complement of Q drives nothing that comes back to it, ``storage_nodes`` takes the node behind that buffer as the slave's node at Q's level and finds each loop by the two nodes that drive each other (through one device, or a stack of two to a supply): the slave ``a_1887_21#`` and ``a_1714_47#``, and the master's output, which the clocked inverters carry onto ``a_1714_47#``, ``a_1107_21#`` with ``a_931_47#``, in both netlists. All four are set by ``.ic``, the master at the level that it holds (the state with the clock high, next_state with it low, and the forced level where set or reset holds). Every clock-to-Q run measures Q and Q_N, and a run where either has not moved from the level of the state set before the edge to the level that the edge loads is an error, as is a netlist where either loop cannot be found. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
 
 * Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with the data inputs held from the start, in each state that moves Q (on edfxtp_1 DE high, with D at either level; with DE low the clock loads IQ back). The tables do not take the history of a recent data edge: with D moved 2 ns before the clock instead, edfxtp_1's clock-to-Q is 0.19 to 0.25% slower for a rising Q and 1.26 to 1.68% slower for a falling Q (runs of the setup probe at 2 ns on the extraction of b15574f, at 10 and 122.5 ps clock transitions and 0.5 and 6.76 fF). The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. On sdfbbp_1 every level of D, SCD and SCE gives a state of Q and one of Q_N (eight each), so each output edge comes from four states: each state's group carries its own ``when`` and ``sdf_cond`` (``D&RESET_B&!SCD&!SCE&SET_B`` for D loading a 1 with SCE low), and a group without ``when`` holds the slowest state at every point, as for the combinational cells. A flop whose output edge comes from one state (dfxtp_1, edfxtp_1) writes only the group without ``when``. Q_N's fanout copies are CLK pins of copies held in Q's first clock state. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
-* Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe holds the pin at that level from the start and moves it away after the clock. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
+* Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe has the pin at that level at the clock edge and moves it away after it. Every probe starts with the data where a clock edge would keep Q, as in a clocked design, where the data can stand against Q with the capture enabled only since the last clock edge. Where the probe's own starting levels would load Q, the first data input in the cell's pin order whose other level keeps Q (D, or SCD with SCE high) starts at that level and moves to the probe's level over the data transition from 0.1 ns, and the probe's first edge comes 2 ns after that move (``effort.sequential.probe_history``). Held against Q from the operating point instead, the data leaves a floating node of the master charged as after a long stop of the clock: the build's search of dfxtp_1's hold of a falling D at a 40 ps clock and a 60 ps D transition gave -51.82 ps from there and -48.81 ps with the 2 ns lead (-48.81 and -48.82 ps with 1 and 3 ns), against -48.88 ps after a clock pulse that loaded Q low with D rising 3 ns before the edge (``tests/flow/test_clocked_hold.py``), all on the extraction of ecb645e. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
 
-  * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its value with the data held from the start by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on every flop (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``; on sdfbbp_1 with SCE low, ``when : "RESET_B&!SCE&SET_B"``), a rising DE before the clock and a falling DE after it, SCD with SCE high on sdfbbp_1, and both edges of its select pin SCE, which stores either level (SCD opposite to D, Q opposite to the level that the met edge loads); where probes of other side levels share a table (D over both levels of SCD, SCE over both stored levels), the table holds the largest.
+  * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its relaxed value, a run with the same start and the data at its level at the clock edge to the end, by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on every flop (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``; on sdfbbp_1 with SCE low, ``when : "RESET_B&!SCE&SET_B"``), a rising DE before the clock and a falling DE after it, SCD with SCE high on sdfbbp_1, and both edges of its select pin SCE, which stores either level (SCD opposite to D, Q opposite to the level that the met edge loads); where probes of other side levels share a table (D over both levels of SCD, SCE over both stored levels), the table holds the largest.
   * Keep: an edge that, met, never moves Q (a falling DE before the clock, a rising DE after it) is probed with D opposite to Q, where a miss would load D. Such a probe waits for no edge: ``effort.measure.keep_figures`` takes the largest excursion of Q from its held level over the whole run, and ``effort.sequential.keep_violated`` calls it violated past 10% of the supply (design review C5).
 
   Where probes of different side levels share a table (DE with D high and Q low, and with D low and Q high: a select pin storing either level), the table holds the larger. Q carries four times CLK's rise capacitance.
 * ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. The data moves from Q's level to the level that the pulse loads 2 ns before the pulse, as in use, where Q changes only after the data has: held against Q from the operating point, it leaves the stack nodes of edfxtp_1's clocked inverters charged as after a long idle time, and the pulse passes narrower (10 ps clock, 6.76 fF on Q: 288.0 ps against 290 to 293 ps; runs of the pulse probe on the extraction of the partial build of b15574f). The table has no load axis, and a light load needs the wider pulse (the same pulse: 302.4 ps fails at 0.5 fF, which signoff's arcs check found on that partial build, and 310 ps passes, in runs of the same probe), so every pulse is probed at the least load of the tables (0.5 fF) and at four times CLK's rise capacitance. A probe is violated unless Q takes the data and settles; the written width is the largest over both data levels and both loads.
 * Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
-* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, five steps either side (one past the bound, so that a crossing further off falls outside the sweep or on its first point and fails, as with a wider sweep), and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails. As in the build's probes, the earliest edge of a sweep starts 0.1 ns after the operating point, and a pulse sweep's data moves then, 2 ns before the pulse. The sweeps of 840d4a5 and before reached eight steps either side and put every clock edge at 1 ns, so in sdfbbp_1's falling SCE setup sweep SCE's ramps began before the run did (at -88 ps for the largest offset).
+* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, five steps either side (one past the bound, so that a crossing further off falls outside the sweep or on its first point and fails, as with a wider sweep), and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails. As in the build's probes, the data of every flop of a sweep, its reference included, starts where a clock edge keeps Q and moves to its starting level from 0.1 ns, the earliest probed edge comes 2 ns after that move, and a pulse sweep's data moves 2 ns before the pulse. The sweeps of 840d4a5 and before reached eight steps either side and put every clock edge at 1 ns, so in sdfbbp_1's falling SCE setup sweep SCE's ramps began before the run did (at -88 ps for the largest offset).
 * Clock-to-Q after a clock edge: every clock-to-Q entry starts from the DC operating point of its state. ``Characteriser.flop_history`` runs each clock state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and greatest grid transitions at the least load) once from DC and once after a clock pulse that loaded the opposite level: the operating point holds that opposite level in the slave and the level to load in the master, a pulse high for 2 ns moves Q to the state's level, the data moves 0.5 ns after the pulse falls, and the measured edge comes 2 ns after the data's. ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's, so both stay plain PWL sources of the bench. The results report gives the largest spread per flop, output and edge; it gates nothing. ``tests/flow/test_flop_history.py`` runs edfxtp_1's falling Q again in a deck of its own with one clock source of all the edges, and holds both delays within 0.25% and the spread within 0.4 points. On the full build of fc7f328 the largest spreads are +1.52% for edfxtp_1's falling Q (320.06 ps from DC, 324.93 ps after a pulse, at the least transition), +1.39% for sdfbbp_1's falling Q and +1.65% for its rising Q_N (the same edge of its slave), and within 0.25% for every rising Q, for sdfbbp_1's falling Q_N and for both edges of dfxtp_1; that flow test gave the same 320.06 and 324.93 ps in its own deck.
-* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps. On the full build of fc7f328: 331.53 ps written at 428.6 ps and 964.3 ps, 331.58 ps searched afresh (storing 0: 331.58 ps in 12 probes; storing 1: 260.76 ps in 14). Its sweeps cross at 331.53 ps (rising) and 641.96 ps (falling) storing 0, the written entries, and pass at every offset storing 1, whose crossing lies further in.
+* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps. On the full build of f58f61f: 325.98 ps written at 428.6 ps and 964.3 ps, 326.06 ps searched afresh (storing 0: 326.06 ps in 12 probes; storing 1: 260.67 ps in 14). Its sweeps cross at 325.98 ps (rising) and 636.94 ps (falling) storing 0, the written entries, and pass at every offset storing 1, whose crossing lies further in. The keep-Q entry of edfxtp_1 is 288.38 ps written and 288.33 ps searched afresh.
 
 Constraint search
 -----------------
@@ -117,7 +117,7 @@ The first entry of each table is searched from the whole span. Every later entry
 
 Once, on the full build of f9f134d, ``effort bisection`` ran a bisection from the whole span to the same 0.25 ps on every entry of dfxtp_1 (630 searches) and on edfxtp_1's DE falling setup (keep Q, 198 searches). On dfxtp_1 the largest difference from the committed value was -0.228 ps (D hold_rising fall_constraint), and the searches took a median of 6 probes over all entries and over the capture entries, against 16 for the bisection. On the keep table the largest difference was -0.237 ps, and both took a median of 10 and 16 probes. Its output is ``build/reports/bisection_CELL.txt``, which is not committed.
 
-Each probe's largest time step is a twentieth of Q's 20% to 80% edge in the relaxed run (data held from the start) at the same clock transition and the constraint load, and that relaxed run, which a capture is held to, runs at the same step. The run ends when its verdict is known: the clock-to-Q that the criterion allows (twice the relaxed one for a pulse) and 0.2 ns after the probe's last edge. A capture later than that is violated, as one with no edge is. The earlier of the clock and data edges starts 0.1 ns after the operating point. With the data 0.07 to 0.5 ns before a 10 ps clock, moving both edges from 2.1 ns to 0.1 ns after the operating point changed dfxtp_1's clock-to-Q by less than 0.001 fs, and a 3 ps step against a 0.125 ps one by 0.06 ps (runs of the probe on the extraction of bdf64bd, not kept). A pulse probe's verdict reads only where Q ends, so its run is not made finer for Q's edge.
+Each probe's largest time step is a twentieth of Q's 20% to 80% edge in the relaxed run at the same clock transition and the constraint load, and that relaxed run, which a capture is held to, runs at the same step. The run ends when its verdict is known: the clock-to-Q that the criterion allows (twice the relaxed one for a pulse) and 0.2 ns after the probe's last edge. A capture later than that is violated, as one with no edge is. The earlier of the clock and data edges starts 0.1 ns after the operating point, or 2 ns after the data's first move where the data moves first. With the data 0.07 to 0.5 ns before a 10 ps clock, moving both edges from 2.1 ns to 0.1 ns after the operating point changed dfxtp_1's clock-to-Q by less than 0.001 fs, and a 3 ps step against a 0.125 ps one by 0.06 ps (runs of the probe on the extraction of bdf64bd, not kept). A pulse probe's verdict reads only where Q ends, so its run is not made finer for Q's edge.
 
 The CI sample does not search dfxtp_1's tables afresh. Each committed search value is confirmed by two probes side by side, at the value, which must pass, and 0.25 ps short of it, which must be violated: these are the last bracket of a search that writes the value, so the confirmation reproduces the entry to the search's resolution. A value whose verdicts differ is searched again from the whole span. One point of every table, the second along each axis, which the full build searched from the entries before it, is also searched from the whole span in CI and must agree with the committed value within 0.5 ps, so a result does not depend on where its search started (design review D2, E2, E3).
 
@@ -126,7 +126,7 @@ Grids of the constraint tables
 
 Each constraint group (setup or hold of a pin, the clock's pulse width) starts from five geometric points per axis, 10 ps to 1.5 ns, and its rise and fall tables share one grid. A check point is the midpoint of every interval along every grid line, axis by axis, and the centre of every cell: setup and hold bend in opposite directions along the two axes, so their errors can cancel at a centre (design review E1). A table holds at a check point when every search of the table passes at its interpolation plus half the bound (2.5% or 1 ps) and one of them is violated at the interpolation less half the bound. A capture probe whose clock-to-Q lies within 0.25 ps of its criterion is a tie, and its point is settled by searching it. A row goes through every failing midpoint along index_1, a column through every failing midpoint along index_2, and a failing centre takes both only where neither passes through it already. Every new grid point is searched. After at most three rounds, a grid that the last round changed is checked once more, every point that still fails is searched, and a table with a searched point outside the whole bound of 5% or 2 ps is left out of the library and listed with its error. Half the bound only triggers insertion.
 
-On the full build of f9f134d (dfxtp_1 and edfxtp_1) and the partial build of 0683ccf (sdfbbp_1, whose searches the full build of fc7f328 took from the cache) every grid held its closing check and no table is left out. That partial build of inv_1 and sdfbbp_1 ran 28,652 transients in 5,972 s on six workers (cores 2 to 7, beside a CI run on cores 0 and 1), after two earlier partial runs had simulated 4,604 more and stopped, one on the kit's port list of sdfbbp_1 (Q_N on a continuation line) and one on Q_N's edge taken as Q's. The full builds that followed took the rest from the cache: a run of 0683ccf on two cores, stopped once the partial build had finished, ran dfxtp_1's and edfxtp_1's history study (305 transients), and the full build of fc7f328 ran the 48 forced leakage states of sdfbbp_1 in 585 s:
+On the full build of f3da6b6 every grid held its closing check and no table is left out. It ran 51,626 transients in 4,091 s on eight workers and took the rest from the cache of the builds before it on this machine, and the full build of f58f61f took every figure from the cache. A build of 87792fb before it stopped in dfxtp_1's closing searches, because its setup probes, where the data edge came first, had their ramp corners out of order:
 
 =========  ===================  ========  ===============  ========  ========================
 cell       group                grid      failed by round  searches  probes from neighbours
@@ -136,30 +136,30 @@ dfxtp_1    D hold_rising        13 by 11  40, 54, 11       286       median 5, l
 dfxtp_1    CLK min_pulse_width  8         2, 1, 0          64        median 10, largest 16
 edfxtp_1   D setup_rising       9 by 8    28, 10, 0        144       median 7, largest 11
 edfxtp_1   D hold_rising        9 by 8    28, 18, 0        144       median 7, largest 11
-edfxtp_1   DE setup_rising      11 by 9   20, 7, 5         396       median 10, largest 13
-edfxtp_1   DE hold_rising       10 by 11  25, 14, 3        440       median 10, largest 13
+edfxtp_1   DE setup_rising      9 by 7    22, 6, 2         252       median 10, largest 13
+edfxtp_1   DE hold_rising       10 by 11  25, 16, 3        440       median 10, largest 13
 edfxtp_1   CLK min_pulse_width  6         1, 0, 0          48        median 11, largest 16
-sdfbbp_1   D setup_rising       9 by 8    29, 10, 0        288       median 6, largest 10
+sdfbbp_1   D setup_rising       9 by 8    29, 10, 0        288       median 7, largest 10
 sdfbbp_1   D hold_rising        8 by 8    28, 13, 0        256       median 7, largest 11
-sdfbbp_1   SCD setup_rising     8 by 6    23, 3, 0         192       median 6, largest 12
-sdfbbp_1   SCD hold_rising      8 by 8    23, 8, 0         256       median 7, largest 11
-sdfbbp_1   SCE setup_rising     8 by 6    15, 1, 0         192       median 6, largest 12
-sdfbbp_1   SCE hold_rising      10 by 12  27, 20, 4        480       median 7, largest 11
+sdfbbp_1   SCD setup_rising     8 by 6    23, 4, 0         192       median 7, largest 12
+sdfbbp_1   SCD hold_rising      8 by 8    23, 7, 0         256       median 7, largest 12
+sdfbbp_1   SCE setup_rising     9 by 7    14, 4, 0         252       median 6, largest 12
+sdfbbp_1   SCE hold_rising      10 by 11  28, 23, 3        440       median 7, largest 12
 sdfbbp_1   CLK min_pulse_width  7         1, 1, 0          224       median 11, largest 16
 =========  ===================  ========  ===============  ========  ========================
 
-The capture searches that started from their neighbours took a median of 6 probes on dfxtp_1 (540 searches), 7 on edfxtp_1 (691) and 7 on sdfbbp_1 (1,634); keep probes, halved to the end, a median of 10 (414). sdfbbp_1's tables of D hold the larger over both levels of SCD, and those of SCD and SCE the larger over two levels, so each of its setup and hold entries is two searches, and each entry of its pulse tables the largest over the eight clock states of Q at two loads. Most insertion falls at slow transitions, where the constraint bends most: with every check point of dfxtp_1's first grid searched (a run of the search on the extraction of bdf64bd, not kept), the midpoints between 428.6 ps and 1.5 ns missed by 8 to 20 ps and those between 10 and 35 ps by less than 0.5 ps.
+The capture searches that started from their neighbours took a median of 6 probes on dfxtp_1 (540 searches), 7 on edfxtp_1 (621) and 7 on sdfbbp_1 (1,648); keep probes, halved to the end, a median of 10 (342). sdfbbp_1's tables of D hold the larger over both levels of SCD, and those of SCD and SCE the larger over two levels, so each of its setup and hold entries is two searches, and each entry of its pulse tables the largest over the eight clock states of Q at two loads. Most insertion falls at slow transitions, where the constraint bends most: with every check point of dfxtp_1's first grid searched (a run of the search on the extraction of bdf64bd, not kept), the midpoints between 428.6 ps and 1.5 ns missed by 8 to 20 ps and those between 10 and 35 ps by less than 0.5 ps.
 
 The six points where the 3 by 3 tables missed by 29 to 60 ps (``tests/cases/constraints/cases.toml``) were searched afresh against the written tables on this build (``tests/flow/test_constraint_cases.py``):
 
 ====================  ==========  ==========  ================
 case                  written     searched    error
 ====================  ==========  ==========  ================
-dfxtp_1 D setup rise  182.80 ps   184.20 ps   -1.40 ps (-0.76%)
-dfxtp_1 D hold fall   -225.25 ps  -227.02 ps  +1.77 ps (+0.78%)
-edfxtp_1 D setup rise 301.39 ps   302.30 ps   -0.92 ps (-0.30%)
-edfxtp_1 D hold fall  -119.72 ps  -118.43 ps  -1.29 ps (-1.09%)
-edfxtp_1 DE setup     133.52 ps   132.27 ps   +1.25 ps (+0.95%)
+dfxtp_1 D setup rise  182.34 ps   183.60 ps   -1.26 ps (-0.69%)
+dfxtp_1 D hold fall   -220.99 ps  -222.75 ps  +1.76 ps (+0.79%)
+edfxtp_1 D setup rise 301.30 ps   302.21 ps   -0.91 ps (-0.30%)
+edfxtp_1 D hold fall  -110.51 ps  -109.20 ps  -1.31 ps (-1.20%)
+edfxtp_1 DE setup     128.86 ps   126.21 ps   +2.66 ps (+2.11%)
 fall (keep Q)
 edfxtp_1 low pulse    608.58 ps   619.21 ps   -10.62 ps (-1.72%)
 ====================  ==========  ==========  ================
