@@ -255,9 +255,9 @@ def flop_section(effort, cell, flop):
               f"with the data where a clock edge would keep Q, and the data moves to the probed levels "
               f"{sequential.DATA_LEAD * 1e9:g} ns before the first edge. A capture probe is violated when clock-to-Q "
               f"passes its relaxed value by {flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own "
-              f"groups in the kit's tt Liberty) or when Q has no edge; a pulse probe, run at the least load "
-              f"and the constraint load, when Q does not take the data.{keep_text} Where probes of different side levels share a table, "
-              "it holds the largest. Q carries four times CLK's rise capacitance "
+              f"groups in the kit's tt Liberty) or when Q has no edge; a pulse probe, run at the least load and the "
+              f"constraint load, when Q does not take the data.{keep_text} Where probes of different side levels share "
+              "a table, it holds the largest. Q carries four times CLK's rise capacitance "
               f"({flop['constraint_load'] * 1e15:.2f} fF).", "",
               table(["pin", "group", "when", "table", "at", "value (ps)"], rows), ""]
     lines += grid_lines(cell, flop)
