@@ -181,7 +181,7 @@ A check with a bench and search of its own, apart from the package, drew 12 poin
      - Constraint and pulse tables start from five points per axis and gain rows and columns through the midpoints and centres that miss half the bound, for at most three rounds; a table that still misses the whole bound after a search is left out and listed.
      - ``effort.refine`` and the refinement in ``effort.sequential`` with ``tests/test_refine.py``. The six worst points are cases in ``tests/cases/constraints/cases.toml``, searched afresh in ``tests/flow/test_constraint_cases.py`` against the written tables: on the full build of f9f134d all six hold, the worst at -10.62 ps (-1.72%, edfxtp_1's low pulse at a 665.3 ps clock). Every grid of dfxtp_1 and edfxtp_1 held its closing check, and no table is left out.
    * - H2
-     - dfxtp_1's falling-D hold was 3.3 ps optimistic in clocked use, because every probe held D against Q from DC.
+     - dfxtp_1's falling-D hold was 3.3 ps optimistic in clocked use (library of ecb645e), because every probe held D against Q from DC.
      - high
      - Probes start where a clock edge keeps Q, and the deciding input moves 2 ns before the first edge.
      - ``tests/flow/test_clocked_hold.py``

@@ -408,14 +408,17 @@ class FakeRunner:
         return FakeSession()
 
 
-def rendered(key, offset, clock=30 * PS, data=60 * PS):
+def source_of(point, pin):
+    """A pin's source parameters in a rendered point, by their short names."""
     from effort import bench
+    return {name: point.values[param] for name, param in zip(("v0", "v1", "v2", "t1", "t2", "tr"),
+                                                               bench.pin_params(pin))}
+
+
+def rendered(key, offset, clock=30 * PS, data=60 * PS):
     spec, probe = probe_of("sky130_fd_sc_hd__dfxtp_1", key)
     point = sequential.probe_point(FakeRunner(), probe, clock, data, offset, 5e-15, 0.5e-9, 1 * PS, key)
-    clock_params, data_params = bench.pin_params("CLK"), bench.pin_params("D")
-    return ({name: point.values[param] for name, param in zip(("v0", "v1", "v2", "t1", "t2", "tr"), clock_params)},
-            {name: point.values[param] for name, param in zip(("v0", "v1", "v2", "t1", "t2", "tr"), data_params)},
-            point)
+    return source_of(point, "CLK"), source_of(point, "D"), point
 
 
 def test_hold_probe_moves_d_from_q_level_a_lead_before_the_clock():
@@ -467,8 +470,6 @@ def test_relaxed_run_moves_d_a_lead_before_the_clock():
     spec = FakeRunner().specs["sky130_fd_sc_hd__dfxtp_1"]
     state = [item for item in clock_states(spec) if item.pin == "Q" and item.key.endswith("D=1")][0]
     point = sequential.probe_point(FakeRunner(), state, 30 * PS, 30 * PS, 0.0, 5e-15, 3e-9, None, "reference")
-    values = {name: point.values[param] for name, param in zip(("v0", "v1", "v2", "t1", "t2", "tr"),
-                                                               bench.pin_params("D"))}
-    clock_start = point.values[bench.pin_params("CLK")[3]]
+    values, clock_start = source_of(point, "D"), source_of(point, "CLK")["t1"]
     assert (values["v0"], values["v1"], values["v2"], values["t1"]) == (0.0, 1.8, 1.8, bench.SETTLE_START)
     assert clock_start == pytest.approx(bench.SETTLE_START + 50 * PS + sequential.DATA_LEAD)

@@ -134,21 +134,17 @@ def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, 
     at_clock = int(rising) if setup else int(not rising)
     levels = {pin: at_clock, other: side}
     # DE is high where each run starts, so D comes from Q's level
-    start = {pin: int(not rising), other: side}
-    assert levels["DE"] == 1 and start["DE"] == 1, "DE starts high in these sweeps"
+    assert levels["DE"] == 1 and (pin == "D" or not rising), "DE starts high in these sweeps"
     sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)),
                ramp_source("hd", "hd", from_kept(previous * VDD, levels["D"] * VDD, data_ramp)),
-               f"vhe he 0 {levels['DE'] * VDD:g}"]
+               f"vhe he 0 {VDD:g}",
+               ramp_source("side", "side", from_kept(previous * VDD if other == "D" else side * VDD, side * VDD,
+                                                     data_ramp))]
     probes = [("ref", "clk", "hd", "he", previous, (previous, 1))]
-    side_source = from_kept(previous * VDD, side * VDD, data_ramp) if other == "D" else None
-    if side_source:
-        sources.append(ramp_source("side", "side", side_source))
-    else:
-        sources.append(f"vside side 0 {side * VDD:g}")
+    first = int(not rising) * VDD
+    kept = previous * VDD if pin == "D" else first
     for k, offset in enumerate(offsets):
         begin = (clock_cross - offset if setup else clock_cross + offset) - data_ramp / 2
-        first = int(not rising) * VDD
-        kept = previous * VDD if pin == "D" else first
         sources.append(ramp_source(f"p{k}", f"p{k}", moved_to(from_kept(kept, first, data_ramp), begin, data_ramp,
                                                                int(rising) * VDD)))
         nodes = {pin: f"p{k}", other: "side"}
