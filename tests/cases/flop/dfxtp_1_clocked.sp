@@ -1,5 +1,5 @@
-* dfxtp_1 hold in clocked use (tests/flow/test_clocked_hold.py): .ic sets Q high, a clock pulse loads Q low with D
-* low, D rises well before the measured clock edge and falls $offset s after its 50% point
+* dfxtp_1 in clocked use (tests/flow/clocked.py), $label: .ic sets Q at the other level than the clock pulse loads,
+* the pulse loads Q, and D moves before the measured clock edge
 .lib "$models" tt
 .include "$netlist"
 .temp 25
