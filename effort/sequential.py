@@ -228,6 +228,7 @@ PROBE_TAIL = 0.2e-9  # a probe runs this long after its last edge, besides the c
 PROBE_STEPS_PER_EDGE = 20  # steps over Q's edge in the relaxed run at the probe's clock transition and the constraint load
 REFERENCE_WINDOW = 3e-9  # a relaxed run's time after its clock edge
 DATA_LEAD = 2.0e-9  # a probe's data moves from the level that the flop holds this long before its first edge
+HISTORY_HIGH = 1.0e-9  # a setup or hold probe's earlier clock pulse stays this long at the top
 PULSE_TOP = 0.1e-12  # least time a pulse stays at its peak
 CURVE_OFFSETS = 40  # points of the setup curve of the datasheet
 START_CHECK = 0.5e-12  # CI: a search from the whole span against the committed value
@@ -235,11 +236,18 @@ HALF_PCT, HALF_PS = 2.5, 1.0  # a check point holds within half the bound of 5% 
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 
 
-def clock_edge_start(clock_ramp, data_ramp, lag, history=False):
+def history_end(clock_ramp):
+    """End of a setup or hold probe's clocked history: a clock pulse from SETTLE_START with edges of the probe's clock
+    ramp and HISTORY_HIGH at the top, then bench.HISTORY_GAP with the clock low."""
+    return bench.SETTLE_START + 2 * clock_ramp + HISTORY_HIGH + bench.HISTORY_GAP
+
+
+def clock_edge_start(clock_ramp, data_ramp, lag, moved=False):
     """Start of a probe's clock edge, where the data crosses 50% lag after the clock does: the earlier of the two
-    edges starts at SETTLE_START, where ngspice has held the operating point, whatever the offset. With a history,
-    the data first moves over data_ramp from SETTLE_START, and the earlier edge starts DATA_LEAD after that."""
-    first = bench.SETTLE_START + (data_ramp + DATA_LEAD if history else 0.0)
+    edges starts at the end of the clocked history (history_end), whatever the offset. Where a data input moves
+    after the history (probe_history), it moves over data_ramp from there, and the earlier edge starts DATA_LEAD after
+    that."""
+    first = history_end(clock_ramp) + (data_ramp + DATA_LEAD if moved else 0.0)
     return first + max(0.0, data_ramp / 2 - lag - clock_ramp / 2)
 
 
@@ -259,13 +267,12 @@ def held_pin(spec, probe, levels, pins):
 
 
 def probe_history(spec, probe):
-    """The data input that a probe moves DATA_LEAD before its first edge, from the level at which the clock would
-    keep the state, and the levels that it starts from; no input where the clock keeps the state at the probe's own
-    starting levels.
+    """The data input that a probe moves after its clock pulse, DATA_LEAD before its first edge, from the level at
+    which the clock keeps the state, and the levels that the data stand at during the pulse; no input where the clock
+    keeps the state at the probe's own starting levels.
 
     In clocked use the data can stand against Q with the capture enabled only since the last clock edge, which would
-    have loaded it. Held so from the operating point, the data leaves a floating node of the master charged as after
-    a long stop of the clock, where dfxtp_1's hold on a falling D comes out about 3 ps more negative than in use."""
+    have loaded it."""
     clock = spec.ff["clocked_on"]
     levels = dict(probe.levels)
     if isinstance(probe, logic.ConstraintState):
@@ -292,13 +299,18 @@ def output_before(spec, state):
 def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step, label):
     """One transient on the extraction: a clock state's reference with every data input at its level before the
     clock edge (probe a FlopState), or a constraint probe whose pin moves offset before (setup) or after (hold) the
-    clock edge, 50% to 50%, with the other data inputs held. Q starts at the level before the edge, set on the
-    storage nodes, and the data starts where the clock would keep it (probe_history).
+    clock edge, 50% to 50%, with the other data inputs held.
+
+    The run starts as a flop in a clocked design does: Q is set on the storage nodes at its level before the edge,
+    with the data where a clock edge keeps it (probe_history), and a clock pulse loads Q again (history_end), which
+    leaves the floating nodes of the master's clocked feedback charged as the last clock edge does in use. A data
+    input that stood where the clock keeps Q then moves to the probe's level.
 
     The run ends window after its last edge, and step is its largest time step (None: the bench's rule from the
     clock's ramp)."""
+    from .characterise import FLOP_HISTORY_PULSE
     spec = runner.specs[probe.cell]
-    session = runner.session(probe.cell, template="flop")
+    session = runner.flop_history_session(probe.cell)
     vdd = runner.corner.vdd
     clock = probe.related_pin
     constraint = isinstance(probe, logic.ConstraintState)
@@ -308,27 +320,31 @@ def probe_point(runner, probe, clock_slew, data_slew, offset, load, window, step
         raise SequentialError(f"unknown probe {probe.kind!r}")
     lag = (-offset if probe.kind == "setup" else offset) if constraint else math.inf
     moved, first = probe_history(spec, probe)
+    history = history_end(clock_ramp)
     start = clock_edge_start(clock_ramp, data_ramp, lag, moved is not None)
     clock_cross = start + clock_ramp / 2
     last = start + clock_ramp
     values = {}
     for pin in session.inputs:
         v0, v1, v2, t1, t2, tr = bench.pin_params(pin)
-        if pin == clock:
+        if pin == FLOP_HISTORY_PULSE:
+            values.update({v0: 0.0, v1: vdd, v2: 0.0, t1: bench.SETTLE_START,
+                           t2: bench.SETTLE_START + clock_ramp + HISTORY_HIGH, tr: clock_ramp})
+        elif pin == clock:
             values.update({v0: 0.0, v1: vdd, v2: vdd, t1: start, t2: bench.NEVER, tr: clock_ramp})
         elif constraint and pin == probe.pin:
             middle = clock_cross + lag
             last = max(last, middle + data_ramp / 2)
             after = float(probe.rising) * vdd
             if pin == moved:
-                values.update({v0: first[pin] * vdd, v1: vdd - after, v2: after, t1: bench.SETTLE_START,
+                values.update({v0: first[pin] * vdd, v1: vdd - after, v2: after, t1: history,
                                t2: middle - data_ramp / 2, tr: data_ramp})
             else:
                 values.update({v0: vdd - after, v1: after, v2: after, t1: middle - data_ramp / 2, t2: bench.NEVER,
                                tr: data_ramp})
         elif pin == moved:
             values.update({v0: first[pin] * vdd, v1: probe.levels[pin] * vdd, v2: probe.levels[pin] * vdd,
-                           t1: bench.SETTLE_START, t2: bench.NEVER, tr: data_ramp})
+                           t1: history, t2: bench.NEVER, tr: data_ramp})
         else:
             flat(values, pin, probe.levels.get(pin, 0) * vdd)
     # the measured output carries the load, and the others (sdfbbp_1's Q_N) the idle load of the other benches

@@ -396,6 +396,10 @@ class FakeSession:
     state_nodes = ("a", "b")
 
 
+class FakeHistorySession(FakeSession):
+    inputs = ("CLK", "D", "CLK_PULSE")
+
+
 class FakeRunner:
     def __init__(self):
         from types import SimpleNamespace
@@ -406,6 +410,9 @@ class FakeRunner:
     def session(self, cell, template):
         assert template == "flop"
         return FakeSession()
+
+    def flop_history_session(self, cell):
+        return FakeHistorySession()
 
 
 def source_of(point, pin):
@@ -421,14 +428,46 @@ def rendered(key, offset, clock=30 * PS, data=60 * PS):
     return source_of(point, "CLK"), source_of(point, "D"), point
 
 
+def test_history_ends_after_a_pulse_and_the_gap():
+    # a 30 ps clock transition is a 50 ps ramp: 0.1 ns settle, 50 ps up, 1 ns at the top, 50 ps down, 0.5 ns gap
+    assert sequential.history_end(30 * PS / 0.6) == pytest.approx(1.7e-9)
+
+
+def test_probe_starts_with_a_clock_pulse_that_loads_q_again():
+    from effort import bench
+    clock, data, point = rendered("D>Q:hold fall,IQ=0", -50 * PS)
+    clock_ramp = 30 * PS / 0.6
+    pulse = source_of(point, "CLK_PULSE")
+    assert (pulse["v0"], pulse["v1"], pulse["v2"]) == (0.0, 1.8, 0.0) and pulse["tr"] == pytest.approx(clock_ramp)
+    assert pulse["t1"] == bench.SETTLE_START
+    assert pulse["t2"] - pulse["t1"] == pytest.approx(clock_ramp + sequential.HISTORY_HIGH)
+    # the pulse has ended HISTORY_GAP before D moves, and the measured edge's source stays low until then
+    assert pulse["t2"] + clock_ramp + bench.HISTORY_GAP == pytest.approx(data["t1"])
+    assert clock["v0"] == 0.0 and clock["t1"] > data["t1"]
+    # Q starts at its level before the edge (0), which the pulse loads again with D at 0
+    assert point.values[bench.STATE_INITIAL] == 0.0 and data["v0"] == 0.0
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__edfxtp_1",
+                                  "sky130_fd_sc_hd__sdfbbp_1"])
+def test_every_probe_pulse_keeps_q_where_it_starts(cell):
+    from effort.logic import clock_states, constraint_states, load_cells
+    spec = load_cells()[cell]
+    probes = constraint_states(spec) + [state for state in clock_states(spec) if spec.is_sequential(state.pin)]
+    assert probes
+    for probe in probes:
+        _, first = sequential.probe_history(spec, probe)
+        assert sequential.keeps_state(spec, first, probe.previous), probe.key
+
+
 def test_hold_probe_moves_d_from_q_level_a_lead_before_the_clock():
     from effort import bench
     clock, data, point = rendered("D>Q:hold fall,IQ=0", -50 * PS)
     clock_ramp, data_ramp = 30 * PS / 0.6, 60 * PS / 0.6
-    # D rises from Q's level at the settle time, and the clock edge starts DATA_LEAD after D is up
+    # D rises from Q's level at the end of the history, and the clock edge starts DATA_LEAD after D is up
     assert (data["v0"], data["v1"], data["v2"]) == (0.0, 1.8, 0.0)
-    assert data["t1"] == bench.SETTLE_START and data["tr"] == pytest.approx(data_ramp)
-    first_edge = bench.SETTLE_START + data_ramp + sequential.DATA_LEAD
+    assert data["t1"] == pytest.approx(sequential.history_end(clock_ramp)) and data["tr"] == pytest.approx(data_ramp)
+    first_edge = sequential.history_end(clock_ramp) + data_ramp + sequential.DATA_LEAD
     assert clock["t1"] == pytest.approx(first_edge + data_ramp / 2 + 50 * PS - clock_ramp / 2)
     # D falls 50 ps before the clock's 50% point, 50% to 50%
     assert data["t2"] + data_ramp / 2 == pytest.approx(clock["t1"] + clock_ramp / 2 - 50 * PS)
@@ -442,15 +481,14 @@ def pwl_times(source):
 
 @pytest.mark.parametrize("clock, data, offset", [(30 * PS, 60 * PS, 80 * PS), (763 * PS, 390 * PS, 400 * PS),
                                                  (10 * PS, 1500 * PS, 300 * PS)])
-def test_setup_probe_from_q_level_keeps_the_operating_point_start(clock, data, offset):
-    from effort import bench
-    clock_source, data_source, _ = rendered("D>Q:setup rise,IQ=0", offset, clock, data)
+def test_setup_probe_from_q_level_starts_at_the_end_of_the_history(clock, data, offset):
+    clock_source, data_source, point = rendered("D>Q:setup rise,IQ=0", offset, clock, data)
     clock_ramp, data_ramp = clock / 0.6, data / 0.6
     assert (data_source["v0"], data_source["v1"]) == (0.0, 1.8)
     assert clock_source["t1"] + clock_ramp / 2 - (data_source["t1"] + data_ramp / 2) == pytest.approx(offset)
-    # the earlier edge starts at the settle time, and every source's corners come in order
-    assert min(clock_source["t1"], data_source["t1"]) == pytest.approx(bench.SETTLE_START)
-    for source in (clock_source, data_source):
+    # the earlier edge starts where the history ends, and every source's corners come in order
+    assert min(clock_source["t1"], data_source["t1"]) == pytest.approx(sequential.history_end(clock_ramp))
+    for source in (clock_source, data_source, source_of(point, "CLK_PULSE")):
         times = pwl_times(source)
         assert times == sorted(times)
 
@@ -458,8 +496,10 @@ def test_setup_probe_from_q_level_keeps_the_operating_point_start(clock, data, o
 @pytest.mark.parametrize("key, offset", [("D>Q:hold fall,IQ=0", -300 * PS), ("D>Q:hold rise,IQ=1", 200 * PS)])
 def test_hold_probe_corners_come_in_order(key, offset):
     for clock, data in ((763 * PS, 390 * PS), (10 * PS, 1500 * PS), (1500 * PS, 10 * PS)):
-        clock_source, data_source, _ = rendered(key, offset, clock, data)
-        for source in (clock_source, data_source):
+        clock_source, data_source, point = rendered(key, offset, clock, data)
+        pulse = source_of(point, "CLK_PULSE")
+        assert pulse["t2"] + pulse["tr"] < min(clock_source["t1"], data_source["t1"])
+        for source in (clock_source, data_source, pulse):
             times = pwl_times(source)
             assert times == sorted(times)
 
@@ -471,5 +511,6 @@ def test_relaxed_run_moves_d_a_lead_before_the_clock():
     state = [item for item in clock_states(spec) if item.pin == "Q" and item.key.endswith("D=1")][0]
     point = sequential.probe_point(FakeRunner(), state, 30 * PS, 30 * PS, 0.0, 5e-15, 3e-9, None, "reference")
     values, clock_start = source_of(point, "D"), source_of(point, "CLK")["t1"]
-    assert (values["v0"], values["v1"], values["v2"], values["t1"]) == (0.0, 1.8, 1.8, bench.SETTLE_START)
-    assert clock_start == pytest.approx(bench.SETTLE_START + 50 * PS + sequential.DATA_LEAD)
+    assert (values["v0"], values["v1"], values["v2"]) == (0.0, 1.8, 1.8)
+    assert values["t1"] == pytest.approx(sequential.history_end(50 * PS))
+    assert clock_start == pytest.approx(sequential.history_end(50 * PS) + 50 * PS + sequential.DATA_LEAD)
