@@ -26,16 +26,28 @@ def offsets_around(written):
 
 
 def clock_start(clock_ramp, data_ramp, lags):
-    """Start of the clock edge of a sweep whose data edges cross 50% each of lags after the clock's (negative:
-    before it). As in the build's probes, the data first moves from where a clock edge would keep Q, over data_ramp
-    from the build's settle time, and the earliest probed edge starts sequential.DATA_LEAD after that."""
-    return sequential.clock_edge_start(clock_ramp, data_ramp, min(lags), history=True)
+    """Start of the measured clock edge of a sweep whose data edges cross 50% each of lags after the clock's
+    (negative: before it). As in the build's probes, a clock pulse loads Q again (clock_source), the data then move
+    from where a clock edge would keep Q over data_ramp from sequential.history_end, and the earliest probed edge
+    starts sequential.DATA_LEAD after that."""
+    return sequential.clock_edge_start(clock_ramp, data_ramp, min(lags), moved=True)
 
 
-def from_kept(kept, first, data_ramp):
-    """The first points of a data source: from kept, the level at which a clock edge would keep Q, to first, the
-    probe's starting level, over data_ramp from the build's settle time (the same level where the two agree)."""
-    return [(0, kept), (bench.SETTLE_START, kept), (bench.SETTLE_START + data_ramp, first)]
+def clock_source(begin, clock_ramp):
+    """A sweep's clock, as in the build's probes: a pulse from the build's settle time with edges of clock_ramp and
+    sequential.HISTORY_HIGH at the top, then the measured rising edge from begin."""
+    top = bench.SETTLE_START + clock_ramp
+    fall = top + sequential.HISTORY_HIGH
+    return [(0, 0), (bench.SETTLE_START, 0), (top, VDD), (fall, VDD), (fall + clock_ramp, 0), (begin, 0),
+            (begin + clock_ramp, VDD)]
+
+
+def from_kept(kept, first, data_ramp, clock_ramp):
+    """The first points of a data source: at kept, the level at which a clock edge keeps Q, through the clock pulse,
+    then to first, the probe's starting level, over data_ramp from sequential.history_end (the same level where the
+    two agree)."""
+    moved = sequential.history_end(clock_ramp)
+    return [(0, kept), (moved, kept), (moved + data_ramp, first)]
 
 
 def moved_to(points, begin, ramp, level):
@@ -93,10 +105,11 @@ def edge(begin, ramp, rising):
     return [(0, low), (begin, low), (begin + ramp, high)]
 
 
-def clock_to_q(vectors, name, previous):
-    """From the clock's rising 50% crossing to Q's 50% crossing towards the other rail, or None."""
+def clock_to_q(vectors, name, previous, since):
+    """From the clock's first rising 50% crossing after since (after the pulse of clock_source) to Q's 50% crossing
+    towards the other rail, or None."""
     time = vectors["time"]
-    start = crossing_time(time, vectors["clk"], VDD / 2, True, 0.0, time[-1])
+    start = crossing_time(time, vectors["clk"], VDD / 2, True, since, time[-1])
     assert start is not None, "the clock never rises"
     end = crossing_time(time, vectors[f"q{name}"], VDD / 2, previous == 0, start, time[-1])
     return None if end is None else end - start

@@ -18,8 +18,9 @@ from effort.kit import Kit
 from effort.logic import load_cells, master_level
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, from_kept,
-                   least_passing, middle_of, moved_to, offsets_around, ramp_source, state_lines)
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_source, clock_start, clock_to_q, crossing_text, edge,
+                   flop_netlist, from_kept, least_passing, middle_of, moved_to, offsets_around, ramp_source,
+                   state_lines)
 
 CELL = "sky130_fd_sc_hd__edfxtp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "edfxtp_1_sweep.sp"
@@ -99,8 +100,9 @@ def test_keep_q_setup_against_a_sweep(flop, netlist, tmp_path):
     start = clock_start(clock_ramp, data_ramp, [-offset for offset in offsets])
     clock_cross = start + clock_ramp / 2
     # with DE high, D comes from Q's level before the probed edge
-    sources = [ramp_source("clk", "clk", edge(start, clock_ramp, True)),
-               ramp_source("d0", "d0", from_kept(VDD, 0, data_ramp)), ramp_source("d1", "d1", from_kept(0, VDD, data_ramp))]
+    sources = [ramp_source("clk", "clk", clock_source(start, clock_ramp)),
+               ramp_source("d0", "d0", from_kept(VDD, 0, data_ramp, clock_ramp)),
+               ramp_source("d1", "d1", from_kept(0, VDD, data_ramp, clock_ramp))]
     probes = []
     for k, offset in enumerate(offsets):
         sources.append(ramp_source(f"de{k}", f"de{k}",
@@ -135,25 +137,26 @@ def capture_sweep(flop, netlist, tmp_path, constraint, key, pin, setup, rising, 
     levels = {pin: at_clock, other: side}
     # DE is high where each run starts, so D comes from Q's level
     assert levels["DE"] == 1 and (pin == "D" or not rising), "DE starts high in these sweeps"
-    sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)),
-               ramp_source("hd", "hd", from_kept(previous * VDD, levels["D"] * VDD, data_ramp)),
+    sources = [ramp_source("clk", "clk", clock_source(clock_edge, clock_ramp)),
+               ramp_source("hd", "hd", from_kept(previous * VDD, levels["D"] * VDD, data_ramp, clock_ramp)),
                f"vhe he 0 {VDD:g}",
                ramp_source("side", "side", from_kept(previous * VDD if other == "D" else side * VDD, side * VDD,
-                                                     data_ramp))]
+                                                     data_ramp, clock_ramp))]
     probes = [("ref", "clk", "hd", "he", previous, (previous, 1))]
     first = int(not rising) * VDD
     kept = previous * VDD if pin == "D" else first
     for k, offset in enumerate(offsets):
         begin = (clock_cross - offset if setup else clock_cross + offset) - data_ramp / 2
-        sources.append(ramp_source(f"p{k}", f"p{k}", moved_to(from_kept(kept, first, data_ramp), begin, data_ramp,
-                                                               int(rising) * VDD)))
+        sources.append(ramp_source(f"p{k}", f"p{k}", moved_to(from_kept(kept, first, data_ramp, clock_ramp), begin,
+                                                               data_ramp, int(rising) * VDD)))
         nodes = {pin: f"p{k}", other: "side"}
         probes.append((str(k), "clk", nodes["D"], nodes["DE"], previous, (previous, 1)))
     vectors = run_sweep(tmp_path, netlist, sources, probes, 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12,
                         clock_edge + clock_ramp + TAIL)
-    reference = clock_to_q(vectors, "ref", previous)
+    since = sequential.history_end(clock_ramp)
+    reference = clock_to_q(vectors, "ref", previous, since)
     assert reference is not None, "Q does not take the data in the relaxed run"
-    return offsets, written, reference, [clock_to_q(vectors, str(k), previous) for k in range(len(offsets))]
+    return offsets, written, reference, [clock_to_q(vectors, str(k), previous, since) for k in range(len(offsets))]
 
 
 def test_setup_of_d_with_de_high_against_a_sweep(flop, netlist, tmp_path, degrade):

@@ -11,8 +11,8 @@ from effort.kit import Kit
 from effort.measure import crossing as crossing_time
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import library_cell
-from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, flop_netlist, from_kept, least_passing, moved_to,
-                   offsets_around, pulse_start, ramp_source, state_lines)
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_source, clock_start, flop_netlist, from_kept, least_passing,
+                   moved_to, offsets_around, pulse_start, ramp_source, state_lines)
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -35,9 +35,10 @@ def group(flop, timing_type):
     return found[0]
 
 
-def run_sweep(tmp_path, netlist, previous, sources, probes, load, stop):
+def run_sweep(tmp_path, netlist, previous, sources, probes, load, stop, since=0.0):
     """probes: (name, clock node, data node). Returns each probe's clock-to-Q, from its clock's first rising 50%
-    crossing to Q's 50% crossing, or None where Q did not cross; and whether Q ended within 2% of the far rail."""
+    crossing after since to Q's 50% crossing, or None where Q did not cross; and whether Q ended within 2% of the far
+    rail."""
     path, nodes = netlist
     lines = []
     for name, clock, data in probes:
@@ -56,7 +57,7 @@ def run_sweep(tmp_path, netlist, previous, sources, probes, load, stop):
     rising = previous == 0
     delays, taken = {}, {}
     for name, clock, _ in probes:
-        start = crossing_time(time, vectors[clock], VDD / 2, True, 0.0, time[-1])
+        start = crossing_time(time, vectors[clock], VDD / 2, True, since, time[-1])
         assert start is not None, f"clock {clock} never rises"
         end = crossing_time(time, vectors[f"q{name}"], VDD / 2, rising, start, time[-1])
         delays[name] = None if end is None else end - start
@@ -91,16 +92,17 @@ def test_rising_data_constraint_against_a_sweep(flop, netlist, tmp_path, degrade
     # Q starts at 0 for the setup and at 1 for the hold; D starts at Q's level and, where the probe starts it at the
     # other level, moves there first
     kept, first = (0, 0) if setup else (VDD, 0)
-    sources = [ramp_source("clk", "clk", [(0, 0), (start, 0), (start + clock_ramp, VDD)]),
-               ramp_source("ref", "dref", from_kept(kept, VDD if setup else 0, data_ramp))]
+    sources = [ramp_source("clk", "clk", clock_source(start, clock_ramp)),
+               ramp_source("ref", "dref", from_kept(kept, VDD if setup else 0, data_ramp, clock_ramp))]
     probes = [("ref", "clk", "dref")]
     for k, offset in enumerate(offsets):
         begin = clock_cross - offset - data_ramp / 2 if setup else clock_cross + offset - data_ramp / 2
-        sources.append(ramp_source(f"d{k}", f"d{k}", moved_to(from_kept(kept, first, data_ramp), begin, data_ramp,
-                                                               VDD)))
+        sources.append(ramp_source(f"d{k}", f"d{k}", moved_to(from_kept(kept, first, data_ramp, clock_ramp), begin,
+                                                               data_ramp, VDD)))
         probes.append((str(k), "clk", f"d{k}"))
     delays, _ = run_sweep(tmp_path, netlist, 0 if setup else VDD, sources, probes,
-                          4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, start + clock_ramp + TAIL)
+                          4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12, start + clock_ramp + TAIL,
+                          sequential.history_end(clock_ramp))
     found = crossing(offsets, [delays[str(k)] for k in range(len(offsets))], delays["ref"] * degrade)
     print(f"{timing_type}, D rising: written {written * 1e12:.2f} ps, sweep crosses at {found * 1e12:.2f} ps "
           f"(reference {delays['ref'] * 1e12:.2f} ps); D falling written {other * 1e12:.2f} ps")

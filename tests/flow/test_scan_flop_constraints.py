@@ -19,8 +19,8 @@ from effort.kit import Kit
 from effort.logic import load_cells, master_level
 from effort.standalone import SPICEINIT, read_vectors, run_batch
 from conftest import CORNER, library_cell, workers
-from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_start, clock_to_q, crossing_text, edge, flop_netlist, from_kept,
-                   least_passing, middle_of, offsets_around, ramp_source, state_lines)
+from sweep import (MAX_STEP, RESOLUTION, TAIL, VDD, clock_source, clock_start, clock_to_q, crossing_text, edge,
+                   flop_netlist, from_kept, least_passing, middle_of, offsets_around, ramp_source, state_lines)
 
 CELL = "sky130_fd_sc_hd__sdfbbp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "sdfbbp_1_sweep.sp"
@@ -83,9 +83,9 @@ def sce_sweep(flop, netlist, tmp_path, rising, stored):
     previous = 1 - stored
     # the reference selects the loaded input, which moves from Q's level first; the probes select the other input,
     # at Q's level, until SCE moves
-    sources = [ramp_source("clk", "clk", edge(clock_edge, clock_ramp, True)), f"vhi hi 0 {VDD:g}", "vlo lo 0 0",
+    sources = [ramp_source("clk", "clk", clock_source(clock_edge, clock_ramp)), f"vhi hi 0 {VDD:g}", "vlo lo 0 0",
                f"vsce_held sce_held 0 {int(rising) * VDD:g}",
-               ramp_source("ref_loaded", "ref_loaded", from_kept(previous * VDD, stored * VDD, data_ramp))]
+               ramp_source("ref_loaded", "ref_loaded", from_kept(previous * VDD, stored * VDD, data_ramp, clock_ramp))]
     node = {1: "hi", 0: "lo"}
     probes = [("ref", "sce_held")]
     for k, offset in enumerate(offsets):
@@ -110,9 +110,10 @@ def sce_sweep(flop, netlist, tmp_path, rising, stored):
         vectors=" ".join(names), step=f"{MAX_STEP:.4e}", stop=f"{clock_edge + clock_ramp + TAIL:.6e}")
     run_batch(text, tmp_path)
     vectors = read_vectors(tmp_path / "sweep.txt", names)
-    reference = clock_to_q(vectors, "ref", previous)
+    since = sequential.history_end(clock_ramp)
+    reference = clock_to_q(vectors, "ref", previous, since)
     assert reference is not None, "Q does not take the data with SCE held at its level at the clock"
-    return offsets, written, reference, [clock_to_q(vectors, str(k), previous) for k in range(len(offsets))]
+    return offsets, written, reference, [clock_to_q(vectors, str(k), previous, since) for k in range(len(offsets))]
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
