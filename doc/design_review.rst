@@ -185,6 +185,11 @@ A check with a bench and search of its own, apart from the package, drew 12 poin
      - high
      - Probes start where a clock edge keeps Q, and the deciding input moves 2 ns before the first edge.
      - ``tests/flow/test_clocked_hold.py``
+   * - H3
+     - Setup tables were up to 5.4 ps optimistic in clocked use (library of d8c8dbc): no clock edge preceded a probe's.
+     - high
+     - Every setup and hold probe and relaxed run starts after a clock pulse that loads Q.
+     - ``tests/flow/test_clocked_setup.py``
 
 Review of the refined grids and the CI confirmation
 ---------------------------------------------------

@@ -96,7 +96,7 @@ The scan flop sdfbbp_1 has ``next_state = "(D&!SCE) | (SCD&SCE)"``, ``clear = "!
 A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. In sdfbbp_1 the inverter that drives Q (from ``a_2596_47#``) is a buffer outside any loop, and both latches close through the set and reset gates (design review D4). Where the complement of Q drives nothing that comes back to it, ``storage_nodes`` takes the node behind that buffer as the slave's node at Q's level and finds each loop by the two nodes that drive each other (through one device, or a stack of two to a supply): the slave ``a_1887_21#`` and ``a_1714_47#``, and the master's output, which the clocked inverters carry onto ``a_1714_47#``, ``a_1107_21#`` with ``a_931_47#``, in both netlists. All four are set by ``.ic``, the master at the level that it holds (the state with the clock high, next_state with it low, and the forced level where set or reset holds). Every clock-to-Q run measures Q and Q_N, and a run where either has not moved from the level of the state set before the edge to the level that the edge loads is an error, as is a netlist where either loop cannot be found. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
 
 * Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with the data inputs held from the start, in each state that moves Q (on edfxtp_1 DE high, with D at either level; with DE low the clock loads IQ back). The tables do not take the history of a recent data edge: with D moved 2 ns before the clock instead, edfxtp_1's clock-to-Q is 0.19 to 0.25% slower for a rising Q and 1.26 to 1.68% slower for a falling Q (runs of the setup probe at 2 ns on the extraction of b15574f, at 10 and 122.5 ps clock transitions and 0.5 and 6.76 fF). The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. On sdfbbp_1 every level of D, SCD and SCE gives a state of Q and one of Q_N (eight each), so each output edge comes from four states: each state's group carries its own ``when`` and ``sdf_cond`` (``D&RESET_B&!SCD&!SCE&SET_B`` for D loading a 1 with SCE low), and a group without ``when`` holds the slowest state at every point, as for the combinational cells. A flop whose output edge comes from one state (dfxtp_1, edfxtp_1) writes only the group without ``when``. Q_N's fanout copies are CLK pins of copies held in Q's first clock state. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
-* Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe has the pin at that level at the clock edge and moves it away after it. Every probe starts with the data where a clock edge would keep Q, as in a clocked design, where the data can stand against Q with the capture enabled only since the last clock edge. Where the probe's own starting levels would load Q, the first data input in the cell's pin order whose other level keeps Q (D, or SCD with SCE high) starts at that level and moves to the probe's level over the data transition from 0.1 ns, and the probe's first edge comes 2 ns after that move (``effort.sequential.probe_history``). Held against Q from the operating point instead, the data leaves a floating node of the master charged as after a long stop of the clock: the build's search of dfxtp_1's hold of a falling D at a 40 ps clock and a 60 ps D transition gave -51.82 ps from there and -48.81 ps with the 2 ns lead (-48.81 and -48.82 ps with 1 and 3 ns), against -48.88 ps after a clock pulse that loaded Q low with D rising 3 ns before the edge (``tests/flow/test_clocked_hold.py``), all on the extraction of ecb645e. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
+* Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe has the pin at that level at the clock edge and moves it away after it. Every setup and hold probe, and every relaxed run that a capture is held to, starts as a flop in a clocked design does. ``.ic`` sets Q at its level before the measured edge with the data where a clock edge keeps Q, and a clock pulse from 0.1 ns, with edges of the probe's clock transition and 1 ns at the top, loads that level into Q again (``effort.sequential.history_end``; ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's). The pulse leaves the floating nodes of the master's clocked feedback charged as the last clock edge does in use. From the operating point alone, the node between the two pull-up devices of dfxtp_1's master feedback (``a_561_413#``) stands at the supply, as after a long stop of the clock, and a late capture is faster: with D and Q high and the clock low, it stood at 1.80 V at 4.3 ns from the operating point and at 1.04 V after the pulse. Where the probe's own starting levels would load Q, the first data input in the cell's pin order whose other level keeps Q (D, or SCD with SCE high) stands at that level through the pulse, moves to the probe's level over the data transition 0.5 ns after the pulse ends, and the probe's first edge comes 2 ns after that move (``effort.sequential.probe_history``); otherwise the first edge comes 0.5 ns after the pulse ends. The pulse loads the level that Q already holds, so Q does not move before the measured edge, and a keep probe reads Q's excursion over the whole run. In runs of one dfxtp_1 in a deck of its own (``tests/flow/test_clocked_setup.py``, a 600 ps clock, a 20 ps D transition, 6.76 fF on Q and a pulse with 50 ps edges), the setup of a falling D was -0.57 ps whether the pulse moved Q from low to high or loaded the high level that Q held, and whether the measured edge started 0.5 ns or 3.2 ns after the pulse; at a 1400 ps clock it was -55.32 ps with 50 ps pulse edges and -55.12 ps with 2.33 ns edges. The build's search gave -0.53 ps at the first point, and the library of d8c8dbc, whose probes started from the operating point, wrote -6.04 ps. The hold of a falling D at a 40 ps clock and a 60 ps D transition came out -48.94 ps by the build's search, against -48.90 ps after a clock pulse that loaded Q low with D rising 3 ns before the edge (``tests/flow/test_clocked_hold.py``). All of these are runs on the extraction of efa2dba, not kept beyond the flow tests. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
 
   * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its relaxed value, a run with the same start and the data at its level at the clock edge to the end, by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on every flop (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``; on sdfbbp_1 with SCE low, ``when : "RESET_B&!SCE&SET_B"``), a rising DE before the clock and a falling DE after it, SCD with SCE high on sdfbbp_1, and both edges of its select pin SCE, which stores either level (SCD opposite to D, Q opposite to the level that the met edge loads); where probes of other side levels share a table (D over both levels of SCD, SCE over both stored levels), the table holds the largest.
   * Keep: an edge that, met, never moves Q (a falling DE before the clock, a rising DE after it) is probed with D opposite to Q, where a miss would load D. Such a probe waits for no edge: ``effort.measure.keep_figures`` takes the largest excursion of Q from its held level over the whole run, and ``effort.sequential.keep_violated`` calls it violated past 10% of the supply (design review C5).
@@ -104,7 +104,7 @@ A latch's operating point could settle either way, so the flip-flop bench (``eff
   Where probes of different side levels share a table (DE with D high and Q low, and with D low and Q high: a select pin storing either level), the table holds the larger. Q carries four times CLK's rise capacitance.
 * ``min_pulse_width``: a high and a low clock pulse whose 50% crossings are the width apart, with edges of the table's transition; a pulse narrower than its ramp is a triangle that does not reach the far rail. The data moves from Q's level to the level that the pulse loads 2 ns before the pulse, as in use, where Q changes only after the data has: held against Q from the operating point, it leaves the stack nodes of edfxtp_1's clocked inverters charged as after a long idle time, and the pulse passes narrower (10 ps clock, 6.76 fF on Q: 288.0 ps against 290 to 293 ps; runs of the pulse probe on the extraction of the partial build of b15574f). The table has no load axis, and a light load needs the wider pulse (the same pulse: 302.4 ps fails at 0.5 fF, which signoff's arcs check found on that partial build, and 310 ps passes, in runs of the same probe), so every pulse is probed at the least load of the tables (0.5 fF) and at four times CLK's rise capacitance. A probe is violated unless Q takes the data and settles; the written width is the largest over both data levels and both loads.
 * Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
-* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, five steps either side (one past the bound, so that a crossing further off falls outside the sweep or on its first point and fails, as with a wider sweep), and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails. As in the build's probes, the data of every flop of a sweep, its reference included, starts where a clock edge keeps Q and moves to its starting level from 0.1 ns, the earliest probed edge comes 2 ns after that move, and a pulse sweep's data moves 2 ns before the pulse. The sweeps of 840d4a5 and before reached eight steps either side and put every clock edge at 1 ns, so in sdfbbp_1's falling SCE setup sweep SCE's ramps began before the run did (at -88 ps for the largest offset).
+* Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, five steps either side (one past the bound, so that a crossing further off falls outside the sweep or on its first point and fails, as with a wider sweep), and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails. As in the build's probes, the clock of a setup or hold sweep first pulses from 0.1 ns, with edges of its transition and 1 ns at the top, while the data of every flop, its reference included, stand where a clock edge keeps Q; the data then move to their starting levels 0.5 ns after the pulse ends, the earliest probed edge comes 2 ns after that move, and clock-to-Q is read from the measured edge. A pulse sweep's data moves 2 ns before the pulse. The sweeps of 840d4a5 and before reached eight steps either side and put every clock edge at 1 ns, so in sdfbbp_1's falling SCE setup sweep SCE's ramps began before the run did (at -88 ps for the largest offset).
 * Clock-to-Q after a clock edge: every clock-to-Q entry starts from the DC operating point of its state. ``Characteriser.flop_history`` runs each clock state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and greatest grid transitions at the least load) once from DC and once after a clock pulse that loaded the opposite level: the operating point holds that opposite level in the slave and the level to load in the master, a pulse high for 2 ns moves Q to the state's level, the data moves 0.5 ns after the pulse falls, and the measured edge comes 2 ns after the data's. ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's, so both stay plain PWL sources of the bench. The results report gives the largest spread per flop, output and edge; it gates nothing. ``tests/flow/test_flop_history.py`` runs edfxtp_1's falling Q again in a deck of its own with one clock source of all the edges, and holds both delays within 0.25% and the spread within 0.4 points. On the full build of fc7f328 the largest spreads are +1.52% for edfxtp_1's falling Q (320.06 ps from DC, 324.93 ps after a pulse, at the least transition), +1.39% for sdfbbp_1's falling Q and +1.65% for its rising Q_N (the same edge of its slave), and within 0.25% for every rising Q, for sdfbbp_1's falling Q_N and for both edges of dfxtp_1; that flow test gave the same 320.06 and 324.93 ps in its own deck.
 * The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps. On the full build of f58f61f: 325.98 ps written at 428.6 ps and 964.3 ps, 326.06 ps searched afresh (storing 0: 326.06 ps in 12 probes; storing 1: 260.67 ps in 14). Its sweeps cross at 325.98 ps (rising) and 636.94 ps (falling) storing 0, the written entries, and pass at every offset storing 1, whose crossing lies further in. The keep-Q entry of edfxtp_1 is 288.38 ps written and 288.33 ps searched afresh.
 
@@ -117,7 +117,7 @@ The first entry of each table is searched from the whole span. Every later entry
 
 Once, on the full build of f9f134d, ``effort bisection`` ran a bisection from the whole span to the same 0.25 ps on every entry of dfxtp_1 (630 searches) and on edfxtp_1's DE falling setup (keep Q, 198 searches). On dfxtp_1 the largest difference from the committed value was -0.228 ps (D hold_rising fall_constraint), and the searches took a median of 6 probes over all entries and over the capture entries, against 16 for the bisection. On the keep table the largest difference was -0.237 ps, and both took a median of 10 and 16 probes. Its output is ``build/reports/bisection_CELL.txt``, which is not committed.
 
-Each probe's largest time step is a twentieth of Q's 20% to 80% edge in the relaxed run at the same clock transition and the constraint load, and that relaxed run, which a capture is held to, runs at the same step. The run ends when its verdict is known: the clock-to-Q that the criterion allows (twice the relaxed one for a pulse) and 0.2 ns after the probe's last edge. A capture later than that is violated, as one with no edge is. The earlier of the clock and data edges starts 0.1 ns after the operating point, or 2 ns after the data's first move where the data moves first. With the data 0.07 to 0.5 ns before a 10 ps clock, moving both edges from 2.1 ns to 0.1 ns after the operating point changed dfxtp_1's clock-to-Q by less than 0.001 fs, and a 3 ps step against a 0.125 ps one by 0.06 ps (runs of the probe on the extraction of bdf64bd, not kept). A pulse probe's verdict reads only where Q ends, so its run is not made finer for Q's edge.
+Each probe's largest time step is a twentieth of Q's 20% to 80% edge in the relaxed run at the same clock transition and the constraint load, and that relaxed run, which a capture is held to, runs at the same step. The run ends when its verdict is known: the clock-to-Q that the criterion allows (twice the relaxed one for a pulse) and 0.2 ns after the probe's last edge. A capture later than that is violated, as one with no edge is. The earlier of the clock and data edges of a setup or hold probe starts 0.5 ns after its clock pulse ends, or 2 ns after the data's first move where the data moves first. With the data 0.07 to 0.5 ns before a 10 ps clock, moving both edges from 2.1 ns to 0.1 ns after the operating point changed dfxtp_1's clock-to-Q by less than 0.001 fs, and a 3 ps step against a 0.125 ps one by 0.06 ps (runs of the probe on the extraction of bdf64bd, not kept). A pulse probe's verdict reads only where Q ends, so its run is not made finer for Q's edge.
 
 The CI sample does not search dfxtp_1's tables afresh. Each committed search value is confirmed by two probes side by side, at the value, which must pass, and 0.25 ps short of it, which must be violated: these are the last bracket of a search that writes the value, so the confirmation reproduces the entry to the search's resolution. A value whose verdicts differ is searched again from the whole span. One point of every table, the second along each axis, which the full build searched from the entries before it, is also searched from the whole span in CI and must agree with the committed value within 0.5 ps, so a result does not depend on where its search started (design review D2, E2, E3).
 

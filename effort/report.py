@@ -251,8 +251,9 @@ def flop_section(effort, cell, flop):
                  f"when Q's largest excursion from its held level passes {100 * keep:g}% of the supply."
                  if keep is not None else "")
     lines += [f"Constraints at the middle of their tables (clock transition, then data transition), each the passing "
-              f"end of a search closed to {search.RESOLUTION * 1e12:g} ps. Every probe and its relaxed run start "
-              f"with the data where a clock edge would keep Q, and the data moves to the probed levels "
+              f"end of a search closed to {search.RESOLUTION * 1e12:g} ps. Every setup and hold probe and its "
+              f"relaxed run start after a clock pulse ({sequential.HISTORY_HIGH * 1e9:g} ns at the top) that loads Q "
+              f"with the data where a clock edge keeps Q, and the data moves to the probed levels "
               f"{sequential.DATA_LEAD * 1e9:g} ns before the first edge. A capture probe is violated when clock-to-Q "
               f"passes its relaxed value by {flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own "
               f"groups in the kit's tt Liberty) or when Q has no edge; a pulse probe, run at the least load and the "
