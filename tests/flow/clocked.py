@@ -5,14 +5,17 @@ from string import Template
 
 import numpy
 
-from effort import search
+from effort import pending, search, sequential, table
+from effort.fit import within
 from effort.kit import Kit
 from effort.measure import crossing
 from effort.standalone import SPICEINIT, read_vectors, run_batch
-from sweep import MAX_STEP, VDD, ramp_source, state_lines
+from conftest import CORNER, library_cell
+from sweep import MAX_STEP, VDD, flop_netlist, ramp_source, state_lines
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 DECK = Path(__file__).parent.parent / "cases" / "flop" / "dfxtp_1_clocked.sp"
+PENDING = Path(__file__).parent.parent.parent / "signoff" / "pending"
 PULSE_START = 0.1e-9
 TAIL = 1.5e-9  # run time after the measured clock edge's 50% point
 
@@ -70,3 +73,33 @@ def boundary(probe, failing, passing):
         else:
             passing = middle
     return passing, runs
+
+
+def case_of(library_cells, library_path, build, timing_type, clock, data):
+    """The written fall_constraint of dfxtp_1's D group of timing_type at the case's clock and D transitions (20% to
+    80%, in seconds), bilinear between entries; the extracted netlist, four times CLK's rise capacitance and the kit's
+    push-out factor."""
+    flop = library_cell(library_cells, library_path, CELL)
+    found = [item for item in flop["constraints"] if item["pin"] == "D" and item["timing_type"] == timing_type]
+    assert len(found) == 1, f"dfxtp_1 has one {timing_type} group on D"
+    group = found[0]
+    written = table.interpolate(group["index_1"], group["index_2"], group["fall_constraint"], clock * 1e9,
+                                data * 1e9) * 1e-9
+    load = 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12
+    degrade = 1 + sequential.degrade_pct(Kit().liberty(CORNER).read_text(), CELL) / 100
+    return written, flop_netlist(build, CELL), load, degrade
+
+
+def judged(key, table_name, clock, data, written, found, runs, relaxed):
+    """The case's line, and its verdict against 5% or 2 ps: a miss must stand on signoff/pending as key, and a listed
+    case that holds must leave the list."""
+    error = written - found
+    message = (f"dfxtp_1 D {table_name} at {clock * 1e12:g} ps / {data * 1e12:g} ps: written {written * 1e12:.2f} ps, "
+               f"clocked use {found * 1e12:.2f} ps after {runs} runs (relaxed clock-to-Q {relaxed * 1e12:.2f} ps), "
+               f"error {error * 1e12:+.2f} ps ({100 * error / abs(found):+.2f}%)")
+    print(message)
+    listed = key in dict(pending.read(PENDING))
+    if within(written, found, 5.0, 2.0):
+        assert not listed, f"{message} holds 5% or 2 ps, so {key} must leave signoff/pending"
+    else:
+        assert listed, f"{message} misses 5% or 2 ps and is not on signoff/pending as {key}"

@@ -3,16 +3,9 @@ D moves up LEAD before the measured clock edge and falls offset after it. The ho
 the search's resolution in runs of the deck, and the written table's bilinear value at the case's transitions must
 hold it within 5% or 2 ps. A miss must stand on signoff/pending as kata-effort:clocked_hold:dfxtp_1_d_hold_fall,
 and a listed case that holds must leave the list."""
-from pathlib import Path
+from clocked import boundary, case_of, clocked_run, judged, pulse_then_edge, violated
+from sweep import VDD
 
-from effort import pending, sequential, table
-from effort.fit import within
-from effort.kit import Kit
-from conftest import CORNER, library_cell
-from clocked import CELL, boundary, clocked_run, pulse_then_edge, violated
-from sweep import VDD, flop_netlist
-
-PENDING = Path(__file__).parent.parent.parent / "signoff" / "pending"
 KEY = "kata-effort:clocked_hold:dfxtp_1_d_hold_fall"
 CLOCK, DATA = 40e-12, 60e-12  # the case's clock and D transitions
 PULSE_HIGH = 1.0e-9
@@ -22,15 +15,7 @@ BRACKET = 50e-12  # halving starts this far either side of the written value
 
 
 def test_hold_of_a_falling_d_in_clocked_use(library_cells, library_path, build, tmp_path):
-    flop = library_cell(library_cells, library_path, CELL)
-    found = [item for item in flop["constraints"] if item["pin"] == "D" and item["timing_type"] == "hold_rising"]
-    assert len(found) == 1, "dfxtp_1 has one hold_rising group on D"
-    group = found[0]
-    written = table.interpolate(group["index_1"], group["index_2"], group["fall_constraint"], CLOCK * 1e9,
-                                DATA * 1e9) * 1e-9
-    netlist = flop_netlist(build, CELL)
-    load = 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12
-    degrade = 1 + sequential.degrade_pct(Kit().liberty(CORNER).read_text(), CELL) / 100
+    written, netlist, load, degrade = case_of(library_cells, library_path, build, "hold_rising", CLOCK, DATA)
     clock_ramp, data_ramp = CLOCK / 0.6, DATA / 0.6
     clock = pulse_then_edge(clock_ramp, PULSE_HIGH, clock_ramp, EDGE)
     rise = EDGE - LEAD - data_ramp / 2
@@ -48,14 +33,4 @@ def test_hold_of_a_falling_d_in_clocked_use(library_cells, library_path, build, 
     passing, runs = boundary(lambda offset, name: violated(run(name, offset), relaxed, degrade, 1),
                              written - BRACKET, written + BRACKET)
 
-    error = written - passing
-    holds = within(written, passing, 5.0, 2.0)
-    message = (f"dfxtp_1 D hold_rising fall_constraint at {CLOCK * 1e12:g} ps / {DATA * 1e12:g} ps: written "
-               f"{written * 1e12:.2f} ps, clocked use {passing * 1e12:.2f} ps after {runs} runs (relaxed clock-to-Q "
-               f"{relaxed * 1e12:.2f} ps), error {error * 1e12:+.2f} ps ({100 * error / abs(passing):+.2f}%)")
-    print(message)
-    listed = KEY in dict(pending.read(PENDING))
-    if holds:
-        assert not listed, f"{message} holds 5% or 2 ps, so {KEY} must leave signoff/pending"
-    else:
-        assert listed, f"{message} misses 5% or 2 ps and is not on signoff/pending as {KEY}"
+    judged(KEY, "hold_rising fall_constraint", CLOCK, DATA, written, passing, runs, relaxed)

@@ -3,16 +3,9 @@ loaded Q high with D high, the measured clock edge comes AFTER_PULSE after the p
 it. The setup boundary is found by halving to the search's resolution in runs of the deck, and the written table's
 bilinear value at the case's transitions must hold it within 5% or 2 ps. A miss must stand on signoff/pending as
 kata-effort:clocked_setup:dfxtp_1_d_setup_fall, and a listed case that holds must leave the list."""
-from pathlib import Path
+from clocked import PULSE_START, boundary, case_of, clocked_run, judged, pulse_then_edge, violated
+from sweep import VDD
 
-from effort import pending, sequential, table
-from effort.fit import within
-from effort.kit import Kit
-from conftest import CORNER, library_cell
-from clocked import CELL, PULSE_START, boundary, clocked_run, pulse_then_edge, violated
-from sweep import VDD, flop_netlist
-
-PENDING = Path(__file__).parent.parent.parent / "signoff" / "pending"
 KEY = "kata-effort:clocked_setup:dfxtp_1_d_setup_fall"
 CLOCK, DATA = 600e-12, 20e-12  # the case's clock and D transitions, 20% to 80%
 PULSE_RAMP, PULSE_HIGH = 50e-12, 1.0e-9
@@ -22,15 +15,7 @@ BRACKET = 50e-12  # halving starts this far either side of the written value
 
 
 def test_setup_of_a_falling_d_in_clocked_use(library_cells, library_path, build, tmp_path):
-    flop = library_cell(library_cells, library_path, CELL)
-    found = [item for item in flop["constraints"] if item["pin"] == "D" and item["timing_type"] == "setup_rising"]
-    assert len(found) == 1, "dfxtp_1 has one setup_rising group on D"
-    group = found[0]
-    written = table.interpolate(group["index_1"], group["index_2"], group["fall_constraint"], CLOCK * 1e9,
-                                DATA * 1e9) * 1e-9
-    netlist = flop_netlist(build, CELL)
-    load = 4 * flop["pins"]["CLK"]["rise_capacitance"] * 1e-12
-    degrade = 1 + sequential.degrade_pct(Kit().liberty(CORNER).read_text(), CELL) / 100
+    written, netlist, load, degrade = case_of(library_cells, library_path, build, "setup_rising", CLOCK, DATA)
     clock_ramp, data_ramp = CLOCK / 0.6, DATA / 0.6
     edge = PULSE_START + PULSE_RAMP + PULSE_HIGH + PULSE_RAMP / 2 + AFTER_PULSE
     clock = pulse_then_edge(PULSE_RAMP, PULSE_HIGH, clock_ramp, edge)
@@ -46,14 +31,4 @@ def test_setup_of_a_falling_d_in_clocked_use(library_cells, library_path, build,
     passing, runs = boundary(lambda setup, name: violated(run(name, setup), relaxed, degrade, 0),
                              written - BRACKET, written + BRACKET)
 
-    error = written - passing
-    holds = within(written, passing, 5.0, 2.0)
-    message = (f"dfxtp_1 D setup_rising fall_constraint at {CLOCK * 1e12:g} ps / {DATA * 1e12:g} ps: written "
-               f"{written * 1e12:.2f} ps, clocked use {passing * 1e12:.2f} ps after {runs} runs (relaxed clock-to-Q "
-               f"{relaxed * 1e12:.2f} ps), error {error * 1e12:+.2f} ps ({100 * error / abs(passing):+.2f}%)")
-    print(message)
-    listed = KEY in dict(pending.read(PENDING))
-    if holds:
-        assert not listed, f"{message} holds 5% or 2 ps, so {KEY} must leave signoff/pending"
-    else:
-        assert listed, f"{message} misses 5% or 2 ps and is not on signoff/pending as {KEY}"
+    judged(KEY, "setup_rising fall_constraint", CLOCK, DATA, written, passing, runs, relaxed)
