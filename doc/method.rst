@@ -96,7 +96,7 @@ The scan flop sdfbbp_1 has ``next_state = "(D&!SCE) | (SCD&SCE)"``, ``clear = "!
 A latch's operating point could settle either way, so the flip-flop bench (``effort/decks/flop.sp``) sets the state with ``.ic`` on the two storage nodes behind Q: the inverter input that drives Q, and the other side of the latch that holds it. ``effort.sequential.storage_nodes`` reads them from the netlist. In dfxtp_1 a plain inverter drives the complement from the other side (``a_1059_315#`` and ``a_891_413#`` in both netlists); in edfxtp_1 clocked inverters drive the complement, and the other side is the node that the complement drives through a plain inverter besides Q (``a_1591_413#`` and ``a_791_264#`` in both netlists). With the clock low the slave holds them; with the clock high the master holds the second through the open slave, so both operating points agree with the set state, and every edge starts from it with Q at the level opposite to the data that the edge loads. In sdfbbp_1 the inverter that drives Q (from ``a_2596_47#``) is a buffer outside any loop, and both latches close through the set and reset gates (design review D4). Where the complement of Q drives nothing that comes back to it, ``storage_nodes`` takes the node behind that buffer as the slave's node at Q's level and finds each loop by the two nodes that drive each other (through one device, or a stack of two to a supply): the slave ``a_1887_21#`` and ``a_1714_47#``, and the master's output, which the clocked inverters carry onto ``a_1714_47#``, ``a_1107_21#`` with ``a_931_47#``, in both netlists. All four are set by ``.ic``, the master at the level that it holds (the state with the clock high, next_state with it low, and the forced level where set or reset holds). Every clock-to-Q run measures Q and Q_N, and a run where either has not moved from the level of the state set before the edge to the level that the edge loads is an error, as is a netlist where either loop cannot be found. The leakage of each state of CLK, D and Q is the mean supply current over the second nanosecond of a quiet transient from that operating point.
 
 * Clock-to-Q: the ``rising_edge`` tables on the cell's own grid (clock transition by Q load, with the centre round), each point one rising clock edge with the data inputs held from the start, in each state that moves Q (on edfxtp_1 DE high, with D at either level; with DE low the clock loads IQ back). The tables do not take the history of a recent data edge: with D moved 2 ns before the clock instead, edfxtp_1's clock-to-Q is 0.19 to 0.25% slower for a rising Q and 1.26 to 1.68% slower for a falling Q (runs of the setup probe at 2 ns on the extraction of b15574f, at 10 and 122.5 ps clock transitions and 0.5 and 6.76 fF). The effort fit takes h = Cout/C(CLK, rise), on both netlists, with playback and fanout copies: Q drives N copies of CLK whose D is held low and whose state is set high, so a rising Q makes their Q fall as a capture does. On sdfbbp_1 every level of D, SCD and SCE gives a state of Q and one of Q_N (eight each), so each output edge comes from four states: each state's group carries its own ``when`` and ``sdf_cond`` (``D&RESET_B&!SCD&!SCE&SET_B`` for D loading a 1 with SCE low), and a group without ``when`` holds the slowest state at every point, as for the combinational cells. A flop whose output edge comes from one state (dfxtp_1, edfxtp_1) writes only the group without ``when``. Q_N's fanout copies are CLK pins of copies held in Q's first clock state. The results report splits clock-to-Q at h = 4 into τ·g·h, τ·p(plain) and τ·(p(extracted) − p(plain)).
-* Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe has the pin at that level at the clock edge and moves it away after it. Every setup and hold probe, and every relaxed run that a capture is held to, starts as a flop in a clocked design does. ``.ic`` sets Q at its level before the measured edge with the data where a clock edge keeps Q, and a clock pulse from 0.1 ns, with edges of the probe's clock transition and 1 ns at the top, loads that level into Q again (``effort.sequential.history_end``; ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's). The pulse leaves the floating nodes of the master's clocked feedback charged as the last clock edge does in use. From the operating point alone, the node between the two pull-up devices of dfxtp_1's master feedback (``a_561_413#``) stands at the supply, as after a long stop of the clock, and a late capture is faster: with D and Q high and the clock low, it stood at 1.80 V at 4.3 ns from the operating point and at 1.04 V after the pulse. Where the probe's own starting levels would load Q, the first data input in the cell's pin order whose other level keeps Q (D, or SCD with SCE high) stands at that level through the pulse, moves to the probe's level over the data transition 0.5 ns after the pulse ends, and the probe's first edge comes 2 ns after that move (``effort.sequential.probe_history``); otherwise the first edge comes 0.5 ns after the pulse ends. The pulse loads the level that Q already holds, so Q does not move before the measured edge, and a keep probe reads Q's excursion over the whole run. In runs of one dfxtp_1 in a deck of its own (``tests/flow/test_clocked_setup.py``, a 600 ps clock, a 20 ps D transition, 6.76 fF on Q and a pulse with 50 ps edges), the setup of a falling D was -0.57 ps whether the pulse moved Q from low to high or loaded the high level that Q held, and whether the measured edge started 0.5 ns or 3.2 ns after the pulse; at a 1400 ps clock it was -55.32 ps with 50 ps pulse edges and -55.12 ps with 2.33 ns edges. The build's search gave -0.53 ps at the first point, and the library of d8c8dbc, whose probes started from the operating point, wrote -6.04 ps. The hold of a falling D at a 40 ps clock and a 60 ps D transition came out -48.94 ps by the build's search, against -48.90 ps after a clock pulse that loaded Q low with D rising 3 ns before the edge (``tests/flow/test_clocked_hold.py``). All of these are runs on the extraction of efa2dba, not kept beyond the flow tests. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
+* Setup and hold: rise and fall constraint tables of clock transition by constrained transition, each the offset between the constrained pin's and the clock's 50% crossings where a probe turns from passing to violated (below). rise_constraint is the constrained pin rising. A setup probe moves the pin to the level that a met constraint leaves at the clock edge; a hold probe has the pin at that level at the clock edge and moves it away after it. Every setup and hold probe, and every relaxed run that a capture is held to, starts as a flop in a clocked design does. ``.ic`` sets Q at its level before the measured edge with the data where a clock edge keeps Q, and a clock pulse from 0.1 ns, with edges of the probe's clock transition and 1 ns at the top, loads that level into Q again (``effort.sequential.history_end``; ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's). The pulse leaves the floating nodes of the master's clocked feedback charged as the last clock edge does in use. From the operating point alone, the node between the two pull-up devices of dfxtp_1's master feedback (``a_561_413#``) stands at the supply, as after a long stop of the clock, and a late capture is faster: with D and Q high and the clock low, it stood at 1.80 V at 4.3 ns from the operating point and at 1.04 V after the pulse. Where the probe's own starting levels would load Q, the first data input in the cell's pin order whose other level keeps Q (D, or SCD with SCE high) stands at that level through the pulse, moves to the probe's level over the data transition 0.5 ns after the pulse ends, and the probe's first edge comes 2 ns after that move (``effort.sequential.probe_history``); otherwise the first edge comes 0.5 ns after the pulse ends. The pulse loads the level that Q already holds, so Q does not move before the measured edge, and a keep probe reads Q's excursion over the whole run. In runs of one dfxtp_1 in a deck of its own (``tests/flow/test_clocked_setup.py``, a 600 ps clock, a 20 ps D transition, 6.76 fF on Q and a pulse with 50 ps edges), the setup of a falling D was -0.57 ps whether the pulse moved Q from low to high or loaded the high level that Q held, and whether the measured edge started 0.5 ns or 3.2 ns after the pulse; at a 1400 ps clock it was -55.32 ps with 50 ps pulse edges and -55.12 ps with 2.33 ns edges. The build's search gave -0.53 ps at the first point, and the library of d8c8dbc, whose probes started from the operating point, wrote -6.04 ps. The hold of a falling D at a 40 ps clock and a 60 ps D transition came out -48.94 ps by the build's search, against -48.90 ps after a clock pulse that loaded Q low with D rising 3 ns before the edge (``tests/flow/test_clocked_hold.py``). All of these are runs on the extraction of efa2dba, not kept beyond the flow tests. The full build of efa2dba writes -0.25 ps and -49.11 ps at these two points (interpolated), and the flow tests, halving around the written values, found -0.64 ps and -48.91 ps in clocked use. ``effort.logic.constraint_states`` takes from next_state, for each pin, group and edge, the side levels and states where the pin's level at the clock decides the next state, and each probe carries its expected result (design review S1):
 
   * Capture: where a met edge moves Q, only those probes are run, with the data opposite to Q. A capture probe is violated when clock-to-Q passes its relaxed value, a run with the same start and the data at its level at the clock edge to the end, by ``violation_delay_degrade_pct`` (10, read from the cell's own constraint groups in the kit's tt Liberty), or when Q has no edge or is still moving when the probe ends. This covers D on every flop (on edfxtp_1 with DE high, so those groups carry ``when : "DE"`` and ``sdf_cond : "DE == 1'b1"``; on sdfbbp_1 with SCE low, ``when : "RESET_B&!SCE&SET_B"``), a rising DE before the clock and a falling DE after it, SCD with SCE high on sdfbbp_1, and both edges of its select pin SCE, which stores either level (SCD opposite to D, Q opposite to the level that the met edge loads); where probes of other side levels share a table (D over both levels of SCD, SCE over both stored levels), the table holds the largest.
   * Keep: an edge that, met, never moves Q (a falling DE before the clock, a rising DE after it) is probed with D opposite to Q, where a miss would load D. Such a probe waits for no edge: ``effort.measure.keep_figures`` takes the largest excursion of Q from its held level over the whole run, and ``effort.sequential.keep_violated`` calls it violated past 10% of the supply (design review C5).
@@ -106,7 +106,7 @@ A latch's operating point could settle either way, so the flip-flop bench (``eff
 * Internal energy: the clock-to-Q arc as an arc's, less the load's CV² on a rising Q; the clock's own energy with Q steady (the mean over every level of the data inputs and the state that next_state keeps: on dfxtp_1 D at Q's level, on edfxtp_1 also DE low with either level) and each data input's own energy with the clock low and the other data inputs at levels where next_state follows it (D with DE high, DE with D high and Q low), each against the input transition, less leakage over the edge.
 * Second simulations (``tests/flow/test_flop_constraints.py`` for dfxtp_1, ``tests/flow/test_enable_flop_constraints.py`` for edfxtp_1: the setup of D with DE high, the hold of DE falling and the keep-Q setup of DE falling; ``tests/flow/test_scan_flop_constraints.py`` for sdfbbp_1: SCE's setup, rising and falling, storing either level): at the middle of each table, one ngspice run with one flop per probe and a 1 ps step sweeps the offset (or the width) in quarter-picosecond steps around the written value, five steps either side (one past the bound, so that a crossing further off falls outside the sweep or on its first point and fails, as with a wider sweep), and the crossing of the criterion must lie within 1 ps of it; the other edge (or pulse level) must differ by more than 2 ps, so a swapped table fails. As in the build's probes, the clock of a setup or hold sweep first pulses from 0.1 ns, with edges of its transition and 1 ns at the top, while the data of every flop, its reference included, stand where a clock edge keeps Q; the data then move to their starting levels 0.5 ns after the pulse ends, the earliest probed edge comes 2 ns after that move, and clock-to-Q is read from the measured edge. A pulse sweep's data moves 2 ns before the pulse. The sweeps of 840d4a5 and before reached eight steps either side and put every clock edge at 1 ns, so in sdfbbp_1's falling SCE setup sweep SCE's ramps began before the run did (at -88 ps for the largest offset).
 * Clock-to-Q after a clock edge: every clock-to-Q entry starts from the DC operating point of its state. ``Characteriser.flop_history`` runs each clock state at the places of the history study (the FO4 slew with loads of h = 1 and 8, and the least and greatest grid transitions at the least load) once from DC and once after a clock pulse that loaded the opposite level: the operating point holds that opposite level in the slave and the level to load in the master, a pulse high for 2 ns moves Q to the state's level, the data moves 0.5 ns after the pulse falls, and the measured edge comes 2 ns after the data's. ``effort/decks/flop_history.sp`` drives the clock pin with the sum of the pulse's source and the measured edge's, so both stay plain PWL sources of the bench. The results report gives the largest spread per flop, output and edge; it gates nothing. ``tests/flow/test_flop_history.py`` runs edfxtp_1's falling Q again in a deck of its own with one clock source of all the edges, and holds both delays within 0.25% and the spread within 0.4 points. On the full build of fc7f328 the largest spreads are +1.52% for edfxtp_1's falling Q (320.06 ps from DC, 324.93 ps after a pulse, at the least transition), +1.39% for sdfbbp_1's falling Q and +1.65% for its rising Q_N (the same edge of its slave), and within 0.25% for every rising Q, for sdfbbp_1's falling Q_N and for both edges of dfxtp_1; that flow test gave the same 320.06 and 324.93 ps in its own deck.
-* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps. On the full build of f58f61f: 325.98 ps written at 428.6 ps and 964.3 ps, 326.06 ps searched afresh (storing 0: 326.06 ps in 12 probes; storing 1: 260.67 ps in 14). Its sweeps cross at 325.98 ps (rising) and 636.94 ps (falling) storing 0, the written entries, and pass at every offset storing 1, whose crossing lies further in. The keep-Q entry of edfxtp_1 is 288.38 ps written and 288.33 ps searched afresh.
+* The keep-Q point in CI (design review C5): edfxtp_1's tables are carried from the committed library, so ``tests/flow/test_enable_flop_constraints.py`` also searches the DE falling setup at the middle of its table afresh from the whole span with the build's own search, in a cache of its own, and holds it to the written entry within 0.25 ps. sdfbbp_1's tables are carried too, and ``tests/flow/test_scan_flop_constraints.py`` searches SCE's rising setup at the middle of its table afresh in the same way, over both stored levels, and holds it to the written entry within 0.5 ps. On the full build of efa2dba: 337.69 ps written at 428.6 ps and 964.3 ps, 337.73 ps searched afresh (storing 0: 337.73 ps in 12 probes; storing 1: 262.45 ps in 15). Its sweeps cross at 337.69 ps (rising) and 648.84 ps (falling) storing 0, the written entries, and pass at every offset storing 1, whose crossing lies further in. The keep-Q entry of edfxtp_1 at the middle of its table (562.5 ps and 964.3 ps) is 452.26 ps written and 452.39 ps searched afresh.
 
 Constraint search
 -----------------
@@ -126,40 +126,40 @@ Grids of the constraint tables
 
 Each constraint group (setup or hold of a pin, the clock's pulse width) starts from five geometric points per axis, 10 ps to 1.5 ns, and its rise and fall tables share one grid. A check point is the midpoint of every interval along every grid line, axis by axis, and the centre of every cell: setup and hold bend in opposite directions along the two axes, so their errors can cancel at a centre (design review E1). A table holds at a check point when every search of the table passes at its interpolation plus half the bound (2.5% or 1 ps) and one of them is violated at the interpolation less half the bound. A capture probe whose clock-to-Q lies within 0.25 ps of its criterion is a tie, and its point is settled by searching it. A row goes through every failing midpoint along index_1, a column through every failing midpoint along index_2, and a failing centre takes both only where neither passes through it already. Every new grid point is searched. After at most three rounds, a grid that the last round changed is checked once more, every point that still fails is searched, and a table with a searched point outside the whole bound of 5% or 2 ps is left out of the library and listed with its error. Half the bound only triggers insertion.
 
-On the full build of f3da6b6 every grid held its closing check and no table is left out. It ran 51,626 transients in 4,091 s on eight workers and took the rest from the cache of the builds before it on this machine, and the full build of f58f61f took every figure from the cache. A build of 87792fb before it stopped in dfxtp_1's closing searches, because its setup probes, where the data edge came first, had their ramp corners out of order:
+On the full build of efa2dba every grid held its closing check and no table is left out. It ran 83,431 transients in 7,659 s on eight workers and took 21,414 from the cache of the builds before it on this machine:
 
 =========  ===================  ========  ===============  ========  ========================
 cell       group                grid      failed by round  searches  probes from neighbours
 =========  ===================  ========  ===============  ========  ========================
-dfxtp_1    D setup_rising       14 by 10  33, 42, 11       280       median 6, largest 10
+dfxtp_1    D setup_rising       14 by 11  33, 43, 13       308       median 6, largest 10
 dfxtp_1    D hold_rising        13 by 11  40, 54, 11       286       median 5, largest 12
 dfxtp_1    CLK min_pulse_width  8         2, 1, 0          64        median 10, largest 16
-edfxtp_1   D setup_rising       9 by 8    28, 10, 0        144       median 7, largest 11
+edfxtp_1   D setup_rising       8 by 8    28, 9, 0         128       median 7, largest 13
 edfxtp_1   D hold_rising        9 by 8    28, 18, 0        144       median 7, largest 11
-edfxtp_1   DE setup_rising      9 by 7    22, 6, 2         252       median 10, largest 13
-edfxtp_1   DE hold_rising       10 by 11  25, 16, 3        440       median 10, largest 13
+edfxtp_1   DE setup_rising      10 by 8   22, 7, 2         320       median 10, largest 13
+edfxtp_1   DE hold_rising       9 by 10   25, 18, 2        360       median 10, largest 13
 edfxtp_1   CLK min_pulse_width  6         1, 0, 0          48        median 11, largest 16
-sdfbbp_1   D setup_rising       9 by 8    29, 10, 0        288       median 7, largest 10
+sdfbbp_1   D setup_rising       9 by 8    29, 12, 0        288       median 6, largest 12
 sdfbbp_1   D hold_rising        8 by 8    28, 13, 0        256       median 7, largest 11
 sdfbbp_1   SCD setup_rising     8 by 6    23, 4, 0         192       median 7, largest 12
 sdfbbp_1   SCD hold_rising      8 by 8    23, 7, 0         256       median 7, largest 12
-sdfbbp_1   SCE setup_rising     9 by 7    14, 4, 0         252       median 6, largest 12
+sdfbbp_1   SCE setup_rising     9 by 7    15, 2, 0         252       median 6, largest 13
 sdfbbp_1   SCE hold_rising      10 by 11  28, 23, 3        440       median 7, largest 12
 sdfbbp_1   CLK min_pulse_width  7         1, 1, 0          224       median 11, largest 16
 =========  ===================  ========  ===============  ========  ========================
 
-The capture searches that started from their neighbours took a median of 6 probes on dfxtp_1 (540 searches), 7 on edfxtp_1 (621) and 7 on sdfbbp_1 (1,648); keep probes, halved to the end, a median of 10 (342). sdfbbp_1's tables of D hold the larger over both levels of SCD, and those of SCD and SCE the larger over two levels, so each of its setup and hold entries is two searches, and each entry of its pulse tables the largest over the eight clock states of Q at two loads. Most insertion falls at slow transitions, where the constraint bends most: with every check point of dfxtp_1's first grid searched (a run of the search on the extraction of bdf64bd, not kept), the midpoints between 428.6 ps and 1.5 ns missed by 8 to 20 ps and those between 10 and 35 ps by less than 0.5 ps.
+The capture searches that started from their neighbours took a median of 6 probes on dfxtp_1 (564 searches), 7 on edfxtp_1 (597) and 7 on sdfbbp_1 (1,648); keep probes, halved to the end, a median of 10 (336). sdfbbp_1's tables of D hold the larger over both levels of SCD, and those of SCD and SCE the larger over two levels, so each of its setup and hold entries is two searches, and each entry of its pulse tables the largest over the eight clock states of Q at two loads. Most insertion falls at slow transitions, where the constraint bends most: with every check point of dfxtp_1's first grid searched (a run of the search on the extraction of bdf64bd, not kept), the midpoints between 428.6 ps and 1.5 ns missed by 8 to 20 ps and those between 10 and 35 ps by less than 0.5 ps.
 
 The six points where the 3 by 3 tables missed by 29 to 60 ps (``tests/cases/constraints/cases.toml``) were searched afresh against the written tables on this build (``tests/flow/test_constraint_cases.py``):
 
 ====================  ==========  ==========  ================
 case                  written     searched    error
 ====================  ==========  ==========  ================
-dfxtp_1 D setup rise  182.34 ps   183.60 ps   -1.26 ps (-0.69%)
-dfxtp_1 D hold fall   -220.99 ps  -222.75 ps  +1.76 ps (+0.79%)
-edfxtp_1 D setup rise 301.30 ps   302.21 ps   -0.91 ps (-0.30%)
-edfxtp_1 D hold fall  -110.51 ps  -109.20 ps  -1.31 ps (-1.20%)
-edfxtp_1 DE setup     128.86 ps   126.21 ps   +2.66 ps (+2.11%)
+dfxtp_1 D setup rise  183.06 ps   184.32 ps   -1.26 ps (-0.68%)
+dfxtp_1 D hold fall   -221.01 ps  -222.77 ps  +1.76 ps (+0.79%)
+edfxtp_1 D setup rise 302.56 ps   303.53 ps   -0.97 ps (-0.32%)
+edfxtp_1 D hold fall  -110.57 ps  -109.26 ps  -1.31 ps (-1.20%)
+edfxtp_1 DE setup     128.85 ps   126.19 ps   +2.66 ps (+2.11%)
 fall (keep Q)
 edfxtp_1 low pulse    608.58 ps   619.21 ps   -10.62 ps (-1.72%)
 ====================  ==========  ==========  ================

@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import assemble, characterise, fit, refine, search, sequential
+from . import assemble, bench, characterise, fit, refine, search, sequential
 
 SIGNOFF_REPORT = Path("build/signoff/effort/report.json")
 
@@ -253,8 +253,9 @@ def flop_section(effort, cell, flop):
     lines += [f"Constraints at the middle of their tables (clock transition, then data transition), each the passing "
               f"end of a search closed to {search.RESOLUTION * 1e12:g} ps. Every setup and hold probe and its "
               f"relaxed run start after a clock pulse ({sequential.HISTORY_HIGH * 1e9:g} ns at the top) that loads Q "
-              f"with the data where a clock edge keeps Q, and the data moves to the probed levels "
-              f"{sequential.DATA_LEAD * 1e9:g} ns before the first edge. A capture probe is violated when clock-to-Q "
+              f"with the data where a clock edge keeps Q. Where the probed levels differ, the data moves to them "
+              f"{sequential.DATA_LEAD * 1e9:g} ns before the first edge; otherwise the first edge comes "
+              f"{bench.HISTORY_GAP * 1e9:g} ns after the pulse ends. A capture probe is violated when clock-to-Q "
               f"passes its relaxed value by {flop['degrade_pct']:g}% (violation_delay_degrade_pct of the cell's own "
               f"groups in the kit's tt Liberty) or when Q has no edge; a pulse probe, run at the least load and the "
               f"constraint load, when Q does not take the data.{keep_text} Where probes of different side levels share "
